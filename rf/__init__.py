@@ -1,0 +1,20 @@
+"""saulna's measurements: each module reads what one bench's ngspice deck wrote in its run
+folder and prints the bench's figures as `name = number` lines.
+
+    python3 -m rf.ac       zlog.raw, zband.raw   gain_db, s11_max_db, k_min, f_in_mhz
+    python3 -m rf.noise    noise.raw, av.raw     nf_db
+    python3 -m rf.tran     tran.raw              gain_db
+    python3 -m rf.startup  startup.raw           t90_us
+    python3 -m rf.idd      idd.raw               idd_ma
+
+Each takes the run folder from --dir, else $SIGNOFF_DIR. The raw files are ngspice ASCII raw
+(rf.raw reads them).
+"""
+
+import os as _os
+
+# One thread a run, as every simulation here: numpy's BLAS would otherwise start one a core
+# for fits that take microseconds.
+for _v in ("OMP_NUM_THREADS", "OPENBLAS_NUM_THREADS", "MKL_NUM_THREADS"):
+    _os.environ.setdefault(_v, "1")
+

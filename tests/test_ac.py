@@ -1,0 +1,222 @@
+"""rf.ac: gain, in-band S11, Rollett K and the input resonance from an open-circuit Z-matrix."""
+
+import numpy as np
+import pytest
+
+from rf import ac
+
+F_LOG = np.geomspace(10e6, 6e9, 278)            # as `ac dec 100 10e6 6e9`
+F_BAND = np.linspace(902e6, 928e6, 27)          # as `ac lin 27 902e6 928e6`
+
+
+def oracle_k(z, z0=50.0):
+    """Rollett K written out: S = (Z - z0)(Z + z0)^-1, then the textbook formula."""
+    i = np.eye(2)
+    s = (z - z0 * i) @ np.linalg.inv(z + z0 * i)
+    d = s[0, 0] * s[1, 1] - s[0, 1] * s[1, 0]
+    return ((1 - abs(s[0, 0]) ** 2 - abs(s[1, 1]) ** 2 + abs(d) ** 2)
+            / (2 * abs(s[0, 1] * s[1, 0])))
+
+
+def lc_z(f, z12=4.0):
+    """An input tuned to 915 MHz (series 22 nH and its capacitance, 50 ohms real), a
+    forward Z21 of 40 ohms, a reverse Z12 of z12 ohms and Z22 of 40 ohms."""
+    w = 2 * np.pi * f
+    c = 1 / ((2 * np.pi * 915e6) ** 2 * 22e-9)
+    z = np.empty((len(f), 2, 2), dtype=complex)
+    z[:, 0, 0] = 50 + 1j * (w * 22e-9 - 1 / (w * c))
+    z[:, 1, 0] = 40
+    z[:, 0, 1] = z12
+    z[:, 1, 1] = 40
+    return z
+
+
+def write_z(write_raw, path, f, z):
+    write_raw(path, [dict(plotname="AC Analysis", vectors=[
+        ("frequency", "frequency", f.astype(complex)),
+        ("v(z11)", "voltage", z[:, 0, 0]), ("v(z21)", "voltage", z[:, 1, 0]),
+        ("v(z12)", "voltage", z[:, 0, 1]), ("v(z22)", "voltage", z[:, 1, 1])])])
+
+
+# ---- network algebra against hand-worked answers ----
+
+@pytest.mark.parametrize("r", [50.0, 20.0])
+def test_series_resistor(r):
+    # A series resistor alone has no Z-matrix (it is singular), so it is taken as the limit
+    # of a series R followed by a 1 Gohm shunt: Z11 = R + Rsh, Z21 = Z12 = Z22 = Rsh; the
+    # shunt moves S by about 50/Rsh, and a larger one loses digits in Z to S.
+    # In 50 ohms a series R has S11 = S22 = R/(R + 100), S21 = S12 = 100/(R + 100), and
+    # K = 1 for any R: with r = R/50, Delta = (r - 2)/(r + 2) and
+    # 1 - 2 S11^2 + Delta^2 = 8/(r + 2)^2 = 2 S21^2.
+    rsh = 1e9
+    z = np.array([[[r + rsh, rsh], [rsh, rsh]]], dtype=complex)
+    s = ac.network([915e6], z).s[0]
+    assert s[0, 0].real == pytest.approx(r / (r + 100), abs=1e-6)
+    assert s[1, 1].real == pytest.approx(r / (r + 100), abs=1e-6)
+    assert s[1, 0].real == pytest.approx(100 / (r + 100), abs=1e-6)
+    assert s[0, 1].real == pytest.approx(100 / (r + 100), abs=1e-6)
+    assert ac.rollett_k([915e6], z)[0] == pytest.approx(1.0, abs=1e-6)
+
+
+def test_l_network():
+    # Series 50 ohms, then 100 ohms shunt at port 2. By hand, in 50 ohms:
+    # Zin1 = 50 + 100 || 50 = 83.33, S11 = 33.33/133.33 = 0.25;
+    # Zin2 = 100 || (50 + 50) = 50, S22 = 0;
+    # V2 = E (100 || 50)/(50 + 50 + 100 || 50) = E/4, S21 = 2 V2/E = 0.5 = S12;
+    # Delta = -0.25, K = (1 - 0.0625 - 0 + 0.0625)/(2 x 0.25) = 2.
+    z = np.array([[[150, 100], [100, 100]]], dtype=complex)
+    s = ac.network([915e6], z).s[0]
+    assert np.allclose(s, [[0.25, 0.5], [0.5, 0.0]], atol=1e-12)
+    assert ac.rollett_k([915e6], z)[0] == pytest.approx(2.0, rel=1e-12)
+    # Gain into the open port 2: 2 Z21/(Z11 + 50) = 200/200 = 0 dB; S11 with port 2 open
+    # sees Zin = Z11 = 150: (150 - 50)/(150 + 50) = 0.5.
+    assert ac.gain_db(150, 100) == pytest.approx(0.0, abs=1e-12)
+    assert ac.s11_in(150) == pytest.approx(0.5)
+
+
+@pytest.mark.parametrize("vals,pick,want", [
+    ([3.0, 2.0, 1.0], "max", 0), ([1.0, 2.0, 3.0], "max", 2), ([1.0, 5.0, 2.0], "max", 1),
+    ([1.0, 2.0, 3.0], "min", 0), ([3.0, 2.0, 1.0], "min", 2), ([3.0, 0.5, 2.0], "min", 1),
+])
+def test_worst_both_orders(vals, pick, want):
+    assert ac.worst(vals, pick) == want
+
+
+def test_zero_crossing_series_rlc():
+    # Series 22 nH and 1.5 pF: Im Z = 0 at 1/(2 pi sqrt(LC)) = 876.119 MHz, and one
+    # crossing only; a linear sweep at 1 MHz steps places it within 0.01 MHz.
+    f = np.arange(500e6, 2000e6 + 1, 1e6)
+    w = 2 * np.pi * f
+    z11 = 50 + 1j * (w * 22e-9 - 1 / (w * 1.5e-12))
+    assert ac.f_in(f, z11) / 1e6 == pytest.approx(876.119, abs=0.01)
+
+
+# ---- the RC two-port read open and with 50 ohms on its output ----
+
+def test_rc_open_against_loaded(ngspice, tmp_path):
+    # Series 100 ohms, then 1 pF to ground; at 915 MHz Zc = -j173.94 ohms. By hand:
+    # open output:   2 Zc/(100 + Zc + 50)                   -> 1.5146,  +3.606 dB
+    # 50-ohm output: Zc || 50 = 46.18 - j13.28 ohms,
+    #                2 (Zc || 50)/(100 + Zc || 50 + 50)     -> 0.4888,  -6.218 dB
+    # A 50-ohm port on the output reads the gain 9.8 dB low.
+    ngspice("rc_twoport.sp", tmp_path / "open")
+    f, z = ac.read_z(tmp_path / "open" / "zband.raw")
+    i = ac.index_at(f, 915e6, "test")
+    assert ac.gain_db(z[i, 0, 0], z[i, 1, 0]) == pytest.approx(3.606, abs=0.005)
+
+    ngspice("rc_twoport.sp", tmp_path / "loaded",
+            edits=[("c1 out 0 1p", "c1 out 0 1p\nrl out 0 50")])
+    f, z = ac.read_z(tmp_path / "loaded" / "zband.raw")
+    assert ac.gain_db(z[i, 0, 0], z[i, 1, 0]) == pytest.approx(-6.218, abs=0.005)
+
+
+# ---- the whole measurement from a deck, through the command line ----
+
+def test_series_rlc_from_ngspice(ngspice, run_rf, tmp_path):
+    # rlc_twoport.sp: series 22 nH, 1.5 pF, 10 ohms to OUT, 40 ohms to ground.
+    # At 915 MHz X = wL - 1/(wC) = 126.48 - 115.96 = 10.52 ohms, Z11 = 50 + j10.52:
+    #   gain = |2 x 40/(100 + j10.52)| = 0.7956 -> -1.986 dB
+    #   worst S11 at 928 MHz, X = 14.92 ohms: |j14.92/(100 + j14.92)| -> -17.20 dB
+    #   f_in = 876.119 MHz (a log sweep of 100 points a decade, linearly interpolated,
+    #   reads it within 0.1 MHz)
+    ngspice("rlc_twoport.sp", tmp_path)
+    rc, figs, out, err = run_rf("ac", tmp_path)
+    assert rc == 0, err
+    assert figs["gain_db"] == pytest.approx(-1.986, abs=0.002)
+    assert figs["s11_max_db"] == pytest.approx(-17.20, abs=0.01)
+    assert figs["f_in_mhz"] == pytest.approx(876.119, abs=0.1)
+    f, z = ac.read_z(tmp_path / "zlog.raw")
+    assert figs["k_min"] == pytest.approx(min(oracle_k(zz) for zz in z), rel=1e-4)
+    assert "S11 at 902 MHz" in out and "S11 at 928 MHz" in out and "k_min at" in out
+
+
+@pytest.mark.parametrize("where", ["first", "middle", "last"])
+def test_worst_s11_in_band(write_raw, run_rf, tmp_path, where):
+    # One in-band sample carries 80 ohms in Z11 instead of 50: it is the worst, wherever
+    # it sits, and S11 there is |(30 + jX)/(130 + jX)|.
+    i = {"first": 0, "middle": 13, "last": 26}[where]
+    zb = lc_z(F_BAND)
+    zb[i, 0, 0] += 30
+    write_z(write_raw, tmp_path / "zband.raw", F_BAND, zb)
+    write_z(write_raw, tmp_path / "zlog.raw", F_LOG, lc_z(F_LOG))
+    rc, figs, out, err = run_rf("ac", tmp_path)
+    assert rc == 0, err
+    want = 20 * np.log10(abs((zb[i, 0, 0] - 50) / (zb[i, 0, 0] + 50)))
+    assert figs["s11_max_db"] == pytest.approx(want, abs=1e-3)
+    assert f"worst S11 in band at {F_BAND[i] / 1e6:.0f} MHz" in out
+    assert figs["f_in_mhz"] == pytest.approx(915.0, abs=0.05)
+
+
+@pytest.mark.parametrize("where", ["log_first", "band_middle", "log_last"])
+def test_smallest_k(write_raw, run_rf, tmp_path, where):
+    # Z12 = 4 ohms everywhere but at one sample, where 30 ohms of feedback lowers K; the
+    # smallest K is that sample's, from either file, first, middle or last.
+    zl, zb = lc_z(F_LOG), lc_z(F_BAND)
+    f_at = {"log_first": F_LOG[0], "band_middle": F_BAND[13], "log_last": F_LOG[-1]}[where]
+    z = zb[13] if where == "band_middle" else zl[0 if where == "log_first" else -1]
+    z[0, 1] = 30
+    write_z(write_raw, tmp_path / "zband.raw", F_BAND, zb)
+    write_z(write_raw, tmp_path / "zlog.raw", F_LOG, zl)
+    k_all = [oracle_k(x) for x in np.concatenate([zl, zb])]
+    assert min(k_all) == pytest.approx(oracle_k(z))        # the case is built so
+    rc, figs, out, err = run_rf("ac", tmp_path)
+    assert rc == 0, err
+    assert figs["k_min"] == pytest.approx(oracle_k(z), rel=1e-6)
+    assert f"k_min at {f_at / 1e6:.2f} MHz" in out
+
+
+# ---- what must fail ----
+
+def _good(write_raw, d):
+    write_z(write_raw, d / "zband.raw", F_BAND, lc_z(F_BAND))
+    write_z(write_raw, d / "zlog.raw", F_LOG, lc_z(F_LOG))
+
+
+@pytest.mark.parametrize("case,match", [
+    ("no915", "no sample at 915 MHz"),
+    ("no928", "no sample at 928 MHz"),
+    ("short_log", "not all of 10 MHz to 6 GHz"),
+    ("no_resonance", "does not cross zero"),
+    ("missing", "missing"),
+    ("nan", "not finite"),
+    ("truncated", "truncated"),
+])
+def test_ac_fails(write_raw, run_rf, tmp_path, case, match):
+    _good(write_raw, tmp_path)
+    if case == "no915":
+        f = np.arange(902e6, 928e6 + 1, 2e6)        # 902, 904, ... 928: no 915
+        write_z(write_raw, tmp_path / "zband.raw", f, lc_z(f))
+    elif case == "no928":
+        f = np.arange(902e6, 927e6 + 1, 1e6)
+        write_z(write_raw, tmp_path / "zband.raw", f, lc_z(f))
+    elif case == "short_log":
+        f = np.geomspace(10e6, 5e9, 270)
+        write_z(write_raw, tmp_path / "zlog.raw", f, lc_z(f))
+    elif case == "no_resonance":
+        for name, f in (("zband.raw", F_BAND), ("zlog.raw", F_LOG)):
+            z = lc_z(f)
+            z[:, 0, 0] = 150 + 1 / (1j * 2 * np.pi * f * 1e-12)     # series R and C only
+            write_z(write_raw, tmp_path / name, f, z)
+    elif case == "missing":
+        (tmp_path / "zlog.raw").unlink()
+    elif case == "nan":
+        p = tmp_path / "zlog.raw"
+        lines = p.read_text().splitlines()
+        k = next(i for i, ln in enumerate(lines) if ln.startswith(" 100\t")) + 2
+        lines[k] = "\tnan,0.0"
+        p.write_text("\n".join(lines) + "\n")
+    elif case == "truncated":
+        p = tmp_path / "zband.raw"
+        text = p.read_text()
+        p.write_text(text[:len(text) * 2 // 3])
+    rc, figs, out, err = run_rf("ac", tmp_path)
+    assert rc != 0 and not figs
+    assert match in err
+
+
+def test_no_run_folder(run_rf, write_raw, tmp_path):
+    rc, figs, out, err = run_rf("ac", None)
+    assert rc != 0 and not figs and "SIGNOFF_DIR" in err
+    _good(write_raw, tmp_path)
+    rc, figs, out, err = run_rf("ac", None, env={"SIGNOFF_DIR": str(tmp_path)})
+    assert rc == 0 and set(figs) == {"gain_db", "s11_max_db", "k_min", "f_in_mhz"}

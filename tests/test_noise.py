@@ -1,0 +1,118 @@
+"""rf.noise: noise figure from ngspice .noise, checked on a matched pad."""
+
+import numpy as np
+import pytest
+
+from rf import noise, raw
+
+LOSS_DB = 6.0                       # pad_noise.sp
+NOISY_LOAD = ("rload out 0 50 noisy=0", "rload out 0 50")
+SQRNOISE = ("set filetype=ascii", "set filetype=ascii\nset sqrnoise")
+
+
+def test_pad_nf_equals_loss(ngspice, run_rf, tmp_path):
+    # A matched attenuator at 290 K has F = L: 6 dB.
+    ngspice("pad_noise.sp", tmp_path)
+    rc, figs, out, err = run_rf("noise", tmp_path)
+    assert rc == 0, err
+    assert figs["nf_db"] == pytest.approx(LOSS_DB, abs=0.05)
+    # The printed parts add up to F - 1 = L - 1 = 2.981; the series arm and the output shunt
+    # carry the most.
+    shares = {ln.split()[2]: float(ln.split()[3]) for ln in out.splitlines()
+              if ln.startswith("# contribution")}
+    assert set(shares) == {"rser", "rsh1", "rsh2"}
+    assert sum(shares.values()) == pytest.approx(10 ** (LOSS_DB / 10) - 1, abs=2e-3)
+    assert shares["rsh1"] < shares["rsh2"] and shares["rsh1"] < shares["rser"]
+
+
+def test_pad_with_noisy_load(ngspice, tmp_path):
+    # With the 50-ohm load at 290 K as well, the output node gets as much noise again
+    # (the pad and source, seen from the output, are 50 ohms at 290 K too): F = 2L, 9.01 dB.
+    ngspice("pad_noise.sp", tmp_path, edits=[NOISY_LOAD])
+    res = noise.measure(tmp_path)
+    assert res.figures["nf_db"] == pytest.approx(10 * np.log10(2 * 10 ** (LOSS_DB / 10)),
+                                                 abs=0.05)
+
+
+def test_noise1_units(ngspice, tmp_path):
+    # What ngspice 45 writes: V/sqrt(Hz) by default, the device parts adding in power;
+    # V^2/Hz under `set sqrnoise`, typed voltage^2-density. Both give the same figure.
+    ngspice("pad_noise.sp", tmp_path / "a")
+    ngspice("pad_noise.sp", tmp_path / "b", edits=[SQRNOISE])
+    (pa,) = raw.read(tmp_path / "a" / "noise.raw")
+    (pb,) = raw.read(tmp_path / "b" / "noise.raw")
+    devs = ["onoise_rser", "onoise_rsh1", "onoise_rsh2"]
+    assert noise.device_vectors(pa.names) == devs
+    tot = pa.real("onoise_spectrum")[0]
+    amp = np.array([pa.real(d)[0] for d in devs])
+    assert pa.type_of("onoise_spectrum") == "voltage-density"
+    assert np.sum(amp ** 2) == pytest.approx(tot ** 2, rel=1e-9)
+    assert abs(np.sum(amp) - tot) > 0.3 * tot
+    assert pb.type_of("onoise_spectrum") == "voltage^2-density"
+    assert pb.real("onoise_spectrum")[0] == pytest.approx(tot ** 2, rel=1e-9)
+    fa = noise.measure(tmp_path / "a").figures["nf_db"]
+    fb = noise.measure(tmp_path / "b").figures["nf_db"]
+    assert fa == pytest.approx(fb, abs=1e-6)
+
+
+def test_device_names_from_a_mosfet_stage(ngspice, tmp_path):
+    # Real BSIM4 and resistor names in a subcircuit; rl_b is a device, not a source of rl.
+    ngspice("cs_noise.sp", tmp_path)
+    (pl,) = raw.read(tmp_path / "noise.raw")
+    assert noise.device_vectors(pl.names) == ["onoise.m.x1.m1", "onoise_r.x1.rl",
+                                              "onoise_r.x1.rl_b"]
+    res = noise.measure(tmp_path)          # the parts add up, or this fails
+    assert any(n.startswith("contribution m.x1.m1 ") for n in res.notes)
+
+
+def test_device_names_by_rule():
+    names = ["frequency", "inoise_spectrum", "onoise_r.x.r", "onoise_r.x.r_thermal",
+             "onoise_r.x.r_1overf", "onoise_r.x.r_bias", "onoise_r.x.r_bias_thermal",
+             "onoise_r.x.r_bias_1overf", "onoise.m.xa.m1", "onoise.m.xa.m1.id",
+             "onoise.m.xa.m1.rg", "onoise_spectrum"]
+    assert noise.device_vectors(names) == ["onoise_r.x.r", "onoise_r.x.r_bias",
+                                           "onoise.m.xa.m1"]
+
+
+def _pad(ngspice, d):
+    ngspice("pad_noise.sp", d)
+    return d
+
+
+def _edit(path, old, new):
+    text = path.read_text()
+    assert old in text
+    path.write_text(text.replace(old, new, 1))
+
+
+@pytest.mark.parametrize("case,match", [
+    ("nan", "not finite"),
+    ("av_zero", "av is zero"),
+    ("no_av", "missing"),
+    ("no_total", "0 plots hold onoise_spectrum"),
+    ("wrong_units", "not as typed"),
+    ("truncated", "truncated"),
+])
+def test_noise_fails(ngspice, run_rf, tmp_path, case, match):
+    d = _pad(ngspice, tmp_path)
+    n, a = d / "noise.raw", d / "av.raw"
+    if case == "nan":
+        lines = n.read_text().splitlines()
+        lines[-2] = "\tnan"                        # onoise_spectrum, the last vector
+        n.write_text("\n".join(lines) + "\n")
+    elif case == "av_zero":
+        lines = a.read_text().splitlines()
+        lines[-2] = "\t0.000000000000000e+00,0.000000000000000e+00"
+        a.write_text("\n".join(lines) + "\n")
+    elif case == "no_av":
+        a.unlink()
+    elif case == "no_total":
+        _edit(n, "onoise_spectrum", "onoise_spectrux")
+    elif case == "wrong_units":
+        _edit(n, "onoise_spectrum\tvoltage-density", "onoise_spectrum\tvoltage^2-density")
+    elif case == "truncated":
+        text = n.read_text()
+        n.write_text(text[:len(text) - 30])
+    rc, figs, out, err = run_rf("noise", d)
+    assert rc != 0 and not figs
+    assert match in err

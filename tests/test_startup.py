@@ -1,0 +1,98 @@
+"""rf.startup: t90 of the input device's current after a supply ramp, and its refusals."""
+
+import numpy as np
+import pytest
+
+US = 1e-6
+
+
+def grid(t_end=20 * US, seed=2):
+    """Non-uniform time points from 0, steps of 5 to 20 ns."""
+    rng = np.random.default_rng(seed)
+    t = np.concatenate([[0], np.cumsum(rng.uniform(5e-9, 20e-9, int(t_end / 5e-9)))])
+    t = t[t < t_end]
+    return np.append(t, t_end)
+
+
+def write_startup(write_raw, d, t, id1, istart, iref):
+    write_raw(d / "startup.raw", [dict(plotname="Transient Analysis", vectors=[
+        ("time", "time", t), ("id1", "notype", id1), ("i(istart)", "current", istart),
+        ("i(iref)", "current", iref)])])
+
+
+def ramp_case(t, i_final=1e-3, istart_final=0.0):
+    """M1 off until 2 us, then 1 mA (1 - exp(-(t - 2 us)/1 us)); t90 = 2 + ln 10 = 4.3026 us.
+    The start-up branch pulses 5 uA and lets go to istart_final; IREF settles at 20 uA."""
+    on = np.clip(t - 2 * US, 0, None)
+    id1 = i_final * (1 - np.exp(-on / US))
+    iref = 20e-6 * (1 - np.exp(-on / (0.5 * US)))
+    istart = istart_final + (5e-6 - istart_final) * np.exp(-np.clip(t - US, 0, None) / (0.3 * US)) \
+        * (t > 0.5 * US)
+    return id1, istart, iref
+
+
+def test_good_ramp(write_raw, run_rf, tmp_path):
+    t = grid()
+    write_startup(write_raw, tmp_path, t, *ramp_case(t))
+    rc, figs, out, err = run_rf("startup", tmp_path)
+    assert rc == 0, err
+    assert figs["t90_us"] == pytest.approx(2 + np.log(10), abs=0.005)
+    assert "final id1 1.0000 mA" in out
+
+
+def test_overshoot_takes_the_last_crossing(write_raw, run_rf, tmp_path):
+    # Up through 0.9 mA at 2.75 us to 1.2 mA, down to 0.8 mA at 5 us, up again through
+    # 0.9 mA at 6 us, settling at 1.0 mA from 7 us: t90 is 6 us, not 2.75.
+    t = np.unique(np.concatenate([grid(), [2 * US, 3 * US, 5 * US, 7 * US]]))
+    id1 = np.interp(t, [0, 2 * US, 3 * US, 5 * US, 7 * US, 20 * US],
+                    [0, 0, 1.2e-3, 0.8e-3, 1.0e-3, 1.0e-3])
+    _, istart, iref = ramp_case(t)
+    write_startup(write_raw, tmp_path, t, id1, istart, iref)
+    rc, figs, out, err = run_rf("startup", tmp_path)
+    assert rc == 0, err
+    assert figs["t90_us"] == pytest.approx(6.0, abs=1e-6)
+
+
+@pytest.mark.parametrize("args,env,ok", [
+    ((), {}, True),                                    # design 1 mA, final 1 mA
+    (("--id-design", "2.5e-3"), {}, False),            # final 1 mA under half of 2.5 mA
+    ((), {"ID_DESIGN": "2.5e-3"}, False),
+    (("--id-design", "1.8e-3"), {"ID_DESIGN": "2.5e-3"}, True),   # the argument wins
+])
+def test_design_current(write_raw, run_rf, tmp_path, args, env, ok):
+    t = grid()
+    write_startup(write_raw, tmp_path, t, *ramp_case(t))
+    rc, figs, out, err = run_rf("startup", tmp_path, *args, env=env)
+    assert (rc == 0) == ok, err
+    if not ok:
+        assert "did not start" in err
+
+
+@pytest.mark.parametrize("case,match", [
+    ("never_starts", "the bias did not start"),
+    ("startup_on", "start-up branch still carries"),
+    ("not_settled", "not settled"),
+    ("missing", "missing"),
+    ("nan", "not finite"),
+])
+def test_startup_fails(write_raw, run_rf, tmp_path, case, match):
+    t = grid()
+    if case == "never_starts":
+        id1, istart, iref = 1e-9 * np.ones_like(t), 5e-6 * np.ones_like(t), 0 * t
+    elif case == "startup_on":
+        id1, istart, iref = ramp_case(t, istart_final=1e-6)      # 5 % of IREF
+    else:
+        id1, istart, iref = ramp_case(t)
+    if case == "not_settled":
+        id1 = id1 * (1 + 0.03 * np.sin(2 * np.pi * t / (0.7 * US)))
+    write_startup(write_raw, tmp_path, t, id1, istart, iref)
+    p = tmp_path / "startup.raw"
+    if case == "missing":
+        p.unlink()
+    elif case == "nan":
+        lines = p.read_text().splitlines()
+        lines[-4] = "\tnan"
+        p.write_text("\n".join(lines) + "\n")
+    rc, figs, out, err = run_rf("startup", tmp_path)
+    assert rc != 0 and not figs
+    assert match in err
