@@ -18,7 +18,8 @@ def test_pad_nf_equals_loss(ngspice, run_rf, tmp_path):
     assert figs["nf_db"] == pytest.approx(LOSS_DB, abs=0.05)
     # The printed parts add up to F - 1 = L - 1 = 2.981; the series arm and the output shunt
     # carry the most.
-    shares = {ln.split()[2]: float(ln.split()[3]) for ln in out.splitlines()
+    # each line reads "# contribution NAME adds VALUE to F-1"
+    shares = {ln.split()[2]: float(ln.split()[4]) for ln in out.splitlines()
               if ln.startswith("# contribution")}
     assert set(shares) == {"rser", "rsh1", "rsh2"}
     assert sum(shares.values()) == pytest.approx(10 ** (LOSS_DB / 10) - 1, abs=2e-3)
