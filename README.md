@@ -43,6 +43,7 @@ The leaf netlists are built by `make netlists` (xschem in batch) into `build/net
 From the sign-off run `signoff run signoff/saulna.toml` of 2026-12-23 (every bench at the five
 locked corners, the mismatch run of 30 fixed seeds at tt), on the **schematic**: the leaves as
 xschem transistors with estimated wire loads, no layout extracted yet. Trim at mid code 100.
+The clean-clone CI run of the same day gave the same figures.
 No figure here comes from the model (it is not built yet) or from an extracted layout.
 
 | row (limit) | tt | ss_cold | ss_hot | ff_cold | ff_hot | source |
@@ -99,4 +100,6 @@ write and print the figures; `tests/` covers them, with the inputs they write in
 ## CI
 
 `.ci/run` installs what the project uses, runs `make test` and prints `signoff/pending`.
-CI_TIME_PLACEHOLDER
+On this 8-core machine a run on a clean clone of main, with an empty HOME, took 153 s
+(2026-12-23), well under the 30 minutes that CI aims at; it ended SIGNOFF OPEN with the rows
+of `signoff/pending` open and the planted fault caught.
