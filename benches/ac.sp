@@ -23,6 +23,7 @@ Rdc rfin 0 1T
 .control
 set num_threads=1
 set filetype=ascii
+save v(rfin) v(out)
 op
 alter i1 acmag=1
 alter i2 acmag=0

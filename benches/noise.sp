@@ -21,6 +21,8 @@ set filetype=ascii
 noise v(out) vs lin 1 915e6 915e6 1
 setplot noise1
 write noise.raw all
+* (a save before .noise stops it in ngspice 45: only the AC run saves just OUT)
+save v(out)
 ac lin 1 915e6 915e6
 let av = v(out)
 write av.raw av

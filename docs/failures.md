@@ -74,3 +74,9 @@ Each failure met while designing, with its cause and its fix. Figures are from t
   at the ss corner.
 - Cause: that size falls in a bin of the kit's model whose parameters go out of range at ss.
 - Fix: three W = 0.42, L = 8 devices in series.
+
+## A save before .noise stopped the noise run
+- Seen: with `save v(out)` ahead of the `noise` line, ngspice 45 aborted the noise analysis
+  ("no data saved for Noise analysis"), and the noise bench printed no figure (noise bench, tt).
+- Cause: the save list also governs what .noise may keep, and OUT's voltage is not a noise vector.
+- Fix: the noise bench saves nothing before .noise and saves only OUT for its AC run of Av.
