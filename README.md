@@ -100,6 +100,6 @@ write and print the figures; `tests/` covers them, with the inputs they write in
 ## CI
 
 `.ci/run` installs what the project uses, runs `make test` and prints `signoff/pending`.
-On this 8-core machine a run on a clean clone of main, with an empty HOME, took 153 s
+On this 8-core machine a run on a clean clone of main, with an empty HOME, took 160 s
 (2026-12-23), well under the 30 minutes that CI aims at; it ended SIGNOFF OPEN with the rows
 of `signoff/pending` open and the planted fault caught.
