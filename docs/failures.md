@@ -78,5 +78,6 @@ Each failure met while designing, with its cause and its fix. Figures are from t
 ## A save before .noise stopped the noise run
 - Seen: with `save v(out)` ahead of the `noise` line, ngspice 45 aborted the noise analysis
   ("no data saved for Noise analysis"), and the noise bench printed no figure (noise bench, tt).
-- Cause: the save list also governs what .noise may keep, and OUT's voltage is not a noise vector.
+- Cause: ngspice 45 applies a save list in force to the noise analysis too, which then had no
+  data to keep (its own message); the rule behind it was not studied further.
 - Fix: the noise bench saves nothing before .noise and saves only OUT for its AC run of Av.
