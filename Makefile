@@ -3,6 +3,10 @@
 #   make typical    the whole amplifier at the typical corner, every bench, and its table
 #   make test       the rf/ tests, then the sign-off run (only SIGNOFF PASS is signed off)
 #   make signoff    the sign-off run alone
+#   make package-sweep  the ac bench at tt over the bond wires (1-3 nH VDD, 0.2-1 nH VSS),
+#                   written to docs/package.md; outside CI
+#   make crossings  outside CI: the blocks' shortest benches at the crossings of the ranges,
+#                   recorded in docs/crossings.md
 
 PDK_ROOT ?= /opt/pdk
 PYTHON   ?= python3
@@ -17,7 +21,7 @@ PORTS_lna_bias := VDD VSS IREF BTRIM2 BTRIM1 BTRIM0
 PORTS_lna_load := OUT VDD VSS
 CONFIG   := signoff/saulna.toml
 
-.PHONY: all netlists typical test pytest signoff clean
+.PHONY: all netlists typical test pytest signoff package-sweep clean
 
 all: netlists
 
@@ -48,5 +52,47 @@ signoff: netlists
 
 test: netlists pytest signoff
 
+# Not part of CI: a record of Rollett K and gain against the package's bond wires.
+package-sweep: netlists
+	$(PYTHON) -m rf.package_sweep
+
 clean:
 	rm -rf build
+
+# The crossings of the specification's ranges, outside CI: each block's shortest bench at the
+# five locked corners and at the crossings that sweeps/crossings.toml adds, one signoff run a
+# corner (each row judged at that corner alone), two simulations at once. A corner whose run
+# fails is recorded and the others still run; sweeps/crossings.py then writes the record
+# docs/crossings.md, and fails when a figure is missing or a binding row is not met.
+XCONFIG := sweeps/crossings.toml
+XRUNS   := build/crossings
+
+.PHONY: crossings
+crossings: netlists
+	@rm -rf $(XRUNS) && mkdir -p $(XRUNS)
+	@$(PYTHON) sweeps/crossings.py plan $(XCONFIG) --runs $(XRUNS) > $(XRUNS)/plan
+	@start=$$(date +%s); \
+	while read -r c cmd; do \
+	  echo "$$cmd"; $$cmd < /dev/null > $(XRUNS)/$$c.log 2>&1; echo $$? > $(XRUNS)/$$c.rc; \
+	  grep -v '^row ' $(XRUNS)/$$c.log; \
+	done < $(XRUNS)/plan; \
+	$(PYTHON) sweeps/crossings.py doc $(XCONFIG) --runs $(XRUNS) --out docs/crossings.md \
+	  --made-by "make crossings" --seconds $$(( $$(date +%s) - start ))
+
+# The drawn core: layout/lna_core.tcl draws lna_core in Magic (in batch, with the kit's device
+# generators) and writes build/layout/lna_core.gds; Magic exits 0 even when the script stops on
+# an error, so the log is read and the GDS must be new. layout/png.py draws docs/lna_core.png.
+MAGICRC    := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+PYTHON_EXE ?= /opt/eda/bin/python
+
+.PHONY: layout layout-png
+layout: build/layout/lna_core.gds
+
+build/layout/lna_core.gds: layout/lna_core.tcl
+	@rm -f $@ && mkdir -p build
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/lna_core.tcl < /dev/null > build/layout.log 2>&1
+	@if grep -q '^Error' build/layout.log || [ ! -s $@ ]; then tail -20 build/layout.log; rm -f $@; \
+	  echo "layout of lna_core not written: see build/layout.log"; exit 1; fi
+
+layout-png: build/layout/lna_core.gds
+	$(PYTHON_EXE) layout/png.py build/layout/lna_core.gds docs/lna_core.png

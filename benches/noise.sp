@@ -3,28 +3,29 @@
 * noiseless here and rf.noise adds its noise at exactly 290 K, 4 k 290 Rs |Av|^2 at the output:
 * in ngspice an instance temp= on a resistor did not set its temperature absolutely.
 * Av is taken from the source EMF (ac 1) to OUT in a separate AC run at the same frequency.
+* The IP sits on the chip's VDD and VSS (vddc, vssc), fed through the package of the board
+* (spice/board.spice) from a DC supply on the board. The output is the mixer's gate voltage,
+* OUT against the chip's VSS, as in the ac bench.
 .include spice/saulna.spice
 .include spice/board.spice
-Vdd vdd 0 {vdd}
-* trim bits at mid code 100
-Vb2 b2 0 {vdd}
-Vb1 b1 0 0
-Vb0 b0 0 0
-xdut vdd 0 rfg src out b2 b1 b0 saulna
-xboard rfin rfg src out vdd 0 board
-Cmix out 0 0.3p
+Vdd vsup 0 {vdd}
+* trim bits at mid code 100: BTRIM2 tied to the chip's VDD, the others to its VSS
+xdut vddc vssc rfg src out vddc vssc vssc saulna
+xboard rfin rfg src out vddc vssc vsup board
+* the mixer: 0.3 pF of gate capacitance, to the chip's VSS
+Cmix out vssc 0.3p
 Vs emf 0 dc 0 ac 1
 Rs emf rfin 50 noisy=0
 .control
 set num_threads=1
 set filetype=ascii
-noise v(out) vs lin 1 915e6 915e6 1
+noise v(out,vssc) vs lin 1 915e6 915e6 1
 setplot noise1
 write noise.raw all
-* (a save before .noise stops it in ngspice 45: only the AC run saves just OUT)
-save v(out)
+* (a save before .noise stops it in ngspice 45: only the AC run saves just OUT and the chip's VSS)
+save v(out) v(vssc)
 ac lin 1 915e6 915e6
-let av = v(out)
+let av = v(out) - v(vssc)
 write av.raw av
 .endc
 .end

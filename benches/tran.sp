@@ -5,23 +5,23 @@
 * the source EMF. A bias that never starts gives no gain here.
 .include spice/saulna.spice
 .include spice/board.spice
-* supply: 10 us ramp, 0.5 ohm and 2 nH of source impedance, 100 nF of board decoupling
+* supply: a 10 us ramp into the board (spice/board.spice), whose 0.5 ohm, board decoupling and
+* bond wires feed the chip's VDD and VSS (vddc, vssc), on which the IP sits. The output is the
+* mixer's gate voltage, OUT against the chip's VSS, as in the ac bench.
 Vsup vsup 0 pwl(0 0 10u {vdd})
-Rsup vsup vsl 0.5
-Lsup vsl vdd 2n
-Cbrd vdd 0 100n
-* trim bits at mid code 100, BTRIM2 tied to the supply
-xdut vdd 0 rfg src out vdd 0 0 saulna
-xboard rfin rfg src out vdd 0 board
-Cmix out 0 0.3p
+* trim bits at mid code 100: BTRIM2 tied to the chip's VDD, the others to its VSS
+xdut vddc vssc rfg src out vddc vssc vssc saulna
+xboard rfin rfg src out vddc vssc vsup board
+* the mixer: 0.3 pF of gate capacitance, to the chip's VSS
+Cmix out vssc 0.3p
 Vs emf 0 dc 0 sin(0 2m 915e6 15u)
 Rs emf rfin 50
 .control
 set num_threads=1
 set filetype=ascii
-save v(out) v(emf)
+save v(out) v(vssc) v(emf)
 tran 20p 15.1u 15.03u
-let vout = v(out)
+let vout = v(out) - v(vssc)
 let vemf = v(emf)
 write tran.raw vout vemf
 .endc

@@ -12,7 +12,7 @@ C {devices/ipin.sym} -1500 -1280 0 0 {name=p4 lab=BTRIM2}
 C {devices/ipin.sym} -1500 -1240 0 0 {name=p5 lab=BTRIM1}
 C {devices/ipin.sym} -1500 -1200 0 0 {name=p6 lab=BTRIM0}
 T {lna_bias: beta-multiplier constant-gm current reference for saulna (typed out by cells/lna_bias_gen.py: edit that, not this file)} -1000 -1800 0 0 0.4 0.4 {}
-T {IREF*Rs = VGS(MN1) - VGS(MN2), so gm(MN1) * Rs is about constant and the core's gm follows 1/R of res_high_po, the kind of its load resistor. MPO sources IREF, about 20 uA at typical, mid code.} -1000 -1750 0 0 0.25 0.25 {}
+T {IREF*Rs = VGS(MN1) - VGS(MN2), so gm(MN1) * Rs is about constant and the core's gm follows 1/R of res_high_po, the kind of its load resistor. MPO sources IREF, three times the reference: about 60 uA at typical, mid code.} -1000 -1750 0 0 0.25 0.25 {}
 T {BTRIM[2:0] add 4, 2, 1 units of conductance to the 16 of the fixed part of Rs: code 0 about -22%, code 4 nominal, code 7 about +18% of IREF. Start-up: su is pulled up while nbias is low; MSU then pulls pbias down.} -1000 -1715 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} -1000 -1300 0 0 {name=MSP1
 L=8
@@ -229,8 +229,8 @@ C {devices/lab_pin.sym} 140 -1140 0 1 {name=l40 sig_type=std_logic lab=VDD}
 T {copy of MP2: feeds the diode MN1} 190 -1170 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 100 -980 0 0 {name=MPO
 L=2
-W=80
-nf=4
+W=240
+nf=12
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -249,7 +249,7 @@ N 80 -980 60 -980 {lab=pbias}
 C {devices/lab_pin.sym} 60 -980 0 0 {name=l43 sig_type=std_logic lab=pbias}
 N 120 -980 140 -980 {lab=VDD}
 C {devices/lab_pin.sym} 140 -980 0 1 {name=l44 sig_type=std_logic lab=VDD}
-T {copy of MP2: sources IREF; within 2% up to VCAS = 1.40 V at 1.62 V, ss, -40 C} 190 -1010 0 0 0.2 0.2 {}
+T {KO = 3 copies of MP2: sources IREF = 3 x 20 uA into the core's 3 mirror fingers; MP2's density, so the same saturation voltage} 190 -1010 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 100 -820 0 0 {name=MN1
 L=1
 W=20

@@ -12,7 +12,8 @@ out = Path(sys.argv[1] if len(sys.argv) > 1 else ".")
 # Sizes.  Widths and lengths in um.
 WN, LN, NFN = 20, 1, 4          # MN1; MN2 is K = 4 copies
 K = 4
-WP, LP, NFP = 80, 2, 4          # MP1, MP2, MPO
+WP, LP, NFP = 80, 2, 4          # MP1, MP2; MPO is KO copies
+KO = 3                          # IREF = KO x the reference's 20 uA
 WSP, LSP = 0.42, 8              # start-up pull-up, three in series
 WSN, LSN = 4, 1                 # start-up release
 WSU, LSU = 1, 1                 # start-up injection
@@ -93,7 +94,7 @@ for i, (kind, lab) in enumerate(ports):
 
 text(-1000, -1800, "lna_bias: beta-multiplier constant-gm current reference for saulna (typed out by cells/lna_bias_gen.py: edit that, not this file)", 0.4)
 text(-1000, -1750, "IREF*Rs = VGS(MN1) - VGS(MN2), so gm(MN1) * Rs is about constant and the core's gm follows 1/R of res_high_po,"
-     " the kind of its load resistor. MPO sources IREF, about 20 uA at typical, mid code.", 0.25)
+     " the kind of its load resistor. MPO sources IREF, three times the reference: about 60 uA at typical, mid code.", 0.25)
 text(-1000, -1715, "BTRIM[2:0] add 4, 2, 1 units of conductance to the 16 of the fixed part of Rs: code 0 about -22%,"
      " code 4 nominal, code 7 about +18% of IREF. Start-up: su is pulled up while nbias is low; MSU then pulls pbias down.", 0.25)
 
@@ -127,8 +128,8 @@ mos("pfet", "MP2", *place("b"), "pbias", "pbias", "VDD", "VDD", WP, LP, NFP,
     "diode of the 1:1 PMOS mirror; L=2 for output resistance, W/L=40 for gm/ID about 12 at 20 uA (low saturation voltage)")
 mos("pfet", "MP1", *place("b"), "nbias", "pbias", "VDD", "VDD", WP, LP, NFP,
     "copy of MP2: feeds the diode MN1")
-mos("pfet", "MPO", *place("b"), "IREF", "pbias", "VDD", "VDD", WP, LP, NFP,
-    "copy of MP2: sources IREF; within 2% up to VCAS = 1.40 V at 1.62 V, ss, -40 C")
+mos("pfet", "MPO", *place("b"), "IREF", "pbias", "VDD", "VDD", WP * KO, LP, NFP * KO,
+    "KO = 3 copies of MP2: sources IREF = 3 x 20 uA into the core's 3 mirror fingers; MP2's density, so the same saturation voltage")
 mos("nfet", "MN1", *place("b"), "nbias", "nbias", "VSS", "VSS", WN, LN, NFN,
     "unit device: gm/ID about 17 at 20 uA, weak to moderate inversion; L=1 for output resistance")
 mos("nfet", "MN2", *place("b"), "pbias", "nbias", "rs", "VSS", WN * K, LN, NFN * K,

@@ -6,116 +6,324 @@ S {}
 E {}
 T {lna_core: input device M1, cascode M2, replica stack M4 on M3 that sets VCAS (M1's drain at M3's),
 Rbias from M3's gate to M1's gate, Cex from gate to SRC (never to IREF), decoupling of VCAS and VDD.
-Typical bias: IREF 20 uA into VCAS; M1 about 1.0 mA (mirror about 1:50).} 40 -960 0 0 0.3 0.3 {}
-T {M1: 50 fingers of 2 um at L = 0.15: gm/ID about 13 at 1 mA, Cgs about 70 fF,
-least noise at its current; gates contacted at both ends in the layout (Rg in the IP top).} 520 -420 0 0 0.2 0.2 {}
-T {M2: cascode, 10 fingers of 5 um: the same current density as M4, so VGS2 = VGS4
-and M1's drain sits at M3's drain.} 520 -680 0 0 0.2 0.2 {}
-T {M3: mirror reference, one 2.2 um finger at L = 0.15 like M1's fingers;
-width set so that M1 carries 1.0 mA from 20 uA at tt (the finger ends make the ratio differ from 50).} 40 -320 0 0 0.2 0.2 {}
-T {M4: replica cascode, 1 um: M2's density at IREF, its source sets M3's drain.} 40 -560 0 0 0.2 0.2 {}
-T {Rc: 22 kOhm; IREF x Rc (0.44 V) keeps M4 saturated and lifts VCAS above M3's gate,
-so the stack needs VGS3 + VGS4 - VT of headroom, not two VGS.} 40 -760 0 0 0.2 0.2 {}
-T {Rbias: 64 kOhm; Rbias x (Cdc + Ct) about 0.3 us, so the gate settles within the ramp;
-its noise is small against the 50-ohm source (gate node impedance about 300 ohms).} 740 -300 0 0 0.2 0.2 {}
-T {Cex: 13 x 13 um MIM (about 0.36 pF): sets the gate-to-source capacitance,
-so the tuning and Rin depend less on M1's own Cgs.} 740 -200 0 0 0.2 0.2 {}
-T {Cv: VCAS decoupling, 30 x 30 um (about 1.9 pF): the cascode gate is AC ground.} 40 -860 0 0 0.2 0.2 {}
-T {Cd: VDD decoupling, 40 x 40 um (about 3.3 pF).} 1000 -860 0 0 0.2 0.2 {}
-C {devices/iopin.sym} 60 -1040 0 0 {name=p1 lab=VDD}
-C {devices/iopin.sym} 60 -1010 0 0 {name=p2 lab=VSS}
-C {devices/iopin.sym} 200 -1040 0 0 {name=p3 lab=RFG}
-C {devices/iopin.sym} 200 -1010 0 0 {name=p4 lab=SRC}
-C {devices/iopin.sym} 340 -1040 0 0 {name=p5 lab=OUT}
-C {devices/iopin.sym} 340 -1010 0 0 {name=p6 lab=IREF}
-C {sky130_fd_pr/nfet_01v8.sym} 480 -400 0 0 {name=M1
+Typical bias: IREF 60 uA into VCAS; M1 about 1.0 mA (mirror 3 : 50 fingers).} 40 -1160 0 0 0.3 0.3 {}
+T {Row A, one continuous diffusion of 57 fingers of 2 um at L = 0.15, pitch 0.43 um (0.28 um contacted
+diffusion between gates, 0.29 um at the ends), left to right: DA1 | M1A (25) | DA2 | M3 (3) | DA3 | M1B (25) | DA4.
+M3's fingers share M1's width, length and stress, so the mirror ratio is the finger count, 50/3 (DR12, DR13).
+sa and sb of each group are its distances to the row's diffusion ends, sd the 0.28 um between fingers,
+as drawn (layout/lna_core.tcl); the extraction leaves them out, so the schematic carries them.} 40 -1060 0 0 0.2 0.2 {}
+T {Row B, one continuous diffusion of 21 fingers of 3 um, same pitch: DB1 | M2A (8) | DB2 | M4 | DB3 | M2B (8) | DB4.
+M4 sits at M2's current density (60 uA in 3 um, 1 mA in 48 um), so VGS4 = VGS2 and M1's drain sits at M3's.
+Dummies: gate at VSS, off; the end dummies have both diffusions on one net.} 40 -940 0 0 0.2 0.2 {}
+C {devices/iopin.sym} 60 -1240 0 0 {name=p1 lab=VDD}
+C {devices/iopin.sym} 60 -1210 0 0 {name=p2 lab=VSS}
+C {devices/iopin.sym} 200 -1240 0 0 {name=p3 lab=RFG}
+C {devices/iopin.sym} 200 -1210 0 0 {name=p4 lab=SRC}
+C {devices/iopin.sym} 340 -1240 0 0 {name=p5 lab=OUT}
+C {devices/iopin.sym} 340 -1210 0 0 {name=p6 lab=IREF}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 -400 0 0 {name=DA1
 L=0.15
-W=100
-nf=50
+W=2
+nf=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
+sa=0.29 sb=24.37 sd=0.28
 mult=1
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 500 -430 0 1 {name=l1 lab=D1}
-C {devices/lab_pin.sym} 460 -400 0 0 {name=l2 lab=RFG}
-C {devices/lab_pin.sym} 500 -370 0 1 {name=l3 lab=SRC}
-C {devices/lab_pin.sym} 500 -400 0 1 {name=l4 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 480 -660 0 0 {name=M2
+C {devices/lab_pin.sym} 1820 -430 0 1 {name=l1 lab=SRC}
+C {devices/lab_pin.sym} 1780 -400 0 0 {name=l2 lab=VSS}
+C {devices/lab_pin.sym} 1820 -370 0 1 {name=l3 lab=SRC}
+C {devices/lab_pin.sym} 1820 -400 0 1 {name=l4 lab=VSS}
+T {DA1: end dummy of row A, off, both sides SRC} 1860 -460 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 480 -400 0 0 {name=M1A
 L=0.15
 W=50
-nf=10
+nf=25
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
+sa=0.72 sb=13.62 sd=0.28
 mult=1
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 500 -690 0 1 {name=l5 lab=OUT}
-C {devices/lab_pin.sym} 460 -660 0 0 {name=l6 lab=IREF}
-C {devices/lab_pin.sym} 500 -630 0 1 {name=l7 lab=D1}
-C {devices/lab_pin.sym} 500 -660 0 1 {name=l8 lab=VSS}
+C {devices/lab_pin.sym} 500 -430 0 1 {name=l5 lab=D1}
+C {devices/lab_pin.sym} 460 -400 0 0 {name=l6 lab=RFG}
+C {devices/lab_pin.sym} 500 -370 0 1 {name=l7 lab=SRC}
+C {devices/lab_pin.sym} 500 -400 0 1 {name=l8 lab=VSS}
+T {M1A: 25 of M1's 50 fingers of 2 um, L = 0.15: gm/ID about 13 at 1 mA, least noise at its current; gates strapped at both ends} 540 -460 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2100 -400 0 0 {name=DA2
+L=0.15
+W=2
+nf=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=11.47 sb=13.19 sd=0.28
+mult=1
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2120 -430 0 1 {name=l9 lab=D1}
+C {devices/lab_pin.sym} 2080 -400 0 0 {name=l10 lab=VSS}
+C {devices/lab_pin.sym} 2120 -370 0 1 {name=l11 lab=VSS}
+C {devices/lab_pin.sym} 2120 -400 0 1 {name=l12 lab=VSS}
+T {DA2: separator dummy, off, between M1A's drain and M3's source} 2160 -460 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 160 -300 0 0 {name=M3
 L=0.15
-W=2.2
-nf=1
+W=6
+nf=3
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
+sa=11.9 sb=11.9 sd=0.28
 mult=1
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 180 -330 0 1 {name=l9 lab=P}
-C {devices/lab_pin.sym} 140 -300 0 0 {name=l10 lab=GY}
-C {devices/lab_pin.sym} 180 -270 0 1 {name=l11 lab=VSS}
-C {devices/lab_pin.sym} 180 -300 0 1 {name=l12 lab=VSS}
+C {devices/lab_pin.sym} 180 -330 0 1 {name=l13 lab=P}
+C {devices/lab_pin.sym} 140 -300 0 0 {name=l14 lab=GY}
+C {devices/lab_pin.sym} 180 -270 0 1 {name=l15 lab=VSS}
+C {devices/lab_pin.sym} 180 -300 0 1 {name=l16 lab=VSS}
+T {M3: mirror reference, 3 fingers of M1's 2 um in the middle of M1's row: 60 uA gives M1 50/3 x 60 uA = 1.0 mA} 220 -360 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2400 -400 0 0 {name=DA3
+L=0.15
+W=2
+nf=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=13.19 sb=11.47 sd=0.28
+mult=1
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2420 -430 0 1 {name=l17 lab=P}
+C {devices/lab_pin.sym} 2380 -400 0 0 {name=l18 lab=VSS}
+C {devices/lab_pin.sym} 2420 -370 0 1 {name=l19 lab=D1}
+C {devices/lab_pin.sym} 2420 -400 0 1 {name=l20 lab=VSS}
+T {DA3: separator dummy, off, between P and D1 (at the same voltage)} 2460 -460 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1100 -400 0 0 {name=M1B
+L=0.15
+W=50
+nf=25
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=13.62 sb=0.72 sd=0.28
+mult=1
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1120 -430 0 1 {name=l21 lab=D1}
+C {devices/lab_pin.sym} 1080 -400 0 0 {name=l22 lab=RFG}
+C {devices/lab_pin.sym} 1120 -370 0 1 {name=l23 lab=SRC}
+C {devices/lab_pin.sym} 1120 -400 0 1 {name=l24 lab=VSS}
+T {M1B: the other 25 fingers of M1, mirror image of M1A} 1160 -460 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2700 -400 0 0 {name=DA4
+L=0.15
+W=2
+nf=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=24.37 sb=0.29 sd=0.28
+mult=1
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2720 -430 0 1 {name=l25 lab=SRC}
+C {devices/lab_pin.sym} 2680 -400 0 0 {name=l26 lab=VSS}
+C {devices/lab_pin.sym} 2720 -370 0 1 {name=l27 lab=SRC}
+C {devices/lab_pin.sym} 2720 -400 0 1 {name=l28 lab=VSS}
+T {DA4: end dummy of row A, off, both sides SRC} 2760 -460 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 -660 0 0 {name=DB1
+L=0.15
+W=3
+nf=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0.29 sb=8.89 sd=0.28
+mult=1
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1820 -690 0 1 {name=l29 lab=D1}
+C {devices/lab_pin.sym} 1780 -660 0 0 {name=l30 lab=VSS}
+C {devices/lab_pin.sym} 1820 -630 0 1 {name=l31 lab=D1}
+C {devices/lab_pin.sym} 1820 -660 0 1 {name=l32 lab=VSS}
+T {DB1: end dummy of row B, off, both sides D1} 1860 -720 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 480 -660 0 0 {name=M2A
+L=0.15
+W=24
+nf=8
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0.72 sb=5.45 sd=0.28
+mult=1
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 500 -690 0 1 {name=l33 lab=OUT}
+C {devices/lab_pin.sym} 460 -660 0 0 {name=l34 lab=IREF}
+C {devices/lab_pin.sym} 500 -630 0 1 {name=l35 lab=D1}
+C {devices/lab_pin.sym} 500 -660 0 1 {name=l36 lab=VSS}
+T {M2A: 8 of the cascode's 16 fingers of 3 um: 1 mA in 48 um, 21 uA/um} 540 -720 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2100 -660 0 0 {name=DB2
+L=0.15
+W=3
+nf=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=4.16 sb=5.02 sd=0.28
+mult=1
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2120 -690 0 1 {name=l37 lab=D1}
+C {devices/lab_pin.sym} 2080 -660 0 0 {name=l38 lab=VSS}
+C {devices/lab_pin.sym} 2120 -630 0 1 {name=l39 lab=P}
+C {devices/lab_pin.sym} 2120 -660 0 1 {name=l40 lab=VSS}
+T {DB2: separator dummy, off, between D1 and P (at the same voltage)} 2160 -720 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 160 -540 0 0 {name=M4
 L=0.15
-W=1
+W=3
 nf=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
+sa=4.59 sb=4.59 sd=0.28
 mult=1
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 180 -570 0 1 {name=l13 lab=GY}
-C {devices/lab_pin.sym} 140 -540 0 0 {name=l14 lab=IREF}
-C {devices/lab_pin.sym} 180 -510 0 1 {name=l15 lab=P}
-C {devices/lab_pin.sym} 180 -540 0 1 {name=l16 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 160 -720 0 0 {name=Rc
+C {devices/lab_pin.sym} 180 -570 0 1 {name=l41 lab=GY}
+C {devices/lab_pin.sym} 140 -540 0 0 {name=l42 lab=IREF}
+C {devices/lab_pin.sym} 180 -510 0 1 {name=l43 lab=P}
+C {devices/lab_pin.sym} 180 -540 0 1 {name=l44 lab=VSS}
+T {M4: replica cascode, one finger of M2's 3 um in M2's row: 60 uA in 3 um, M2's density} 220 -600 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2400 -660 0 0 {name=DB3
+L=0.15
+W=3
+nf=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=5.02 sb=4.16 sd=0.28
+mult=1
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2420 -690 0 1 {name=l45 lab=GY}
+C {devices/lab_pin.sym} 2380 -660 0 0 {name=l46 lab=VSS}
+C {devices/lab_pin.sym} 2420 -630 0 1 {name=l47 lab=D1}
+C {devices/lab_pin.sym} 2420 -660 0 1 {name=l48 lab=VSS}
+T {DB3: separator dummy, off, between GY and D1} 2460 -720 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1100 -660 0 0 {name=M2B
+L=0.15
+W=24
+nf=8
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=5.45 sb=0.72 sd=0.28
+mult=1
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1120 -690 0 1 {name=l49 lab=OUT}
+C {devices/lab_pin.sym} 1080 -660 0 0 {name=l50 lab=IREF}
+C {devices/lab_pin.sym} 1120 -630 0 1 {name=l51 lab=D1}
+C {devices/lab_pin.sym} 1120 -660 0 1 {name=l52 lab=VSS}
+T {M2B: the other 8 fingers of M2, mirror image of M2A} 1160 -720 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2700 -660 0 0 {name=DB4
+L=0.15
+W=3
+nf=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=8.89 sb=0.29 sd=0.28
+mult=1
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2720 -690 0 1 {name=l53 lab=D1}
+C {devices/lab_pin.sym} 2680 -660 0 0 {name=l54 lab=VSS}
+C {devices/lab_pin.sym} 2720 -630 0 1 {name=l55 lab=D1}
+C {devices/lab_pin.sym} 2720 -660 0 1 {name=l56 lab=VSS}
+T {DB4: end dummy of row B, off, both sides D1} 2760 -720 0 0 0.15 0.15 {}
+T {Rc: 7.3 kOhm (res_high_po 0.69 x 15.5 um); IREF x Rc (0.44 V at 60 uA) keeps M4 saturated and lifts VCAS above M3's gate,
+so the stack needs VGS3 + IREF Rc of headroom, not two VGS.} 40 -860 0 0 0.2 0.2 {}
+T {Rbias: 64 kOhm; Rbias x (Cdc + Ct) about 0.3 us, so the gate settles within the ramp;
+its noise is small against the 50-ohm source (gate node impedance about 300 ohms).} 740 -200 0 0 0.2 0.2 {}
+T {Cex: 13 x 13 um MIM (about 0.36 pF): sets the gate-to-source capacitance,
+so the tuning and Rin depend less on M1's own Cgs.} 740 -100 0 0 0.2 0.2 {}
+T {Cv: VCAS decoupling, 30 x 30 um (about 1.9 pF): the cascode gate is AC ground.} 40 -1000 0 0 0.2 0.2 {}
+T {Damped VDD decoupling (DR11): Rdd in series with Mdc and Cdm, from VDD to VSS, about 34 pF and 3 ohms.
+The 2 nH VDD bond wire rang with an undamped 3.3 pF near 1.8 GHz (K -0.6): with 34 pF the loop of both wires
+(2.5 nH) resonates near 0.55 GHz, and about 3 ohms in series, a third of sqrt(2.5 nH / 34 pF) = 8.6 ohms, damps it
+while keeping the load's return short at 915 MHz; the gain stays within 0.7 dB of its value on ideal rails.} 1000 -1140 0 0 0.2 0.2 {}
+T {Rdd: metal-1 resistor, 3 x 60 um, 20 squares: 2.5 ohms at tt (1.7 to 3.9 over corners and temperature);
+the rest of the 3 ohms is Mdc's channel.} 900 -1040 0 0 0.15 0.15 {}
+T {Mdc: MOS capacitance, 24 x 12 fingers of 5 x 2 um (under Cdm), 23 pF; gate on DEC, inverted at any supply
+(within 0.6% from 1.62 to 1.98 V). L = 2 um keeps the channel resistance known and small: 1.47 kOhm a finger
+at tt, over 12 (contacted both sides) and 288 fingers 0.43 ohm in series (0.27 to 0.72 over corners),
+which the model (no NQS) leaves out and the sizing of Rdd counts.} 1120 -880 0 0 0.15 0.15 {}
+T {Cdm: 6 MIM units of 30 x 30 um (a plate at most 30 um a side, DR15) over Mdc, 10.9 pF.} 1400 -1040 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po.sym} 160 -800 0 0 {name=Rc
 W=0.69
-L=47
+L=15.5
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {devices/lab_pin.sym} 160 -750 0 1 {name=l17 lab=IREF}
-C {devices/lab_pin.sym} 160 -690 0 1 {name=l18 lab=GY}
-C {devices/lab_pin.sym} 140 -720 0 0 {name=l19 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 700 -300 0 0 {name=Rbias
+C {devices/lab_pin.sym} 160 -830 0 1 {name=l57 lab=IREF}
+C {devices/lab_pin.sym} 160 -770 0 1 {name=l58 lab=GY}
+C {devices/lab_pin.sym} 140 -800 0 0 {name=l59 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 700 -180 0 0 {name=Rbias
 W=0.35
 L=65
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {devices/lab_pin.sym} 700 -330 0 1 {name=l20 lab=GY}
-C {devices/lab_pin.sym} 700 -270 0 1 {name=l21 lab=RFG}
-C {devices/lab_pin.sym} 680 -300 0 0 {name=l22 lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 700 -180 0 0 {name=Cex model=cap_mim_m3_1 W=13 L=13 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 700 -210 0 1 {name=l23 lab=RFG}
-C {devices/lab_pin.sym} 700 -150 0 1 {name=l24 lab=SRC}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 160 -840 0 0 {name=Cv model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 160 -870 0 1 {name=l25 lab=IREF}
-C {devices/lab_pin.sym} 160 -810 0 1 {name=l26 lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 960 -840 0 0 {name=Cd model=cap_mim_m3_1 W=40 L=40 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 960 -870 0 1 {name=l27 lab=VDD}
-C {devices/lab_pin.sym} 960 -810 0 1 {name=l28 lab=VSS}
+C {devices/lab_pin.sym} 700 -210 0 1 {name=l60 lab=GY}
+C {devices/lab_pin.sym} 700 -150 0 1 {name=l61 lab=RFG}
+C {devices/lab_pin.sym} 680 -180 0 0 {name=l62 lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 700 -60 0 0 {name=Cex model=cap_mim_m3_1 W=13 L=13 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 700 -90 0 1 {name=l63 lab=RFG}
+C {devices/lab_pin.sym} 700 -30 0 1 {name=l64 lab=SRC}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 160 -960 0 0 {name=Cv model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 160 -990 0 1 {name=l65 lab=IREF}
+C {devices/lab_pin.sym} 160 -930 0 1 {name=l66 lab=VSS}
+C {sky130_fd_pr/res_generic_m1.sym} 960 -960 0 0 {name=Rdd
+W=3
+L=60
+model=res_generic_m1
+mult=1}
+C {devices/lab_pin.sym} 960 -990 0 1 {name=l67 lab=VDD}
+C {devices/lab_pin.sym} 960 -930 0 1 {name=l68 lab=DEC}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 -960 0 0 {name=Mdc
+L=2
+W=60
+nf=12
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+mult=24
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1220 -990 0 1 {name=l69 lab=VSS}
+C {devices/lab_pin.sym} 1180 -960 0 0 {name=l70 lab=DEC}
+C {devices/lab_pin.sym} 1220 -930 0 1 {name=l71 lab=VSS}
+C {devices/lab_pin.sym} 1220 -960 0 1 {name=l72 lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1440 -960 0 0 {name=Cdm model=cap_mim_m3_1 W=30 L=30 MF=6 spiceprefix=X}
+C {devices/lab_pin.sym} 1440 -990 0 1 {name=l73 lab=DEC}
+C {devices/lab_pin.sym} 1440 -930 0 1 {name=l74 lab=VSS}

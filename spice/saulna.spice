@@ -6,17 +6,31 @@
 xcore VDD VSS GATE SRC OUT IREF lna_core
 xbias VDD VSS IREF BTRIM2 BTRIM1 BTRIM0 lna_bias
 xload OUT VDD VSS lna_load
-* Rg, estimate (the kit's nfet_01v8 has no gate resistance, extraction is capacitance only):
-* one finger's poly, 2 um / 0.15 um x 48 ohm/sq = 640 ohm, over 12 for gates contacted at both
-* ends, over 50 fingers = 1.1 ohm; plus contacts, about 150 ohm each, 2 x 50 in parallel = 1.5 ohm.
-Rg RFG GATE 2.6
-* Pad capacitances, estimate: a 60 x 60 um top-metal pad over substrate.
-Cpad_rfg RFG VSS 60f
-Cpad_src SRC VSS 60f
-Cpad_out OUT VSS 60f
+xpads VSS RFG GATE SRC OUT saulna_pads
 * Wire loads, estimates:
 Cw_gate GATE VSS 10f
 Cw_src SRC VSS 10f
 Cw_out OUT VSS 15f
 Cw_iref IREF VSS 5f
 .ends saulna
+
+* The pads and the gate resistance, apart so that the core's own bench (core_ac) puts the same
+* ones between the match and the drawn core.
+.subckt saulna_pads VSS RFG GATE SRC OUT
+* Rg, from M1 as drawn (layout/lna_core.tcl; the kit's nfet_01v8 has no gate resistance and the
+* extraction is capacitance only), with the kit's extraction values: poly 48.2 ohm/sq, licon on
+* poly 152 ohm, mcon 9.3, via1 4.5, via2 and via3 3.41 ohm a cut, met1 0.125 ohm/sq.
+*   finger poly: 2 um / 0.15 um x 48.2 = 643 ohm, over 12 (contacted at both ends), over 50
+*     fingers = 1.07 ohm;
+*   each finger end: 0.11 um of finger and 0.08 um of strap before the licon, 1.20 squares =
+*     58 ohm; then two licons, the second 0.36 um (0.84 square of strap) further, each with its
+*     mcon: 161 || 202 = 90 ohm; 148 ohm an end, 100 ends in parallel = 1.48 ohm;
+*   the top straps (met1, 0.93 um high) fed from the row ends through 0.56 um links: 0.15 ohm;
+*   ten via stacks from the bottom strap to the met4 gate plate (eight of 2 x 2 cuts, two of
+*     1 x 2): 0.31 ohm.
+Rg RFG GATE 3.0
+* Pad capacitances, estimate: a 60 x 60 um top-metal pad over substrate.
+Cpad_rfg RFG VSS 60f
+Cpad_src SRC VSS 60f
+Cpad_out OUT VSS 60f
+.ends saulna_pads
