@@ -37,7 +37,7 @@ build/netlists/%.spice: cells/%.sch cells/%.sym
 	@grep -qx '\.subckt $* $(PORTS_$*)' $@ || { echo "netlist of $* not built with ports $(PORTS_$*): see $@ and build/netlists/$*.log"; rm -f $@; exit 1; }
 
 # Every bench at tt, each row's verdict printed; a missed row does not stop the others.
-typical: netlists
+typical: netlists layout
 	@rc=0; for b in $(BENCHES); do signoff sim $(CONFIG) $$b --corner tt || rc=1; done; \
 	echo; echo "Typical corner (tt, 1.8 V, 27 C), schematic; runs in build/signoff/saulna.sim.*"; \
 	first=1; for b in $(BENCHES); do t=build/signoff/saulna.sim.$$b/spec/table.md; \
@@ -47,13 +47,17 @@ typical: netlists
 pytest:
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests
 
-signoff: netlists
-	signoff run $(CONFIG)
+# Every configuration in signoff/ (the IP, and the drawn core on its own); each one runs, and
+# the target fails if any of them fails.
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+signoff: netlists layout
+	@rc=0; for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c || rc=1; done; exit $$rc
 
 test: netlists pytest signoff
 
 # Not part of CI: a record of Rollett K and gain against the package's bond wires.
-package-sweep: netlists
+package-sweep: netlists layout
 	$(PYTHON) -m rf.package_sweep
 
 clean:
@@ -68,7 +72,7 @@ XCONFIG := sweeps/crossings.toml
 XRUNS   := build/crossings
 
 .PHONY: crossings
-crossings: netlists
+crossings: netlists layout
 	@rm -rf $(XRUNS) && mkdir -p $(XRUNS)
 	@$(PYTHON) sweeps/crossings.py plan $(XCONFIG) --runs $(XRUNS) > $(XRUNS)/plan
 	@start=$$(date +%s); \

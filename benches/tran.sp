@@ -20,7 +20,9 @@ Rs emf rfin 50
 set num_threads=1
 set filetype=ascii
 save v(out) v(vssc) v(emf)
-tran 20p 15.1u 15.03u
+* Largest step 50 ps, 22 points a cycle of the tone: the gain read 0.07 dB above a run held to
+* 20 ps (schematic, tt), at 2.5 times less time over the 15 us of ramp and settling.
+tran 20p 15.1u 15.03u 50p
 let vout = v(out) - v(vssc)
 let vemf = v(emf)
 write tran.raw vout vemf

@@ -266,16 +266,18 @@ its noise is small against the 50-ohm source (gate node impedance about 300 ohms
 T {Cex: 13 x 13 um MIM (about 0.36 pF): sets the gate-to-source capacitance,
 so the tuning and Rin depend less on M1's own Cgs.} 740 -100 0 0 0.2 0.2 {}
 T {Cv: VCAS decoupling, 30 x 30 um (about 1.9 pF): the cascode gate is AC ground.} 40 -1000 0 0 0.2 0.2 {}
-T {Damped VDD decoupling (DR11): Rdd in series with Mdc and Cdm, from VDD to VSS, about 34 pF and 3 ohms.
-The 2 nH VDD bond wire rang with an undamped 3.3 pF near 1.8 GHz (K -0.6): with 34 pF the loop of both wires
-(2.5 nH) resonates near 0.55 GHz, and about 3 ohms in series, a third of sqrt(2.5 nH / 34 pF) = 8.6 ohms, damps it
+T {Damped VDD decoupling (DR11): Rdd in series with Mdc and Cdm, from VDD to VSS, about 39 pF and 3.5 ohms.
+The 2 nH VDD bond wire rang with an undamped 3.3 pF near 1.8 GHz (K -0.6): with 39 pF the loop of both wires
+(2.5 nH) resonates near 0.5 GHz, and about 3.5 ohms in series, under half of sqrt(2.5 nH / 39 pF) = 8.0 ohms, damps it
 while keeping the load's return short at 915 MHz; the gain stays within 0.7 dB of its value on ideal rails.} 1000 -1140 0 0 0.2 0.2 {}
 T {Rdd: metal-1 resistor, 3 x 60 um, 20 squares: 2.5 ohms at tt (1.7 to 3.9 over corners and temperature);
-the rest of the 3 ohms is Mdc's channel.} 900 -1040 0 0 0.15 0.15 {}
-T {Mdc: MOS capacitance, 24 x 12 fingers of 5 x 2 um (under Cdm), 23 pF; gate on DEC, inverted at any supply
-(within 0.6% from 1.62 to 1.98 V). L = 2 um keeps the channel resistance known and small: 1.47 kOhm a finger
-at tt, over 12 (contacted both sides) and 288 fingers 0.43 ohm in series (0.27 to 0.72 over corners),
-which the model (no NQS) leaves out and the sizing of Rdd counts.} 1120 -880 0 0 0.15 0.15 {}
+Mdc's channel and gate poly add about 1 ohm more.} 900 -1040 0 0 0.15 0.15 {}
+T {Mdc: MOS capacitance, 6 units of 12 fingers of 24 x 2 um, one under each Cdm unit: 72 fingers, 3456 um2 of gate,
+27.7 pF (tt, 1.8 V); gate on DEC, inverted at any supply (within 0.5% from 1.62 to 1.98 V). Few wide fingers keep
+the extracted core small. L = 2 um keeps the series resistance known and small, at tt: the channel at VDS -> 0,
+1.47 kOhm x (2/24) / (2/5) = 0.31 kOhm a finger, over 12 (contacted both sides) and 72 fingers, 0.35 ohm; the gate
+poly along the finger, contacted at both ends, 48.2 ohm/sq x 12 sq / 12 = 48 ohms a finger, over 72 fingers,
+0.67 ohm; 1.0 ohm in all, which adds to Rdd's 2.5 ohms and which the simulation leaves out (the kit's nfet: rgatemod = 0, acnqsmod = 0).} 1120 -880 0 0 0.15 0.15 {}
 T {Cdm: 6 MIM units of 30 x 30 um (a plate at most 30 um a side, DR15) over Mdc, 10.9 pF.} 1400 -1040 0 0 0.15 0.15 {}
 C {sky130_fd_pr/res_high_po.sym} 160 -800 0 0 {name=Rc
 W=0.69
@@ -310,13 +312,13 @@ C {devices/lab_pin.sym} 960 -990 0 1 {name=l67 lab=VDD}
 C {devices/lab_pin.sym} 960 -930 0 1 {name=l68 lab=DEC}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 -960 0 0 {name=Mdc
 L=2
-W=60
+W=288
 nf=12
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-mult=24
+mult=6
 model=nfet_01v8
 spiceprefix=X
 }

@@ -107,7 +107,8 @@ def page(rows, lim, cmd, date, netlists, rc) -> str:
         "",
         "    " + " ".join(cmd),
         "",
-        f"Netlists: {netlists} (as the sign-off tool reported the run). Typical corner (tt, "
+        f"Netlists: {netlists} (as the sign-off tool reported the run; a leaf that it does not "
+        "name there, lna_core once drawn, is its extracted layout). Typical corner (tt, "
         "1.8 V, 27 C), ac bench, the package of `spice/board.spice` with the VDD bond wire "
         "(lbw_vdd, 0.05 ohm a nH) and the VSS downbond (lbw_vss) set as below; 2 nH and 0.5 nH "
         "are the package of every other figure (marked *).",

@@ -14,21 +14,28 @@
 * are parameters, so that a sweep can set them; the bond wire's resistance goes with its length
 * (0.1 ohm at 2 nH), the downbond is taken without loss.
 .param lbw_vdd=2n lbw_vss=0.5n
+* The match, one fixed set at every corner, set once for the extracted core with the package at
+* tt: from a grid of Lg and Ls over the five corners (sweeps/match.py, record docs/match.md),
+* the set with the second-lowest worst in-band S11, -10.45 dB, 0.03 dB from the lowest (Ls 2.7 nH)
+* with 0.4 dB more gain and less degeneration loss. Parameters, so that a search can set them.
+.param cdc=4p lg=56n ls=2.4n
+* The series R of an inductor of Q = 30 at 915 MHz.
+.param q30 = '2 * 3.14159265 * 915e6 / 30'
 .subckt board RFIN RFG SRC OUT VDDC VSSC VSUP
 * Cdc: DC block in the series resonance; small, so the gate bias settles through Rbias in
 * about 0.3 us (Rbias x (Cdc + Ct)).
-Cdc RFIN ncdc 4p
+Cdc RFIN ncdc {cdc}
 * Lg: (1/Ct + 1/Cdc)/w^2 less Ls, with Ct about 0.6 pF at the gate; it takes in the input's
 * bond wire.
-Lg ncdc nlg 60.5n
-Rlg nlg RFG 11.6
-* Ls: degeneration, Rin = gm Ls Cgs,s / Ct^2 about 35 ohms; the source's own bond wire to the
+Lg ncdc nlg {lg}
+Rlg nlg RFG {q30 * lg}
+* Ls: degeneration, Rin = gm Ls Cgs,s / Ct^2 about 30 ohms; the source's own bond wire to the
 * board's ground.
-Ls SRC nls 1.9n
-Rls nls 0 0.36
+Ls SRC nls {ls}
+Rls nls 0 {q30 * ls}
 * Lload: the load tank's inductor, and the DC feed of the cascode from the board's VDD.
 Lload OUT nll 10n
-Rll nll vddb 1.92
+Rll nll vddb {q30 * 10n}
 * Supply: the source's 0.5 ohm and the board decoupling at the board's VDD.
 Rsup VSUP vddb 0.5
 Cbrd vddb 0 100n

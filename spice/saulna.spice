@@ -1,21 +1,19 @@
 * saulna: 915 MHz low-current cascode LNA IP, the level above the leaf cells.
 * Leaves (built from cells/*.sch by make netlists): lna_core, lna_bias, lna_load.
-* Wire loads below are estimates for the schematic (one line a net); a leaf loses its own
-* once it is drawn. Pad capacitances and the gate resistance Rg are kept after drawing.
+* lna_core is drawn: its own wiring comes from its extracted netlist, and the estimates of it
+* that the schematic carried are gone. The pads, Rg and the top-level wires stay estimates.
 .subckt saulna VDD VSS RFG SRC OUT BTRIM2 BTRIM1 BTRIM0
 xcore VDD VSS GATE SRC OUT IREF lna_core
 xbias VDD VSS IREF BTRIM2 BTRIM1 BTRIM0 lna_bias
 xload OUT VDD VSS lna_load
 xpads VSS RFG GATE SRC OUT saulna_pads
-* Wire loads, estimates:
-Cw_gate GATE VSS 10f
-Cw_src SRC VSS 10f
-Cw_out OUT VSS 15f
+* Top-level wire from the bias cell to the core, estimate: about 50 um of metal.
 Cw_iref IREF VSS 5f
 .ends saulna
 
-* The pads and the gate resistance, apart so that the core's own bench (core_ac) puts the same
-* ones between the match and the drawn core.
+* The pads, the gate resistance and the top-level wires from the pads to the core and on to
+* the load, apart so that the core's own bench (core_ac) puts the same ones between the match
+* and the drawn core.
 .subckt saulna_pads VSS RFG GATE SRC OUT
 * Rg, from M1 as drawn (layout/lna_core.tcl; the kit's nfet_01v8 has no gate resistance and the
 * extraction is capacitance only), with the kit's extraction values: poly 48.2 ohm/sq, licon on
@@ -33,4 +31,9 @@ Rg RFG GATE 3.0
 Cpad_rfg RFG VSS 60f
 Cpad_src SRC VSS 60f
 Cpad_out OUT VSS 60f
+* Top-level wires, estimates: RFG and SRC from their pads to the core, about 50 um each; OUT
+* from the core to the load and its pad, about 80 um.
+Cw_rfg RFG VSS 10f
+Cw_src SRC VSS 10f
+Cw_out OUT VSS 15f
 .ends saulna_pads

@@ -119,11 +119,81 @@ Each failure met while designing, with its cause and its fix. Figures are from t
   the chip's VSS, which bounces on the downbond (the path of the feedback was not traced
   further).
 - Fix: Cd replaced by a damped decoupling from VDD to VSS: Rdd, a metal-1 resistor of 3 x 60
-  um (2.5 ohms at tt), in series with Mdc, MOS capacitance of 288 nfet_01v8 fingers of 5 x 2
-  um (23 pF), under Cdm, six 30 x 30 um MIM units (10.9 pF); 34 pF and about 3 ohms with Mdc's
-  channel (0.43 ohm at tt, which the kit's model leaves out and Rdd's sizing counts). The loop
-  of both wires now resonates near 0.55 GHz, damped: K at least 6.45 at every corner and gain
-  20.39 to 21.31 dB, within 0.7 dB of the ideal-rail gain at each corner (ac bench, schematic,
-  the five corners). With 0.9 ohm more in series before Mdc's gate, above its channel's worst,
-  K stays at 7.4 or more (a copy of the ac bench with that resistor, schematic, five corners).
-  The sweep of K against the bond wires is `docs/package.md` (`make package-sweep`).
+  um (2.5 ohms at tt), in series with Mdc, MOS capacitance under Cdm, six 30 x 30 um MIM units
+  (10.9 pF). Mdc was first 288 nfet_01v8 fingers of 5 x 2 um (23 pF, 0.43 ohm of channel at tt,
+  which the kit's model leaves out and Rdd's sizing counts): K at least 6.45 at every corner and
+  gain 20.39 to 21.31 dB, within 0.7 dB of the ideal-rail gain at each corner (ac bench,
+  schematic, the five corners). With 0.9 ohm more in series before Mdc's gate, K stayed at 7.4
+  or more (a copy of the ac bench with that resistor, schematic, five corners). Mdc is now 72
+  fingers of 24 x 2 um (27.7 pF, about 1 ohm of channel and gate poly; see "The extracted core's
+  transient was too slow"). The sweep of K against the bond wires is `docs/package.md` (`make package-sweep`).
+
+## The first drawn M1 had one contact row a finger end and a gate resistance of 7.5 ohms
+- Seen: the first drawing of row A had one licon at each finger end and via stacks to the gate
+  plate only at the row's ends: about 7.5 ohms by the arithmetic on the drawing, against the
+  3 ohms aimed at (the review's second round, DR14, put 0.4 dB of noise figure on 9.5 ohms).
+- Cause: each finger end's single licon (152 ohms) and the long met1 straps fed from the ends.
+- Fix: two licons on each finger end with a shorter poly neck, taller met1 straps and ten via
+  stacks along the row: Rg 3.0 ohms, with its arithmetic in `spice/saulna.spice`.
+
+## A gate strap touched the tap ring: RFG shorted to VSS
+- Seen: an intermediate drawing had row A's top gate straps touching the metal on row B's tap
+  ring sides; LVS (signoff's Magic and netgen run) reported RFG and VSS as one net.
+- Cause: metal of the tap ring ran at the height of the straps.
+- Fix: those sides of the ring carry metal only above the straps; LVS matches.
+
+## The extracted core's transient was too slow
+- Seen: the tran bench on the extracted core at tt ran over 16 minutes of CPU without finishing,
+  against 133 s on the schematic (`signoff sim signoff/saulna.toml tran --corner tt`, with and
+  without `--schematic`); the extracted core held 366 MOS devices, 288 of them Mdc's fingers.
+  A copy of the same run with Mdc's 288 fingers merged into one device and a largest step of
+  50 ps took 159 s.
+- Cause: every drawn finger is a device in Magic's extraction, and the tran deck held the
+  largest step at 20 ps (ngspice takes the smaller of tstep and the span over 50) over all of
+  its 15 us of ramp and settling.
+- Fix: Mdc redrawn as 72 fingers of 24 x 2 um, one unit of 12 under each MIM tile (150 MOS
+  devices in the extracted core, the same gain within 0.07 dB in core_ac at tt), and the tran
+  deck's largest step set to 50 ps, 22 points a cycle of the tone (the gain read 0.07 dB above
+  the 20 ps run, schematic, tt: 20.33 against 20.25 dB).
+
+## The match set for the schematic was off on the extracted core (DR6)
+- Seen: with the drawn core in place of the schematic and its wire estimates, the input
+  resonated at 879 MHz instead of 924 MHz and S11 at tt read -9.14 dB, over the -10 dB of the
+  typical row (`signoff sim signoff/saulna.toml ac --corner tt`, extracted, the schematic's
+  match Lg 60.5 nH, Ls 1.9 nH). At the corners on the schematic with the package the worst S11
+  had been -8.45 dB, at ff_cold.
+- Cause: the extraction adds about 60 fF at the gate (32 fF of it to SRC) over the schematic's
+  estimates, and the capacitor corners move the input by about 3.5% either way (the MIM's
+  capacitance moves 11.5% with the kit's cap corner and Cex is most of the gate's capacitance).
+- Fix: Cdc, Lg and Ls set once for the extracted core with the package, from a grid over the
+  five corners (`sweeps/match.py`, `docs/match.md`): Lg 56 nH and Ls 2.4 nH, Cdc 4 pF. S11 is
+  -19.55 dB at tt and -10.45 dB at worst (ss_cold), so the aim of -10 dB at every corner is met.
+  The hint that more of the gate's capacitance in Cex would narrow the spread did not hold here:
+  on the schematic, Cex of 8, 11, 13 and 16 um a side moved the input between ss_cold and
+  ff_cold by 5.2, 6.6, 7.1 and 7.8% of its frequency (copies of the core's netlist with only Cex
+  changed, ac bench at tt, ss_cold and ff_cold). In the locked corners the MIM and the MOS gate
+  capacitance move against each other (ss with high capacitors, ff with low), so more MIM widens
+  the spread; Cex stays 13 um.
+
+## The gain's mismatch sigma: the 0.3 dB aim is not met on the extracted core
+- Seen: gain_915_mismatch over 30 seeds at tt reads sigma 0.42 dB on the extracted core (19.26
+  to 20.95 dB, the sign-off run), against 0.299 dB on the schematic before the package and the
+  aim of 0.3 dB; 3 sigma, 1.26 dB, is inside the architecture's budget of 1.5 dB. Over 30 seeds
+  of the startup bench at tt, M1's current varies by 10.7% (sigma) and IREF by 2.1%, so the
+  mirror's ratio carries most of it (`signoff sim signoff/saulna.toml startup --corner tt
+  --samples 30`, extracted).
+- Cause: M3's three fingers hold 0.9 um2 of gate; the kit's threshold mismatch, 3.36 mV um over
+  the root of the area, gives 3.5 mV, and M1's current moves 1.25% for each mV of it at the bias
+  point (a scratch operating point of the stack with a 5 mV offset in each gate in turn: M1
+  -6.1%, M3 +6.3%, M2 -0.4%, M4 +0.4%, IREF +1% for +1%). The seeds of the extracted core read
+  more than this sum of threshold terms gives; that difference was not traced.
+- Not fixed: halving M3's share needs four times its area, twelve fingers at 240 uA of IREF,
+  far over the bias budget of 0.1 mA. It stays as a recorded miss of the aim, not of a row.
+
+## The kit's metal-1 resistor model: tref ignored
+- Seen: ngspice warns "unrecognized parameter (tref) - ignored" on the kit's
+  sky130_fd_pr__res_generic_m1 model (every run with Rdd).
+- Cause: the model card gives tref = 30, which ngspice's r model does not take; its tc1 of
+  3.2e-3 per K then counts from the nominal 27 C.
+- Effect: Rdd reads about 1% low at every temperature (3 K of tc1), within its spread over the
+  corners (1.7 to 3.9 ohms); left as it is.
