@@ -39,7 +39,7 @@ build/netlists/%.spice: cells/%.sch cells/%.sym
 # Every bench at tt, each row's verdict printed; a missed row does not stop the others.
 typical: netlists layout
 	@rc=0; for b in $(BENCHES); do signoff sim $(CONFIG) $$b --corner tt || rc=1; done; \
-	echo; echo "Typical corner (tt, 1.8 V, 27 C), schematic; runs in build/signoff/saulna.sim.*"; \
+	echo; echo "Typical corner (tt, 1.8 V, 27 C), lna_core extracted, lna_bias and lna_load schematics; runs in build/signoff/saulna.sim.*"; \
 	first=1; for b in $(BENCHES); do t=build/signoff/saulna.sim.$$b/spec/table.md; \
 	  if [ $$first = 1 ]; then head -n 2 $$t; first=0; fi; tail -n +3 $$t; done; \
 	exit $$rc
