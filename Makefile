@@ -2,7 +2,8 @@
 #   make netlists   leaf netlists from the xschem schematics (build/netlists, never committed)
 #   make typical    the whole amplifier at the typical corner, every bench, and its table
 #   make test       the rf/ tests, then the sign-off run (only SIGNOFF PASS is signed off)
-#   make signoff    the sign-off run alone
+#   make signoff    the sign-off run alone, every configuration in signoff/
+#   make layout     the core's layout (Magic, batch) into build/layout/
 #   make package-sweep  the ac bench at tt over the bond wires (1-3 nH VDD, 0.2-1 nH VSS),
 #                   written to docs/package.md; outside CI
 #   make crossings  outside CI: the blocks' shortest benches at the crossings of the ranges,

@@ -2,9 +2,10 @@
 
 The bench writes, in its run folder:
 
-    noise.raw   the noise1 plot of `.noise v(out) vsrc lin 1 915e6 915e6 1` (`setplot noise1`,
+    noise.raw   the noise1 plot of `.noise v(out,vssc) vs lin 1 915e6 915e6 1` (`setplot noise1`,
                 `write noise.raw all`): onoise_spectrum and each device's onoise_<device>
-    av.raw      an AC run at 915 MHz holding av = V(out) / EMF (complex, EMF amplitude 1)
+    av.raw      an AC run at 915 MHz holding av = (V(out) - V(vssc)) / EMF, the mixer's gate
+                voltage against the chip's VSS (complex, EMF amplitude 1)
 
 The 50-ohm source resistor is noiseless in the deck (noisy=0): in ngspice a resistor's own
 `temp=` did not set an absolute temperature, and the source must sit at 290 K while the circuit
