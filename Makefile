@@ -8,13 +8,18 @@
 #                   written to docs/package.md; outside CI
 #   make crossings  outside CI: the blocks' shortest benches at the crossings of the ranges,
 #                   recorded in docs/crossings.md
+#   make datasheet  outside CI: the curves' runs and the trim record, then the generated parts
+#                   of docs/datasheet.md and its curves (docs/curve_*.png)
+#   make touchstone outside CI: the two-port at the five corners, build/touchstone/*.s2p
+#   make two-tone   outside CI: a two-tone transient at tt, ss_cold and ff_hot, extracted core,
+#                   IIP3 fitted beside the model's, recorded in docs/two-tone.md
 
 PDK_ROOT ?= /opt/pdk
 PYTHON   ?= python3
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS    := lna_core lna_bias lna_load
 NETLISTS := $(CELLS:%=build/netlists/%.spice)
-BENCHES  := ac noise startup idd tran
+BENCHES  := ac noise startup idd tran model
 # The port order of each leaf, as spice/saulna.spice instantiates it (xschem takes it from
 # the symbol): a netlist with other ports is refused.
 PORTS_lna_core := VDD VSS RFG SRC OUT IREF
@@ -101,3 +106,26 @@ build/layout/lna_core.gds: layout/lna_core.tcl
 
 layout-png: build/layout/lna_core.gds
 	$(PYTHON_EXE) layout/png.py build/layout/lna_core.gds docs/lna_core.png
+
+# Outside CI. The datasheet reads the sign-off run (make signoff), the crossings' runs (make
+# crossings) and the two-tone record (make two-tone) as they stand in build/, and runs its own:
+# ac, noise and startup at the five corners and the trim record at tt, two simulations at once
+# (rf/datasheet.py, rf/trim.py). A missing input is written as not made, and the target fails.
+.PHONY: datasheet touchstone
+datasheet: netlists layout
+	$(PYTHON) -m rf.datasheet
+
+# Outside CI: the two-port at the five corners as Touchstone files in build/touchstone/ (not
+# committed), from the ac bench's Z-matrix (rf/touchstone.py).
+touchstone: netlists layout
+	$(PYTHON) -m rf.touchstone
+
+# The two-tone record, outside CI: benches/two_tone.sp through sweeps/two_tone.toml at tt,
+# ss_cold and ff_hot, five levels a corner, the lowest level again at half the step, the idd
+# bench at each corner (the bias check) and the model bench's iip3_dbm at each corner.
+# rf/two_tone.py runs them, three simulations at once, and writes docs/two-tone.md and
+# build/two-tone/results.json; it fails when a run, a check or the model's figure is missing.
+.PHONY: two-tone
+two-tone: netlists layout
+	@rm -rf build/two-tone && mkdir -p build/two-tone
+	$(PYTHON) -m rf.two_tone record --made-by "make two-tone"

@@ -20,11 +20,11 @@ Rs rfin 0 50
 .control
 set num_threads=1
 set filetype=ascii
-save i(l.xboard.ls) @m.xdut.xbias.xmpo.msky130_fd_pr__pfet_01v8[id] @m.xdut.xbias.xmsu.msky130_fd_pr__nfet_01v8[id]
+save i(l.xboard.ls) @m.xdut.xring.xbias.xmpo.msky130_fd_pr__pfet_01v8[id] @m.xdut.xring.xbias.xmsu.msky130_fd_pr__nfet_01v8[id]
 tran 20n 40u
 let id1 = i(l.xboard.ls)
-let iref = @m.xdut.xbias.xmpo.msky130_fd_pr__pfet_01v8[id]
-let istart = @m.xdut.xbias.xmsu.msky130_fd_pr__nfet_01v8[id]
+let iref = @m.xdut.xring.xbias.xmpo.msky130_fd_pr__pfet_01v8[id]
+let istart = @m.xdut.xring.xbias.xmsu.msky130_fd_pr__nfet_01v8[id]
 write startup.raw id1 iref istart
 .endc
 .end

@@ -9,6 +9,16 @@ folder and prints the bench's figures as `name = number` lines.
 
 Each takes the run folder from --dir, else $SIGNOFF_DIR. The raw files are ngspice ASCII raw
 (rf.raw reads them).
+
+The records outside CI, each writing its page or files from runs it makes or names:
+
+    python3 -m rf.two_tone      make two-tone      docs/two-tone.md, build/two-tone/results.json
+    python3 -m rf.datasheet     make datasheet     docs/datasheet.md's generated parts, docs/curve_*.png
+    python3 -m rf.touchstone    make touchstone    build/touchstone/saulna_CORNER.s2p
+    python3 -m rf.package_sweep make package-sweep docs/package.md
+
+(rf.trim and rf.board serve rf.datasheet: the trim record's runs, and the board's values read
+from spice/board.spice.) The core's model and its bench are in model/.
 """
 
 import os as _os

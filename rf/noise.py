@@ -1,11 +1,13 @@
-"""Noise figure at 915 MHz from an ngspice .noise run.
+"""Noise figure at 915 MHz from an ngspice .noise run, and against frequency.
 
 The bench writes, in its run folder:
 
-    noise.raw   the noise1 plot of `.noise v(out,vssc) vs lin 1 915e6 915e6 1` (`setplot noise1`,
-                `write noise.raw all`): onoise_spectrum and each device's onoise_<device>
-    av.raw      an AC run at 915 MHz holding av = (V(out) - V(vssc)) / EMF, the mixer's gate
-                voltage against the chip's VSS (complex, EMF amplitude 1)
+    noise.raw   the noise1 plot of `.noise v(out,vssc) vs lin N F1 F2 1` (`setplot noise1`,
+                `write noise.raw all`): onoise_spectrum and each device's onoise_<device>, at
+                one or more frequencies, one of them 915 MHz
+    av.raw      an AC run holding av = (V(out) - V(vssc)) / EMF, the mixer's gate voltage
+                against the chip's VSS (complex, EMF amplitude 1), at every .noise frequency
+                (it may hold more); the bench also keeps vin = V(rfin) / EMF there
 
 The 50-ohm source resistor is noiseless in the deck (noisy=0): in ngspice a resistor's own
 `temp=` did not set an absolute temperature, and the source must sit at 290 K while the circuit
@@ -15,7 +17,9 @@ sits at the corner's temperature. Its noise is added here, at exactly 290 K:
     F    = (Nout + Nsrc) / Nsrc,   nf_db = 10 log10 F
 
 with Nout the output noise power density of the rest of the circuit. Each device adds
-Ndev / Nsrc to F - 1; those parts are printed, largest first, and sum to F - 1.
+Ndev / Nsrc to F - 1; those parts are printed, largest first, and sum to F - 1. The figure and
+its parts are those of the 915 MHz sample; nf_spectrum gives F at every .noise frequency, by
+the same arithmetic, for the datasheet's curve.
 
 Units: ngspice 45 writes noise1 spectra as V/sqrt(Hz) (type voltage-density) and, under
 `set sqrnoise`, as V^2/Hz (type voltage^2-density). The type decides; the device parts must
@@ -95,29 +99,62 @@ def to_power(vtype: str, parts: np.ndarray, total: float, path) -> tuple:
     return ptot, pparts, unit
 
 
-def measure(folder, args=None) -> cli.Result:
-    npath = folder / "noise.raw"
-    apath = folder / "av.raw"
+def _noise_plot(npath):
+    """The one noise1 plot of noise.raw and its per-device vectors."""
     plots = [p for p in raw.read(npath) if p.has(TOTAL)]
     if len(plots) != 1:
         raise MeasureError(f"{npath}: {len(plots)} plots hold {TOTAL}, one was expected "
                            "(write the noise1 plot: setplot noise1, write noise.raw all)")
     pl = plots[0]
-    i = _sample(pl.scale, F0, npath)
     devs = device_vectors(pl.names)
     if not devs:
         raise MeasureError(f"{npath}: no per-device onoise vectors (write the noise1 plot "
                            "with all its vectors)")
+    return pl, devs
+
+
+def _at(pl, devs, i, npath):
+    """Output noise power and the device parts (V^2/Hz) at sample i, checked to add up."""
     total = float(pl.real(TOTAL)[i])
     parts = np.array([pl.real(d)[i] for d in devs], dtype=float)
-    nout, pparts, unit = to_power(pl.type_of(TOTAL), parts, total, npath)
+    return to_power(pl.type_of(TOTAL), parts, total, npath)
+
+
+def _source(av, f0, apath) -> float:
+    """4 k 290 Rs |Av|^2: the 290 K source's noise at the output, V^2/Hz."""
+    if abs(av) <= 1e-12:
+        raise MeasureError(f"{apath}: av is zero at {f0 / 1e6:g} MHz: no signal reaches "
+                           "the output")
+    return 4 * K_BOLTZMANN * T0 * RS * abs(av) ** 2
+
+
+def nf_spectrum(folder) -> tuple[np.ndarray, np.ndarray]:
+    """Frequency (Hz) and noise figure (dB) at every .noise frequency of the run folder.
+
+    Each .noise frequency must have its own sample in av.raw (within TOL_HZ)."""
+    npath = folder / "noise.raw"
+    apath = folder / "av.raw"
+    pl, devs = _noise_plot(npath)
+    fa, v = raw.vectors(apath, ["av"])
+    fn = pl.scale
+    nf = np.empty(len(fn))
+    for i, f0 in enumerate(fn):
+        nout, _, _ = _at(pl, devs, i, npath)
+        nsrc = _source(complex(v["av"][_sample(fa, f0, apath)]), f0, apath)
+        nf[i] = 10 * np.log10((nout + nsrc) / nsrc)
+    return fn.copy(), nf
+
+
+def measure(folder, args=None) -> cli.Result:
+    npath = folder / "noise.raw"
+    apath = folder / "av.raw"
+    pl, devs = _noise_plot(npath)
+    i = _sample(pl.scale, F0, npath)
+    nout, pparts, unit = _at(pl, devs, i, npath)
 
     fa, v = raw.vectors(apath, ["av"])
     av = complex(v["av"][_sample(fa, F0, apath)])
-    if abs(av) <= 1e-12:
-        raise MeasureError(f"{apath}: av is zero at 915 MHz: no signal reaches the output")
-
-    nsrc = 4 * K_BOLTZMANN * T0 * RS * abs(av) ** 2
+    nsrc = _source(av, F0, apath)
     f = (nout + nsrc) / nsrc
 
     res = cli.Result()

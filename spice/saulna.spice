@@ -4,12 +4,19 @@
 * that the schematic carried are gone. The pads, Rg and the top-level wires stay estimates.
 .subckt saulna VDD VSS RFG SRC OUT BTRIM2 BTRIM1 BTRIM0
 xcore VDD VSS GATE SRC OUT IREF lna_core
+xring VDD VSS RFG GATE SRC OUT IREF BTRIM2 BTRIM1 BTRIM0 saulna_ring
+.ends saulna
+
+* Everything of the IP around the core: the bias, the load, the pads and the top-level wires.
+* Apart from the core so that the model bench puts the Verilog-A core (model/saulna.va) into
+* the same ring in place of the transistors.
+.subckt saulna_ring VDD VSS RFG GATE SRC OUT IREF BTRIM2 BTRIM1 BTRIM0
 xbias VDD VSS IREF BTRIM2 BTRIM1 BTRIM0 lna_bias
 xload OUT VDD VSS lna_load
 xpads VSS RFG GATE SRC OUT saulna_pads
 * Top-level wire from the bias cell to the core, estimate: about 50 um of metal.
 Cw_iref IREF VSS 5f
-.ends saulna
+.ends saulna_ring
 
 * The pads, the gate resistance and the top-level wires from the pads to the core and on to
 * the load, apart so that the core's own bench (core_ac) puts the same ones between the match

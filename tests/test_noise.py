@@ -117,3 +117,46 @@ def test_noise_fails(ngspice, run_rf, tmp_path, case, match):
     rc, figs, out, err = run_rf("noise", d)
     assert rc != 0 and not figs
     assert match in err
+
+
+# ---- the swept reading (the datasheet's curve) ----
+
+SWEEP_NOISE = ("noise v(out) vsrc lin 1 915e6 915e6 1", "noise v(out) vsrc lin 5 865e6 965e6 1")
+SWEEP_AC = ("ac lin 1 915e6 915e6", "ac lin 21 865e6 965e6")
+
+
+def test_swept_pad_is_flat_and_the_figure_stays_at_915(ngspice, run_rf, tmp_path):
+    # The pad is frequency-flat: its noise figure is its loss at every point of a sweep, and
+    # the printed figure is the one at the 915 MHz sample, as with a single point.
+    ngspice("pad_noise.sp", tmp_path, edits=[SWEEP_NOISE, SWEEP_AC])
+    f, nf = noise.nf_spectrum(tmp_path)
+    assert np.allclose(f, [865e6, 890e6, 915e6, 940e6, 965e6])
+    assert np.allclose(nf, LOSS_DB, atol=0.05)
+    rc, figs, out, err = run_rf("noise", tmp_path)
+    assert rc == 0, err
+    assert figs["nf_db"] == pytest.approx(LOSS_DB, abs=0.05)
+
+
+def test_swept_nf_follows_the_gain(ngspice, tmp_path):
+    # A noiseless source into a 50-ohm noisy load through a series C (Zc = 1/(jwC)). At the
+    # output the source's noise is 4kT Rs |Rl / (Rs + Zc + Rl)|^2 and the load's own
+    # 4kT Rl |(Rs + Zc) / (Rs + Zc + Rl)|^2, so by hand F - 1 = |Rs + Zc|^2 / (Rs Rl), all at
+    # 290 K: 7.31 dB at 865 MHz down to 6.74 dB at 965 MHz with 2 pF.
+    deck = ("* series C into a noisy 50-ohm load\n"
+            "vsrc emf 0 dc 0 ac 1\nrs emf in 50 noisy=0\nc1 in out 2p\nrl out 0 50\n"
+            ".options temp=16.85\n.control\nset num_threads=1\nset filetype=ascii\n"
+            "noise v(out) vsrc lin 5 865e6 965e6 1\nsetplot noise1\nwrite noise.raw all\n"
+            "ac lin 21 865e6 965e6\nlet av = v(out)\nwrite av.raw frequency av\n.endc\n.end\n")
+    ngspice(deck, tmp_path)
+    f, nf = noise.nf_spectrum(tmp_path)
+    zc = 1 / (1j * 2 * np.pi * f * 2e-12)
+    want = 10 * np.log10(1 + np.abs(50 + zc) ** 2 / (50 * 50))
+    assert np.allclose(nf, want, atol=0.02)
+    assert nf[0] > nf[-1] + 0.3                      # less gain, more noise figure, low down
+
+
+def test_swept_ac_must_hold_every_noise_point(ngspice, tmp_path):
+    ngspice("pad_noise.sp", tmp_path,
+            edits=[SWEEP_NOISE, ("ac lin 1 915e6 915e6", "ac lin 11 865e6 965e6")])
+    with pytest.raises(noise.MeasureError, match="no sample at 890 MHz"):
+        noise.nf_spectrum(tmp_path)

@@ -1,0 +1,133 @@
+"""The parts outside the chip as spice/board.spice sets them: the match, the load inductor and
+the package, read from the file itself so that the datasheet and the Touchstone headers state
+the values that the benches simulate.
+
+    values(path)  {element name, lower case: value in SI units} for every R, L and C of the
+                  board subcircuit, with .param defaults and {expressions} evaluated
+    package(path) the named conditions (Cdc, Lg with its series R, Ls, Lload, the supply's R
+                  and the board decoupling, the VDD bond wire with its R, the VSS downbond)
+
+Values are SPICE numbers (suffixes f p n u m k meg g t, case-insensitive) or {expressions}
+of numbers, .param names and + - * / ( ). Anything else fails: a value that cannot be read is
+never guessed.
+"""
+
+from __future__ import annotations
+
+import re
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+BOARD = ROOT / "spice" / "board.spice"
+
+SUFFIX = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9,
+          "p": 1e-12, "f": 1e-15}
+NUM = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(meg|[tgkmunpf])?[a-z]*$", re.I)
+TOKEN = re.compile(r"\s*(?:(\d+\.?\d*(?:[eE][-+]?\d+)?|\.\d+(?:[eE][-+]?\d+)?)(meg|[tgkmunpf])?"
+                   r"|([A-Za-z_][A-Za-z0-9_]*)|([-+*/()]))", re.I)
+
+# name, two nodes, then the value: a number, {expression} or 'expression'
+ELEMENT = re.compile(r"^(\S+)\s+\S+\s+\S+\s+(\{[^}]*\}|'[^']*'|\S+)")
+
+
+class BoardError(Exception):
+    """A board file, or a value in it, that cannot be read."""
+
+
+def number(text: str) -> float:
+    m = NUM.match(text.strip())
+    if not m:
+        raise BoardError(f"'{text}' is not a SPICE number")
+    return float(m.group(1)) * SUFFIX.get((m.group(2) or "").lower(), 1.0)
+
+
+def evaluate(expr: str, params: dict[str, float]) -> float:
+    """An arithmetic expression of SPICE numbers and parameter names."""
+    out, pos, text = [], 0, expr.strip()
+    while pos < len(text):
+        m = TOKEN.match(text, pos)
+        if not m or m.end() == pos:
+            raise BoardError(f"cannot read '{expr}' at '{text[pos:]}'")
+        pos = m.end()
+        num, suf, name, op = m.groups()
+        if num is not None:
+            out.append(repr(float(num) * SUFFIX.get((suf or "").lower(), 1.0)))
+        elif name is not None:
+            if name.lower() not in params:
+                raise BoardError(f"'{expr}': no parameter '{name}'")
+            out.append(repr(params[name.lower()]))
+        else:
+            out.append(op)
+    try:
+        return float(eval(" ".join(out), {"__builtins__": {}}, {}))  # numbers and + - * / only
+    except (SyntaxError, ZeroDivisionError, TypeError) as e:
+        raise BoardError(f"'{expr}' does not evaluate: {e}") from None
+
+
+def _value(text: str, params: dict[str, float]) -> float:
+    t = text.strip()
+    if t.startswith("{") and t.endswith("}"):
+        return evaluate(t[1:-1], params)
+    if t.startswith("'") and t.endswith("'"):
+        return evaluate(t[1:-1], params)
+    return number(t)
+
+
+def _lines(text: str) -> list[str]:
+    """Logical lines: comments dropped, '+' continuations joined."""
+    out: list[str] = []
+    for raw in text.splitlines():
+        line = raw.split(";", 1)[0].rstrip()
+        if not line.strip() or line.lstrip().startswith("*"):
+            continue
+        if line.lstrip().startswith("+") and out:
+            out[-1] += " " + line.lstrip()[1:]
+        else:
+            out.append(line.strip())
+    return out
+
+
+def values(path=BOARD, subckt: str = "board") -> dict[str, float]:
+    path = Path(path)
+    if not path.is_file():
+        raise BoardError(f"{path}: missing")
+    params: dict[str, float] = {}
+    elems: dict[str, float] = {}
+    inside = found = False
+    for line in _lines(path.read_text()):
+        low = line.lower()
+        if low.startswith(".param"):
+            body = line[len(".param"):]
+            for m in re.finditer(r"([A-Za-z_][A-Za-z0-9_]*)\s*=\s*('[^']*'|\{[^}]*\}|\S+)", body):
+                params[m.group(1).lower()] = _value(m.group(2), params)
+        elif low.startswith(".subckt"):
+            inside = low.split()[1] == subckt
+            found = found or inside
+        elif low.startswith(".ends"):
+            inside = False
+        elif inside and low[0] in "rlc":
+            m = ELEMENT.match(line)
+            if not m:
+                raise BoardError(f"{path}: element line '{line}' has no value")
+            elems[m.group(1).lower()] = _value(m.group(2), params)
+    if not found:
+        raise BoardError(f"{path}: no .subckt {subckt}")
+    return elems
+
+
+def package(path=BOARD) -> dict[str, float]:
+    """The conditions of every figure, in SI units, by the board's element names."""
+    v = values(path)
+    need = {"cdc": "Cdc", "lg": "Lg", "rlg": "Rlg", "ls": "Ls", "rls": "Rls", "lload": "Lload",
+            "rll": "Rll", "rsup": "Rsup", "cbrd": "Cbrd", "lbw_vdd": "Lbw_vdd",
+            "rbw_vdd": "Rbw_vdd", "lbw_vss": "Lbw_vss"}
+    missing = [n for k, n in need.items() if k not in v]
+    if missing:
+        raise BoardError(f"{path}: the board has no {', '.join(missing)}")
+    return {k: v[k] for k in need}
+
+
+def q_at(l_h: float, r_ohm: float, f_hz: float = 915e6) -> float:
+    """An inductor's Q with its series R, at f."""
+    import math
+    return 2 * math.pi * f_hz * l_h / r_ohm

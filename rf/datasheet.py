@@ -1,0 +1,1173 @@
+"""saulna's datasheet: the generated parts of docs/datasheet.md and its curves (`make datasheet`).
+
+docs/datasheet.md is hand-written prose with generated parts between marked lines,
+
+    <!-- generated:NAME begin: ... -->
+    ...
+    <!-- generated:NAME end -->
+
+which this module fills, every one of them, from runs and from the project's own files:
+
+    the sign-off run    build/signoff/saulna/ and build/signoff/lna_core/ (`make signoff`):
+                        report.json, spec/values.csv, spec/table.md and each run's post.log;
+                        the table of every row of both locked limits files at every corner
+    the curves' runs    one run a corner, two at once, made here:
+                            signoff sim signoff/saulna.toml ac noise startup --corner C
+                                --samples 0 -j 1 --out build/datasheet/C
+                        the ac bench's Z-matrix, the noise bench's swept .noise and AC, the
+                        startup bench's record
+    the trim record     rf.trim: ac, idd and startup at tt over the eight BTRIM codes
+    the crossings       build/crossings/ (`make crossings`), read by sweeps/crossings.py
+    the two-tone run    build/two-tone/results.json (`make two-tone`)
+    the package         spice/board.spice (rf.board); the corners from the locked limits
+
+and draws the curves, small PNGs in docs/ (matplotlib, Agg):
+
+    curve_gain.png  curve_s11.png  curve_nf.png   against frequency, five corners
+    curve_k.png     Rollett K, 10 MHz to 6 GHz, five corners
+    curve_startup.png   M1's current after the supply ramp, five corners
+    curve_im3.png   fundamental and IM3 against the input level (from the two-tone run)
+
+Gain and S11 against frequency come from the noise bench's AC sweep (1 MHz steps): with a
+50-ohm source of EMF 1, Z11 = 50 vin / (1 - vin) and Z21 = 50 av / (1 - vin), and rf.ac's own
+gain_db and s11_in give the figures. They are checked against the ac bench's Z-matrix at its
+27 in-band points (gain within 0.05 dB, reflection within 0.01), or the datasheet fails.
+
+    python3 -m rf.datasheet [--no-run] [--doc docs/datasheet.md] [--plots docs]
+
+--no-run reuses the curves' and the trim runs already in build/datasheet/. An input that is
+missing or garbled does not stop the others: its part says plainly that it is not made, and the
+command exits 1 at the end. A figure that no run gave is written as "no figure", never guessed.
+"""
+
+from __future__ import annotations
+
+import argparse
+import csv
+import datetime
+import hashlib
+import importlib.util
+import json
+import math
+import re
+import subprocess
+import sys
+import tomllib
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+from . import ac, board, noise, raw, trim
+from .cli import MeasureError
+from .raw import RawError
+from .touchstone import blocks
+
+ROOT = Path(__file__).resolve().parents[1]
+DOC = ROOT / "docs" / "datasheet.md"
+PLOTS = ROOT / "docs"
+SIGNOFF = ROOT / "build" / "signoff"
+RUNS = ROOT / "build" / "datasheet"
+CROSSINGS = ROOT / "build" / "crossings"
+TWO_TONE = ROOT / "build" / "two-tone" / "results.json"
+CONFIG = "signoff/saulna.toml"
+CORE_CONFIG = "signoff/lna_core.toml"
+XCONFIG = "sweeps/crossings.toml"
+BENCHES = ("ac", "noise", "startup")
+JOBS = 2                        # corners run at once, one ngspice thread each
+
+MARK = re.compile(r"<!-- generated:([a-z0-9_]+) begin[^>]*-->\n(.*?)<!-- generated:\1 end -->",
+                  re.S)
+FIGURE = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*) = (\S+)$")
+SCHEMATIC_NOTE = re.compile(r"^(.*): simulated from the SPICE netlist, with no layout extracted$")
+
+# Short names of the rows for the table; a row not named here is shown by its own `about`.
+SHORT = {
+    "gain_915": "gain at 915 MHz, from half the source EMF to the mixer gate",
+    "gain_915_peak": "highest corner gain at 915 MHz (read by the spread goal; 100 dB is no limit)",
+    "gain_915_mismatch": "gain at 915 MHz, 30 mismatch seeds at tt",
+    "nf_915": "noise figure at 915 MHz, 50-ohm source at 290 K",
+    "s11_band_tt": "worst S11, 902 to 928 MHz, at tt",
+    "s11_band": "worst S11, 902 to 928 MHz",
+    "k_min": "smallest Rollett K, 10 MHz to 6 GHz",
+    "bias_startup": "bias start-up: M1 at 90% of its final current, from the ramp's start",
+    "idd_tt": "supply current at 1.8 V, 27 C",
+    "function_tt": "gain of a -50 dBm 915 MHz tone after the supply ramp, at tt",
+    "function": "gain of a -50 dBm 915 MHz tone after the supply ramp",
+    "model_gain_error": "model's gain at 915 MHz against the extracted transistors",
+    "nf_915_tt": "noise figure at 915 MHz at tt (stretch)",
+    "iip3_model": "input IIP3 from the input device's cubic term, on the model (stretch)",
+    "core_gain_915": ("gain at 915 MHz of the drawn core alone between the match and the load, "
+                      "fed 60 uA"),
+}
+GOALS = {"gain_spread_db": "gain spread over the corners (highest less lowest corner gain)"}
+COLOURS = {"tt": "black", "ss_cold": "tab:blue", "ss_hot": "tab:red", "ff_cold": "tab:cyan",
+           "ff_hot": "tab:orange"}
+# Process by colour, temperature by line: cold solid, hot dashed (drawn over the cold one).
+STYLES = {"tt": "-", "ss_cold": "-", "ss_hot": "--", "ff_cold": "-", "ff_hot": "--"}
+
+
+class DatasheetError(Exception):
+    """An input of the datasheet that is missing, garbled or inconsistent."""
+
+
+def _load_crossings():
+    spec = importlib.util.spec_from_file_location("crossings", ROOT / "sweeps" / "crossings.py")
+    mod = importlib.util.module_from_spec(spec)
+    sys.modules.setdefault("crossings", mod)
+    spec.loader.exec_module(mod)
+    return mod
+
+
+xing = _load_crossings()
+
+
+def rel(p: Path) -> str:
+    p = Path(p)
+    return str(p.relative_to(ROOT)) if p.is_absolute() and p.is_relative_to(ROOT) else str(p)
+
+
+def fmt(v: float | None, digits: int = 4) -> str:
+    if v is None:
+        return "no figure"
+    return f"{v:.{digits}g}"
+
+
+DECIMALS = {"dB": 2, "dBm": 2, "us": 2, "mA": 3, "uA": 1, "MHz": 1, "um2": 0}
+
+
+def fmtu(v: float | None, unit: str) -> str:
+    """A figure with the decimals its unit takes here; three digits where it has no unit."""
+    if v is None:
+        return "no figure"
+    if unit in DECIMALS:
+        return f"{v:.{DECIMALS[unit]}f}"
+    return f"{v:.3g}"
+
+
+def utc(ts: float) -> str:
+    return datetime.datetime.fromtimestamp(ts, datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
+
+
+def md(text: str) -> str:
+    return str(text).replace("|", "\\|").replace("\n", " ")
+
+
+# ---- the configurations and their locked limits ---------------------------------------------
+
+@dataclass
+class Limits:
+    config: Path
+    corners: list[dict]
+    rows: list[dict]
+    goals: list[dict]
+    cells: list[dict]
+
+
+def read_limits(config: str) -> Limits:
+    path = ROOT / config
+    try:
+        data = tomllib.loads(path.read_text())
+        inc = data.get("include", [])
+        incs = [inc] if isinstance(inc, str) else list(inc)
+        lim: dict = {"corner": [], "spec": [], "goal": []}
+        for i in incs:
+            d = tomllib.loads((ROOT / i).read_text())
+            for k in lim:
+                lim[k] += d.get(k, [])
+    except (OSError, tomllib.TOMLDecodeError) as e:
+        raise DatasheetError(f"{config}: cannot read it or its limits: {e}") from None
+    for k in ("corner", "spec", "goal"):
+        lim[k] += data.get(k, [])
+    if not lim["corner"] or not lim["spec"]:
+        raise DatasheetError(f"{config}: no corners or no rows in its limits")
+    return Limits(path, lim["corner"], lim["spec"], lim["goal"], data.get("cell", []))
+
+
+def limit_text(row: dict) -> str:
+    return xing.limit_text(row)
+
+
+def corner_text(c: dict) -> str:
+    rc = c.get("res", "typical") if c.get("res") == c.get("cap") else \
+        f"res {c.get('res')}, cap {c.get('cap')}"
+    return f"{c['process']}, {c['vdd']:.2f} V, {c['temp']:g} C, passives {rc}"
+
+
+# ---- the sign-off run -----------------------------------------------------------------------
+
+@dataclass
+class SignoffRun:
+    name: str
+    config: str
+    folder: Path
+    report: dict
+    values: dict            # row -> {where: value}
+    table: list[dict]       # spec/table.md rows, in order
+    date: str
+    stale: list[str]        # inputs whose content differs now from the run's
+    schematic: list[str]    # leaves the run simulated as schematics
+    extracted: list[str]
+    limits: Limits
+
+    def item(self, row: str) -> dict | None:
+        for it in self.report["checks"]["spec"].get("items", []):
+            if it.get("name") == row:
+                return it
+        return None
+
+    def notes(self) -> list[str]:
+        return list(self.report["checks"]["spec"].get("notes", []))
+
+
+def read_table_md(path: Path) -> list[dict]:
+    lines = [ln for ln in path.read_text().splitlines() if ln.startswith("|")]
+    if len(lines) < 2:
+        raise DatasheetError(f"{rel(path)}: no table")
+    head = [h.strip() for h in lines[0].strip("|").split("|")]
+    need = ["Row", "Limit", "Worst", "Unit", "Where", "Least", "Greatest", "Status"]
+    if head != need:
+        raise DatasheetError(f"{rel(path)}: garbled header {head}")
+    out = []
+    for ln in lines[2:]:
+        cells = [c.strip() for c in re.split(r"(?<!\\)\|", ln.strip().strip("|"))]
+        if len(cells) != len(need):
+            raise DatasheetError(f"{rel(path)}: garbled line '{ln[:60]}'")
+        out.append(dict(zip(need, cells)))
+    return out
+
+
+def read_values(path: Path) -> dict:
+    out: dict = {}
+    with path.open(newline="") as fh:
+        rd = csv.DictReader(fh)
+        if rd.fieldnames != ["row", "where", "value", "unit", "netlist"]:
+            raise DatasheetError(f"{rel(path)}: garbled header {rd.fieldnames}")
+        for r in rd:
+            try:
+                v = float(r["value"])
+            except (TypeError, ValueError):
+                raise DatasheetError(f"{rel(path)}: value '{r['value']}' of {r['row']} at "
+                                     f"{r['where']} is not a number") from None
+            if not math.isfinite(v):
+                raise DatasheetError(f"{rel(path)}: value of {r['row']} at {r['where']} is "
+                                     "not finite")
+            out.setdefault(r["row"], {})[r["where"]] = v
+    return out
+
+
+def sha256(path: Path) -> str | None:
+    return hashlib.sha256(path.read_bytes()).hexdigest() if path.is_file() else None
+
+
+def read_signoff(name: str, config: str, base: Path = SIGNOFF) -> SignoffRun:
+    folder = base / name
+    rp = folder / "report.json"
+    if not rp.is_file():
+        raise DatasheetError(f"no sign-off run of {name}: {rel(rp)} is missing (make signoff)")
+    try:
+        report = json.loads(rp.read_text())
+    except json.JSONDecodeError as e:
+        raise DatasheetError(f"{rel(rp)}: garbled: {e}") from None
+    if not isinstance(report, dict) or "spec" not in report.get("checks", {}) \
+            or "verdict" not in report:
+        raise DatasheetError(f"{rel(rp)}: garbled: no verdict or no spec check")
+    for f in ("values.csv", "table.md"):
+        if not (folder / "spec" / f).is_file():
+            raise DatasheetError(f"{rel(folder / 'spec' / f)} is missing: the sign-off run of "
+                                 f"{name} is not whole")
+    values = read_values(folder / "spec" / "values.csv")
+    table = read_table_md(folder / "spec" / "table.md")
+    stale = [k for k, h in sorted(report.get("inputs", {}).items()) if sha256(ROOT / k) != h]
+    sch: list[str] = []
+    for n in report["checks"]["spec"].get("notes", []):
+        m = SCHEMATIC_NOTE.match(n)
+        if m:
+            sch = [s.strip() for s in m.group(1).split(",")]
+    lim = read_limits(config)
+    ext = [c["name"] for c in lim.cells if c["name"] not in sch
+           and str(c.get("layout", "")).strip()]
+    return SignoffRun(name, config, folder, report, values, table, utc(rp.stat().st_mtime),
+                      stale, sch, ext, lim)
+
+
+def post_figures(path: Path) -> dict:
+    """Figures (name = number) and notes of one post.log."""
+    if not path.is_file():
+        raise DatasheetError(f"{rel(path)} is missing")
+    figs, notes = {}, []
+    for ln in path.read_text(errors="replace").splitlines():
+        m = FIGURE.match(ln)
+        if m:
+            figs[m.group(1)] = float(m.group(2))
+        elif ln.startswith("# "):
+            notes.append(ln[2:])
+    return {"figures": figs, "notes": notes}
+
+
+# ---- the table of rows ----------------------------------------------------------------------
+
+def source_of(run: SignoffRun, row: dict) -> str:
+    bench = str(row.get("figure", "")).split(".")[0]
+    if bench == "model":
+        return "model"
+    if bench in ("lna_core",) or "area_um2" in str(row.get("figure")):
+        return "extracted layout"
+    if "lna_core" in run.extracted:
+        return "extracted core" if run.schematic else "extracted core alone"
+    return "schematic"
+
+
+def verdict_of(run: SignoffRun, row: dict, used: set) -> str:
+    """signoff's status of the row as its spec/table.md wrote it (rows matched by their words
+    and limit, in order), with the reason of a row that was not measured."""
+    bare = xing.limit_text({k: v for k, v in row.items() if k != "unit"})
+    status = None
+    for k, t in enumerate(run.table):
+        if k not in used and t["Row"] == md(row.get("about", "")) and t["Limit"] == bare:
+            used.add(k)
+            status = t["Status"]
+            break
+    if status is None:
+        return "not in the run's table"
+    why = ""
+    it = run.item(row["name"])
+    if it is not None and it.get("status") != "pass":
+        why = it.get("text", "")
+    for n in run.notes():
+        if n.startswith(f"stretch row {row['name']}, not measured: "):
+            why = n.split(": ", 1)[1]
+    return f"{status}: {why}" if why and "not measured" in status else status
+
+
+def row_cells(run: SignoffRun, row: dict, corners: list[str]) -> list[str]:
+    vals = run.values.get(row["name"], {})
+    held = row.get("corners", corners)
+    if row.get("samples"):
+        seeds = [v for w, v in vals.items() if "sample" in w]
+        out = []
+        for c in corners:
+            if c not in held or c != "tt":
+                out.append("-")
+            elif seeds:
+                u = row.get("unit", "")
+                out.append(f"{fmtu(min(seeds), u)} to {fmtu(max(seeds), u)} ({len(seeds)} seeds)")
+            else:
+                out.append("no figure")
+        return out
+    out = []
+    for c in corners:
+        if c not in held:
+            out.append("-")
+        elif c in vals:
+            out.append(fmtu(vals[c], row.get("unit", "")))
+        else:
+            out.append("no figure")
+    return out
+
+
+def section_rows(runs: list[tuple[str, SignoffRun]]) -> str:
+    corners = [c["name"] for c in runs[0][1].limits.corners]
+    head = ("| row | limit | " + " | ".join(corners) + " | signoff's verdict | source | run |")
+    lines = [head, "|" + "---|" * (len(corners) + 5)]
+    for key, run in runs:
+        used: set = set()
+        for row in run.limits.rows:
+            label = SHORT.get(row["name"], row.get("about", row["name"]))
+            cells = row_cells(run, row, corners)
+            v = verdict_of(run, row, used)
+            lines.append(f"| `{row['name']}`: {md(label)} | {md(limit_text(row))} | "
+                         + " | ".join(cells) + f" | {md(v)} | {source_of(run, row)} | {key} |")
+        for g in run.limits.goals:
+            fig = g["figure"]
+            val = run.report.get("figures", {}).get(fig)
+            gi = next((i for i in run.report["checks"].get("goals", {}).get("items", [])
+                       if i.get("name") == fig), None)
+            st = {"pass": "met", "fail": "missed"}.get(gi.get("status"), gi.get("status")) \
+                if gi else "no verdict"
+            bound = " and ".join(f"at {'least' if k == 'min' else 'most'} {g[k]:g}"
+                                 for k in ("min", "max") if k in g)
+            cells = [f"{fmtu(val, 'dB')} over all corners" if val is not None else "no figure"] + \
+                ["" for _ in corners[1:]]
+            unit = " dB" if fig.endswith("_db") else ""
+            lines.append(f"| goal `{fig}`: {md(GOALS.get(fig, g.get('value', fig)))} | "
+                         f"{bound}{unit} | " + " | ".join(cells)
+                         + f" | {st} | {source_of(run, {'figure': 'ac.gain_db'})} | {key} |")
+    return "\n".join(lines)
+
+
+def section_runs(runs: list[tuple[str, SignoffRun]]) -> str:
+    out = []
+    for key, run in runs:
+        src = []
+        if run.extracted:
+            src.append("extracted " + ", ".join(run.extracted))
+        if run.schematic:
+            src.append("schematic " + ", ".join(run.schematic))
+        ck = run.report["checks"]
+        extra = []
+        for c in ("drc", "lvs", "pex"):
+            if c in ck and ck[c].get("items"):
+                extra.append(f"{c.upper()} {ck[c]['status']} ({ck[c]['items'][0]['text']})")
+        out.append(f"- **{key}**: `signoff run {run.config}` (part of `make signoff`), finished "
+                   f"{run.date}; verdict SIGNOFF {run.report['verdict']}; netlists: "
+                   f"{'; '.join(src)}" + (f"; {'; '.join(extra)}" if extra else "") + ".")
+        if run.stale:
+            out.append(f"  Inputs changed since that run (their content differs from the "
+                       f"run's record): {', '.join('`' + s + '`' for s in run.stale)}. The "
+                       "figures are those of the run; `make signoff` then `make datasheet` "
+                       "brings them up to date.")
+        else:
+            out.append("  Every input of that run is unchanged since.")
+    return "\n".join(out)
+
+
+def section_record(run: SignoffRun) -> str:
+    """Figures for the record (no row), from the sign-off run's own post-script output."""
+    corners = [c["name"] for c in run.limits.corners]
+    want = [("ac", "f_in_mhz", "input resonance (Im Zin = 0), MHz", "MHz"),
+            ("startup", "id1_ma", "M1's settled current, mA (design 1.0)", "mA")]
+    lines = ["| figure | " + " | ".join(corners) + " |", "|" + "---|" * (len(corners) + 1)]
+    for bench, fig, label, unit in want:
+        cells = []
+        for c in corners:
+            try:
+                cells.append(fmtu(post_figures(run.folder / "spec" / bench / c / "post.log")
+                                  ["figures"].get(fig), unit))
+            except DatasheetError:
+                cells.append("no figure")
+        lines.append(f"| {label} | " + " | ".join(cells) + " |")
+    return "\n".join(lines)
+
+
+def section_mismatch(run: SignoffRun) -> str:
+    row = next((r for r in run.limits.rows if r.get("samples")), None)
+    if row is None:
+        raise DatasheetError("the limits hold no mismatch row")
+    vals = run.values.get(row["name"], {})
+    seeds = sorted(((int(w.rsplit(" ", 1)[1]), v) for w, v in vals.items() if "sample" in w))
+    if len(seeds) != row["samples"]:
+        raise DatasheetError(f"{row['name']}: {len(seeds)} samples in the run, "
+                             f"{row['samples']} in the limits")
+    v = np.array([s[1] for s in seeds])
+    sd = float(np.std(v, ddof=1))
+    lim = limit_text(row)
+    it = run.item(row["name"]) or {}
+    return "\n".join([
+        f"Row `{row['name']}` ({lim}, every seed), from the sign-off run (S1): "
+        f"{len(v)} fixed seeds at tt, {source_of(run, row)}. Least {v.min():.2f} dB (seed "
+        f"{seeds[int(np.argmin(v))][0]}), greatest {v.max():.2f} dB, mean {v.mean():.2f} dB, "
+        f"sample standard deviation {sd:.2f} dB (3 sigma {3 * sd:.2f} dB); signoff: "
+        f"{it.get('status', 'no verdict')}.",
+        "",
+        "Each seed's gain, dB: " + " ".join(f"{s[1]:.2f}" for s in seeds) + ".",
+    ])
+
+
+# ---- the conditions -------------------------------------------------------------------------
+
+def section_conditions(lim: Limits) -> str:
+    p = board.package()
+    q = board.q_at
+    lines = [
+        "| part | value | where |",
+        "|---|---|---|",
+        f"| Cdc, DC block in the match | {p['cdc'] * 1e12:g} pF | board, RFIN to Lg |",
+        f"| Lg, series gate inductor | {p['lg'] * 1e9:g} nH with {p['rlg']:.2f} ohm "
+        f"(Q {q(p['lg'], p['rlg']):.0f} at 915 MHz) | board, Cdc to the RFG pad (takes in the "
+        "input's bond wire) |",
+        f"| Ls, source degeneration | {p['ls'] * 1e9:g} nH with {p['rls']:.2f} ohm "
+        f"(Q {q(p['ls'], p['rls']):.0f}) | SRC pad to the board's ground (the source's own bond "
+        "wire) |",
+        f"| Lload, load tank inductor and DC feed | {p['lload'] * 1e9:g} nH with "
+        f"{p['rll']:.2f} ohm (Q {q(p['lload'], p['rll']):.0f}) | OUT pad to the board's VDD |",
+        "| mixer | 0.3 pF | OUT to the chip's VSS |",
+        f"| supply source and board decoupling | {p['rsup']:g} ohm, {p['cbrd'] * 1e9:g} nF | "
+        "at the board's VDD |",
+        f"| VDD bond wire | {p['lbw_vdd'] * 1e9:g} nH with {p['rbw_vdd']:g} ohm | board's VDD "
+        "to the chip's VDD |",
+        f"| VSS downbond | {p['lbw_vss'] * 1e9:g} nH | chip's VSS to the board's ground |",
+        "| trim | BTRIM = 100 (code 4 of 0 to 7) | BTRIM2 to the chip's VDD, BTRIM1 and BTRIM0 "
+        "to its VSS |",
+        "",
+        f"Read from `spice/board.spice` by `rf/board.py`. The corners of every row "
+        f"(`{rel(lim.config)}` and its locked limits):",
+        "",
+        "| corner | process, supply, temperature, passives |",
+        "|---|---|",
+    ]
+    lines += [f"| {c['name']} | {corner_text(c)} |" for c in lim.corners]
+    return "\n".join(lines)
+
+
+# ---- the crossings --------------------------------------------------------------------------
+
+def section_crossings(runs: Path = CROSSINGS) -> str:
+    cfg = xing.read_config(ROOT / XCONFIG)
+    if not runs.is_dir():
+        raise DatasheetError(f"no crossings' runs in {rel(runs)} (make crossings)")
+    lines = ["| corner | set | process, supply, temperature, passives | gain dB | worst S11 dB "
+             "| K min | NF dB | t90 us | binding rows |", "|---|---|---|---|---|---|---|---|---|"]
+    bad_total = 0
+    for c in cfg.corners:
+        run = xing.read_run(runs, c.name, cfg.benches)
+        if run.log is None:
+            raise DatasheetError(f"{rel(runs)}: no log of corner {c.name}")
+        cells = {(x.bench, x.figure): x for x in xing.cells_of(cfg, run)}
+        vals = []
+        for b, f, u in (("ac", "gain_db", "dB"), ("ac", "s11_max_db", "dB"), ("ac", "k_min", ""),
+                        ("noise", "nf_db", "dB"), ("startup", "t90_us", "us")):
+            x = cells.get((b, f))
+            vals.append(fmtu(float(x.value), u) if x is not None and x.value is not None
+                        else "no figure")
+        bad = sum(xing.is_bad(r, v) for x in cells.values() for r, v in x.judged)
+        bad += sum(x.value is None for x in cells.values())
+        bad_total += bad
+        verdict = "all met" if bad == 0 else f"{bad} not met"
+        lines.append(f"| {c.name} | {'locked' if c.locked else 'crossing'} | {xing.fmt_corner(c)} "
+                     f"| " + " | ".join(vals) + f" | {verdict} |")
+    when = utc(max((runs / f"{c.name}.log").stat().st_mtime for c in cfg.corners))
+    lines += ["", f"Source: {cfg.source} (lna_core), as the configuration `{XCONFIG}` sets; "
+              f"runs of `make crossings` in `{rel(runs)}`, finished {when}, one "
+              "`signoff sim` a corner; signoff's own figures and verdicts. "
+              + ("Every binding row held at every crossing." if bad_total == 0 else
+                 f"{bad_total} figures missing or binding rows not met: see docs/crossings.md.")]
+    return "\n".join(lines)
+
+
+# ---- the curves' runs -----------------------------------------------------------------------
+
+def curve_command(corner: str, out: Path = RUNS) -> list[str]:
+    return ["signoff", "sim", CONFIG, *BENCHES, "--corner", corner, "--samples", "0", "-j", "1",
+            "--out", rel(out / corner)]
+
+
+def run_curves(corners: list[str], out: Path = RUNS) -> dict[str, int]:
+    """The three benches at each corner, JOBS corners at once; each run's output goes to
+    build/datasheet/CORNER.log, its exit status is returned."""
+    out.mkdir(parents=True, exist_ok=True)
+    pending = list(corners)
+    live: list[tuple[str, subprocess.Popen, object]] = []
+    rcs: dict[str, int] = {}
+    while pending or live:
+        while pending and len(live) < JOBS:
+            c = pending.pop(0)
+            cmd = curve_command(c, out)
+            print("$ " + " ".join(cmd), flush=True)
+            fh = (out / f"{c}.log").open("w")
+            live.append((c, subprocess.Popen(cmd, cwd=ROOT, stdin=subprocess.DEVNULL, stdout=fh,
+                                             stderr=subprocess.STDOUT), fh))
+        c, proc, fh = live.pop(0)
+        rcs[c] = proc.wait()
+        fh.close()
+        (out / f"{c}.rc").write_text(f"{rcs[c]}\n")
+    return rcs
+
+
+@dataclass
+class CornerCurves:
+    corner: str
+    f_ac: np.ndarray = field(default=None)          # noise bench's AC sweep
+    gain_db: np.ndarray = field(default=None)
+    s11_db: np.ndarray = field(default=None)
+    f_nf: np.ndarray = field(default=None)
+    nf_db: np.ndarray = field(default=None)
+    f_k: np.ndarray = field(default=None)
+    k: np.ndarray = field(default=None)
+    t: np.ndarray = field(default=None)
+    id1: np.ndarray = field(default=None)
+    t90_us: float | None = None
+    s50: np.ndarray = field(default=None)           # S in 50 ohms at 915 MHz, ac bench
+    s11_band_max: float | None = None               # worst in-band S11, ac bench's band sweep
+    said: str = ""
+
+
+def bench_dir(corner: str, bench: str, out: Path = RUNS) -> Path:
+    return out / corner / "spec" / bench / corner
+
+
+def said_of(corner: str, out: Path = RUNS) -> str:
+    log = out / f"{corner}.log"
+    if not log.is_file():
+        raise DatasheetError(f"{rel(log)} is missing: the curves' run at {corner} was not made")
+    for ln in log.read_text(errors="replace").splitlines():
+        if ln.startswith("Not a sign-off. "):
+            return ln[len("Not a sign-off. "):].split(";")[0].strip()
+    raise DatasheetError(f"{rel(log)}: the sign-off tool did not say which netlists it ran")
+
+
+def band_reading(folder: Path):
+    """Frequency, Z11 and Z21 from the noise bench's AC sweep (EMF 1 behind 50 ohms)."""
+    f, v = raw.vectors(folder / "av.raw", ["av", "vin"])
+    vin, av = v["vin"], v["av"]
+    if np.any(np.abs(1 - vin) < 1e-9):
+        raise DatasheetError(f"{rel(folder / 'av.raw')}: no current flows into RFIN")
+    z11 = ac.RS * vin / (1 - vin)
+    z21 = ac.RS * av / (1 - vin)
+    return f, z11, z21
+
+
+GAIN_TOL_DB = 0.05
+GAMMA_TOL = 0.01
+
+
+def check_against_ac(corner: str, f, z11, z21, zb_f, zb):
+    """The noise bench's AC sweep against the ac bench's Z-matrix at the ac bench's in-band
+    points that the sweep holds too."""
+    n = 0
+    for j, fj in enumerate(zb_f):
+        i = int(np.argmin(np.abs(f - fj)))
+        if abs(f[i] - fj) > ac.TOL_HZ:
+            continue
+        n += 1
+        dg = abs(float(ac.gain_db(z11[i], z21[i])) - float(ac.gain_db(zb[j, 0, 0], zb[j, 1, 0])))
+        dr = abs(complex(ac.s11_in(z11[i])) - complex(ac.s11_in(zb[j, 0, 0])))
+        if dg > GAIN_TOL_DB or dr > GAMMA_TOL:
+            raise DatasheetError(f"{corner}: at {fj / 1e6:g} MHz the noise bench's AC sweep and "
+                                 f"the ac bench disagree (gain by {dg:.3f} dB, reflection by "
+                                 f"{dr:.4f}): the two benches no longer hold the same circuit")
+    if n < len(zb_f):
+        raise DatasheetError(f"{corner}: the noise bench's AC sweep holds {n} of the ac bench's "
+                             f"{len(zb_f)} in-band frequencies; it must hold them all")
+    return n
+
+
+def read_curves(corner: str, out: Path = RUNS) -> CornerCurves:
+    cc = CornerCurves(corner)
+    cc.said = said_of(corner, out)
+    try:
+        ad, nd, sd = (bench_dir(corner, b, out) for b in BENCHES)
+        flog, zlog = ac.read_z(ad / "zlog.raw")
+        fb, zb = ac.read_z(ad / "zband.raw")
+        fk, zk = ac.merge([(flog, zlog), (fb, zb)])
+        cc.f_k, cc.k = fk, ac.rollett_k(fk, zk)
+        cc.s50 = ac.network(fb, zb).s[ac.index_at(fb, ac.F0, "S21", ad / "zband.raw")]
+        cc.s11_band_max = float(np.max(20 * np.log10(np.abs(ac.s11_in(zb[:, 0, 0])))))
+        f, z11, z21 = band_reading(nd)
+        check_against_ac(corner, f, z11, z21, fb, zb)
+        cc.f_ac = f
+        cc.gain_db = ac.gain_db(z11, z21)
+        cc.s11_db = 20 * np.log10(np.abs(ac.s11_in(z11)))
+        cc.f_nf, cc.nf_db = noise.nf_spectrum(nd)
+        t, v = raw.vectors(sd / "startup.raw", ["id1"], real=True)
+        cc.t, cc.id1 = t, v["id1"]
+        cc.t90_us = post_figures(sd / "post.log")["figures"].get("t90_us")
+    except (MeasureError, RawError) as e:
+        raise DatasheetError(f"curves at {corner}: {e}") from None
+    return cc
+
+
+# ---- the plots ------------------------------------------------------------------------------
+
+def _plt():
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    plt.rcParams.update({"font.size": 9, "axes.titlesize": 9, "legend.fontsize": 8})
+    return plt
+
+
+def _save(fig, path: Path, made_by: str):
+    fig.tight_layout()
+    fig.savefig(path, dpi=100, metadata={"Software": None,
+                                         "Description": f"Generated by rf/datasheet.py: {made_by}"})
+    import matplotlib.pyplot as plt
+    plt.close(fig)
+
+
+def plot_band(curves: list[CornerCurves], lim: Limits, plots: Path, made_by: str) -> list[Path]:
+    plt = _plt()
+    rows = {r["name"]: r for r in lim.rows}
+    out = []
+    # gain
+    fig, axis = plt.subplots(figsize=(6, 4))
+    for cc in curves:
+        axis.plot(cc.f_ac / 1e6, cc.gain_db, STYLES[cc.corner], color=COLOURS[cc.corner],
+                  label=cc.corner)
+    axis.axhline(rows["gain_915"]["min"], color="grey", lw=0.8, ls=":", label="limit at 915 MHz")
+    axis.axvspan(902, 928, color="0.9", zorder=0)
+    axis.set_xlabel("frequency, MHz")
+    axis.set_ylabel("gain, dB (half the source EMF to the mixer gate)")
+    axis.set_title("Gain against frequency, five corners (extracted core)")
+    axis.grid(alpha=0.3)
+    axis.legend(loc="lower center", ncol=3)
+    p = plots / "curve_gain.png"
+    _save(fig, p, made_by)
+    out.append(p)
+    # S11
+    fig, axis = plt.subplots(figsize=(6, 4))
+    for cc in curves:
+        axis.plot(cc.f_ac / 1e6, cc.s11_db, STYLES[cc.corner], color=COLOURS[cc.corner],
+                  label=cc.corner)
+    axis.plot([902, 928], [rows["s11_band_tt"]["max"]] * 2, color="black", lw=2)
+    axis.plot([902, 928], [rows["s11_band"]["max"]] * 2, color="grey", lw=2)
+    axis.text(0.03, 0.30, f"bars over the band: the limits,\n{rows['s11_band_tt']['max']:g} dB "
+              f"at tt (black),\n{rows['s11_band']['max']:g} dB at the other corners (grey)",
+              fontsize=8, transform=axis.transAxes)
+    axis.axvspan(902, 928, color="0.9", zorder=0)
+    axis.set_xlabel("frequency, MHz")
+    axis.set_ylabel("S11, dB (50 ohms, OUT loaded by the mixer)")
+    axis.set_title("Input reflection against frequency, five corners (extracted core)")
+    axis.grid(alpha=0.3)
+    axis.legend(loc="lower right", ncol=1)
+    p = plots / "curve_s11.png"
+    _save(fig, p, made_by)
+    out.append(p)
+    # NF
+    fig, axis = plt.subplots(figsize=(6, 4))
+    for cc in curves:
+        axis.plot(cc.f_nf / 1e6, cc.nf_db, STYLES[cc.corner], color=COLOURS[cc.corner],
+                  marker=".", label=cc.corner)
+    axis.plot([915], [rows["nf_915"]["max"]], "v", color="grey")
+    axis.text(0.03, 0.05, f"markers at 915 MHz: the limit, {rows['nf_915']['max']:g} dB "
+              f"(grey),\nthe stretch at tt, {rows['nf_915_tt']['max']:g} dB (open)", fontsize=8,
+              transform=axis.transAxes)
+    axis.plot([915], [rows["nf_915_tt"]["max"]], "v", color="black", mfc="none")
+    axis.axvspan(902, 928, color="0.9", zorder=0)
+    axis.set_xlabel("frequency, MHz")
+    axis.set_ylabel("noise figure, dB (source at 290 K)")
+    axis.set_ylim(bottom=min(float(np.min(cc.nf_db)) for cc in curves) - 1.0)   # room for the note
+    axis.set_title("Noise figure against frequency, five corners (extracted core)")
+    axis.grid(alpha=0.3)
+    axis.legend(loc="upper center", ncol=5)
+    p = plots / "curve_nf.png"
+    _save(fig, p, made_by)
+    out.append(p)
+    return out
+
+
+def plot_k(curves: list[CornerCurves], plots: Path, made_by: str) -> Path:
+    plt = _plt()
+    fig, axis = plt.subplots(figsize=(6, 4))
+    for cc in curves:
+        axis.loglog(cc.f_k / 1e6, cc.k, STYLES[cc.corner], color=COLOURS[cc.corner],
+                    label=f"{cc.corner} (min {np.nanmin(cc.k):.3g})")
+    axis.axhline(1, color="grey", lw=1)
+    axis.text(12, 1.1, "K = 1", color="grey", fontsize=8)
+    axis.set_xlabel("frequency, MHz")
+    axis.set_ylabel("Rollett K")
+    axis.set_title("Rollett K, 50-ohm source to the mixer gate (extracted core)")
+    axis.grid(alpha=0.3, which="both")
+    axis.legend(loc="upper right")
+    p = plots / "curve_k.png"
+    _save(fig, p, made_by)
+    return p
+
+
+def plot_startup(curves: list[CornerCurves], lim: Limits, plots: Path, made_by: str) -> Path:
+    plt = _plt()
+    rows = {r["name"]: r for r in lim.rows}
+    fig, axis = plt.subplots(figsize=(6, 4))
+    for cc in curves:
+        lab = cc.corner + (f" (t90 {cc.t90_us:.2f} us)" if cc.t90_us is not None else "")
+        axis.plot(cc.t * 1e6, cc.id1 * 1e3, STYLES[cc.corner], color=COLOURS[cc.corner],
+                  label=lab)
+    axis.axvspan(0, 10, color="0.92", zorder=0)
+    axis.text(0.5, 0.95, "supply ramp, 0 to VDD in 10 us", fontsize=8, color="0.4",
+              va="top", transform=axis.get_xaxis_transform())
+    axis.axvline(rows["bias_startup"]["max"], color="grey", ls=":")
+    axis.text(rows["bias_startup"]["max"] + 0.4, 0.05, "limit on t90", fontsize=8,
+              color="grey", transform=axis.get_xaxis_transform())
+    axis.set_xlim(0, 25)
+    axis.set_xlabel("time from the start of the supply ramp, us")
+    axis.set_ylabel("M1's drain current, mA")
+    axis.set_title("Bias start-up, five corners (extracted core)")
+    axis.grid(alpha=0.3)
+    axis.legend(loc="center right")
+    p = plots / "curve_startup.png"
+    _save(fig, p, made_by)
+    return p
+
+
+# ---- the two-tone run -----------------------------------------------------------------------
+
+TT_KEYS = ("pin_dbm", "fund_lo_dbv", "fund_hi_dbv", "im3_lo_dbv", "im3_hi_dbv")
+
+
+def read_two_tone(path: Path = TWO_TONE) -> dict:
+    """build/two-tone/results.json as rf/two_tone.py writes it: under `corners`, for each
+    corner, `levels` (one dict a level: pin_dbm, the available power of each tone; fund_lo_dbv
+    and fund_hi_dbv, the fundamentals at 914 and 916 MHz at the output; im3_lo_dbv and
+    im3_hi_dbv, the products at 912 and 918 MHz), `iip3_dbm`, `status` and `problems`; beside
+    them `source`, `made_by` and `date`."""
+    if not path.is_file():
+        raise DatasheetError(f"{rel(path)} is missing: the two-tone run was not made "
+                             "(make two-tone)")
+    try:
+        data = json.loads(path.read_text())
+    except json.JSONDecodeError as e:
+        raise DatasheetError(f"{rel(path)}: garbled: {e}") from None
+    corners = data.get("corners") if isinstance(data, dict) else None
+    if not isinstance(corners, dict) or not corners:
+        raise DatasheetError(f"{rel(path)}: no 'corners' object")
+    out = {}
+    for name, c in corners.items():
+        levels = c.get("levels") if isinstance(c, dict) else None
+        if not isinstance(levels, list):
+            raise DatasheetError(f"{rel(path)}: corner {name}: no list of levels")
+        rows = []
+        for k, lv in enumerate(levels):
+            try:
+                vals = [float(lv[key]) for key in TT_KEYS]
+            except (KeyError, TypeError, ValueError):
+                raise DatasheetError(f"{rel(path)}: corner {name}, level {k + 1}: not all of "
+                                     f"{', '.join(TT_KEYS)} are numbers") from None
+            if not all(math.isfinite(v) for v in vals):
+                raise DatasheetError(f"{rel(path)}: corner {name}, level {k + 1}: a value is "
+                                     "not finite")
+            rows.append(vals)
+        arr = np.array(sorted(rows)) if rows else np.empty((0, len(TT_KEYS)))
+        iip3 = c.get("iip3_dbm")
+        out[name] = {"pin": arr[:, 0], "fund_lo": arr[:, 1], "fund_hi": arr[:, 2],
+                     "im3_lo": arr[:, 3], "im3_hi": arr[:, 4],
+                     "iip3": float(iip3) if isinstance(iip3, (int, float)) else None,
+                     "status": str(c.get("status", "no status")),
+                     "problems": [str(x) for x in c.get("problems", [])]}
+    if not any(len(c["pin"]) for c in out.values()):
+        raise DatasheetError(f"{rel(path)}: no corner holds a level")
+    return {"corners": out, "meta": {k: v for k, v in data.items() if k != "corners"}}
+
+
+def plot_im3(tt: dict, plots: Path, made_by: str) -> Path:
+    plt = _plt()
+    fig, axis = plt.subplots(figsize=(6, 4))
+    for name, c in tt["corners"].items():
+        if not len(c["pin"]):
+            continue
+        col = COLOURS.get(name)
+        axis.plot(c["pin"], c["fund_lo"], "o-", color=col, ms=3, label=f"{name}")
+        axis.plot(c["pin"], c["im3_lo"], "s--", color=col, ms=3)
+        axis.plot(c["pin"], c["im3_hi"], "^:", color=col, ms=3)
+        if c["iip3"] is not None:
+            # slope-1 and slope-3 lines through the points of the worse side, out to the IIP3
+            side = "lo" if np.mean(c["pin"] + (c["fund_lo"] - c["im3_lo"]) / 2) <= \
+                np.mean(c["pin"] + (c["fund_hi"] - c["im3_hi"]) / 2) else "hi"
+            a1 = np.mean(c[f"fund_{side}"] - c["pin"])
+            a3 = np.mean(c[f"im3_{side}"] - 3 * c["pin"])
+            x = np.array([c["pin"].min(), c["iip3"]])
+            axis.plot(x, x + a1, color=col, lw=0.6, alpha=0.6)
+            axis.plot(x, 3 * x + a3, color=col, lw=0.6, alpha=0.6)
+            axis.plot([c["iip3"]], [c["iip3"] + a1], "x", color=col)
+    axis.set_xlabel("available power of each tone, dBm (50-ohm source)")
+    axis.set_ylabel("output amplitude, dBV (mixer gate)")
+    axis.set_title("Two tones at 914 and 916 MHz (extracted core)")
+    axis.grid(alpha=0.3)
+    axis.legend(loc="lower right", title="o fundamental (914 MHz)\n"
+                "s IM3 at 912 MHz, ^ at 918 MHz\nx IIP3 (thin lines: slopes 1 and 3)",
+                title_fontsize=7)
+    p = plots / "curve_im3.png"
+    _save(fig, p, made_by)
+    return p
+
+
+# ---- the document ---------------------------------------------------------------------------
+
+def fill(text: str, parts: dict[str, str]) -> str:
+    """Replace every generated part of the document; each must be marked exactly once, and
+    every marked part must be given."""
+    found = [m.group(1) for m in MARK.finditer(text)]
+    dup = {n for n in found if found.count(n) > 1}
+    if dup:
+        raise DatasheetError(f"generated parts marked more than once: {', '.join(sorted(dup))}")
+    missing = sorted(set(parts) - set(found))
+    if missing:
+        raise DatasheetError(f"no marked place for the generated parts: {', '.join(missing)}")
+    extra = sorted(set(found) - set(parts))
+    if extra:
+        raise DatasheetError(f"marked parts that nothing generates: {', '.join(extra)}")
+
+    def sub(m):
+        head = m.group(0).split("\n", 1)[0]
+        return f"{head}\n{parts[m.group(1)].rstrip()}\n<!-- generated:{m.group(1)} end -->"
+    return MARK.sub(sub, text)
+
+
+def not_made(what: str, why: str) -> str:
+    return f"**Not made:** {what}: {why}"
+
+
+def check_pins(doc: str) -> str:
+    """The ports of `.subckt saulna`, each of which must have a row in the pin table."""
+    text = (ROOT / "spice" / "saulna.spice").read_text()
+    m = re.search(r"^\.subckt\s+saulna\s+(.*)$", text, re.M | re.I)
+    if not m:
+        raise DatasheetError("spice/saulna.spice: no .subckt saulna")
+    ports = m.group(1).split()
+    firsts = [ln.strip().strip("|").split("|")[0] for ln in doc.splitlines()
+              if ln.startswith("| `")]
+    absent = [p for p in ports if not any(f"`{p}`" in c for c in firsts)]
+    if absent:
+        raise DatasheetError(f"the pin table has no row for the port(s) {', '.join(absent)} "
+                             "of .subckt saulna")
+    return ("Ports of `.subckt saulna` in `spice/saulna.spice`, in order: "
+            + " ".join(f"`{p}`" for p in ports) + ".")
+
+
+def main(argv=None) -> int:
+    ap = argparse.ArgumentParser(prog="python3 -m rf.datasheet", description=__doc__.split("\n")[0])
+    ap.add_argument("--no-run", action="store_true",
+                    help="reuse the curves' and trim runs already in build/datasheet")
+    ap.add_argument("--doc", default=str(DOC))
+    ap.add_argument("--plots", default=str(PLOTS))
+    args = ap.parse_args(argv)
+    doc_path, plots = Path(args.doc), Path(args.plots)
+    problems: list[str] = []
+    parts: dict[str, str] = {}
+
+    def fail(part: str, what: str, e: Exception):
+        problems.append(f"{part}: {e}")
+        parts[part] = not_made(what, str(e))
+        print(f"rf.datasheet: error: {part}: {e}", file=sys.stderr)
+
+    doc = doc_path.read_text()
+    lim = read_limits(CONFIG)
+    corners = [c["name"] for c in lim.corners]
+
+    try:
+        parts["pins"] = check_pins(doc)
+    except DatasheetError as e:
+        fail("pins", "the check of the pins", e)
+    try:
+        parts["conditions"] = section_conditions(lim)
+    except (DatasheetError, board.BoardError) as e:
+        fail("conditions", "the conditions", e)
+
+    # The sign-off run.
+    runs = []
+    for key, name, cfg in (("S1", "saulna", CONFIG), ("S2", "lna_core", CORE_CONFIG)):
+        try:
+            runs.append((key, read_signoff(name, cfg)))
+        except DatasheetError as e:
+            problems.append(f"signoff: {e}")
+            print(f"rf.datasheet: error: {e}", file=sys.stderr)
+    if len(runs) == 2:
+        parts["runs"] = section_runs(runs)
+        parts["rows"] = section_rows(runs)
+        parts["record"] = section_record(runs[0][1])
+        try:
+            parts["mismatch"] = section_mismatch(runs[0][1])
+        except DatasheetError as e:
+            fail("mismatch", "the mismatch run", e)
+        core = runs[1][1].report.get("figures", {})
+        ck = runs[1][1].report["checks"]
+        area = core.get("lna_core.area_um2")
+        parts["layout"] = (
+            f"lna_core as drawn by `layout/lna_core.tcl` (`make layout`), pictured by "
+            f"`layout/png.py` (`make layout-png`); {fmt(area, 5) if area else 'no figure'} um2 "
+            f"(S2's lna_core.area_um2). "
+            + "; ".join(f"{c.upper()}: {ck[c]['items'][0]['text']}"
+                        for c in ("drc", "lvs") if ck.get(c, {}).get("items"))
+            + " (S2).")
+    else:
+        for p in ("runs", "rows", "record", "mismatch", "layout"):
+            parts[p] = not_made("the tables of the sign-off run", "; ".join(problems))
+
+    # The crossings.
+    try:
+        parts["crossings"] = section_crossings()
+    except (DatasheetError, xing.CrossingsError) as e:
+        fail("crossings", "the crossings' summary", e)
+
+    # The curves' runs.
+    made_at = utc(datetime.datetime.now().timestamp())
+    if not args.no_run:
+        rcs = run_curves(corners)
+        for c, rc in rcs.items():
+            if rc != 0:
+                print(f"rf.datasheet: the run at {c} exited with status {rc} "
+                      f"(see build/datasheet/{c}.log)", file=sys.stderr)
+        trim_cmd, trim_rc = trim.run(RUNS / "trim")
+    else:
+        trim_cmd = trim.command(RUNS / "trim" / "trim.toml", RUNS / "trim" / "runs")
+        trim_rc = None
+    curves, said = [], ""
+    try:
+        for c in corners:
+            cc = read_curves(c)
+            curves.append(cc)
+            said = cc.said
+        ext, sch = blocks(said)
+        src = "; ".join(s for s in ("extracted " + ", ".join(ext) if ext else "",
+                                    "schematic " + ", ".join(sch) if sch else "") if s)
+        when = utc(max((RUNS / f"{c}.log").stat().st_mtime for c in corners))
+        cmd = " ".join(curve_command("C"))
+        made_by = f"{cmd} for C in {', '.join(corners)} ({when})"
+        pl = plot_band(curves, lim, plots, made_by)
+        pk = plot_k(curves, plots, made_by)
+        ps = plot_startup(curves, lim, plots, made_by)
+        against = ""
+        if len(runs) == 2:
+            against = against_signoff(corners, runs[0][1])
+        parts["curves"] = curves_text(curves, cmd, when, src, pl, pk, ps, against)
+    except (DatasheetError, MeasureError, RawError) as e:
+        fail("curves", "the curves against frequency, K and start-up", e)
+
+    try:
+        parts["trim"] = trim_text(trim.read(RUNS / "trim" / "runs"), trim_cmd, trim_rc)
+    except DatasheetError as e:
+        fail("trim", "the trim record", e)
+
+    try:
+        tt = read_two_tone()
+        p = plot_im3(tt, plots, f"from {rel(TWO_TONE)} (make two-tone)")
+        parts["im3"] = im3_text(tt, p)
+    except DatasheetError as e:
+        fail("im3", "the plot of IM3 against the input level", e)
+
+    parts["open"] = open_text()
+    try:
+        doc_path.write_text(fill(doc, parts))
+    except DatasheetError as e:
+        print(f"rf.datasheet: error: {e}", file=sys.stderr)
+        return 1
+    print(f"wrote {rel(doc_path)}")
+    if problems:
+        print("rf.datasheet: not made: " + "; ".join(problems), file=sys.stderr)
+        return 1
+    return 0
+
+
+AGAINST = (("ac", "gain_db", "gain_915", "dB"), ("ac", "s11_max_db", "s11_band", "dB"),
+           ("ac", "k_min", "k_min", ""), ("noise", "nf_db", "nf_915", "dB"),
+           ("startup", "t90_us", "bias_startup", "us"))
+
+
+def against_signoff(corners: list[str], run: SignoffRun, out: Path = RUNS) -> str:
+    """The curves' runs (present inputs) against the sign-off run's figures, corner by corner:
+    the largest difference of each figure."""
+    parts = []
+    for bench, fig, row, unit in AGAINST:
+        worst = None
+        for c in corners:
+            here = post_figures(bench_dir(c, bench, out) / "post.log")["figures"].get(fig)
+            there = run.values.get(row, {}).get(c)
+            if here is None or there is None:
+                raise DatasheetError(f"{bench}.{fig} at {c}: no figure in the curves' run or "
+                                     "in the sign-off run to compare")
+            d = abs(here - there)
+            worst = d if worst is None else max(worst, d)
+        parts.append(f"{fig} {worst:.2g}{' ' + unit if unit else ''}")
+    return ("Against the sign-off run S1, these runs (made from the present inputs) differ at "
+            "most by: " + ", ".join(parts) + " over the five corners.")
+
+
+def curves_text(curves, cmd, when, src, pl, pk, ps, against="") -> str:
+    def img(p, alt):
+        return f"![{alt}]({p.name})"
+    at915 = []
+    for cc in curves:
+        i = int(np.argmin(np.abs(cc.f_ac - ac.F0)))
+        j = int(np.argmin(np.abs(cc.f_nf - ac.F0)))
+        s21 = abs(cc.s50[1, 0])
+        at915.append(f"{cc.corner}: gain {cc.gain_db[i]:.2f} dB, worst S11 in band "
+                     f"{cc.s11_band_max:.2f} dB, NF {cc.nf_db[j]:.2f} dB, K min "
+                     f"{np.nanmin(cc.k):.3g}, t90 {fmtu(cc.t90_us, 'us')} us; |S21| in 50 ohms "
+                     f"at both ports {20 * np.log10(s21):.2f} dB")
+    c0 = curves[0]
+
+    def span(f):
+        step = (f[-1] - f[0]) / (len(f) - 1) if len(f) > 1 else 0.0
+        return f"{f[0] / 1e6:g} to {f[-1] / 1e6:g} MHz in {step / 1e6:g} MHz steps"
+    run = (f"Runs: `{cmd}` for each corner C, two at once, finished {when} (`make "
+           f"datasheet`); netlists: {src}, as the sign-off tool said.")
+    return "\n".join([
+        run, "",
+        img(pl[0], "gain against frequency"), "",
+        f"*Gain from half the source EMF to the mixer gate, {span(c0.f_ac)}, "
+        f"from the noise bench's AC sweep (rf.ac's gain_db on Z11 and Z21 of that sweep), "
+        f"checked against the ac bench's Z-matrix in the band (within {GAIN_TOL_DB} dB). "
+        f"Extracted core. The band, 902 to 928 MHz, is shaded.*", "",
+        img(pl[1], "S11 against frequency"), "",
+        "*S11 in 50 ohms with OUT loaded only by the mixer, from the same sweep (rf.ac's "
+        f"s11_in), checked against the ac bench in the band (reflection within {GAMMA_TOL}). "
+        "Extracted core. The bars are the limits over the band.*", "",
+        img(pl[2], "noise figure against frequency"), "",
+        f"*Noise figure, {span(c0.f_nf)}, from the noise bench's swept .noise "
+        "(rf.noise's nf_spectrum, the same arithmetic as its 915 MHz figure). Extracted core.*",
+        "",
+        img(pk, "Rollett K"), "",
+        "*Rollett K from 10 MHz to 6 GHz, from the ac bench's Z-matrix (log sweep of 50 points "
+        "a decade and the band; rf.ac's rollett_k). Extracted core.*", "",
+        img(ps, "start-up"), "",
+        "*M1's drain current (read in Ls) after a 10 us supply ramp from 0 V, startup bench; "
+        "t90 as rf.startup prints it. Extracted core.*", "",
+        "At 915 MHz in these runs (extracted core; S21 as in the Touchstone files, from the ac "
+        "bench's band sweep): " + "; ".join(at915) + ".",
+    ] + (["", against] if against else []))
+
+
+def trim_text(rows: list[dict], cmd: list[str], rc) -> str:
+    lines = ["| code | BTRIM2..0 | IREF uA | M1 mA | supply mA | gain dB | worst S11 dB | "
+             "f_in MHz | t90 us |", "|---|---|---|---|---|---|---|---|---|"]
+    missing = []
+    for r in rows:
+        a, i, s = r["ac"], r["idd"], r["startup"]
+        for b, d in (("ac", a), ("idd", i), ("startup", s)):
+            if "error" in d:
+                missing.append(f"code {r['code']}, {b}: {d['error']}")
+        post = trim_iref(r)
+        cells = [str(r["code"]) + (" (mid)" if r["code"] == trim.MID else ""),
+                 format(r["code"], "03b"), fmtu(post, "uA"), fmtu(s.get("id1_ma"), "mA"),
+                 fmtu(i.get("idd_ma"), "mA"), fmtu(a.get("gain_db"), "dB"),
+                 fmtu(a.get("s11_max_db"), "dB"), fmtu(a.get("f_in_mhz"), "MHz"),
+                 fmtu(s.get("t90_us"), "us")]
+        lines.append("| " + " | ".join(cells) + " |")
+    if missing:
+        raise DatasheetError("the trim runs gave no figure for " + "; ".join(missing))
+    when = None
+    log = RUNS / "trim" / "signoff.log"
+    if log.is_file():
+        when = utc(log.stat().st_mtime)
+    lines += ["", f"Run: `{' '.join(cmd)}`" + (f", finished {when}" if when else "")
+              + (f", exit status {rc}" if rc is not None else "")
+              + " (`make datasheet`, through `rf/trim.py`). Typical corner (tt, 1.8 V, 27 C); "
+              "extracted core, schematic lna_bias and lna_load; each figure printed by the "
+              "bench's own post script (rf.ac, rf.idd, rf.startup); IREF from rf.startup's note."]
+    return "\n".join(lines)
+
+
+IREF_NOTE = re.compile(r"iref ([-0-9.eE+]+) uA")
+
+
+def trim_iref(r: dict) -> float | None:
+    """IREF at the end of the start-up record, from rf.startup's note in the run's post.log."""
+    folder = trim.run_folders(RUNS / "trim" / "runs", "startup").get(r["code"])
+    if folder is None or not (folder / "post.log").is_file():
+        return None
+    m = IREF_NOTE.search((folder / "post.log").read_text())
+    return float(m.group(1)) if m else None
+
+
+def im3_text(tt: dict, p: Path) -> str:
+    meta = tt["meta"]
+    per = []
+    for n, c in tt["corners"].items():
+        s = f"{n}: IIP3 {fmtu(c['iip3'], 'dBm')} dBm" if c["iip3"] is not None else \
+            f"{n}: no IIP3"
+        s += f" ({len(c['pin'])} levels, {c['status']}"
+        s += (": " + "; ".join(c["problems"]) if c["problems"] else "") + ")"
+        per.append(s)
+    return "\n".join([
+        f"![IM3 against input level]({p.name})", "",
+        f"*Fundamental and third-order products at the output against the available power of "
+        f"each tone, from `{rel(TWO_TONE)}`, written by `{meta.get('made_by', 'make two-tone')}` "
+        f"({meta.get('date', 'no date')}); source: {meta.get('source', 'not stated')} core. "
+        f"IIP3 as that run fitted it (the worse side): {'; '.join(per)}. The full record of "
+        "that run is `docs/two-tone.md`.*"])
+
+
+def open_text() -> str:
+    path = ROOT / "signoff" / "pending"
+    rows = [ln for ln in path.read_text().splitlines() if ln.strip() and not ln.startswith("#")] \
+        if path.is_file() else []
+    if not rows:
+        return "`signoff/pending` lists nothing open."
+    out = ["From `signoff/pending` (what is not met or not built yet):", ""]
+    for ln in rows:
+        key, _, why = ln.partition(" ")
+        out.append(f"- `{key}`: {why.strip()}")
+    return "\n".join(out)
+
+
+if __name__ == "__main__":
+    raise SystemExit(main())

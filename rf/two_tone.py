@@ -1,0 +1,792 @@
+"""Two-tone intermodulation: the tones of one transient, and the IIP3 fitted over levels.
+
+The bench (benches/two_tone.sp) feeds two equal tones at F1 = 914 and F2 = 916 MHz through the
+50-ohm source and writes two_tone.raw with time (s), vout (the output, V), vemf (the source
+EMF, V) and idd (the supply current, A). Every product of the two tones lies on a multiple of
+2 MHz, so the steady state repeats every 500 ns. The last WINDOW = 1 us of the record (two
+whole periods) is put on a uniform grid of 64 points a nanosecond by a cubic spline, and each
+tone is read there as the DFT at its own frequency:
+
+    X(f) = (2 / N) sum_n v(t_n) exp(-j 2 pi f t_n),   amplitude |X(f)|
+
+Over whole periods this is exact for every product: the fundamentals at 914 and 916 MHz, the
+third-order products at 2 F1 - F2 = 912 and 2 F2 - F1 = 918 MHz. The odd-MHz frequencies
+between them (911 to 919 MHz) hold nothing in a steady state: what is read there is what
+changed from the first 500 ns to the second (a start-up that has not settled, a drifting bias,
+numerical noise), the record's floor. An error that repeats with the pattern, as the
+integration's does on an even step, lands on the products themselves and is not seen there:
+the record's run at half the step bounds it. The available power of each tone, from its EMF
+amplitude E in 50 ohms, is
+
+    pin_dbm = 10 log10(E^2 / (8 x 50 ohm) / 1 mW)
+
+and, with the output amplitudes in dBV, the intercept read at one level on one side is
+
+    iip3 = pin + (fund - im3) / 2          (fund at 914 with im3 at 912; 916 with 918)
+
+The run's figures (python3 -m rf.two_tone, the bench's post script): pin_dbm, gain_db (the
+fundamentals' mean from half the EMF), fund_lo_dbv, fund_hi_dbv, im3_lo_dbv, im3_hi_dbv,
+floor_dbv, margin_db (the weaker product over the floor), iip3_dbm (the worse side at this
+level) and idd_ma (the mean supply current over the window). The measurement fails, printing
+no figure, when the record is shorter than the window, when the EMF is not two equal tones at
+914 and 916 MHz, or when a product stands less than MIN_MARGIN_DB over the floor.
+
+Over several levels (fit_levels) the fundamentals and the products are fitted against pin by
+least squares: the slopes (1 and 3 in the region of the cubic), and on each side the IIP3 of
+lines of slope 1 and 3 through the points (the mean of the per-level intercepts), with the
+crossing of the free fits for comparison. The IIP3 of the corner is the worse side's.
+
+`python3 -m rf.two_tone record` (`make two-tone`) makes the record outside CI. Through the
+sign-off tool it runs, three simulations at once: the levels at tt, ss_cold and ff_hot
+(sweeps/two_tone.toml, the core extracted); the lowest level at tt again at half the step; the
+idd bench at each corner; and the model bench of signoff/saulna.toml at each corner, whose
+printed iip3_dbm is written beside the measured one. Its checks:
+- the step: each tone of the half-step run within STEP_TOL_DB of the full-step run;
+- the bias: the runs start from the operating point, so their supply current, taken to no
+  tone by a line in the tones' power through the two lowest levels, must be within IDD_TOL
+  of the idd bench's (taken after a supply ramp);
+- the slopes: the fitted ones within SLOPE_FUND and SLOPE_IM3.
+A level that gave no figure, a failed check, a missing idd figure or a model figure that is not
+available is written down with its reason, and the command exits 1 after writing
+docs/two-tone.md and build/two-tone/results.json.
+"""
+
+from __future__ import annotations
+
+import argparse
+import json
+import math
+import re
+import subprocess
+import sys
+import time
+import tomllib
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass, field
+from datetime import datetime, timezone
+from pathlib import Path
+
+import numpy as np
+from scipy.interpolate import CubicSpline
+
+from . import cli, raw
+from .cli import MeasureError
+
+F1 = 914e6
+F2 = 916e6
+IM3_LO = 2 * F1 - F2            # 912 MHz
+IM3_HI = 2 * F2 - F1            # 918 MHz
+PERIOD = 500e-9                 # 1 / gcd(F1, F2) = 1 / 2 MHz
+WINDOW = 2 * PERIOD
+PER_NS = 64                     # uniform grid: 64 points a ns, 64 GS/s
+FLOOR_BINS = (911e6, 913e6, 915e6, 917e6, 919e6)
+R_SOURCE = 50.0
+MIN_MARGIN_DB = 20.0            # a product under floor + 20 dB could be off by 0.9 dB
+EMF_MATCH = 0.005               # the two EMF tones equal within 0.5 %
+EMF_PURE = 1e-4                 # the EMF holds nothing else over 1e-4 of a tone
+MIN_EMF = 1e-6                  # V
+
+
+# ---- one run ------------------------------------------------------------------------------
+
+def window(t, v, span=WINDOW, per_ns=PER_NS):
+    """The last `span` seconds of (t, v), on a uniform grid of `per_ns` points a ns."""
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    if t.size < 4:
+        raise MeasureError(f"the record holds {t.size} points")
+    # ngspice can repeat a time point at a breakpoint: keep the last value at each time.
+    keep = np.concatenate([np.diff(t) > 0, [True]])
+    t, v = t[keep], v[keep]
+    if np.any(np.diff(t) <= 0):
+        raise MeasureError("time does not rise")
+    t1 = t[-1]
+    t0 = t1 - span
+    if t0 < t[0] - 1e-12:           # 1 ps: a record of exactly the window's length passes
+        raise MeasureError(f"the record is {(t1 - t[0]) * 1e9:.1f} ns long, shorter than the "
+                           f"{span * 1e9:.0f} ns window")
+    n = int(round(span * 1e9 * per_ns))
+    tu = t0 + (np.arange(n) + 0.5) * (span / n)
+    return tu, CubicSpline(t, v)(tu)
+
+
+def phasors(tu, vu, freqs):
+    """DFT of a uniform record at each frequency: complex amplitudes (peak)."""
+    tu = np.asarray(tu)
+    vu = np.asarray(vu)
+    return np.array([2.0 / vu.size * np.sum(vu * np.exp(-2j * np.pi * f * tu))
+                     for f in freqs])
+
+
+def dbv(a):
+    return 20 * np.log10(max(float(a), 1e-300))
+
+
+def pin_dbm(emf_amplitude):
+    """Available power of one tone of EMF amplitude E from 50 ohms, dBm."""
+    return 10 * np.log10(emf_amplitude ** 2 / (8 * R_SOURCE) / 1e-3)
+
+
+@dataclass
+class Tones:
+    pin_dbm: float
+    emf: float                  # mean EMF amplitude of the two tones, V
+    fund_lo: float              # output amplitudes, V
+    fund_hi: float
+    im3_lo: float
+    im3_hi: float
+    floor: float                # largest output amplitude at the floor bins, V
+    idd: float | None           # mean supply current, A
+
+    @property
+    def gain_db(self):
+        return dbv((self.fund_lo + self.fund_hi) / 2 / (self.emf / 2))
+
+    @property
+    def margin_db(self):
+        return dbv(min(self.im3_lo, self.im3_hi)) - dbv(self.floor)
+
+    def iip3_side(self, side):
+        f, i = (self.fund_lo, self.im3_lo) if side == "lo" else (self.fund_hi, self.im3_hi)
+        return self.pin_dbm + (dbv(f) - dbv(i)) / 2
+
+    @property
+    def iip3_dbm(self):
+        return min(self.iip3_side("lo"), self.iip3_side("hi"))
+
+
+def read_tones(t, vout, vemf, idd=None) -> Tones:
+    """The tones of one record, with the checks of the EMF and of the floor."""
+    tu, eu = window(t, vemf)
+    e = np.abs(phasors(tu, eu, (F1, F2, IM3_LO, IM3_HI) + FLOOR_BINS))
+    e1, e2 = e[0], e[1]
+    if min(e1, e2) < MIN_EMF:
+        raise MeasureError(f"vemf holds no two tones at 914 and 916 MHz (amplitudes "
+                           f"{e1:.3g} V and {e2:.3g} V)")
+    if abs(e1 - e2) > EMF_MATCH * max(e1, e2):
+        raise MeasureError(f"the EMF's tones are not equal: {e1 * 1e3:.4f} mV at 914 MHz, "
+                           f"{e2 * 1e3:.4f} mV at 916 MHz")
+    if np.max(e[2:]) > EMF_PURE * max(e1, e2):
+        raise MeasureError("the EMF is not two pure tones: it holds "
+                           f"{np.max(e[2:]) / max(e1, e2):.2g} of a tone at another product")
+    tu, ou = window(t, vout)
+    o = np.abs(phasors(tu, ou, (F1, F2, IM3_LO, IM3_HI) + FLOOR_BINS))
+    emf = (e1 + e2) / 2
+    cur = None
+    if idd is not None:
+        tu, iu = window(t, idd)
+        cur = float(np.mean(iu))
+    return Tones(pin_dbm=pin_dbm(emf), emf=emf, fund_lo=o[0], fund_hi=o[1], im3_lo=o[2],
+                 im3_hi=o[3], floor=float(np.max(o[4:])), idd=cur)
+
+
+def measure(folder, args=None) -> cli.Result:
+    path = folder / "two_tone.raw"
+    t, v = raw.vectors(path, ["vout", "vemf", "idd"], real=True)
+    tones = read_tones(t, v["vout"], v["vemf"], v["idd"])
+    if tones.margin_db < MIN_MARGIN_DB:
+        raise MeasureError(
+            f"{path}: a third-order product stands {tones.margin_db:.1f} dB over the record's "
+            f"floor ({dbv(tones.floor):.1f} dBV at the odd-MHz frequencies, what changed "
+            f"between the window's two periods), less than {MIN_MARGIN_DB:g} dB: not settled")
+    res = cli.Result()
+    res.figure("pin_dbm", tones.pin_dbm)
+    res.figure("gain_db", tones.gain_db)
+    res.figure("fund_lo_dbv", dbv(tones.fund_lo))
+    res.figure("fund_hi_dbv", dbv(tones.fund_hi))
+    res.figure("im3_lo_dbv", dbv(tones.im3_lo))
+    res.figure("im3_hi_dbv", dbv(tones.im3_hi))
+    res.figure("floor_dbv", dbv(tones.floor))
+    res.figure("margin_db", tones.margin_db)
+    res.figure("iip3_dbm", tones.iip3_dbm)
+    if tones.idd is not None:
+        res.figure("idd_ma", tones.idd * 1e3)
+    res.note(f"EMF amplitude {tones.emf * 1e3:.4f} mV a tone; window the last "
+             f"{WINDOW * 1e9:.0f} ns, ending at {t[-1] * 1e6:.4f} us")
+    res.note(f"intercept at this level: {tones.iip3_side('lo'):.3f} dBm from 912 MHz, "
+             f"{tones.iip3_side('hi'):.3f} dBm from 918 MHz")
+    return res
+
+
+# ---- over levels --------------------------------------------------------------------------
+
+SLOPE_FUND = (0.9, 1.1)
+SLOPE_IM3 = (2.7, 3.3)
+MIN_LEVELS = 3
+KEYS = ("pin_dbm", "fund_lo_dbv", "fund_hi_dbv", "im3_lo_dbv", "im3_hi_dbv")
+
+
+class FitError(Exception):
+    """Levels from which no intercept can be fitted."""
+
+
+def line(x, y):
+    """Least-squares line: (slope, intercept, rms residual)."""
+    x = np.asarray(x, dtype=float)
+    y = np.asarray(y, dtype=float)
+    m = np.column_stack([x, np.ones_like(x)])
+    (s, a), *_ = np.linalg.lstsq(m, y, rcond=None)
+    return float(s), float(a), float(np.sqrt(np.mean((y - (s * x + a)) ** 2)))
+
+
+def fit_levels(levels: list[dict]) -> dict:
+    """Slopes and IIP3 from the levels of one corner (each a dict of KEYS, in dBm and dBV).
+
+    Returns, for each side (lo: 914 with 912 MHz; hi: 916 with 918 MHz), the slopes of the
+    fundamental and of the product against pin, the IIP3 of slope-1 and slope-3 lines (the
+    mean of pin + (fund - im3) / 2), the crossing of the free fits and the spread of the
+    per-level intercepts; `iip3_dbm` is the worse side's, and `problems` lists each slope
+    outside SLOPE_FUND or SLOPE_IM3."""
+    if len(levels) < MIN_LEVELS:
+        raise FitError(f"{len(levels)} levels: at least {MIN_LEVELS} are needed for a fit")
+    for k, lv in enumerate(levels):
+        for key in KEYS:
+            v = lv.get(key)
+            if not isinstance(v, (int, float)) or not math.isfinite(v):
+                raise FitError(f"level {k + 1}: {key} is {v!r}, not a number")
+    pins = np.array([lv["pin_dbm"] for lv in levels], dtype=float)
+    if np.ptp(pins) < 3.0:
+        raise FitError(f"the levels span {np.ptp(pins):.2f} dB: at least 3 dB are needed")
+    if len(set(np.round(pins, 6))) != len(pins):
+        raise FitError("two levels have the same input power")
+    out = {"levels": len(levels), "pin_min_dbm": float(pins.min()),
+           "pin_max_dbm": float(pins.max()), "problems": []}
+    for side in ("lo", "hi"):
+        fund = np.array([lv[f"fund_{side}_dbv"] for lv in levels])
+        im3 = np.array([lv[f"im3_{side}_dbv"] for lv in levels])
+        s1, a1, r1 = line(pins, fund)
+        s3, a3, r3 = line(pins, im3)
+        each = pins + (fund - im3) / 2
+        cross = (a1 - a3) / (s3 - s1) if abs(s3 - s1) > 1e-6 else float("nan")
+        out[side] = {"slope_fund": s1, "slope_im3": s3, "rms_fund_db": r1, "rms_im3_db": r3,
+                     "iip3_dbm": float(np.mean(each)), "iip3_spread_db": float(np.ptp(each)),
+                     "iip3_free_dbm": float(cross)}
+        freq = "912" if side == "lo" else "918"
+        if not SLOPE_FUND[0] <= s1 <= SLOPE_FUND[1]:
+            out["problems"].append(f"the fundamental beside {freq} MHz has slope {s1:.3f}, "
+                                   f"outside {SLOPE_FUND[0]:g} to {SLOPE_FUND[1]:g}")
+        if not SLOPE_IM3[0] <= s3 <= SLOPE_IM3[1]:
+            out["problems"].append(f"the product at {freq} MHz has slope {s3:.3f}, outside "
+                                   f"{SLOPE_IM3[0]:g} to {SLOPE_IM3[1]:g}: the levels are not "
+                                   "in the region of slope 3")
+    out["worse_side"] = "lo" if out["lo"]["iip3_dbm"] <= out["hi"]["iip3_dbm"] else "hi"
+    out["iip3_dbm"] = out[out["worse_side"]]["iip3_dbm"]
+    return out
+
+
+# ---- signoff's output ---------------------------------------------------------------------
+
+# BENCH CORNER [NAME=VALUE ...]: figures "name=value, ..." or the reason there are none
+LINE = re.compile(r"^([A-Za-z_]\w*) ([A-Za-z_]\w*)((?: [A-Za-z_]\w*=\S+)*): (.*)$")
+PAIR = re.compile(r"^([A-Za-z_]\w*)=([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)$")
+
+
+@dataclass
+class Printed:
+    bench: str
+    corner: str
+    at: dict                    # the --at values of the run, as printed
+    figures: dict | None        # name -> float; None when the run gave none
+    reason: str = ""
+
+
+def parse_signoff(text: str) -> list[Printed]:
+    """The runs' lines of `signoff sim` output: figures, or the reason a run gave none."""
+    out = []
+    for line in text.splitlines():
+        m = LINE.match(line.rstrip())
+        if not m or m.group(1) == "row":
+            continue
+        at = dict(p.split("=", 1) for p in m.group(3).split())
+        parts = [p.strip() for p in m.group(4).split(", ")]
+        pairs = [PAIR.match(p) for p in parts]
+        if all(pairs):
+            out.append(Printed(m.group(1), m.group(2), at,
+                               {p.group(1): float(p.group(2)) for p in pairs}))
+        else:
+            out.append(Printed(m.group(1), m.group(2), at, None, m.group(4)))
+    return out
+
+
+def last_words(text: str) -> str:
+    """The last line of output that says something, for a failure's reason."""
+    lines = [s.strip() for s in text.splitlines() if s.strip()]
+    return lines[-1] if lines else "no output"
+
+
+def model_figure(text: str, corner: str, rc: int) -> tuple[float | None, str]:
+    """The model bench's iip3_dbm at this corner from its `signoff sim` output, or why not."""
+    for p in parse_signoff(text):
+        if p.bench == "model" and p.corner == corner:
+            if p.figures is None:
+                return None, p.reason
+            if "iip3_dbm" in p.figures:
+                return p.figures["iip3_dbm"], ""
+            return None, "the model bench printed no iip3_dbm"
+    return None, (f"no line of the model bench at {corner} (exit status {rc}): "
+                  f"{last_words(text)}")
+
+
+# ---- the record ---------------------------------------------------------------------------
+
+ROOT = Path(__file__).resolve().parents[1]
+CONFIG = "sweeps/two_tone.toml"
+MODEL_CONFIG = "signoff/saulna.toml"
+CORNERS = ("tt", "ss_cold", "ff_hot")
+# The levels: where the products rise 3 dB a dB at every corner. Above -34 dBm the tones'
+# rectification raises M1's current (the supply current +20 % at -28 dBm at tt) and the
+# products leave slope 3: from -34 to -28 dBm they rose 1.7 dB a dB at tt, and at ss_cold they
+# fell from -28 to -25 dBm (extracted core, 50 ps step: signoff sim sweeps/two_tone.toml
+# two_tone --corner C --at pin=-46,-40,-34,-28,-25 --at tmax=50p).
+LEVELS = (-46, -43, -40, -37, -34)
+TMAX = "25p"
+HALF_TMAX = "12.5p"
+STEP_CORNER = "tt"
+STEP_TOL_DB = 0.3               # the products at half the step, within 0.3 dB
+IDD_TOL = 0.01                  # the two-tone runs' supply current against the idd bench
+OUT = "build/two-tone"
+DOC = "docs/two-tone.md"
+JSON = "build/two-tone/results.json"
+JOBS = 3
+
+
+@dataclass
+class Job:
+    key: str
+    cmd: list
+    log: Path
+    rc: int | None = None
+    text: str = ""
+    seconds: float = 0.0
+
+
+def run_job(job: Job) -> Job:
+    t0 = time.time()
+    with open(job.log, "w") as f:
+        p = subprocess.run(job.cmd, cwd=ROOT, stdout=f, stderr=subprocess.STDOUT,
+                           stdin=subprocess.DEVNULL)
+    job.rc = p.returncode
+    job.seconds = time.time() - t0
+    job.text = job.log.read_text(errors="replace")
+    print(f"{' '.join(job.cmd)}: exit {job.rc}, {job.seconds:.0f} s", flush=True)
+    return job
+
+
+def jobs_for(corners, levels, out: Path) -> list[Job]:
+    lv = ",".join(f"{x:g}" for x in levels)
+    sim = ["signoff", "sim"]
+    jobs = []
+    for c in corners:
+        jobs.append(Job(f"two_tone:{c}", sim + [CONFIG, "two_tone", "--corner", c, "--at",
+                        f"pin={lv}", "--at", f"tmax={TMAX}", "--samples", "0", "-j", "1",
+                        "--out", f"{out}/{c}"], out / f"{c}.log"))
+    jobs.append(Job("step", sim + [CONFIG, "two_tone", "--corner", STEP_CORNER, "--at",
+                    f"pin={min(levels):g}", "--at", f"tmax={HALF_TMAX}", "--samples", "0",
+                    "-j", "1", "--out", f"{out}/step-{STEP_CORNER}"],
+                    out / f"step-{STEP_CORNER}.log"))
+    for c in corners:
+        jobs.append(Job(f"idd:{c}", sim + [CONFIG, "idd", "--corner", c, "--samples", "0",
+                        "-j", "1", "--out", f"{out}/idd-{c}"], out / f"idd-{c}.log"))
+    for c in corners:
+        jobs.append(Job(f"model:{c}", sim + [MODEL_CONFIG, "model", "--corner", c,
+                        "--samples", "0", "-j", "1", "--out", f"{out}/model-{c}"],
+                        out / f"model-{c}.log"))
+    return jobs
+
+
+def idd_without_tones(levels: list[dict]) -> float:
+    """The supply current with no tone, mA, from the two lowest levels.
+
+    The tones shift the bias by rectification: the current rises with the square of their
+    amplitude, i.e. in proportion to the available power P. A line through the two lowest
+    levels, idd = I0 + k P, gives I0."""
+    a, b = sorted(levels, key=lambda lv: lv["pin_dbm"])[:2]
+    pa, pb = 10 ** (a["pin_dbm"] / 10), 10 ** (b["pin_dbm"] / 10)
+    return (pb * a["idd_ma"] - pa * b["idd_ma"]) / (pb - pa)
+
+
+def level_runs(job: Job, corner: str) -> list[Printed]:
+    return [p for p in parse_signoff(job.text) if p.bench == "two_tone" and p.corner == corner]
+
+
+def source_of(config: Path) -> str:
+    cells = tomllib.loads(config.read_text()).get("cell", [])
+    core = [c for c in cells if c.get("name") == "lna_core"]
+    if not core:
+        raise FitError(f"{config}: no [[cell]] named lna_core")
+    return "extracted" if str(core[0].get("layout", "")).strip() else "schematic"
+
+
+def at_pin(p: Printed) -> str:
+    return p.at.get("pin", "?")
+
+
+@dataclass
+class CornerResult:
+    corner: str
+    levels: list = field(default_factory=list)      # dicts of the figures, by level
+    failed: list = field(default_factory=list)      # (level, reason)
+    fit: dict | None = None
+    fit_error: str = ""
+    idd_bench_ma: float | None = None
+    idd_zero_ma: float | None = None                 # the runs' supply current at no tone
+    idd_reason: str = ""
+    model_iip3: float | None = None
+    model_reason: str = ""
+    problems: list = field(default_factory=list)
+
+
+def gather(corners, levels, jobs: dict) -> tuple[dict, dict]:
+    """Per corner results and the step check from the finished jobs."""
+    res = {}
+    for c in corners:
+        r = CornerResult(c)
+        job = jobs[f"two_tone:{c}"]
+        runs = level_runs(job, c)
+        seen = set()
+        for p in runs:
+            seen.add(at_pin(p))
+            if p.figures is None:
+                r.failed.append((at_pin(p), p.reason))
+            else:
+                missing = [k for k in KEYS + ("gain_db", "margin_db", "iip3_dbm", "idd_ma")
+                           if k not in p.figures]
+                if missing:
+                    r.failed.append((at_pin(p), "no " + ", ".join(missing)))
+                else:
+                    r.levels.append(dict(p.figures, level_dbm=float(at_pin(p))))
+        for x in levels:
+            if not any(_same(x, s) for s in seen):
+                r.failed.append((f"{x:g}", f"no line for this level (exit status {job.rc}): "
+                                           f"{last_words(job.text)}"))
+        r.levels.sort(key=lambda lv: lv["pin_dbm"])
+        for lvl, why in r.failed:
+            r.problems.append(f"the run at {lvl} dBm failed: {why}")
+        if r.levels:
+            try:
+                r.fit = fit_levels(r.levels)
+                r.problems += r.fit["problems"]
+            except FitError as e:
+                r.fit_error = str(e)
+                r.problems.append(f"no fit: {e}")
+        # the bias: the supply current against the idd bench's at this corner
+        ij = jobs[f"idd:{c}"]
+        got = [p for p in parse_signoff(ij.text) if p.bench == "idd" and p.corner == c]
+        if got and got[0].figures and "idd_ma" in got[0].figures:
+            r.idd_bench_ma = got[0].figures["idd_ma"]
+        else:
+            r.idd_reason = (got[0].reason if got else
+                            f"no line of the idd bench (exit status {ij.rc}): "
+                            f"{last_words(ij.text)}")
+            r.problems.append(f"the bias check could not run: {r.idd_reason}")
+        if len(r.levels) >= 2:
+            r.idd_zero_ma = idd_without_tones(r.levels)
+        if r.idd_bench_ma is not None and r.idd_zero_ma is not None:
+            dev = r.idd_zero_ma / r.idd_bench_ma - 1
+            if abs(dev) > IDD_TOL:
+                r.problems.append(
+                    f"the two-tone runs' supply current, taken to no tone, is "
+                    f"{r.idd_zero_ma:.4f} mA against the idd bench's {r.idd_bench_ma:.4f} mA "
+                    f"({dev:+.2%}, limit {IDD_TOL:.0%}): the bias is not the settled one")
+        elif r.idd_bench_ma is not None:
+            r.problems.append("the bias check could not run: fewer than two levels gave a "
+                              "supply current")
+        mj = jobs[f"model:{c}"]
+        r.model_iip3, r.model_reason = model_figure(mj.text, c, mj.rc)
+        if r.model_iip3 is None:
+            r.problems.append(f"model figure: not available: {r.model_reason}")
+        res[c] = r
+    # the step: the lowest level at half the step against the same level at the step
+    step = {"corner": STEP_CORNER, "pin": min(levels), "tmax": TMAX, "half": HALF_TMAX,
+            "problems": []}
+    sj = jobs["step"]
+    half = [p for p in parse_signoff(sj.text) if p.bench == "two_tone"
+            and p.corner == STEP_CORNER]
+    full = [lv for lv in res[STEP_CORNER].levels if _same(min(levels), lv["level_dbm"])] \
+        if STEP_CORNER in res else []
+    if not half or half[0].figures is None:
+        step["problems"].append("the run at half the step gave no figures: "
+                                + (half[0].reason if half else
+                                   f"exit status {sj.rc}: {last_words(sj.text)}"))
+    elif not full:
+        step["problems"].append(f"the run at {min(levels):g} dBm and {TMAX} gave no figures")
+    else:
+        h, f = half[0].figures, full[0]
+        step["full"] = {k: f[k] for k in KEYS + ("gain_db", "iip3_dbm", "floor_dbv")}
+        step["halfstep"] = {k: h.get(k) for k in KEYS + ("gain_db", "iip3_dbm", "floor_dbv")}
+        for k in ("im3_lo_dbv", "im3_hi_dbv", "fund_lo_dbv", "fund_hi_dbv"):
+            if h.get(k) is None:
+                step["problems"].append(f"the run at half the step printed no {k}")
+                continue
+            d = h[k] - f[k]
+            step[f"delta_{k}"] = d
+            if abs(d) > STEP_TOL_DB:
+                step["problems"].append(f"{k} moves {d:+.3f} dB at half the step (limit "
+                                        f"{STEP_TOL_DB:g} dB)")
+    return res, step
+
+
+def _same(a, b) -> bool:
+    try:
+        return abs(float(a) - float(b)) < 1e-9
+    except (TypeError, ValueError):
+        return False
+
+
+def fmt(v, nd=2):
+    return "n/a" if v is None else f"{v:.{nd}f}"
+
+
+def write_record(corners, levels, res, step, jobs, source, made_by, when, seconds) -> str:
+    L = []
+    cmd = lambda j: " ".join(j.cmd)
+    L.append("# saulna: the two-tone record")
+    L.append("")
+    L.append(f"Generated file: written by `rf/two_tone.py` from the runs of `{made_by}` on "
+             f"{when}; do not edit it by hand, run the command again.")
+    L.append("")
+    L.append("A transient two-tone test of the whole amplifier: two equal tones at 914 and "
+             "916 MHz from the 50-ohm source (EMF in series with 50 ohm) through the board and "
+             "the package, into the mixer's 0.3 pF, trim at mid code, from the operating point "
+             "(no supply ramp). The deck is `benches/two_tone.sp`, run through the "
+             f"configuration `{CONFIG}` (kept out of CI); `rf/two_tone.py` reads each run and "
+             "fits the levels. The input level is the available power of each tone from "
+             "50 ohms; the output is the mixer gate's voltage against the chip's VSS, in dBV "
+             "of amplitude.")
+    L.append("")
+    if source == "extracted":
+        L.append("**Source: extracted.** lna_core is its extracted layout (the `layout` key of "
+                 "the configuration); lna_bias and lna_load are schematics. No figure here "
+                 "is from the model except the column that says so.")
+    else:
+        L.append("**Source: schematic.** lna_core has no `layout` key in the configuration: "
+                 "every leaf is its schematic. No figure here is from the model except the "
+                 "column that says so.")
+    L.append("")
+    L.append("Each corner's levels are one run of the sign-off tool, one level after another:")
+    L.append("")
+    for c in corners:
+        L.append(f"    {cmd(jobs['two_tone:' + c])}")
+    L.append("")
+    L.append(f"Window: each run settles for 2 us from the operating point (the input "
+             "network's Q of about 3 and the load's of about 2 settle in tens of ns; what the "
+             "tones' start leaves on the gate's bias network decays with about 0.4 us, and in "
+             "a 4.5 us trial at tt, -40 dBm the products read over 2 to 3 us were within "
+             "0.01 dB of those over 3.5 to 4.5 us), then the last 1 us, two whole periods of "
+             "the 2 MHz pattern, is read at 914, 916, 912 and 918 MHz. What the odd-MHz "
+             "frequencies 911 to 919 MHz hold is what changed between the two periods: the "
+             f"record's floor; each run needs its products {MIN_MARGIN_DB:g} dB over it. "
+             f"Largest time step {TMAX}." + (f" The runs took {seconds:.0f} s, {JOBS} at once."
+                                            if seconds is not None else ""))
+    L.append("")
+
+    L.append("Levels: " + ", ".join(f"{x:g}" for x in levels) + " dBm a tone."
+             + ("" if tuple(levels) != LEVELS else " There the "
+             "products rise 3 dB a dB at every corner; above -34 dBm the tones' rectification "
+             "raises M1's current (the supply current +20 % at -28 dBm at tt) and the products "
+             "leave slope 3: from -34 to -28 dBm they rose 1.7 dB a dB at tt, and at ss_cold "
+             "they fell from -28 to -25 dBm (extracted core, 50 ps step, from a trial "
+             "`signoff sim sweeps/two_tone.toml two_tone --corner C --at "
+             "pin=-46,-40,-34,-28,-25 --at tmax=50p`).")
+             + " No locked row reads the two_tone bench: the sign-off tool prints its figures "
+             "and judges none of them.")
+    L.append("")
+
+    # summary
+    L.append("## IIP3 per corner")
+    L.append("")
+    L.append("| corner | IIP3, dBm (extracted, two-tone) | 912 MHz side | 918 MHz side | "
+             "crossing of the free fits (912 / 918) | slopes, fundamental (912 / 918 side) | "
+             "slopes, IM3 (912 / 918) | IIP3 on the model, dBm | model less two-tone, dB | "
+             "status |")
+    L.append("|---|---|---|---|---|---|---|---|---|---|")
+    for c in corners:
+        r = res[c]
+        if r.fit:
+            f = r.fit
+            row = [f"**{f['iip3_dbm']:.2f}**", f"{f['lo']['iip3_dbm']:.2f}",
+                   f"{f['hi']['iip3_dbm']:.2f}",
+                   f"{f['lo']['iip3_free_dbm']:.2f} / {f['hi']['iip3_free_dbm']:.2f}",
+                   f"{f['lo']['slope_fund']:.3f} / {f['hi']['slope_fund']:.3f}",
+                   f"{f['lo']['slope_im3']:.3f} / {f['hi']['slope_im3']:.3f}"]
+        else:
+            row = [f"no fit: {md(r.fit_error or 'no level gave figures')}"] + [""] * 5
+        model = (f"{r.model_iip3:.2f}" if r.model_iip3 is not None
+                 else f"model figure: not available: {md(r.model_reason)}")
+        diff = (f"{r.model_iip3 - r.fit['iip3_dbm']:+.2f}"
+                if r.model_iip3 is not None and r.fit else "n/a")
+        status = "FAILED" if r.problems else "ok"
+        L.append(f"| {c} | " + " | ".join(row) + f" | {model} | {diff} | {status} |")
+    L.append("")
+    L.append("The IIP3 of a corner is the worse side's: lines of slope 1 and 3 through the "
+             "points, i.e. the mean over the levels of pin + (fund - IM3) / 2. A corner whose "
+             f"fitted slopes leave {SLOPE_FUND[0]:g} to {SLOPE_FUND[1]:g} (fundamental) or "
+             f"{SLOPE_IM3[0]:g} to {SLOPE_IM3[1]:g} (IM3) is failed. The model's "
+             f"figure is the `iip3_dbm` that `signoff sim {MODEL_CONFIG} model --corner C` "
+             "prints (the model bench); it is written only as that run printed it.")
+    L.append("")
+
+    # per level
+    L.append("## Each level (extracted)")
+    L.append("")
+    L.append("| corner | pin per tone, dBm | gain, dB | 914 MHz, dBV | 916 MHz, dBV | "
+             "912 MHz (IM3), dBV | 918 MHz (IM3), dBV | floor, dBV | margin, dB | "
+             "IIP3 at this level, dBm | supply current, mA |")
+    L.append("|---|---|---|---|---|---|---|---|---|---|---|")
+    for c in corners:
+        r = res[c]
+        for lv in r.levels:
+            L.append(f"| {c} | {lv['pin_dbm']:.2f} | {lv['gain_db']:.2f} | "
+                     f"{lv['fund_lo_dbv']:.2f} | {lv['fund_hi_dbv']:.2f} | "
+                     f"{lv['im3_lo_dbv']:.2f} | {lv['im3_hi_dbv']:.2f} | "
+                     f"{lv['floor_dbv']:.1f} | {lv['margin_db']:.1f} | {lv['iip3_dbm']:.2f} | "
+                     f"{lv['idd_ma']:.4f} |")
+        for lvl, why in r.failed:
+            L.append(f"| {c} | {lvl} (set) | FAILED: {md(why)} | | | | | | | | |")
+    L.append("")
+
+    # checks
+    L.append("## Checks")
+    L.append("")
+    L.append("**The bias is the settled one.** The deck starts from the operating point of a "
+             "self-biased reference, with no supply ramp. The tones raise the supply current "
+             "by rectification, in proportion to their power; the line through the two lowest "
+             "levels, taken to no tone, must be within "
+             f"{IDD_TOL:.0%} of what the idd bench reads at the same corner after a 10 us "
+             "supply ramp and 40 us of settling (same configuration, extracted core):")
+    L.append("")
+    L.append("| corner | two-tone runs, lowest level, mA | the same, taken to no tone, mA | "
+             "idd bench, mA | difference | idd bench run |")
+    L.append("|---|---|---|---|---|---|")
+    for c in corners:
+        r = res[c]
+        low = r.levels[0]["idd_ma"] if r.levels else None
+        if r.idd_bench_ma is not None and r.idd_zero_ma is not None:
+            d = f"{r.idd_zero_ma / r.idd_bench_ma - 1:+.2%}"
+        else:
+            d = "not compared: " + md(r.idd_reason or "fewer than two levels")
+        L.append(f"| {c} | {fmt(low, 4)} | {fmt(r.idd_zero_ma, 4)} | "
+                 f"{fmt(r.idd_bench_ma, 4)} | {d} | `{cmd(jobs['idd:' + c])}` |")
+    L.append("")
+    L.append(f"**The step.** The lowest level at {STEP_CORNER} again at half the largest step "
+             f"({HALF_TMAX} against {TMAX}); each tone must move by at most "
+             f"{STEP_TOL_DB:g} dB:")
+    L.append("")
+    L.append(f"    {cmd(jobs['step'])}")
+    L.append("")
+    if "full" in step:
+        L.append(f"| figure | at {TMAX} | at {HALF_TMAX} | change, dB |")
+        L.append("|---|---|---|---|")
+        for k in KEYS[1:] + ("floor_dbv",):
+            a, b = step["full"].get(k), step["halfstep"].get(k)
+            ch = f"{b - a:+.3f}" if a is not None and b is not None else "n/a"
+            L.append(f"| {k} | {fmt(a, 3)} | {fmt(b, 3)} | {ch} |")
+        L.append("")
+    L.append("Step check: " + ("met." if not step["problems"] else
+                               "FAILED: " + "; ".join(step["problems"])))
+    L.append("")
+    L.append("**The floor.** Every run's weaker product stands at least "
+             f"{MIN_MARGIN_DB:g} dB over the odd-MHz floor (the margin column), or the run "
+             "gives no figure and is listed as failed.")
+    L.append("")
+
+    # runs
+    L.append("## Runs")
+    L.append("")
+    L.append("| run | exit status | time, s | log |")
+    L.append("|---|---|---|---|")
+    for j in jobs.values():
+        log = j.log.name if isinstance(j.log, Path) else "n/a"
+        L.append(f"| `{cmd(j)}` | {j.rc} | {j.seconds:.0f} | {OUT}/{log} |")
+    L.append("")
+
+    # failures
+    L.append("## Failures")
+    L.append("")
+    probs = [(c, p) for c in corners for p in res[c].problems] + \
+            [("step", p) for p in step["problems"]]
+    if not probs:
+        L.append("None: every level ran, every slope is in range, and every check was met.")
+    for c, p in probs:
+        L.append(f"- {c}: {md(p)}")
+    L.append("")
+    return "\n".join(L)
+
+
+def md(text: str) -> str:
+    return str(text).replace("|", "\\|").replace("\n", " ")
+
+
+def results_json(corners, levels, res, step, source, made_by, when) -> dict:
+    out = {"generated_by": "rf/two_tone.py", "made_by": made_by, "date": when,
+           "source": source, "config": CONFIG, "tmax": TMAX, "levels_set_dbm": list(levels),
+           "step_check": step, "corners": {}}
+    for c in corners:
+        r = res[c]
+        out["corners"][c] = {
+            "status": "failed" if r.problems else "ok", "problems": r.problems,
+            "levels": r.levels, "failed_levels": [{"level": a, "reason": b}
+                                                   for a, b in r.failed],
+            "fit": r.fit, "iip3_dbm": r.fit["iip3_dbm"] if r.fit else None,
+            "idd_bench_ma": r.idd_bench_ma, "idd_no_tone_ma": r.idd_zero_ma,
+            "model_iip3_dbm": r.model_iip3,
+            "model": "available" if r.model_iip3 is not None
+            else f"not available: {r.model_reason}"}
+    return out
+
+
+def record_main(argv=None) -> int:
+    p = argparse.ArgumentParser(prog="python3 -m rf.two_tone record",
+                                description="Run the two-tone levels at each corner and write "
+                                            "the record.")
+    p.add_argument("--corners", default=",".join(CORNERS))
+    p.add_argument("--levels", default=",".join(f"{x:g}" for x in LEVELS),
+                   help="available power of each tone, dBm, with commas")
+    p.add_argument("--out", default=OUT)
+    p.add_argument("--doc", default=DOC)
+    p.add_argument("--json", default=JSON)
+    p.add_argument("--made-by", default="make two-tone")
+    p.add_argument("--jobs", type=int, default=JOBS)
+    a = p.parse_args(argv)
+    corners = [c for c in a.corners.split(",") if c]
+    levels = [float(x) for x in a.levels.split(",") if x]
+    out = ROOT / a.out
+    out.mkdir(parents=True, exist_ok=True)
+    source = source_of(ROOT / CONFIG)
+    t0 = time.time()
+    jobs = jobs_for(corners, levels, Path(a.out))
+    for j in jobs:
+        j.log = ROOT / j.log
+    with ThreadPoolExecutor(max_workers=a.jobs) as ex:
+        done = list(ex.map(run_job, jobs))
+    by = {j.key: j for j in done}
+    seconds = time.time() - t0
+    when = datetime.now(timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
+    res, step = gather(corners, levels, by)
+    text = write_record(corners, levels, res, step, by, source, a.made_by, when, seconds)
+    (ROOT / a.doc).write_text(text + "\n")
+    (ROOT / a.json).parent.mkdir(parents=True, exist_ok=True)
+    (ROOT / a.json).write_text(json.dumps(
+        results_json(corners, levels, res, step, source, a.made_by, when), indent=1) + "\n")
+    bad = [c for c in corners if res[c].problems] + (["step"] if step["problems"] else [])
+    for c in corners:
+        r = res[c]
+        print(f"{c}: IIP3 {fmt(r.fit['iip3_dbm'] if r.fit else None)} dBm (extracted), "
+              f"model {fmt(r.model_iip3)}"
+              + ("" if not r.problems else f"; FAILED: {'; '.join(r.problems)}"))
+    if step["problems"]:
+        print("step check FAILED: " + "; ".join(step["problems"]))
+    print(f"wrote {a.doc} and {a.json}")
+    return 1 if bad else 0
+
+
+def main(argv=None) -> int:
+    argv = sys.argv[1:] if argv is None else list(argv)
+    if argv[:1] == ["record"]:
+        return record_main(argv[1:])
+    return cli.main("rf.two_tone", "Two-tone intermodulation of one transient.", measure,
+                    argv=argv)
+
+
+if __name__ == "__main__":
+    raise SystemExit(main())

@@ -36,6 +36,7 @@ below is taken with the package (bond wires on the chip's VDD and VSS).
 | `lna_bias` | `cells/lna_bias.sch` (xschem, typed out by `cells/lna_bias_gen.py`) | beta-multiplier constant-gm reference (res_high_po), its start-up, PMOS output sourcing IREF (three copies of the reference's 20 uA), BTRIM[2:0] segments of the reference resistor |
 | `lna_load` | `cells/lna_load.sch` (xschem) | Ctank (MIM) and Rdq (res_high_po) from OUT to VDD; VSS ties the resistor's body |
 | `saulna` | `spice/saulna.spice` | the IP: the three leaves; `saulna_pads`: Rg computed from the drawn M1, pad capacitances and top-level wires (estimates) |
+| model | `model/saulna.va` (Verilog-A, OpenVAF) | the core as equations about its bias point: the input admittance at the gate, M1's polynomial in vgs (gm, gm', gm'') through the cascode into OUT, the output noise (M1's channel, Rbias, the decoupling's resistor), the decoupling; fitted at each corner by `model/bench.py` from the extracted core (`model/fit.py`) |
 | `board` | `spice/board.spice` | Cdc, Lg, Ls, Lload, each inductor with the series R of Q = 30 at 915 MHz, one set at every corner; the package: the supply's 0.5 ohm and 100 nF on the board, a 2 nH VDD bond wire, a 0.5 nH VSS downbond |
 
 The symbols `cells/lna_core.sym` and `cells/lna_load.sym` are typed out by `cells/box_sym.py`.
@@ -52,7 +53,9 @@ and `signoff/saulna.toml`): every bench at the five locked corners with the pack
 mismatch run of 30 fixed seeds at tt. lna_core is its **extracted layout** (Magic, capacitance
 only, with Rg computed from the drawing in the level above); lna_bias and lna_load are still
 **schematics** (signoff's tables say "met on the schematic" for that reason). Trim at mid code
-100. No figure here comes from the model (it is not built yet).
+100. The last three rows come from the model bench (`model/bench.py`), which fits the core's
+Verilog-A **model** (`model/saulna.va`) at each corner from simulations of the extracted core and
+runs it in the amplifier; the gain error sets that model against the extracted core.
 
 | row (limit) | tt | ss_cold | ss_hot | ff_cold | ff_hot | source |
 |---|---|---|---|---|---|---|
@@ -67,8 +70,9 @@ only, with Rg computed from the drawing in the level above); lna_bias and lna_lo
 | supply current at 1.8 V, mA (at most 3, tt) | 1.156 | | | | | extracted core, idd |
 | gain of a -50 dBm tone after the supply ramp, dB (at least 12) | 20.13 | 19.28 | 18.92 | 20.17 | 19.97 | extracted core, tran |
 | core alone between the match and the load, fed 60 uA, gain dB (at least 12) | 20.10 | 20.83 | 18.94 | 19.92 | 18.38 | extracted core, core_ac (signoff/lna_core.toml) |
-| model's gain error, dB (at most 1) | not built | | | | | pending |
-| IIP3 on the model, dBm (stretch, at least -16) | not built | | | | | pending |
+| model's gain error against the extracted core at 915 MHz, dB (at most 1) | 0.12 | 0.11 | 0.13 | 0.11 | 0.13 | model against extracted core, model |
+| IIP3 from M1's cubic term with gm' fed back, dBm (stretch, at least -16) | -2.0 | -9.4 | 4.5 | -3.7 | 0.5 | model, model |
+| noise figure of the model in the amplifier, dB (for the record) | 1.95 | 1.84 | 2.86 | 1.45 | 2.27 | model, model |
 
 The drawn core passes DRC (the kit's KLayout deck and Magic's full rules, no error), LVS (21
 devices and 6 ports match) and its own row in the same run; it is 10,288 um2. The
@@ -91,6 +95,11 @@ The records outside CI, each made by its script and naming its run:
 - `docs/package.md` (`make package-sweep`): K and gain at tt against the VDD bond wire (1 to 3
   nH) and the VSS downbond (0.2 to 1 nH), extracted core: K 3.94 at least, gain 19.06 to 20.43 dB.
 - `docs/match.md` (`python3 sweeps/match.py ...`): the grid from which the match was set.
+- `docs/two-tone.md` (`make two-tone`): a two-tone transient at 914 and 916 MHz on the extracted
+  core at tt, ss_cold and ff_hot, its IIP3 beside the model's.
+- `docs/datasheet.md` (`make datasheet`): the datasheet for a designer who integrates the IP,
+  its curves (`docs/curve_*.png`) and tables made from the runs it names; `make touchstone`
+  writes the amplifier's S-parameters at each corner to `build/touchstone/`.
 
 What is not met or not built yet is in `signoff/pending`, which CI prints. The design notes
 are in `docs/failures.md`; the plan's review findings and what shows each closed are in
@@ -104,7 +113,8 @@ Two commands do all of it on a fresh machine with the tools below:
     make test       # the tests, then the sign-off run of every configuration in signoff/
 
 `make netlists` builds the leaf netlists alone, `make layout` the core's layout, `make signoff`
-runs the sign-off alone. Outside CI: `make crossings`, `make package-sweep`, `make layout-png`.
+runs the sign-off alone. Outside CI: `make crossings`, `make package-sweep`, `make layout-png`,
+`make two-tone`, `make datasheet`, `make touchstone`.
 
 ## Sign-off
 
@@ -113,17 +123,22 @@ runs the benches at every corner of the locked limits (`signoff/saulna.limits.to
 `signoff/lna_core.limits.toml`, copies of the locked specification that are never edited),
 judges each figure, checks the drawn core's DRC and LVS, extracts it, and plants the faults of
 each configuration in a copy of the project: in `signoff/saulna.toml` a start-up that never
-fires, in `signoff/lna_core.toml` a drawing slip in M1's drain wiring. Its last line is the
+fires and a bias output mirror drawn with one copy instead of three (which moves the model's
+gm, gain and IIP3; `docs/review.md`), in `signoff/lna_core.toml` a drawing slip in M1's drain
+wiring. Its last line is the
 verdict, and only SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed
 stands in `signoff/pending`.
 
 ## Tools
 
-ngspice 45, xschem, Magic, netgen, KLayout, the sky130A kit under `$PDK_ROOT`, `signoff`, GNU
+ngspice 45, OpenVAF, xschem, Magic, netgen, KLayout, the sky130A kit under `$PDK_ROOT`, `signoff`, GNU
 make, and Python 3 with numpy, scipy, scikit-rf, pytest and matplotlib (`.ci/run` installs the
 Python packages and any missing Debian package, and stops plainly when a tool of the machine's
 image is missing). The measurement scripts in `rf/` read what the decks in `benches/` write and
 print the figures; `tests/` covers them, with the inputs they write in `tests/cases/`.
+The model bench (`model/bench.py`, a command bench of `signoff/saulna.toml`) writes its own
+decks into its run folder, compiles `model/saulna.va` there with OpenVAF, and checks the
+compiled model against its equations before it uses it.
 
 ## CI
 

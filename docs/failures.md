@@ -197,3 +197,54 @@ Each failure met while designing, with its cause and its fix. Figures are from t
   3.2e-3 per K then counts from the nominal 27 C.
 - Effect: Rdd reads about 1% low at every temperature (3 K of tc1), within its spread over the
   corners (1.7 to 3.9 ohms); left as it is.
+
+## OpenVAF: capacitances in the core's model compiled with a wrong sign or dropped
+- Seen: the model bench's check of the compiled model (check.sp: the Verilog-A core alone, its
+  Y-matrix at 915 MHz against model/fit.py's own linearisation) failed with a misfit of 110:
+  IREF's self-admittance came out as -jwCI instead of +jwCI, and a +jwCI appeared from OUT to
+  IREF. Written as `I(IREF, VSS) <+ ddt(CI * V(IREF, VSS))` for every branch, the same check
+  then lost CO from OUT to VSS (misfit 0.33).
+- Cause: the compiled code of OpenVAF (the version installed here) for a module with many
+  branch-wise `C * ddt(V(a, b))` contributions: a small module of two such branches, compiled
+  apart, was right, so the fault lies with the combination, not with one statement. Not traced
+  further inside OpenVAF.
+- Fix: model/saulna.va writes its capacitances as one charge a node (`I(n, VSS) <+ ddt(q_n)`,
+  each q_n the sum of that node's capacitances times their voltages); the check then reads
+  4.9e-9. The check stays in the bench, so a compiled model that departs from its equations
+  by more than 1e-3 stops every run.
+
+## The core's model: the cascode's node d1 had to be in it
+- Seen: the first fit of the core's Y-matrix with M1 as gm and gmb into an ideal cascode left
+  8 to 13% on the source and drain entries at 915 MHz and put gmb near zero; with M1's output
+  conductance and gm held at the DC sweep's value, the same.
+- Cause: d1 moves almost a volt per volt of the gate (the core at tt: -0.96 from RFG, +0.81
+  from IREF, at 1 MHz), so M1's gds (0.95 mS) and the cascode's body effect (1.3 mS) both act;
+  the DC sweep's gm is M1's own over 1 + gds1 / (g2 + gds2 + gmb2) = 1.07.
+- Fix: the model carries d1 with M1's gds, and M2's gm, gds and gmb; the conductances come
+  in closed form from the Y-matrix and d1's voltages at 1 MHz (fit.conductances), the
+  capacitances by a least-squares fit at 915 MHz, and the DC sweep's polynomial is scaled by
+  that factor into M1's own. The largest misfit left at 915 MHz is 0.27 on SRC's coupling to
+  IREF, 0.77 mS; the gain error is 0.11 to 0.13 dB at the five corners.
+
+## The second planted circuit fault: a slip that doubles M1's current is not caught
+- Seen: the first slip tried for the model's fault, the bias cell's output mirror given its
+  three copies twice (MPO with mult = 3 on top of W = 3 x 80 um), took M1 from 1.05 to 2.02 mA
+  at tt (IREF is held back by the PMOS output's headroom), Idd to 2.18 mA, and every row of the
+  ac bench stayed met at the five corners (worst S11 -7.6 dB at ff_cold against -6); the model
+  moved (gain 22.5 dB, IIP3 -3.9 dBm at tt). Runs on a patched copy: `signoff sim
+  signoff/saulna.toml idd model ac`, extracted core.
+- Cause: the amplifier has margin for more current: more gm raises the gain and Rin, and the
+  fixed match holds S11 within -6 dB.
+- What stands: the fault is the opposite slip, the copies left out (MPO one copy): M1 at 0.36
+  mA, and nf_915 at ss_hot 4.74 dB against 4.0, which signoff catches.
+
+## The two-tone transient: third-order products off by up to 11 dB with the default tolerances
+- Seen: with ngspice's default tolerances the products of the two-tone run (914 and 916 MHz,
+  extracted core, tt, -40 dBm a tone) moved by up to 9 dB between two largest steps; with
+  reltol 1e-5 they read 11 dB high. The floor bins (911 to 919 MHz at odd MHz) did not show
+  it: the error lands on the products themselves.
+- Cause, traced only this far: under the looser tolerances the simulator's time steps were
+  uneven, and the products moved with the step; inside ngspice it was not traced.
+- Fix: benches/two_tone.sp runs with reltol 1e-6, vntol 1e-9 and trtol 7000, which hold the
+  step even at the largest step of 25 ps; the record reruns the lowest level at 12.5 ps and
+  fails if a tone moves by over 0.3 dB (it moved the products by 0.11 and 0.13 dB).
