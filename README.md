@@ -143,9 +143,10 @@ compiled model against its equations before it uses it.
 ## CI
 
 `.ci/run` installs what the project uses, runs `make test` and prints `signoff/pending`.
-On this 8-core machine a run on a clean clone of main, with an empty HOME, took 899 s
-(2026-12-24), under the 30 minutes that CI aims at: lna_core ended SIGNOFF PASS (DRC, LVS,
-core_ac, the layout fault caught) and saulna SIGNOFF OPEN with only the rows of
-`signoff/pending` open and the start-up fault caught. Most of the time is the tran bench on the
-extracted core (about 6.5 minutes a corner, the five corners at once) and its rerun under the
-start-up fault.
+On this 8-core machine a run on a clean clone of main, with an empty HOME, took 1039 s
+(2026-12-24), under the 30 minutes that CI aims at: 189 tests passed, lna_core ended SIGNOFF
+PASS (DRC, LVS, core_ac, the layout fault caught) and saulna SIGNOFF PASS (every row met at the
+five corners, the model's agreement included; the start-up fault and the bias-mirror fault
+caught), with `signoff/pending` empty. Most of the time is the tran bench on the extracted
+core (about 6.5 minutes a corner, the five corners at once) and its rerun under the start-up
+fault; the model bench takes about 6 s a corner.
