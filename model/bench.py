@@ -232,11 +232,10 @@ def y_matrix(folder: Path, tag: str, fname: str):
     """The 5 x 5 Y-matrix (current into each port per volt; ports as fit.PORTS) and d1."""
     y = np.zeros((5, 5), dtype=complex)
     vd1 = np.zeros(5, dtype=complex)
+    with_d1 = tag == "core"
+    names = [f"i({q})" for q in PORTS] + (["v(xcore.d1)"] if with_d1 else [])
     for j, p in enumerate(PORTS):
-        path = folder / f"{tag}_y_{p}_{fname}.raw"
-        with_d1 = tag == "core"
-        names = [f"i({q})" for q in PORTS] + (["v(xcore.d1)"] if with_d1 else [])
-        _, v = raw.vectors(path, names)
+        _, v = raw.vectors(folder / f"{tag}_y_{p}_{fname}.raw", names)
         for i, q in enumerate(PORTS):
             y[i, j] = -complex(v[f"i({q})"][0])     # ngspice's i(V) flows into the source
         if with_d1:
@@ -244,12 +243,13 @@ def y_matrix(folder: Path, tag: str, fname: str):
     return y, vd1
 
 
-def model_params(op: dict, poly, p: dict, gamma: float) -> dict:
-    """Every parameter of model/saulna.va: the bias point, the polynomial and the fit."""
-    i0, gm_dc, gm1_dc, gm2_dc = poly
-    # The DC sweep moves d1 with the current, so its gm is M1's own over
-    # k = 1 + GDS1 / (G2 + GDS2 + GMB2); the model's polynomial is M1's own: scaled by k.
-    k = p["GM"] / gm_dc
+def model_params(op: dict, poly, p: dict, k: float, gamma: float) -> dict:
+    """Every parameter of model/saulna.va: the bias point, the polynomial and the fit.
+
+    The DC sweep moves d1 with the current, so its gm is M1's own over
+    k = 1 + GDS1 / (G2 + GDS2 + GMB2) = GM / gm_dc; the model's polynomial is M1's own: the
+    sweep's, scaled by k."""
+    _, _, gm1_dc, gm2_dc = poly
     q = dict(p)
     q.update(VG0=op["vg0"], VS0=op["vs0"], VD10=op["vd10"], VO0=op["vo0"], VIR0=op["vir0"],
              ID0=op["id0"], IIR0=op["iir0"], GM1=gm1_dc * k, GM2=gm2_dc * k, GAMMA=gamma)
@@ -263,8 +263,9 @@ def params_line(q: dict) -> str:
 def measure(folder: Path) -> cli.Result:
     header = os.environ.get("SIGNOFF_HEADER")
     netlist = os.environ.get("SIGNOFF_NETLIST")
-    if not header or not netlist:
-        raise MeasureError("SIGNOFF_HEADER and SIGNOFF_NETLIST must be set (signoff sets them)")
+    if not header or not netlist or not os.environ.get("SIGNOFF_TEMP"):
+        raise MeasureError("SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_TEMP must be set "
+                           "(signoff sets them)")
     for f in (header, netlist):
         if not Path(f).is_file():
             raise MeasureError(f"{f}: missing")
@@ -299,9 +300,9 @@ def measure(folder: Path) -> cli.Result:
     # the short-circuit noise current at OUT: M1's channel noise reaches OUT over k
     k = p["GM"] / gm_dc
     i_n = scalar(folder / "core_noise.raw", "onoise_spectrum").real    # A/sqrt(Hz) on 1 ohm
-    temp = float(os.environ.get("SIGNOFF_TEMP", "27")) + 273.15
+    temp = float(os.environ["SIGNOFF_TEMP"]) + 273.15
     gamma = i_n ** 2 * k ** 2 / (4 * rfnoise.K_BOLTZMANN * temp * p["GM"])
-    q = model_params(op, poly, p, gamma)
+    q = model_params(op, poly, p, k, gamma)
     osdi = folder / "saulna.osdi"
     try:
         c = subprocess.run(["openvaf", str(VA), "-o", str(osdi)], cwd=folder,

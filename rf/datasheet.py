@@ -675,64 +675,60 @@ def _save(fig, path: Path, made_by: str):
     plt.close(fig)
 
 
+def _band_axis(plt, curves: list[CornerCurves], x, y, **style):
+    """A figure with one curve a corner, y(cc) against x(cc) in MHz."""
+    fig, axis = plt.subplots(figsize=(6, 4))
+    for cc in curves:
+        axis.plot(x(cc) / 1e6, y(cc), STYLES[cc.corner], color=COLOURS[cc.corner],
+                  label=cc.corner, **style)
+    return fig, axis
+
+
+def _band_finish(fig, axis, ylabel: str, title: str, loc: str, ncol: int, path: Path,
+                 made_by: str) -> Path:
+    """The band shaded, the labels, the grid and the legend of a curve against frequency;
+    the figure saved."""
+    axis.axvspan(902, 928, color="0.9", zorder=0)
+    axis.set_xlabel("frequency, MHz")
+    axis.set_ylabel(ylabel)
+    axis.set_title(title)
+    axis.grid(alpha=0.3)
+    axis.legend(loc=loc, ncol=ncol)
+    _save(fig, path, made_by)
+    return path
+
+
 def plot_band(curves: list[CornerCurves], lim: Limits, plots: Path, made_by: str) -> list[Path]:
     plt = _plt()
     rows = {r["name"]: r for r in lim.rows}
     out = []
     # gain
-    fig, axis = plt.subplots(figsize=(6, 4))
-    for cc in curves:
-        axis.plot(cc.f_ac / 1e6, cc.gain_db, STYLES[cc.corner], color=COLOURS[cc.corner],
-                  label=cc.corner)
+    fig, axis = _band_axis(plt, curves, lambda cc: cc.f_ac, lambda cc: cc.gain_db)
     axis.axhline(rows["gain_915"]["min"], color="grey", lw=0.8, ls=":", label="limit at 915 MHz")
-    axis.axvspan(902, 928, color="0.9", zorder=0)
-    axis.set_xlabel("frequency, MHz")
-    axis.set_ylabel("gain, dB (half the source EMF to the mixer gate)")
-    axis.set_title("Gain against frequency, five corners (extracted core)")
-    axis.grid(alpha=0.3)
-    axis.legend(loc="lower center", ncol=3)
-    p = plots / "curve_gain.png"
-    _save(fig, p, made_by)
-    out.append(p)
+    out.append(_band_finish(fig, axis, "gain, dB (half the source EMF to the mixer gate)",
+                            "Gain against frequency, five corners (extracted core)",
+                            "lower center", 3, plots / "curve_gain.png", made_by))
     # S11
-    fig, axis = plt.subplots(figsize=(6, 4))
-    for cc in curves:
-        axis.plot(cc.f_ac / 1e6, cc.s11_db, STYLES[cc.corner], color=COLOURS[cc.corner],
-                  label=cc.corner)
+    fig, axis = _band_axis(plt, curves, lambda cc: cc.f_ac, lambda cc: cc.s11_db)
     axis.plot([902, 928], [rows["s11_band_tt"]["max"]] * 2, color="black", lw=2)
     axis.plot([902, 928], [rows["s11_band"]["max"]] * 2, color="grey", lw=2)
     axis.text(0.03, 0.30, f"bars over the band: the limits,\n{rows['s11_band_tt']['max']:g} dB "
               f"at tt (black),\n{rows['s11_band']['max']:g} dB at the other corners (grey)",
               fontsize=8, transform=axis.transAxes)
-    axis.axvspan(902, 928, color="0.9", zorder=0)
-    axis.set_xlabel("frequency, MHz")
-    axis.set_ylabel("S11, dB (50 ohms, OUT loaded by the mixer)")
-    axis.set_title("Input reflection against frequency, five corners (extracted core)")
-    axis.grid(alpha=0.3)
-    axis.legend(loc="lower right", ncol=1)
-    p = plots / "curve_s11.png"
-    _save(fig, p, made_by)
-    out.append(p)
+    out.append(_band_finish(fig, axis, "S11, dB (50 ohms, OUT loaded by the mixer)",
+                            "Input reflection against frequency, five corners (extracted core)",
+                            "lower right", 1, plots / "curve_s11.png", made_by))
     # NF
-    fig, axis = plt.subplots(figsize=(6, 4))
-    for cc in curves:
-        axis.plot(cc.f_nf / 1e6, cc.nf_db, STYLES[cc.corner], color=COLOURS[cc.corner],
-                  marker=".", label=cc.corner)
+    fig, axis = _band_axis(plt, curves, lambda cc: cc.f_nf, lambda cc: cc.nf_db, marker=".")
     axis.plot([915], [rows["nf_915"]["max"]], "v", color="grey")
     axis.text(0.03, 0.05, f"markers at 915 MHz: the limit, {rows['nf_915']['max']:g} dB "
               f"(grey),\nthe stretch at tt, {rows['nf_915_tt']['max']:g} dB (open)", fontsize=8,
               transform=axis.transAxes)
     axis.plot([915], [rows["nf_915_tt"]["max"]], "v", color="black", mfc="none")
-    axis.axvspan(902, 928, color="0.9", zorder=0)
-    axis.set_xlabel("frequency, MHz")
-    axis.set_ylabel("noise figure, dB (source at 290 K)")
     axis.set_ylim(bottom=min(float(np.min(cc.nf_db)) for cc in curves) - 1.0)   # room for the note
-    axis.set_title("Noise figure against frequency, five corners (extracted core)")
-    axis.grid(alpha=0.3)
-    axis.legend(loc="upper center", ncol=5)
-    p = plots / "curve_nf.png"
-    _save(fig, p, made_by)
-    out.append(p)
+    out.append(_band_finish(fig, axis, "noise figure, dB (source at 290 K)",
+                            "Noise figure against frequency, five corners (extracted core)",
+                            "upper center", 5, plots / "curve_nf.png", made_by))
     return out
 
 
