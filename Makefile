@@ -5,14 +5,14 @@
 #   make signoff    the sign-off run alone, every configuration in signoff/
 #   make layout     the core's layout (Magic, batch) into build/layout/
 #   make package-sweep  the ac bench at tt over the bond wires (1-3 nH VDD, 0.2-1 nH VSS),
-#                   written to docs/package.md; outside CI
+#                   written to doc/package.md; outside CI
 #   make crossings  outside CI: the blocks' shortest benches at the crossings of the ranges,
-#                   recorded in docs/crossings.md
+#                   recorded in doc/crossings.md
 #   make datasheet  outside CI: the curves' runs and the trim record, then the generated parts
-#                   of docs/datasheet.md and its curves (docs/curve_*.png)
+#                   of doc/datasheet.md and its curves (doc/curve_*.png)
 #   make touchstone outside CI: the two-port at the five corners, build/touchstone/*.s2p
 #   make two-tone   outside CI: a two-tone transient at tt, ss_cold and ff_hot, extracted core,
-#                   IIP3 fitted beside the model's, recorded in docs/two-tone.md
+#                   IIP3 fitted beside the model's, recorded in doc/two-tone.md
 
 PDK_ROOT ?= /opt/pdk
 PYTHON   ?= python3
@@ -73,7 +73,7 @@ clean:
 # five locked corners and at the crossings that sweeps/crossings.toml adds, one signoff run a
 # corner (each row judged at that corner alone), two simulations at once. A corner whose run
 # fails is recorded and the others still run; sweeps/crossings.py then writes the record
-# docs/crossings.md, and fails when a figure is missing or a binding row is not met.
+# doc/crossings.md, and fails when a figure is missing or a binding row is not met.
 XCONFIG := sweeps/crossings.toml
 XRUNS   := build/crossings
 
@@ -86,12 +86,12 @@ crossings: netlists layout
 	  echo "$$cmd"; $$cmd < /dev/null > $(XRUNS)/$$c.log 2>&1; echo $$? > $(XRUNS)/$$c.rc; \
 	  grep -v '^row ' $(XRUNS)/$$c.log; \
 	done < $(XRUNS)/plan; \
-	$(PYTHON) sweeps/crossings.py doc $(XCONFIG) --runs $(XRUNS) --out docs/crossings.md \
+	$(PYTHON) sweeps/crossings.py doc $(XCONFIG) --runs $(XRUNS) --out doc/crossings.md \
 	  --made-by "make crossings" --seconds $$(( $$(date +%s) - start ))
 
 # The drawn core: layout/lna_core.tcl draws lna_core in Magic (in batch, with the kit's device
 # generators) and writes build/layout/lna_core.gds; Magic exits 0 even when the script stops on
-# an error, so the log is read and the GDS must be new. layout/png.py draws docs/lna_core.png.
+# an error, so the log is read and the GDS must be new. layout/png.py draws doc/lna_core.png.
 MAGICRC    := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON_EXE ?= /opt/eda/bin/python
 
@@ -105,7 +105,7 @@ build/layout/lna_core.gds: layout/lna_core.tcl
 	  echo "layout of lna_core not written: see build/layout.log"; exit 1; fi
 
 layout-png: build/layout/lna_core.gds
-	$(PYTHON_EXE) layout/png.py build/layout/lna_core.gds docs/lna_core.png
+	$(PYTHON_EXE) layout/png.py build/layout/lna_core.gds doc/lna_core.png
 
 # Outside CI. The datasheet reads the sign-off run (make signoff), the crossings' runs (make
 # crossings) and the two-tone record (make two-tone) as they stand in build/, and runs its own:
@@ -123,7 +123,7 @@ touchstone: netlists layout
 # The two-tone record, outside CI: benches/two_tone.sp through sweeps/two_tone.toml at tt,
 # ss_cold and ff_hot, five levels a corner, the lowest level again at half the step, the idd
 # bench at each corner (the bias check) and the model bench's iip3_dbm at each corner.
-# rf/two_tone.py runs them, three simulations at once, and writes docs/two-tone.md and
+# rf/two_tone.py runs them, three simulations at once, and writes doc/two-tone.md and
 # build/two-tone/results.json; it fails when a run, a check or the model's figure is missing.
 .PHONY: two-tone
 two-tone: netlists layout

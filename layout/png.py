@@ -1,6 +1,6 @@
 """Draw the layout of lna_core as a PNG for the docs.
 
-Reads build/layout/lna_core.gds (made by `make layout`) and writes docs/lna_core.png, 800 px
+Reads build/layout/lna_core.gds (made by `make layout`) and writes doc/lna_core.png, 800 px
 wide, with the kit's layer colours. Run with the Python that carries the klayout module:
     $PYTHON_EXE layout/png.py [GDS] [PNG]
 """
@@ -13,7 +13,7 @@ import klayout.db as db
 import klayout.lay as lay
 
 GDS = sys.argv[1] if len(sys.argv) > 1 else "build/layout/lna_core.gds"
-PNG = sys.argv[2] if len(sys.argv) > 2 else "docs/lna_core.png"
+PNG = sys.argv[2] if len(sys.argv) > 2 else "doc/lna_core.png"
 LYP = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A/libs.tech/klayout/tech/sky130A.lyp")
 WIDTH = 800
 # Layers drawn (GDS layer/datatype): diffusion, tap, poly, licon, li, mcon, met1..met4, the

@@ -12,10 +12,10 @@ Each takes the run folder from --dir, else $SIGNOFF_DIR. The raw files are ngspi
 
 The records outside CI, each writing its page or files from runs it makes or names:
 
-    python3 -m rf.two_tone      make two-tone      docs/two-tone.md, build/two-tone/results.json
-    python3 -m rf.datasheet     make datasheet     docs/datasheet.md's generated parts, docs/curve_*.png
+    python3 -m rf.two_tone      make two-tone      doc/two-tone.md, build/two-tone/results.json
+    python3 -m rf.datasheet     make datasheet     doc/datasheet.md's generated parts, doc/curve_*.png
     python3 -m rf.touchstone    make touchstone    build/touchstone/saulna_CORNER.s2p
-    python3 -m rf.package_sweep make package-sweep docs/package.md
+    python3 -m rf.package_sweep make package-sweep doc/package.md
 
 (rf.trim and rf.board serve rf.datasheet: the trim record's runs, and the board's values read
 from spice/board.spice.) The core's model and its bench are in model/.

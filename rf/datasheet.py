@@ -1,6 +1,6 @@
-"""saulna's datasheet: the generated parts of docs/datasheet.md and its curves (`make datasheet`).
+"""saulna's datasheet: the generated parts of doc/datasheet.md and its curves (`make datasheet`).
 
-docs/datasheet.md is hand-written prose with generated parts between marked lines,
+doc/datasheet.md is hand-written prose with generated parts between marked lines,
 
     <!-- generated:NAME begin: ... -->
     ...
@@ -21,7 +21,7 @@ which this module fills, every one of them, from runs and from the project's own
     the two-tone run    build/two-tone/results.json (`make two-tone`)
     the package         spice/board.spice (rf.board); the corners from the locked limits
 
-and draws the curves, small PNGs in docs/ (matplotlib, Agg):
+and draws the curves, small PNGs in doc/ (matplotlib, Agg):
 
     curve_gain.png  curve_s11.png  curve_nf.png   against frequency, five corners
     curve_k.png     Rollett K, 10 MHz to 6 GHz, five corners
@@ -33,7 +33,7 @@ Gain and S11 against frequency come from the noise bench's AC sweep (1 MHz steps
 gain_db and s11_in give the figures. They are checked against the ac bench's Z-matrix at its
 27 in-band points (gain within 0.05 dB, reflection within 0.01), or the datasheet fails.
 
-    python3 -m rf.datasheet [--no-run] [--doc docs/datasheet.md] [--plots docs]
+    python3 -m rf.datasheet [--no-run] [--doc doc/datasheet.md] [--plots doc]
 
 --no-run reuses the curves' and the trim runs already in build/datasheet/. An input that is
 missing or garbled does not stop the others: its part says plainly that it is not made, and the
@@ -64,8 +64,8 @@ from .raw import RawError
 from .touchstone import blocks
 
 ROOT = Path(__file__).resolve().parents[1]
-DOC = ROOT / "docs" / "datasheet.md"
-PLOTS = ROOT / "docs"
+DOC = ROOT / "doc" / "datasheet.md"
+PLOTS = ROOT / "doc"
 SIGNOFF = ROOT / "build" / "signoff"
 RUNS = ROOT / "build" / "datasheet"
 CROSSINGS = ROOT / "build" / "crossings"
@@ -531,7 +531,7 @@ def section_crossings(runs: Path = CROSSINGS) -> str:
               f"runs of `make crossings` in `{rel(runs)}`, finished {when}, one "
               "`signoff sim` a corner; signoff's own figures and verdicts. "
               + ("Every binding row held at every crossing." if bad_total == 0 else
-                 f"{bad_total} figures missing or binding rows not met: see docs/crossings.md.")]
+                 f"{bad_total} figures missing or binding rows not met: see doc/crossings.md.")]
     return "\n".join(lines)
 
 
@@ -1149,7 +1149,7 @@ def im3_text(tt: dict, p: Path) -> str:
         f"each tone, from `{rel(TWO_TONE)}`, written by `{meta.get('made_by', 'make two-tone')}` "
         f"({meta.get('date', 'no date')}); source: {meta.get('source', 'not stated')} core. "
         f"IIP3 as that run fitted it (the worse side): {'; '.join(per)}. The full record of "
-        "that run is `docs/two-tone.md`.*"])
+        "that run is `doc/two-tone.md`.*"])
 
 
 def open_text() -> str:

@@ -1,4 +1,4 @@
-"""The package sweep: Rollett K and gain against the bond-wire inductances, written to docs/package.md.
+"""The package sweep: Rollett K and gain against the bond-wire inductances, written to doc/package.md.
 
 The ac bench runs at the typical corner over every pair of the VDD bond wire (lbw_vdd: 1, 2 and
 3 nH) and the VSS downbond (lbw_vss: 0.2, 0.5 and 1 nH), nine runs, through the sign-off tool:
@@ -32,7 +32,7 @@ ROOT = Path(__file__).resolve().parents[1]
 CONFIG = "signoff/saulna.toml"
 LIMITS = ROOT / "signoff" / "saulna.limits.toml"
 OUT = "build/package-sweep"
-DOC = ROOT / "docs" / "package.md"
+DOC = ROOT / "doc" / "package.md"
 LBW_VDD = ("1n", "2n", "3n")
 LBW_VSS = ("0.2n", "0.5n", "1n")
 DEFAULT = ("2n", "0.5n")           # spice/board.spice: the package of every other figure
@@ -137,7 +137,7 @@ def page(rows, lim, cmd, date, netlists, rc) -> str:
 
 def main(argv=None) -> int:
     p = argparse.ArgumentParser(prog="python3 -m rf.package_sweep", description=__doc__.split("\n")[0])
-    p.add_argument("--doc", default=str(DOC), help="page to write (default docs/package.md)")
+    p.add_argument("--doc", default=str(DOC), help="page to write (default doc/package.md)")
     args = p.parse_args(argv)
     cmd = command()
     date = datetime.date.today().isoformat()

@@ -48,7 +48,7 @@ printed iip3_dbm is written beside the measured one. Its checks:
 - the slopes: the fitted ones within SLOPE_FUND and SLOPE_IM3.
 A level that gave no figure, a failed check, a missing idd figure or a model figure that is not
 available is written down with its reason, and the command exits 1 after writing
-docs/two-tone.md and build/two-tone/results.json.
+doc/two-tone.md and build/two-tone/results.json.
 """
 
 from __future__ import annotations
@@ -345,7 +345,7 @@ STEP_CORNER = "tt"
 STEP_TOL_DB = 0.3               # the products at half the step, within 0.3 dB
 IDD_TOL = 0.01                  # the two-tone runs' supply current against the idd bench
 OUT = "build/two-tone"
-DOC = "docs/two-tone.md"
+DOC = "doc/two-tone.md"
 JSON = "build/two-tone/results.json"
 JOBS = 3
 

@@ -15,7 +15,7 @@
 * (0.1 ohm at 2 nH), the downbond is taken without loss.
 .param lbw_vdd=2n lbw_vss=0.5n
 * The match, one fixed set at every corner, set once for the extracted core with the package at
-* tt: from a grid of Lg and Ls over the five corners (sweeps/match.py, record docs/match.md),
+* tt: from a grid of Lg and Ls over the five corners (sweeps/match.py, record doc/match.md),
 * the set with the second-lowest worst in-band S11, -10.45 dB, 0.03 dB from the lowest (Ls 2.7 nH)
 * with 0.4 dB more gain and less degeneration loss. Parameters, so that a search can set them.
 .param cdc=4p lg=56n ls=2.4n

@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 """The input match, set once: a grid of Lg and Ls (and Cdc) run through the ac bench at the
-five locked corners, the worst in-band S11 of each set, and the record docs/match.md.
+five locked corners, the worst in-band S11 of each set, and the record doc/match.md.
 
     python3 sweeps/match.py --lg 58n,59n,60n --ls 1.7n,1.9n [--cdc 4p] [--config CONFIG]
 
@@ -46,7 +46,7 @@ def main(argv=None) -> int:
     ap.add_argument("--lg", required=True)
     ap.add_argument("--ls", required=True)
     ap.add_argument("--cdc", default="4p")
-    ap.add_argument("--out", default="docs/match.md")
+    ap.add_argument("--out", default="doc/match.md")
     ap.add_argument("-j", default="4")
     a = ap.parse_args(argv)
     cmd = ["signoff", "sim", a.config, "ac", "--corner", ",".join(CORNERS), "--samples", "0",

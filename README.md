@@ -42,9 +42,9 @@ below is taken with the package (bond wires on the chip's VDD and VSS).
 The symbols `cells/lna_core.sym` and `cells/lna_load.sym` are typed out by `cells/box_sym.py`.
 The leaf netlists are built by `make netlists` (xschem in batch) into `build/netlists/`; the
 core's layout by `make layout` into `build/layout/` (neither is committed). The layout picture
-`docs/lna_core.png` is drawn by `layout/png.py` (`make layout-png`).
+`doc/lna_core.png` is drawn by `layout/png.py` (`make layout-png`).
 
-![lna_core as drawn](docs/lna_core.png)
+![lna_core as drawn](doc/lna_core.png)
 
 ## Results
 
@@ -79,7 +79,7 @@ devices and 6 ports match) and its own row in the same run; it is 10,288 um2. Th
 gain's 30 seeds at tt, extracted core: 19.90 19.70 20.95 20.24 20.27 19.55 20.79 19.95 19.26
 20.81 20.52 20.78 20.14 20.01 19.81 19.95 19.98 19.72 19.77 19.79 20.59 20.56 20.45 20.19 19.92
 19.60 19.94 20.12 20.01 19.73 dB: sigma 0.42 dB, 3 sigma 1.26 dB, inside the architecture's
-1.5 dB budget but over the 0.3 dB aimed at (docs/failures.md says why).
+1.5 dB budget but over the 0.3 dB aimed at (doc/failures.md says why).
 
 At tt the input resonates at 913.5 MHz (f_in_mhz, ac bench). M1's current follows the supply
 by little: 1.016 mA at 1.62 V and 1.087 mA at 1.98 V at tt (`signoff sim signoff/saulna.toml
@@ -90,20 +90,20 @@ Rg 0.05, Rbias about 0.02; M1's share is spread over its 50 extracted fingers, a
 197 devices (0.16 in all) (extracted core, noise bench at tt).
 
 The records outside CI, each made by its script and naming its run:
-- `docs/crossings.md` (`make crossings`): the blocks' shortest benches at the five corners and
+- `doc/crossings.md` (`make crossings`): the blocks' shortest benches at the five corners and
   four crossings of the ranges, extracted core: every binding row met, S11 -10.45 dB at worst.
-- `docs/package.md` (`make package-sweep`): K and gain at tt against the VDD bond wire (1 to 3
+- `doc/package.md` (`make package-sweep`): K and gain at tt against the VDD bond wire (1 to 3
   nH) and the VSS downbond (0.2 to 1 nH), extracted core: K 3.94 at least, gain 19.06 to 20.43 dB.
-- `docs/match.md` (`python3 sweeps/match.py ...`): the grid from which the match was set.
-- `docs/two-tone.md` (`make two-tone`): a two-tone transient at 914 and 916 MHz on the extracted
+- `doc/match.md` (`python3 sweeps/match.py ...`): the grid from which the match was set.
+- `doc/two-tone.md` (`make two-tone`): a two-tone transient at 914 and 916 MHz on the extracted
   core at tt, ss_cold and ff_hot, its IIP3 beside the model's.
-- `docs/datasheet.md` (`make datasheet`): the datasheet for a designer who integrates the IP,
-  its curves (`docs/curve_*.png`) and tables made from the runs it names; `make touchstone`
+- `doc/datasheet.md` (`make datasheet`): the datasheet for a designer who integrates the IP,
+  its curves (`doc/curve_*.png`) and tables made from the runs it names; `make touchstone`
   writes the amplifier's S-parameters at each corner to `build/touchstone/`.
 
 What is not met or not built yet is in `signoff/pending`, which CI prints. The design notes
-are in `docs/failures.md`; the plan's review findings and what shows each closed are in
-`docs/review.md`.
+are in `doc/failures.md`; the plan's review findings and what shows each closed are in
+`doc/review.md`.
 
 ## Commands
 
@@ -124,7 +124,7 @@ runs the benches at every corner of the locked limits (`signoff/saulna.limits.to
 judges each figure, checks the drawn core's DRC and LVS, extracts it, and plants the faults of
 each configuration in a copy of the project: in `signoff/saulna.toml` a start-up that never
 fires and a bias output mirror drawn with one copy instead of three (which moves the model's
-gm, gain and IIP3; `docs/review.md`), in `signoff/lna_core.toml` a drawing slip in M1's drain
+gm, gain and IIP3; `doc/review.md`), in `signoff/lna_core.toml` a drawing slip in M1's drain
 wiring. Its last line is the
 verdict, and only SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed
 stands in `signoff/pending`.

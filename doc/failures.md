@@ -126,7 +126,7 @@ Each failure met while designing, with its cause and its fix. Figures are from t
   schematic, the five corners). With 0.9 ohm more in series before Mdc's gate, K stayed at 7.4
   or more (a copy of the ac bench with that resistor, schematic, five corners). Mdc is now 72
   fingers of 24 x 2 um (27.7 pF, about 1 ohm of channel and gate poly; see "The extracted core's
-  transient was too slow"). The sweep of K against the bond wires is `docs/package.md` (`make package-sweep`).
+  transient was too slow"). The sweep of K against the bond wires is `doc/package.md` (`make package-sweep`).
 
 ## The first drawn M1 had one contact row a finger end and a gate resistance of 7.5 ohms
 - Seen: the first drawing of row A had one licon at each finger end and via stacks to the gate
@@ -166,7 +166,7 @@ Each failure met while designing, with its cause and its fix. Figures are from t
   estimates, and the capacitor corners move the input by about 3.5% either way (the MIM's
   capacitance moves 11.5% with the kit's cap corner and Cex is most of the gate's capacitance).
 - Fix: Cdc, Lg and Ls set once for the extracted core with the package, from a grid over the
-  five corners (`sweeps/match.py`, `docs/match.md`): Lg 56 nH and Ls 2.4 nH, Cdc 4 pF. S11 is
+  five corners (`sweeps/match.py`, `doc/match.md`): Lg 56 nH and Ls 2.4 nH, Cdc 4 pF. S11 is
   -19.55 dB at tt and -10.45 dB at worst (ss_cold), so the aim of -10 dB at every corner is met.
   The hint that more of the gate's capacitance in Cex would narrow the spread did not hold here:
   on the schematic, Cex of 8, 11, 13 and 16 um a side moved the input between ss_cold and
