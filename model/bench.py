@@ -1,40 +1,14 @@
-"""The model bench: fit the core's Verilog-A model at one corner and compare it with the core.
-
-signoff runs it once a corner as a command bench (`python3 -m model.bench`), with
-$SIGNOFF_HEADER (models, corner, temperature, vdd) and $SIGNOFF_NETLIST (lna_core as extracted,
-lna_bias and lna_load) set, and works in $SIGNOFF_DIR:
-
-1. amp.sp, the amplifier on transistors (saulna with the board and the package, the 50-ohm
-   source, OUT loaded by the mixer's 0.3 pF): the operating point, which gives the core's port
-   voltages, and the AC at 915 MHz, which gives the transistors' gain from half the source EMF
-   to the mixer's gate (the ac bench's gain_db, the same two-port).
-2. core.sp, the core alone, each port held at its operating point by a voltage source:
-   a DC sweep of M1's gate (RFG) over +-0.15 V about its bias, for gm, gm' and gm''
-   (fit.polynomial on the current into OUT, M1's drain current through the cascode); the
-   Y-matrix at 1 MHz (the conductances) and at 915 MHz (the capacitances), each port driven
-   in turn, with d1's voltage; and the short-circuit noise current at OUT at 915 MHz.
-3. The fit (model/fit.py), and model/saulna.va compiled by OpenVAF into this folder.
-4. check.sp, the compiled model alone in core.sp's place: its Y-matrix at 915 MHz against the
-   fit's own linearisation (a Verilog-A that does not say what fit.small_signal says fails).
-5. model.sp, the model in the core's place inside the same ring (spice/saulna.spice:
-   saulna_ring), board and package: the gain at 915 MHz, the gate-source voltage per volt of
-   EMF, the noise figure, and for the IIP3 a current injected in M1's place at 2 MHz,
-   915 MHz and 1830 MHz.
-
-It prints, as figures: gain_error_db (|model - transistors| at 915 MHz), iip3_dbm, and for the
-record gain_model_db, gain_transistors_db, nf_model_db, id1_ma, gm_ms, gm1_ms_v, gm2_ms_v2,
-vip3_v; and notes on the fit. Any simulation that fails, any file it does not write, and any
-fit that cannot be made stops the bench with a non-zero exit and no figure. Nothing is kept
-from one run to the next.
-"""
+"""Model bench for the core's Verilog-A model."""
 
 from __future__ import annotations
 
 import math
 import os
 import re
+import shutil
 import subprocess
 import sys
+import time
 from pathlib import Path
 
 import numpy as np
@@ -50,13 +24,18 @@ from .fit import FitError
 ROOT = Path(__file__).resolve().parents[1]
 VA = ROOT / "model" / "saulna.va"
 F0 = 915e6
-F_LOW = 1e6             # the conductances' frequency: every capacitance here under 1% of them
-DF = 2e6                # the two tones' spacing (914 and 916 MHz)
-SWEEP = 0.15            # V either side of the bias, the DC sweep of M1's gate
-STEP = 1e-3             # V
-PORTS = ("vg", "vs", "vo", "vdd", "vir")     # the held ports' sources, in fit.PORTS order
-CHECK_TOL = 1e-3        # the compiled model against fit.small_signal, relative (floor 1e-4 S)
-TIMEOUT = 900           # s, one ngspice run
+# Read the conductances at 1 MHz, where every capacitance carries under 1% of them.
+F_LOW = 1e6
+# Inject at the two tones' spacing (914 and 916 MHz).
+DF = 2e6
+SWEEP = 0.15
+STEP = 1e-3
+# keep fit.PORTS order
+PORTS = ("vg", "vs", "vo", "vdd", "vir")
+CHECK_TOL = 1e-3
+TIMEOUT = 900
+# mark a step's end
+MARK = "model-bench done"
 ERROR = re.compile(r"^\s*(error|fatal)|\berror\b.*:|singular matrix|timestep too small|"
                    r"doAnalyses:|no such vector|cannot|unknown (model|subckt|device)",
                    re.IGNORECASE)
@@ -67,8 +46,8 @@ HEAD = """.include {header}
 
 AMP = HEAD + """.include {root}/spice/saulna.spice
 .include {root}/spice/board.spice
-* the amplifier on transistors, as in the ac bench; trim at mid code
 Vdd vsup 0 {{vdd}}
+* tie the trim to mid code
 xdut vddc vssc rfg src out vddc vssc vssc saulna
 xboard rfin rfg src out vddc vssc vsup board
 Cmix out vssc 0.3p
@@ -92,13 +71,13 @@ write amp.raw av
 """
 
 CORE = HEAD + """.options reltol=1e-6 abstol=1e-15 vntol=1e-9
-* the core alone, each port held at its operating point in the amplifier
+* hold each port at its operating point
 Vdd vdd 0 {vdd0} ac 0
 Vir iref 0 {vir0} ac 0
 Vg g 0 {vg0} ac 0
 Vs s 0 {vs0} ac 0
 Vo o 0 {vo0} ac 0
-* OUT's current copied onto a noiseless 1 ohm, for the noise run
+* copy OUT's current onto 1 ohm
 Fsen 0 nsen Vo 1
 Rsen nsen 0 1 noisy=0
 xcore vdd 0 g s o iref lna_core
@@ -113,9 +92,12 @@ write core_op.raw id0 iir0 vd10
 dc vg {vg_lo} {vg_hi} {step}
 let id = -i(vo)
 write dc.raw id
+echo {mark} gate sweep
 {ac_runs}
+echo {mark} Y-matrices
 noise v(nsen) vg lin 1 {f0} {f0} 1
 write core_noise.raw onoise_spectrum
+echo {mark} noise
 .endc
 .end
 """
@@ -147,15 +129,15 @@ MODEL = HEAD + """.include {root}/spice/saulna.spice
 pre_osdi {osdi}
 .endc
 .model core_fit saulna_core {params}
-* the amplifier with the model in the core's place: the same ring, board and package
 Vdd vsup 0 {{vdd}}
+* put the model in the core's place
 N1 vddc vssc gate src out iref core_fit
 xring vddc vssc rfg gate src out iref vddc vssc vssc saulna_ring
 xboard rfin rfg src out vddc vssc vsup board
 Cmix out vssc 0.3p
 Vemf emf 0 dc 0 ac 1
 Rs emf rfin 50 noisy=0
-* M1's place: a current from OUT into SRC, off but for the injection runs
+* inject a current in M1's place
 Iinj out src dc 0 ac 0
 .control
 set num_threads=1
@@ -201,23 +183,68 @@ def ac_runs(tag: str) -> str:
     return "\n".join(lines)
 
 
-def run(deck: str, name: str, folder: Path) -> None:
-    """Write and run one ngspice deck; fail on a non-zero exit or an error in its log."""
+class Progress:
+    """Progress lines on standard error, each step's time and the total, never `name = number`."""
+
+    def __init__(self):
+        self.start = self.last = time.monotonic()
+
+    def done(self, step: str) -> None:
+        now = time.monotonic()
+        print(f"model: {step} done in {now - self.last:.2f} s, {now - self.start:.1f} s in all",
+              file=sys.stderr, flush=True)
+        self.last = now
+
+
+def run(deck: str, name: str, folder: Path, progress: Progress | None = None) -> None:
+    """Write and run one ngspice deck; fail on a non-zero exit or an error in its log.
+
+    Each line that the deck echoes after MARK ends a step of progress."""
     path = folder / f"{name}.sp"
     path.write_text(f"* {name}: written by model/bench.py\n" + deck)
     log = folder / f"{name}.log"
-    try:
-        with open(log, "w") as out:
-            res = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, stdout=out,
-                                 stderr=subprocess.STDOUT, timeout=TIMEOUT)
-    except FileNotFoundError:
-        raise MeasureError("ngspice is not on the PATH") from None
-    except subprocess.TimeoutExpired:
-        raise MeasureError(f"{path.name}: ngspice took over {TIMEOUT} s") from None
+    seen = 0
+
+    def report():
+        nonlocal seen
+        lines = log.read_text(errors="replace").split("\n")[:-1]
+        for line in lines[seen:]:
+            if progress and line.startswith(MARK + " "):
+                progress.done(line[len(MARK) + 1:].strip())
+        seen = len(lines)
+
+    if shutil.which("ngspice") is None:
+        raise MeasureError("ngspice is not on the PATH")
+
+    # Line-buffer ngspice's output where stdbuf exists, or the marks reach the log late.
+    command = ["ngspice", "-b", str(path)]
+    if shutil.which("stdbuf"):
+        command = ["stdbuf", "-oL"] + command
+
+    # run ngspice, watching its log
+    with open(log, "w") as out:
+        process = subprocess.Popen(command, cwd=folder, stdout=out, stderr=subprocess.STDOUT)
+        deadline = time.monotonic() + TIMEOUT
+        try:
+            while True:
+                try:
+                    returncode = process.wait(timeout=0.05)
+                    break
+                except subprocess.TimeoutExpired:
+                    report()
+                if time.monotonic() > deadline:
+                    raise MeasureError(f"{path.name}: ngspice took over {TIMEOUT} s")
+        finally:
+            if process.poll() is None:
+                process.kill()
+                process.wait()
+    report()
+
+    # reject a failed run
     text = log.read_text(errors="replace")
     bad = [ln for ln in text.splitlines() if ERROR.search(ln)]
-    if res.returncode != 0 or bad:
-        raise MeasureError(f"{path.name}: ngspice failed (exit {res.returncode}"
+    if returncode != 0 or bad:
+        raise MeasureError(f"{path.name}: ngspice failed (exit {returncode}"
                            + (f"; {bad[0].strip()}" if bad else "") + f"); see {log}")
 
 
@@ -237,7 +264,8 @@ def y_matrix(folder: Path, tag: str, fname: str):
     for j, p in enumerate(PORTS):
         _, v = raw.vectors(folder / f"{tag}_y_{p}_{fname}.raw", names)
         for i, q in enumerate(PORTS):
-            y[i, j] = -complex(v[f"i({q})"][0])     # ngspice's i(V) flows into the source
+            # Negate ngspice's i(V), which flows into the source, not the port.
+            y[i, j] = -complex(v[f"i({q})"][0])
         if with_d1:
             vd1[j] = complex(v["v(xcore.d1)"][0])
     return y, vd1
@@ -246,9 +274,8 @@ def y_matrix(folder: Path, tag: str, fname: str):
 def model_params(op: dict, poly, p: dict, k: float, gamma: float) -> dict:
     """Every parameter of model/saulna.va: the bias point, the polynomial and the fit.
 
-    The DC sweep moves d1 with the current, so its gm is M1's own over
-    k = 1 + GDS1 / (G2 + GDS2 + GMB2) = GM / gm_dc; the model's polynomial is M1's own: the
-    sweep's, scaled by k."""
+    The gate sweep moves d1 with the current, which divides M1's own gm by
+    k = 1 + GDS1 / (G2 + GDS2 + GMB2) = GM / gm_dc, so the sweep's polynomial is scaled by k."""
     _, _, gm1_dc, gm2_dc = poly
     q = dict(p)
     q.update(VG0=op["vg0"], VS0=op["vs0"], VD10=op["vd10"], VO0=op["vo0"], VIR0=op["vir0"],
@@ -272,18 +299,22 @@ def measure(folder: Path) -> cli.Result:
     folder = folder.resolve()
     res = cli.Result()
     base = dict(header=header, netlist=netlist, root=ROOT, f0=f"{F0:g}")
+    progress = Progress()
 
-    # 1. the amplifier on transistors
+    # run the amplifier on transistors
     run(AMP.format(**base), "amp", folder)
     op = {n: scalar(folder / "op.raw", n).real for n in ("vg0", "vs0", "vo0", "vdd0", "vir0")}
     gain_tr = 20 * math.log10(2 * abs(scalar(folder / "amp.raw", "av")))
+    progress.done("operating point")
 
-    # 2. the core alone
+    # run the core alone
     run(CORE.format(**base, **op, vg_lo=f"{op['vg0'] - SWEEP:.9g}",
                     vg_hi=f"{op['vg0'] + SWEEP:.9g}", step=f"{STEP:g}",
-                    ac_runs=ac_runs("core")), "core", folder)
+                    ac_runs=ac_runs("core"), mark=MARK), "core", folder, progress)
     for n in ("id0", "iir0", "vd10"):
         op[n] = scalar(folder / "core_op.raw", n).real
+
+    # fit M1's polynomial
     vg, v = raw.vectors(folder / "dc.raw", ["id"], real=True)
     poly = fit.polynomial(vg, v["id"], op["vg0"])
     i0, gm_dc, gm1_dc, gm2_dc = poly
@@ -291,18 +322,23 @@ def measure(folder: Path) -> cli.Result:
         raise FitError(f"the sweep's current at the bias ({i0:.6g} A) is not the operating "
                        f"point's ({op['id0']:.6g} A)")
 
-    # 3. the fit
+    # fit the small-signal core
     y_low, vd1_low = y_matrix(folder, "core", "low")
     y_f0, vd1_f0 = y_matrix(folder, "core", "f0")
     fixed = fit.conductances(y_low, vd1_low)
     fixed["RDEC"], fixed["CDEC"] = fit.decoupling(F0, y_f0[3, 3])
     p, misfit = fit.fit_core(F0, y_f0, vd1_f0, fixed)
-    # the short-circuit noise current at OUT: M1's channel noise reaches OUT over k
+
+    # Scale the noise current at OUT (A/sqrt(Hz) on the 1-ohm copy) by k, since M1's channel
+    # noise reaches OUT divided by k.
     k = p["GM"] / gm_dc
-    i_n = scalar(folder / "core_noise.raw", "onoise_spectrum").real    # A/sqrt(Hz) on 1 ohm
+    i_n = scalar(folder / "core_noise.raw", "onoise_spectrum").real
     temp = float(os.environ["SIGNOFF_TEMP"]) + 273.15
     gamma = i_n ** 2 * k ** 2 / (4 * rfnoise.K_BOLTZMANN * temp * p["GM"])
     q = model_params(op, poly, p, k, gamma)
+    progress.done("fit")
+
+    # compile the model
     osdi = folder / "saulna.osdi"
     try:
         c = subprocess.run(["openvaf", str(VA), "-o", str(osdi)], cwd=folder,
@@ -314,8 +350,9 @@ def measure(folder: Path) -> cli.Result:
         raise MeasureError(f"openvaf failed to compile {VA} (exit {c.returncode}); see "
                            f"{folder / 'openvaf.log'}")
     mdl = dict(base, osdi=osdi, params=params_line(q))
+    progress.done("OpenVAF compile")
 
-    # 4. the compiled model against the fit's linearisation
+    # check the compiled model
     run(CHECK.format(**mdl, **op, ac_runs=ac_runs("check")), "check", folder)
     id_va = scalar(folder / "check_op.raw", "id0").real
     if abs(id_va - op["id0"]) > 1e-6 + 1e-3 * op["id0"]:
@@ -327,8 +364,9 @@ def measure(folder: Path) -> cli.Result:
     if dev > CHECK_TOL:
         raise FitError(f"the compiled model's Y-matrix departs from the fit's equations by "
                        f"{dev:.3g} (relative): model/saulna.va and model/fit.py disagree")
+    progress.done("model check")
 
-    # 5. the model in the amplifier
+    # run the model in circuit
     (folder / "noise").mkdir(exist_ok=True)
     run(MODEL.format(**mdl, df=f"{DF:g}", f2=f"{2 * F0:g}"), "model", folder)
     av = scalar(folder / "model_ac.raw", "av")
@@ -339,7 +377,9 @@ def measure(folder: Path) -> cli.Result:
     zv_2f = scalar(folder / "inj_2f.raw", "zv")
     iip3 = fit.iip3_dbm(gm1_dc, gm2_dc, hv, av, zo, zv_low, zv_2f)
     nf = rfnoise.measure(folder / "noise").figures["nf_db"]
+    progress.done("model in the amplifier")
 
+    # record figures and notes
     res.figure("gain_error_db", abs(gain_model - gain_tr))
     res.figure("iip3_dbm", iip3)
     res.figure("gain_model_db", gain_model)

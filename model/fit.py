@@ -1,25 +1,4 @@
-"""The fit of the core's model (model/saulna.va) and its IIP3, from the core's simulations.
-
-Three parts, each a plain function with no file or simulator in it (model/bench.py runs the
-simulations and reads them):
-
-- polynomial(vg, id, vg0): M1's drain current against its gate voltage from a DC sweep about
-  the bias point, fitted by a polynomial; gives ID0 and gm, gm' and gm'' at vg0.
-- fit_core(f, y, vd1, gm): the model's small-signal parameters from the core's Y-matrix at
-  one frequency (ports RFG, SRC, OUT, VDD, IREF against VSS, each driven in turn with the
-  others held) and the voltage of M1's drain node d1 under each drive. small_signal() is the
-  model's own linearisation, the same equations as the Verilog-A, used for the fit and to
-  show what the fit leaves.
-- iip3_dbm(...): the input IIP3 from the cubic term, by the Volterra series of the polynomial
-  in its linear surroundings, with the second-order term fed back (DR16):
-      a1 = gm, a2 = gm'/2, a3 = gm''/6,
-      a3,eff = a3 + (2/3) a2^2 (2 Zv(f2 - f1) + Zv(2 f)),
-      A^2 = (4/3) |G| / (|Zo| |H|^3 |a3,eff|),   IIP3 = A^2 / (8 Rs),
-  where, for two tones near f from the source EMF through Rs: H = vgs per volt of EMF,
-  G = output per volt of EMF, and for a current injected in M1's place (drain to source):
-  Zv = vgs per ampere, Zo = output per ampere. A is each tone's EMF amplitude at the
-  intercept, and IIP3 the available power of each tone there.
-"""
+"""The fit of the core's model and its IIP3."""
 
 from __future__ import annotations
 
@@ -33,12 +12,11 @@ class FitError(Exception):
     """A sweep or a matrix from which the model cannot be fitted."""
 
 
-# ---- M1's polynomial ---------------------------------------------------------------------
-
-HALF = 0.05         # V either side of the bias point that the polynomial is fitted over
-DEGREE = 6          # the polynomial's degree: gm'' from a 6th-order fit over +-50 mV moved
-                    # by under 0.1% against 5th and 7th order and +-30 to +-80 mV
-MAX_RESIDUAL = 1e-4  # rms misfit over the window, as a fraction of the current's swing
+HALF = 0.05
+# Fit degree 6 over +-50 mV, since gm'' moved under 0.1% against degrees 5 and 7 and
+# windows of +-30 to +-80 mV.
+DEGREE = 6
+MAX_RESIDUAL = 1e-4
 
 
 def polynomial(vg, i, vg0, half=HALF, degree=DEGREE):
@@ -58,12 +36,16 @@ def polynomial(vg, i, vg0, half=HALF, degree=DEGREE):
     if vg[0] > vg0 - half or vg[-1] < vg0 + half:
         raise FitError(f"the sweep ({vg[0]:.4f} to {vg[-1]:.4f} V) does not hold "
                        f"{vg0:.4f} V +- {half} V")
+
+    # fit the window about vg0
     x = vg - vg0
     m = np.abs(x) <= half * (1 + 1e-9)
     if np.count_nonzero(m) < 2 * degree + 1:
         raise FitError(f"{np.count_nonzero(m)} points within +-{half} V: too few for "
                        f"a polynomial of degree {degree}")
     c = np.polynomial.polynomial.polyfit(x[m], i[m], degree)
+
+    # reject flat or rough currents
     swing = np.ptp(i[m])
     if not swing > 0:
         raise FitError("the current is flat over the window")
@@ -71,10 +53,11 @@ def polynomial(vg, i, vg0, half=HALF, degree=DEGREE):
     if misfit > MAX_RESIDUAL * swing:
         raise FitError(f"the current is not smooth about the bias point: rms misfit "
                        f"{misfit:.3g} A against a swing of {swing:.3g} A")
+
+    # reject a barely rising current
     i0, gm, gm1, gm2 = c[0], c[1], 2 * c[2], 6 * c[3]
     if not gm > 0:
         raise FitError(f"gm = {gm:.4g} S at the bias point: the current does not rise")
-    # a current that rises but barely moves is no device
     if gm * half < 1e-3 * abs(i0):
         raise FitError(f"gm = {gm:.4g} S moves the current by under 0.1% over the window")
     return i0, gm, gm1, gm2
@@ -85,18 +68,16 @@ def vip3(gm, gm2):
     return math.sqrt(8 * gm / abs(gm2)) if gm2 != 0 else math.inf
 
 
-# ---- the small-signal core ---------------------------------------------------------------
-
 PORTS = ("RFG", "SRC", "OUT", "VDD", "IREF")
 _G, _S, _O, _D, _I, _D1, _DEC = range(7)
 
-# the capacitances that the Y-matrix fit at the working frequency sets, in order, with their
-# starting values (F); the fit works in fF
+# seed the fitted capacitances
 CAPS = (("CGS", 450e-15), ("CP", 50e-15), ("CGO", 1e-15), ("CGI", 20e-15), ("CS", 100e-15),
         ("CSI", 30e-15), ("CO", 30e-15), ("COI", 100e-15), ("CI", 2e-12), ("CM", 50e-15),
         ("CGS2", 30e-15), ("CD1", 100e-15))
-FLOOR = 1e-4        # S: an entry of Y smaller than this is matched to within this, not to a
-                    # fraction of itself; d1's voltages likewise to within 0.01 V per volt
+
+# Match a Y entry under 0.1 mS to within 0.1 mS, not to a fraction of itself.
+FLOOR = 1e-4
 
 
 def small_signal(p: dict, f: float):
@@ -148,10 +129,11 @@ def small_signal(p: dict, f: float):
     adm(_D, _DEC, 1 / p["RDEC"])
     adm(_DEC, None, w * p["CDEC"])
 
+    # eliminate the inner nodes
     ports, inner = slice(0, 5), slice(5, 7)
     a, b = y[ports, ports], y[ports, inner]
     c, d = y[inner, ports], y[inner, inner]
-    inner_v = -np.linalg.solve(d, c)           # inner node voltages per port volt
+    inner_v = -np.linalg.solve(d, c)
     return a + b @ inner_v, inner_v[0]
 
 
@@ -181,6 +163,8 @@ def conductances(y, vd1):
     if not v[i] > 0 or not v[g] < 0:
         raise FitError(f"d1 does not follow the drives as a cascode's source would "
                        f"(d1 per volt: {v[g]:.3g} from the gate, {v[i]:.3g} from IREF)")
+
+    # solve the drives in turn
     gds1 = yr[o, i] / v[i]
     gm = yr[o, g] - gds1 * v[g]
     d = -gm / v[g]
@@ -191,6 +175,8 @@ def conductances(y, vd1):
     rbias = 1 / yr[g, g] if yr[g, g] > 0 else -1.0
     p = dict(GM=gm, GMB=gmb, GDS1=gds1, G2=g2, GDS2=gds2, GMB2=gmb2, GI=yr[i, i] - 0.0,
              RBIAS=rbias, KGY=-yr[g, i] * rbias)
+
+    # reject impossible signs
     for k in ("GM", "GDS1", "G2", "RBIAS"):
         if not p[k] > 0:
             raise FitError(f"{k} = {p[k]:.4g} from the low-frequency Y-matrix is not positive")
@@ -215,6 +201,8 @@ def fit_core(f, y, vd1, fixed: dict):
         raise FitError("the Y-matrix must be 5 x 5 and d1's voltages 5")
     if not (np.all(np.isfinite(y)) and np.all(np.isfinite(vd1))):
         raise FitError("the Y-matrix or d1's voltages hold a value that is not finite")
+
+    # weigh each entry
     target = np.concatenate([y.ravel(), vd1])
     floor = np.concatenate([np.full(25, FLOOR), np.full(5, 1e-2)])
     weight = 1 / np.maximum(np.abs(target), floor)
@@ -230,27 +218,37 @@ def fit_core(f, y, vd1, fixed: dict):
         e = (np.concatenate([ym.ravel(), vm]) - target) * weight
         return np.concatenate([e.real, e.imag])
 
+    # fit the capacitances in fF
     x0 = np.array([v for _, v in CAPS]) / 1e-15
     sol = least_squares(resid, x0, xtol=1e-12, ftol=1e-12, gtol=1e-12, max_nfev=20000)
     if not sol.success:
         raise FitError(f"the Y-matrix fit did not converge: {sol.message}")
+
+    # measure the misfit left
     p = params(sol.x)
     ym, vm = small_signal(p, f)
     err = np.abs(np.concatenate([ym.ravel(), vm]) - target) * weight
     return p, float(err.max())
 
 
-# ---- IIP3 --------------------------------------------------------------------------------
-
 RS = 50.0
 
 
 def iip3_dbm(gm1, gm2, h, g, zo, zv_low, zv_2f, rs=RS):
-    """Input IIP3 (dBm, available power of each tone) from the cubic term with the
-    second-order term fed back; see the module's text for the symbols."""
-    a2, a3 = gm1 / 2, gm2 / 6                   # gm enters through H, G and Zo
+    """Input IIP3 (dBm, available power of each tone) from gm' and gm''.
+
+    h and g are vgs and the output per volt of EMF; zo and zv are the output and vgs per
+    ampere injected in M1's place, zv at the tones' spacing (zv_low) and at twice the tone
+    (zv_2f). gm itself enters through h, g and zo.
+    """
+    a2, a3 = gm1 / 2, gm2 / 6
+
+    # Feed the second-order term back through zv (a Volterra series), as it moves the cubic
+    # term at the intercept.
     a3_eff = a3 + (2 / 3) * a2 ** 2 * (2 * complex(zv_low) + complex(zv_2f))
     if abs(a3_eff) == 0 or abs(h) == 0 or abs(zo) == 0:
         raise FitError("IIP3 is unbounded: the effective cubic term or a transfer is zero")
+
+    # find the intercept amplitude
     amp2 = (4 / 3) * abs(g) / (abs(zo) * abs(h) ** 3 * abs(a3_eff))
     return 10 * math.log10(amp2 / (8 * rs) / 1e-3)

@@ -1,22 +1,4 @@
-"""AC figures of the two-port from the board input RFIN (port 1) to the LNA output OUT (port 2).
-
-The bench drives each port in turn with an AC current, nothing else loading it, and writes
-the open-circuit Z-matrix (complex vectors z11 z21 z12 z22 against frequency, in ohms):
-
-    zlog.raw    log sweep, 10 MHz to 6 GHz
-    zband.raw   linear sweep, 902 to 928 MHz in 1 MHz steps (holds 902, 915 and 928 MHz)
-
-With a source of EMF E and Rs = 50 ohms at port 1 and OUT open (the mixer's 0.3 pF is inside
-the two-port), I1 = E / (Rs + Z11) and V2 = Z21 I1, so
-
-    gain_db     = 20 log10 |2 Z21 / (Z11 + Rs)|        at 915 MHz, from zband
-    s11_max_db  = max 20 log10 |(Z11 - Rs) / (Z11 + Rs)|   over 902 to 928 MHz, from zband
-    k_min       = min Rollett K of S (Rs at both ports)  over 10 MHz to 6 GHz, both files
-    f_in_mhz    = where Im Z11 = 0, nearest 915 MHz within 500 MHz to 2 GHz (for the record)
-
-A 50-ohm port on OUT would read the gain low (OUT is a 130-ohm node); Z from open ports
-keeps the figure that of the mixer gate.
-"""
+"""AC figures of the two-port from RFIN to OUT."""
 
 from __future__ import annotations
 
@@ -26,12 +8,12 @@ import skrf
 from . import cli, raw
 from .cli import MeasureError
 
-RS = 50.0           # source and reference impedance, ohms
-F0 = 915e6          # centre of the band, Hz
+RS = 50.0
+F0 = 915e6
 BAND = (902e6, 928e6)
 K_SPAN = (10e6, 6e9)
 FIN_SPAN = (500e6, 2e9)
-TOL_HZ = 1.0        # a named frequency must be a sample within this
+TOL_HZ = 1.0
 NAMES = ("z11", "z21", "z12", "z22")
 
 
@@ -123,20 +105,26 @@ def measure(folder, args=None) -> cli.Result:
     fb, zb = read_z(band_path)
     res = cli.Result()
 
+    # find the named samples
     i0 = index_at(fb, F0, "gain_db", band_path)
     ilo = index_at(fb, BAND[0], "s11_max_db", band_path)
     ihi = index_at(fb, BAND[1], "s11_max_db", band_path)
 
+    # reject a short log sweep
     if flog[0] > K_SPAN[0] + TOL_HZ or flog[-1] < K_SPAN[1] - TOL_HZ:
         raise MeasureError(f"{log_path}: the sweep spans {flog[0] / 1e6:g} to "
                            f"{flog[-1] / 1e6:g} MHz, not all of 10 MHz to 6 GHz")
 
+    # Take the gain into the open output, since a 50-ohm port on OUT (a 130-ohm node) would
+    # read it low.
     gain = float(gain_db(zb[i0, 0, 0], zb[i0, 1, 0]))
 
+    # find the worst in-band S11
     inband = slice(ilo, ihi + 1)
     s11_db = 20 * np.log10(np.abs(s11_in(zb[inband, 0, 0])))
     iw = worst(s11_db, "max")
 
+    # find the smallest Rollett K
     fa, za = merge([(flog, zlog), (fb, zb)])
     span = (fa >= K_SPAN[0] - TOL_HZ) & (fa <= K_SPAN[1] + TOL_HZ)
     fk, zk = fa[span], za[span]
@@ -147,8 +135,10 @@ def measure(folder, args=None) -> cli.Result:
     s = network(fk[ik:ik + 1], zk[ik:ik + 1]).s[0]
     delta = abs(s[0, 0] * s[1, 1] - s[0, 1] * s[1, 0])
 
+    # find the input resonance
     fin = f_in(fa, za[:, 0, 0])
 
+    # record figures and notes
     res.figure("gain_db", gain)
     res.figure("s11_max_db", s11_db[iw])
     res.figure("k_min", k[ik])

@@ -1,16 +1,4 @@
-"""The parts outside the chip as spice/board.spice sets them: the match, the load inductor and
-the package, read from the file itself so that the datasheet and the Touchstone headers state
-the values that the benches simulate.
-
-    values(path)  {element name, lower case: value in SI units} for every R, L and C of the
-                  board subcircuit, with .param defaults and {expressions} evaluated
-    package(path) the named conditions (Cdc, Lg with its series R, Ls, Lload, the supply's R
-                  and the board decoupling, the VDD bond wire with its R, the VSS downbond)
-
-Values are SPICE numbers (suffixes f p n u m k meg g t, case-insensitive) or {expressions}
-of numbers, .param names and + - * / ( ). Anything else fails: a value that cannot be read is
-never guessed.
-"""
+"""The board's parts as spice/board.spice sets them."""
 
 from __future__ import annotations
 
@@ -26,7 +14,7 @@ NUM = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(meg|[tgkmunpf])?
 TOKEN = re.compile(r"\s*(?:(\d+\.?\d*(?:[eE][-+]?\d+)?|\.\d+(?:[eE][-+]?\d+)?)(meg|[tgkmunpf])?"
                    r"|([A-Za-z_][A-Za-z0-9_]*)|([-+*/()]))", re.I)
 
-# name, two nodes, then the value: a number, {expression} or 'expression'
+# match name, nodes and value
 ELEMENT = re.compile(r"^(\S+)\s+\S+\s+\S+\s+(\{[^}]*\}|'[^']*'|\S+)")
 
 
@@ -58,8 +46,10 @@ def evaluate(expr: str, params: dict[str, float]) -> float:
             out.append(repr(params[name.lower()]))
         else:
             out.append(op)
+
+    # Evaluate with no builtins, since the tokens hold only numbers and operators by now.
     try:
-        return float(eval(" ".join(out), {"__builtins__": {}}, {}))  # numbers and + - * / only
+        return float(eval(" ".join(out), {"__builtins__": {}}, {}))
     except (SyntaxError, ZeroDivisionError, TypeError) as e:
         raise BoardError(f"'{expr}' does not evaluate: {e}") from None
 
@@ -88,6 +78,7 @@ def _lines(text: str) -> list[str]:
 
 
 def values(path=BOARD, subckt: str = "board") -> dict[str, float]:
+    """Every R, L and C of the subcircuit by lower-case name, in SI units."""
     path = Path(path)
     if not path.is_file():
         raise BoardError(f"{path}: missing")

@@ -1,10 +1,4 @@
-"""What every rf module shares as a bench's post script.
-
-The run folder is `--dir DIR` if given, else $SIGNOFF_DIR; with neither the script fails.
-Standard output carries only figures, `name = number`, and notes, `# text` with no '='.
-A measurement that cannot be made raises MeasureError (or raw.RawError): the script then
-writes the reason on standard error, prints no figure at all and exits with status 1.
-"""
+"""The command line that every post script shares."""
 
 from __future__ import annotations
 

@@ -1,12 +1,4 @@
-"""Settled supply current from a transient.
-
-The bench writes idd.raw with time (s) and idd (A, positive into the circuit).
-
-    idd_ma = time-weighted mean of idd over the last 10 % of the record, in mA
-
-It fails, printing no figure, when the current over that window spreads (max - min) by more
-than 2 % of its mean, or when the mean is not positive (no current, or a sign the other way).
-"""
+"""Settled supply current from a transient."""
 
 from __future__ import annotations
 
@@ -23,15 +15,20 @@ SPREAD = 0.02
 def measure(folder, args=None) -> cli.Result:
     path = folder / "idd.raw"
     t, v = raw.vectors(path, ["idd"], real=True)
+
+    # average the record's tail
     mean = tail_mean(t, v["idd"], FRAC)
     if mean <= 0:
         raise MeasureError(f"{path}: mean supply current {mean:.4g} A is not positive into "
                            "the circuit")
+
+    # reject an unsettled current
     _, w = tail(t, v["idd"], FRAC)
     spread = float(np.max(w) - np.min(w))
     if spread > SPREAD * mean:
         raise MeasureError(f"{path}: supply current not settled: it spreads {spread / mean:.2%} "
                            "of its mean over the last 10 % of the record (limit 2 %)")
+
     res = cli.Result()
     res.figure("idd_ma", mean * 1e3)
     res.note(f"spread {spread / mean:.3%} of the mean over the last 10 % of the record, "

@@ -1,30 +1,4 @@
-"""Noise figure at 915 MHz from an ngspice .noise run, and against frequency.
-
-The bench writes, in its run folder:
-
-    noise.raw   the noise1 plot of `.noise v(out,vssc) vs lin N F1 F2 1` (`setplot noise1`,
-                `write noise.raw all`): onoise_spectrum and each device's onoise_<device>, at
-                one or more frequencies, one of them 915 MHz
-    av.raw      an AC run holding av = (V(out) - V(vssc)) / EMF, the mixer's gate voltage
-                against the chip's VSS (complex, EMF amplitude 1), at every .noise frequency
-                (it may hold more); the bench also keeps vin = V(rfin) / EMF there
-
-The 50-ohm source resistor is noiseless in the deck (noisy=0): in ngspice a resistor's own
-`temp=` did not set an absolute temperature, and the source must sit at 290 K while the circuit
-sits at the corner's temperature. Its noise is added here, at exactly 290 K:
-
-    Nsrc = 4 k 290 Rs |Av|^2                      (V^2/Hz at OUT, Rs = 50 ohms)
-    F    = (Nout + Nsrc) / Nsrc,   nf_db = 10 log10 F
-
-with Nout the output noise power density of the rest of the circuit. Each device adds
-Ndev / Nsrc to F - 1; those parts are printed, largest first, and sum to F - 1. The figure and
-its parts are those of the 915 MHz sample; nf_spectrum gives F at every .noise frequency, by
-the same arithmetic, for the datasheet's curve.
-
-Units: ngspice 45 writes noise1 spectra as V/sqrt(Hz) (type voltage-density) and, under
-`set sqrnoise`, as V^2/Hz (type voltage^2-density). The type decides; the device parts must
-then add up, in power, to onoise_spectrum within 1 %, or the measurement fails.
-"""
+"""Noise figure at 915 MHz from an ngspice .noise run."""
 
 from __future__ import annotations
 
@@ -33,13 +7,13 @@ import numpy as np
 from . import cli, raw
 from .cli import MeasureError
 
-K_BOLTZMANN = 1.380649e-23   # J/K
-T0 = 290.0                   # K, the noise figure's reference temperature
-RS = 50.0                    # ohms
-F0 = 915e6                   # Hz
+K_BOLTZMANN = 1.380649e-23
+T0 = 290.0
+RS = 50.0
+F0 = 915e6
 TOL_HZ = 1.0
-SUM_TOL = 0.01               # device parts against the total, relative, in power
-TOP = 8                      # contributions printed
+SUM_TOL = 0.01
+TOP = 8
 
 TOTAL = "onoise_spectrum"
 
@@ -54,11 +28,10 @@ def _sample(f, f0, path):
 def device_vectors(names) -> list[str]:
     """The per-device onoise vectors among a noise1 plot's names.
 
-    ngspice writes a device's total and its sources beside it: onoise_r.x1.rload with
-    onoise_r.x1.rload_thermal and _1overf; onoise.m.x1.m1 with onoise.m.x1.m1.id, .rg, ...
-    A vector is a source (not a device) when it is another onoise vector plus '_' or '.'
-    and one more word, and has no sources of its own. Should a device ever be taken for a
-    source, the parts no longer add up to the total and the measurement fails.
+    ngspice writes each device's sources beside it (onoise_r.x1.rl_thermal beside
+    onoise_r.x1.rl), so a vector that extends another by '_' or '.' and one word, and has no
+    sources of its own, is a source. A device taken for a source makes the parts miss the
+    total, and the measurement fails.
     """
     cand = [n for n in names if n.lower().startswith(("onoise_", "onoise."))
             and n.lower() != TOTAL]
@@ -66,7 +39,7 @@ def device_vectors(names) -> list[str]:
     lowset = set(low)
 
     def parent(c):
-        # the onoise vector that c is a source of, if any: P + '_' or '.' + one word
+        # find the parent vector
         k = max(c.rfind("_"), c.rfind("."))
         return c[:k] if k > 0 and c[:k] in lowset else None
 
@@ -75,9 +48,9 @@ def device_vectors(names) -> list[str]:
 
 
 def to_power(vtype: str, parts: np.ndarray, total: float, path) -> tuple:
-    """Convert noise1 values to V^2/Hz by their type; check that the parts add up.
+    """Total power, part powers and unit word, in V^2/Hz whatever the vectors' type.
 
-    Returns (total power, part powers, unit word)."""
+    ngspice writes V/sqrt(Hz), or V^2/Hz under `set sqrnoise`, and says which in the type."""
     t = vtype.lower()
     if t == "voltage-density":
         unit = "V/sqrt(Hz)"
@@ -90,6 +63,8 @@ def to_power(vtype: str, parts: np.ndarray, total: float, path) -> tuple:
         ptot, pparts = total ** 2, parts ** 2
     else:
         ptot, pparts = total, parts
+
+    # check the parts add up
     if np.any(pparts < 0) or ptot < 0:
         raise MeasureError(f"{path}: a noise power is negative")
     s = float(np.sum(pparts))
@@ -121,10 +96,13 @@ def _at(pl, devs, i, npath):
 
 
 def _source(av, f0, apath) -> float:
-    """4 k 290 Rs |Av|^2: the 290 K source's noise at the output, V^2/Hz."""
+    """The source resistor's noise at the output, V^2/Hz."""
     if abs(av) <= 1e-12:
         raise MeasureError(f"{apath}: av is zero at {f0 / 1e6:g} MHz: no signal reaches "
                            "the output")
+
+    # Add the source's noise here at exactly 290 K, since the deck's source is noiseless, as
+    # ngspice's temp= on a resistor is no absolute temperature.
     return 4 * K_BOLTZMANN * T0 * RS * abs(av) ** 2
 
 
@@ -149,9 +127,12 @@ def measure(folder, args=None) -> cli.Result:
     npath = folder / "noise.raw"
     apath = folder / "av.raw"
     pl, devs = _noise_plot(npath)
+
+    # read the 915 MHz sample
     i = _sample(pl.scale, F0, npath)
     nout, pparts, unit = _at(pl, devs, i, npath)
 
+    # add the 290 K source
     fa, v = raw.vectors(apath, ["av"])
     av = complex(v["av"][_sample(fa, F0, apath)])
     nsrc = _source(av, F0, apath)
@@ -162,6 +143,8 @@ def measure(folder, args=None) -> cli.Result:
     res.note(f"F-1 {f - 1:.4f}, output noise {np.sqrt(nout) * 1e9:.3f} nV/sqrt(Hz) "
              f"without the source, |Av| {abs(av):.4f} from the EMF")
     res.note(f"noise1 vectors read as {unit}; the source resistor added at 290 K")
+
+    # list the largest contributions
     order = np.argsort(-pparts)
     for j in order[:TOP]:
         name = devs[j][len("onoise_"):]

@@ -1,33 +1,4 @@
-"""Reader for ngspice ASCII raw files (`set filetype=ascii`, then `write FILE vectors`).
-
-A file holds one or more plots, each:
-
-    Title: ...
-    Date: ...
-    Plotname: AC Analysis
-    Flags: real | complex
-    No. Variables: N
-    No. Points: P
-    Variables:
-        0   frequency   frequency
-        1   v(z11)      voltage
-    Values:
-     0  9.02e+08,0.0        (index, then one value a line; complex as re,im)
-        1.5e+02,-3.0e+01
-
-What ngspice 45 writes, and this reader accepts:
-- A `let` copy of a node voltage or a branch current keeps its type and is written
-  as v(name) or i(name); a computed `let` is written as its bare name, in lower case.
-  Look-ups are case-insensitive and take `name`, `v(name)` or `i(name)` alike.
-- One complex vector makes the whole plot complex, real vectors included (written re,0.0).
-- A `write` naming vectors of several plots gives one plot each in the file.
-- .noise spectra (plot noise1) are typed voltage-density (V/sqrt(Hz)) by default and
-  voltage^2-density (V^2/Hz) under `set sqrnoise`.
-
-Anything short of a whole, finite file raises RawError: missing file, a garbled header,
-fewer values than `No. Points` promises, a file that ends inside a line (a number cut short
-may still parse), a value that does not parse, NaN or infinity.
-"""
+"""Reader for ngspice ASCII raw files."""
 
 from __future__ import annotations
 
@@ -165,7 +136,8 @@ def _parse(text: str, path: str) -> list[Plot]:
         if not lines[i].strip():
             i += 1
             continue
-        # Header: keyed lines up to Variables:.
+
+        # read the header
         head: dict[str, str] = {}
         while i < n and not lines[i].lower().startswith("variables:"):
             line = lines[i]
@@ -178,6 +150,8 @@ def _parse(text: str, path: str) -> list[Plot]:
             k, v = line.split(":", 1)
             head[k.strip().lower()] = v.strip()
             i += 1
+
+        # check the header
         for k in ("title", "plotname", "flags", "no. variables", "no. points"):
             if k not in head:
                 raise RawError(f"{path}: garbled header: no '{k}' line in plot {len(plots) + 1}")
@@ -191,6 +165,8 @@ def _parse(text: str, path: str) -> list[Plot]:
         if not {"real", "complex"} & set(flags.lower().split()):
             raise RawError(f"{path}: garbled header: Flags '{flags}' is neither real nor complex")
         cplx = "complex" in flags.lower().split()
+
+        # read the variable list
         i += 1
         names: list[str] = []
         types: list[str] = []
@@ -203,13 +179,16 @@ def _parse(text: str, path: str) -> list[Plot]:
             names.append(f[1])
             types.append(f[2])
             i += 1
+
+        # find the values line
         if i >= n:
             raise RawError(f"{path}: truncated before 'Values:'")
         if lines[i].lower().startswith("binary:"):
             raise RawError(f"{path}: binary raw; write it with `set filetype=ascii`")
         _header_value(lines[i], "Values:", path)
         i += 1
-        # Values: per point, its index then nvar values, whitespace-separated.
+
+        # read the values
         need = npts * (nvar + 1)
         toks: list[str] = []
         while i < n and len(toks) < need:
@@ -237,7 +216,8 @@ def _parse(text: str, path: str) -> list[Plot]:
         plots.append(Plot(path=path, title=head["title"], plotname=head["plotname"],
                           flags=flags, names=names, types=types,
                           data=[arr[:, k].copy() for k in range(nvar)]))
-        # Anything after the last point other than blank lines or a new plot is garbage.
+
+        # reject trailing garbage
         while i < n and not lines[i].strip():
             i += 1
         if i < n and lines[i][:6].lower() != "title:":
@@ -256,8 +236,9 @@ def read(path) -> list[Plot]:
         text = p.read_text(encoding="ascii")
     except UnicodeDecodeError:
         raise RawError(f"{p}: not an ASCII raw file (write it with `set filetype=ascii`)") from None
+
+    # Reject a file that ends inside a line, since a number cut short may still parse.
     if text and not text.endswith("\n"):
-        # ngspice ends every line; a last line cut short may still parse as another number.
         raise RawError(f"{p}: truncated: the file ends inside a line")
     return _parse(text, str(p))
 

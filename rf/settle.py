@@ -1,4 +1,4 @@
-"""Settled values of a transient record on ngspice's non-uniform time points."""
+"""Settled values of a transient."""
 
 from __future__ import annotations
 

@@ -1,18 +1,4 @@
-"""Bias start-up time from a supply-ramp transient.
-
-The bench ramps the supply from 0 V at t = 0 and writes startup.raw with time (s) and three
-currents in A: id1 (the input device's drain current), istart (the start-up branch) and iref
-(the reference current into the core). Final values are time-weighted means over the last 5 %
-of the record. No figure is printed, and the script fails, when
-
-    final id1 < 0.5 x the design current (ID_DESIGN, default 1.0 mA): the bias did not start;
-    final |istart| > 1 % of final |iref|: the start-up branch never lets go;
-    id1 strays more than 1 % from its final value over the last 20 % of the record: not settled.
-
-    t90_us = the last time id1 rises through 90 % of its final value (after which it stays
-             above), from t = 0, in microseconds, interpolated between time points.
-    id1_ma = the settled id1 in mA, for the record (the mirror's accuracy over supply).
-"""
+"""Bias start-up time from a supply-ramp transient."""
 
 from __future__ import annotations
 
@@ -24,12 +10,12 @@ from . import cli, raw
 from .cli import MeasureError
 from .settle import tail, tail_mean
 
-ID_DESIGN = 1.0e-3     # A, M1's design current
+ID_DESIGN = 1.0e-3
 FINAL_FRAC = 0.05
 SETTLE_FRAC = 0.20
 SETTLE_TOL = 0.01
-MIN_START = 0.5        # of the design current
-MAX_ISTART = 0.01      # of iref
+MIN_START = 0.5
+MAX_ISTART = 0.01
 LEVEL = 0.9
 
 
@@ -64,23 +50,34 @@ def measure(folder, args=None) -> cli.Result:
     path = folder / "startup.raw"
     t, v = raw.vectors(path, ["id1", "istart", "iref"], real=True)
     id1 = v["id1"]
+
+    # average the final values
     fin = tail_mean(t, id1, FINAL_FRAC)
     fstart = tail_mean(t, v["istart"], FINAL_FRAC)
     fref = tail_mean(t, v["iref"], FINAL_FRAC)
+
+    # reject a never-started bias
     if fin < MIN_START * idd:
         raise MeasureError(f"{path}: the bias did not start: final id1 {fin * 1e3:.4g} mA, "
                            f"under half the design current {idd * 1e3:.4g} mA")
     if abs(fref) <= 0:
         raise MeasureError(f"{path}: iref is zero at the end of the record")
+
+    # reject a lingering start-up branch
     if abs(fstart) > MAX_ISTART * abs(fref):
         raise MeasureError(f"{path}: the start-up branch still carries {abs(fstart) * 1e6:.4g} uA, "
                            f"{abs(fstart) / abs(fref):.1%} of iref (limit 1 %)")
+
+    # reject an unsettled id1
     _, tail_id1 = tail(t, id1, SETTLE_FRAC)
     dev = float(np.max(np.abs(tail_id1 - fin)))
     if dev > SETTLE_TOL * fin:
         raise MeasureError(f"{path}: id1 not settled: it strays {dev / fin:.2%} from its final "
                            "value over the last 20 % of the record (limit 1 %)")
+
+    # find the last 90% crossing
     t90 = t_last_cross(t, id1, LEVEL * fin)
+
     res = cli.Result()
     res.figure("t90_us", t90 * 1e6)
     res.figure("id1_ma", fin * 1e3)

@@ -1,20 +1,4 @@
-"""Gain of a 915 MHz tone from a transient.
-
-The bench writes tran.raw with time (s), vout (the output, V; a DC part is allowed) and
-vemf (the source EMF, V). ngspice's time points are not uniform, so both signals are put on a
-uniform grid of 64 points a cycle by a cubic spline over the last 50 whole cycles of the
-record, and fitted there by least squares with
-
-    v(t) = a cos(w t) + b sin(w t) + c + d (t - tmid),   w = 2 pi 915 MHz,
-
-whose amplitude is A = sqrt(a^2 + b^2). Then
-
-    gain_db = 20 log10(Aout / (Aemf / 2))
-
-(from half the EMF, the voltage at a matched input). The fit fails when the record is shorter
-than 50 cycles, when the EMF has no tone, or when the RMS residual of either fit is over 20 %
-of its amplitude (another frequency, noise, or an output that has not settled).
-"""
+"""Gain of a 915 MHz tone from a transient."""
 
 from __future__ import annotations
 
@@ -28,24 +12,28 @@ F0 = 915e6
 CYCLES = 50
 PER_CYCLE = 64
 MAX_RESIDUAL = 0.20
-MIN_EMF = 1e-9        # V: an EMF tone below this is no tone
+MIN_EMF = 1e-9
 
 
 def window(t, v, f0=F0, cycles=CYCLES, per_cycle=PER_CYCLE):
     """The last `cycles` whole cycles of (t, v) on a uniform grid."""
     t = np.asarray(t, dtype=float)
     v = np.asarray(v, dtype=float)
-    # ngspice can repeat a time point at a breakpoint: keep the last value at each time.
+    # Keep the last value at each time, since ngspice can repeat a time point at a breakpoint.
     keep = np.concatenate([np.diff(t) > 0, [True]])
     t, v = t[keep], v[keep]
     if np.any(np.diff(t) <= 0):
         raise MeasureError("time does not rise")
+
+    # reject a short record
     span = cycles / f0
     t1 = t[-1]
     t0 = t1 - span
     if t0 < t[0] - 1e-6 / f0:
         raise MeasureError(f"the record holds {(t1 - t[0]) * f0:.1f} cycles of "
                            f"{f0 / 1e6:g} MHz, fewer than {cycles}")
+
+    # Resample onto a uniform grid by a cubic spline, since ngspice's time points are not.
     n = cycles * per_cycle
     tu = t0 + (np.arange(n) + 0.5) * (span / n)
     return tu, CubicSpline(t, v)(tu)
@@ -69,8 +57,12 @@ def tone(t, v, f0=F0):
 def measure(folder, args=None) -> cli.Result:
     path = folder / "tran.raw"
     t, v = raw.vectors(path, ["vout", "vemf"], real=True)
+
+    # fit both tones
     aout, rout = tone(t, v["vout"])
     aemf, remf = tone(t, v["vemf"])
+
+    # reject a poor fit
     if aemf < MIN_EMF:
         raise MeasureError(f"{path}: vemf holds no 915 MHz tone (amplitude {aemf:.3g} V)")
     if remf > MAX_RESIDUAL * aemf:
@@ -79,6 +71,8 @@ def measure(folder, args=None) -> cli.Result:
     if aout <= 0 or rout > MAX_RESIDUAL * aout:
         raise MeasureError(f"{path}: vout is not a settled 915 MHz tone: fit residual "
                            f"{rout:.3g} V against amplitude {aout:.3g} V (limit 20 %)")
+
+    # Refer the gain to half the EMF, the voltage at a matched input.
     res = cli.Result()
     res.figure("gain_db", 20 * np.log10(aout / (aemf / 2)))
     res.note(f"output amplitude {aout * 1e3:.4f} mV, EMF amplitude {aemf * 1e3:.4f} mV")

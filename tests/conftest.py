@@ -1,5 +1,4 @@
-"""Shared helpers for the rf tests: run ngspice on a deck in tests/cases, write a synthetic
-raw file in ngspice's ASCII format, and run an rf module as the sign-off tool does."""
+"""Shared helpers for the rf tests."""
 
 from __future__ import annotations
 
@@ -10,11 +9,12 @@ import subprocess
 import sys
 from pathlib import Path
 
+# Hold BLAS to one thread before numpy loads, here and in the runs started from here.
 for _v in ("OMP_NUM_THREADS", "OPENBLAS_NUM_THREADS", "MKL_NUM_THREADS"):
-    os.environ.setdefault(_v, "1")      # one thread, here and in the runs started from here
+    os.environ.setdefault(_v, "1")
 
-import numpy as np  # noqa: E402
-import pytest  # noqa: E402
+import numpy as np
+import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
@@ -31,10 +31,14 @@ def _ngspice(deck, cwd: Path, edits=()) -> str:
     exe = shutil.which("ngspice")
     if exe is None:
         pytest.fail("ngspice is not on PATH: the test cannot run")
+
+    # apply the edits
     text = (CASES / deck).read_text() if not str(deck).startswith("*") else str(deck)
     for old, new in edits:
         assert old in text, f"deck edit '{old}' does not apply"
         text = text.replace(old, new)
+
+    # run the deck
     cwd.mkdir(parents=True, exist_ok=True)
     path = cwd / "deck.sp"
     path.write_text(text)
@@ -88,19 +92,24 @@ def _run_rf(module: str, folder=None, *args, env=None):
     tool runs a bench's post script. Returns (returncode, figures dict, stdout, stderr)."""
     e = {k: v for k, v in os.environ.items() if k not in ("SIGNOFF_DIR", "ID_DESIGN")}
     e.update(env or {})
+
+    # run the module
     cmd = [sys.executable, "-m", f"rf.{module}"]
     if folder is not None:
         cmd += ["--dir", str(folder)]
     p = subprocess.run(cmd + list(args), cwd=ROOT, capture_output=True, text=True,
                        env=e, timeout=60)
+
+    # read figures and notes
     figs = {}
     for line in p.stdout.splitlines():
         m = FIGURE.match(line)
         if m:
             figs[m.group(1)] = float(m.group(2))
         else:
-            # Anything else must be a note, with no '=' for the sign-off tool to judge.
             assert line.startswith("# ") and "=" not in line, f"stray output line: {line!r}"
+
+    # check a failed run
     if p.returncode != 0:
         assert not figs, f"a failed run printed figures: {p.stdout}"
         assert p.stderr.strip(), "a failed run gave no reason on stderr"

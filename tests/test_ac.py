@@ -1,12 +1,13 @@
-"""rf.ac: gain, in-band S11, Rollett K and the input resonance from an open-circuit Z-matrix."""
+"""Tests of the AC figures."""
 
 import numpy as np
 import pytest
 
 from rf import ac
 
-F_LOG = np.geomspace(10e6, 6e9, 278)            # as `ac dec 100 10e6 6e9`
-F_BAND = np.linspace(902e6, 928e6, 27)          # as `ac lin 27 902e6 928e6`
+# match the bench's sweeps
+F_LOG = np.geomspace(10e6, 6e9, 278)
+F_BAND = np.linspace(902e6, 928e6, 27)
 
 
 def oracle_k(z, z0=50.0):
@@ -38,16 +39,11 @@ def write_z(write_raw, path, f, z):
         ("v(z12)", "voltage", z[:, 0, 1]), ("v(z22)", "voltage", z[:, 1, 1])])])
 
 
-# ---- network algebra against hand-worked answers ----
-
 @pytest.mark.parametrize("r", [50.0, 20.0])
 def test_series_resistor(r):
-    # A series resistor alone has no Z-matrix (it is singular), so it is taken as the limit
-    # of a series R followed by a 1 Gohm shunt: Z11 = R + Rsh, Z21 = Z12 = Z22 = Rsh; the
-    # shunt moves S by about 50/Rsh, and a larger one loses digits in Z to S.
-    # In 50 ohms a series R has S11 = S22 = R/(R + 100), S21 = S12 = 100/(R + 100), and
-    # K = 1 for any R: with r = R/50, Delta = (r - 2)/(r + 2) and
-    # 1 - 2 S11^2 + Delta^2 = 8/(r + 2)^2 = 2 S21^2.
+    """A series R in 50 ohms has S11 = R/(R + 100), S21 = 100/(R + 100) and K = 1."""
+    # Put a 1 Gohm shunt behind the series R, since a series R alone has no Z-matrix. The
+    # shunt moves S by about 50/Rsh, and a larger one loses digits from Z to S.
     rsh = 1e9
     z = np.array([[[r + rsh, rsh], [rsh, rsh]]], dtype=complex)
     s = ac.network([915e6], z).s[0]
@@ -59,17 +55,13 @@ def test_series_resistor(r):
 
 
 def test_l_network():
-    # Series 50 ohms, then 100 ohms shunt at port 2. By hand, in 50 ohms:
-    # Zin1 = 50 + 100 || 50 = 83.33, S11 = 33.33/133.33 = 0.25;
-    # Zin2 = 100 || (50 + 50) = 50, S22 = 0;
-    # V2 = E (100 || 50)/(50 + 50 + 100 || 50) = E/4, S21 = 2 V2/E = 0.5 = S12;
-    # Delta = -0.25, K = (1 - 0.0625 - 0 + 0.0625)/(2 x 0.25) = 2.
+    """Series 50 ohms, then a 100-ohm shunt: S11 0.25, S21 0.5, S22 0 and K 2 by hand."""
     z = np.array([[[150, 100], [100, 100]]], dtype=complex)
     s = ac.network([915e6], z).s[0]
     assert np.allclose(s, [[0.25, 0.5], [0.5, 0.0]], atol=1e-12)
     assert ac.rollett_k([915e6], z)[0] == pytest.approx(2.0, rel=1e-12)
-    # Gain into the open port 2: 2 Z21/(Z11 + 50) = 200/200 = 0 dB; S11 with port 2 open
-    # sees Zin = Z11 = 150: (150 - 50)/(150 + 50) = 0.5.
+
+    # check the open port
     assert ac.gain_db(150, 100) == pytest.approx(0.0, abs=1e-12)
     assert ac.s11_in(150) == pytest.approx(0.5)
 
@@ -83,48 +75,38 @@ def test_worst_both_orders(vals, pick, want):
 
 
 def test_zero_crossing_series_rlc():
-    # Series 22 nH and 1.5 pF: Im Z = 0 at 1/(2 pi sqrt(LC)) = 876.119 MHz, and one
-    # crossing only; a linear sweep at 1 MHz steps places it within 0.01 MHz.
+    """Series 22 nH and 1.5 pF resonate at 876.119 MHz, found within 0.01 MHz."""
     f = np.arange(500e6, 2000e6 + 1, 1e6)
     w = 2 * np.pi * f
     z11 = 50 + 1j * (w * 22e-9 - 1 / (w * 1.5e-12))
     assert ac.f_in(f, z11) / 1e6 == pytest.approx(876.119, abs=0.01)
 
 
-# ---- the RC two-port read open and with 50 ohms on its output ----
-
 def test_rc_open_against_loaded(ngspice, tmp_path):
-    # Series 100 ohms, then 1 pF to ground; at 915 MHz Zc = -j173.94 ohms. By hand:
-    # open output:   2 Zc/(100 + Zc + 50)                   -> 1.5146,  +3.606 dB
-    # 50-ohm output: Zc || 50 = 46.18 - j13.28 ohms,
-    #                2 (Zc || 50)/(100 + Zc || 50 + 50)     -> 0.4888,  -6.218 dB
-    # A 50-ohm port on the output reads the gain 9.8 dB low.
+    """Series 100 ohms, then 1 pF: +3.606 dB into the open output, -6.218 dB into 50 ohms."""
+    # read the open output
     ngspice("rc_twoport.sp", tmp_path / "open")
     f, z = ac.read_z(tmp_path / "open" / "zband.raw")
     i = ac.index_at(f, 915e6, "test")
     assert ac.gain_db(z[i, 0, 0], z[i, 1, 0]) == pytest.approx(3.606, abs=0.005)
 
+    # load the output with 50 ohms
     ngspice("rc_twoport.sp", tmp_path / "loaded",
             edits=[("c1 out 0 1p", "c1 out 0 1p\nrl out 0 50")])
     f, z = ac.read_z(tmp_path / "loaded" / "zband.raw")
     assert ac.gain_db(z[i, 0, 0], z[i, 1, 0]) == pytest.approx(-6.218, abs=0.005)
 
 
-# ---- the whole measurement from a deck, through the command line ----
-
 def test_series_rlc_from_ngspice(ngspice, run_rf, tmp_path):
-    # rlc_twoport.sp: series 22 nH, 1.5 pF, 10 ohms to OUT, 40 ohms to ground.
-    # At 915 MHz X = wL - 1/(wC) = 126.48 - 115.96 = 10.52 ohms, Z11 = 50 + j10.52:
-    #   gain = |2 x 40/(100 + j10.52)| = 0.7956 -> -1.986 dB
-    #   worst S11 at 928 MHz, X = 14.92 ohms: |j14.92/(100 + j14.92)| -> -17.20 dB
-    #   f_in = 876.119 MHz (a log sweep of 100 points a decade, linearly interpolated,
-    #   reads it within 0.1 MHz)
+    """rlc_twoport.sp by hand: gain -1.986 dB, worst S11 -17.20 dB, f_in 876.119 MHz."""
     ngspice("rlc_twoport.sp", tmp_path)
     rc, figs, out, err = run_rf("ac", tmp_path)
     assert rc == 0, err
     assert figs["gain_db"] == pytest.approx(-1.986, abs=0.002)
     assert figs["s11_max_db"] == pytest.approx(-17.20, abs=0.01)
     assert figs["f_in_mhz"] == pytest.approx(876.119, abs=0.1)
+
+    # check K against the oracle
     f, z = ac.read_z(tmp_path / "zlog.raw")
     assert figs["k_min"] == pytest.approx(min(oracle_k(zz) for zz in z), rel=1e-4)
     assert "S11 at 902 MHz" in out and "S11 at 928 MHz" in out and "k_min at" in out
@@ -132,13 +114,15 @@ def test_series_rlc_from_ngspice(ngspice, run_rf, tmp_path):
 
 @pytest.mark.parametrize("where", ["first", "middle", "last"])
 def test_worst_s11_in_band(write_raw, run_rf, tmp_path, where):
-    # One in-band sample carries 80 ohms in Z11 instead of 50: it is the worst, wherever
-    # it sits, and S11 there is |(30 + jX)/(130 + jX)|.
+    """One in-band sample with 80 ohms in Z11 is the worst, wherever it sits."""
+    # raise one sample's Z11
     i = {"first": 0, "middle": 13, "last": 26}[where]
     zb = lc_z(F_BAND)
     zb[i, 0, 0] += 30
     write_z(write_raw, tmp_path / "zband.raw", F_BAND, zb)
     write_z(write_raw, tmp_path / "zlog.raw", F_LOG, lc_z(F_LOG))
+
+    # measure and compare
     rc, figs, out, err = run_rf("ac", tmp_path)
     assert rc == 0, err
     want = 20 * np.log10(abs((zb[i, 0, 0] - 50) / (zb[i, 0, 0] + 50)))
@@ -149,23 +133,25 @@ def test_worst_s11_in_band(write_raw, run_rf, tmp_path, where):
 
 @pytest.mark.parametrize("where", ["log_first", "band_middle", "log_last"])
 def test_smallest_k(write_raw, run_rf, tmp_path, where):
-    # Z12 = 4 ohms everywhere but at one sample, where 30 ohms of feedback lowers K; the
-    # smallest K is that sample's, from either file, first, middle or last.
+    """30 ohms of Z12 at one sample gives the smallest K, from either file, at either end."""
+    # raise one sample's feedback
     zl, zb = lc_z(F_LOG), lc_z(F_BAND)
     f_at = {"log_first": F_LOG[0], "band_middle": F_BAND[13], "log_last": F_LOG[-1]}[where]
     z = zb[13] if where == "band_middle" else zl[0 if where == "log_first" else -1]
     z[0, 1] = 30
     write_z(write_raw, tmp_path / "zband.raw", F_BAND, zb)
     write_z(write_raw, tmp_path / "zlog.raw", F_LOG, zl)
+
+    # check the case itself
     k_all = [oracle_k(x) for x in np.concatenate([zl, zb])]
-    assert min(k_all) == pytest.approx(oracle_k(z))        # the case is built so
+    assert min(k_all) == pytest.approx(oracle_k(z))
+
+    # measure and compare
     rc, figs, out, err = run_rf("ac", tmp_path)
     assert rc == 0, err
     assert figs["k_min"] == pytest.approx(oracle_k(z), rel=1e-6)
     assert f"k_min at {f_at / 1e6:.2f} MHz" in out
 
-
-# ---- what must fail ----
 
 def _good(write_raw, d):
     write_z(write_raw, d / "zband.raw", F_BAND, lc_z(F_BAND))
@@ -183,8 +169,10 @@ def _good(write_raw, d):
 ])
 def test_ac_fails(write_raw, run_rf, tmp_path, case, match):
     _good(write_raw, tmp_path)
+
+    # damage one file
     if case == "no915":
-        f = np.arange(902e6, 928e6 + 1, 2e6)        # 902, 904, ... 928: no 915
+        f = np.arange(902e6, 928e6 + 1, 2e6)
         write_z(write_raw, tmp_path / "zband.raw", f, lc_z(f))
     elif case == "no928":
         f = np.arange(902e6, 927e6 + 1, 1e6)
@@ -195,7 +183,7 @@ def test_ac_fails(write_raw, run_rf, tmp_path, case, match):
     elif case == "no_resonance":
         for name, f in (("zband.raw", F_BAND), ("zlog.raw", F_LOG)):
             z = lc_z(f)
-            z[:, 0, 0] = 150 + 1 / (1j * 2 * np.pi * f * 1e-12)     # series R and C only
+            z[:, 0, 0] = 150 + 1 / (1j * 2 * np.pi * f * 1e-12)
             write_z(write_raw, tmp_path / name, f, z)
     elif case == "missing":
         (tmp_path / "zlog.raw").unlink()
@@ -209,14 +197,18 @@ def test_ac_fails(write_raw, run_rf, tmp_path, case, match):
         p = tmp_path / "zband.raw"
         text = p.read_text()
         p.write_text(text[:len(text) * 2 // 3])
+
     rc, figs, out, err = run_rf("ac", tmp_path)
     assert rc != 0 and not figs
     assert match in err
 
 
 def test_no_run_folder(run_rf, write_raw, tmp_path):
+    # run without a folder
     rc, figs, out, err = run_rf("ac", None)
     assert rc != 0 and not figs and "SIGNOFF_DIR" in err
+
+    # take it from SIGNOFF_DIR
     _good(write_raw, tmp_path)
     rc, figs, out, err = run_rf("ac", None, env={"SIGNOFF_DIR": str(tmp_path)})
     assert rc == 0 and set(figs) == {"gain_db", "s11_max_db", "k_min", "f_in_mhz"}

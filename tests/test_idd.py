@@ -1,4 +1,4 @@
-"""rf.idd: settled supply current over the last 10 % of a transient."""
+"""Tests of the settled supply current."""
 
 import numpy as np
 import pytest
@@ -16,7 +16,7 @@ def grid(seed=4):
 
 
 def test_settled_current(write_raw, run_rf, tmp_path):
-    # 0 to 1.1 mA with 2 us to settle, and a 0.5 % ripple that averages out: 1.1 mA.
+    """1.1 mA after 2 us to settle, with a 0.5% ripple that averages out."""
     t = grid()
     idd = 1.1e-3 * (1 - np.exp(-t / 2e-6)) * (1 + 0.005 * np.sin(2 * np.pi * t / 0.1e-6))
     write_idd(write_raw, tmp_path, t, idd)
@@ -34,17 +34,22 @@ def test_settled_current(write_raw, run_rf, tmp_path):
 def test_idd_fails(write_raw, run_rf, tmp_path, case, match):
     t = grid()
     idd = 1.1e-3 * (1 - np.exp(-t / 2e-6))
+
+    # Slow the rise to 10 us for a spread of 3.5% over the last 2 us.
     if case == "not_settled":
-        idd = 1.1e-3 * (1 - np.exp(-t / 10e-6))       # spreads 3.5 % over the last 2 us
+        idd = 1.1e-3 * (1 - np.exp(-t / 10e-6))
     elif case == "negative":
         idd = -idd
     write_idd(write_raw, tmp_path, t, idd)
+
+    # damage the file
     p = tmp_path / "idd.raw"
     if case == "missing":
         p.unlink()
     elif case == "truncated":
         text = p.read_text()
         p.write_text(text[:len(text) // 2])
+
     rc, figs, out, err = run_rf("idd", tmp_path)
     assert rc != 0 and not figs
     assert match in err

@@ -1,24 +1,24 @@
-"""rf.noise: noise figure from ngspice .noise, checked on a matched pad."""
+"""Tests of the noise figure."""
 
 import numpy as np
 import pytest
 
 from rf import noise, raw
 
-LOSS_DB = 6.0                       # pad_noise.sp
+# match the pad's loss
+LOSS_DB = 6.0
 NOISY_LOAD = ("rload out 0 50 noisy=0", "rload out 0 50")
 SQRNOISE = ("set filetype=ascii", "set filetype=ascii\nset sqrnoise")
 
 
 def test_pad_nf_equals_loss(ngspice, run_rf, tmp_path):
-    # A matched attenuator at 290 K has F = L: 6 dB.
+    """A matched attenuator at 290 K has F = L, and its parts add up to L - 1."""
     ngspice("pad_noise.sp", tmp_path)
     rc, figs, out, err = run_rf("noise", tmp_path)
     assert rc == 0, err
     assert figs["nf_db"] == pytest.approx(LOSS_DB, abs=0.05)
-    # The printed parts add up to F - 1 = L - 1 = 2.981; the series arm and the output shunt
-    # carry the most.
-    # each line reads "# contribution NAME adds VALUE to F-1"
+
+    # read the printed parts
     shares = {ln.split()[2]: float(ln.split()[4]) for ln in out.splitlines()
               if ln.startswith("# contribution")}
     assert set(shares) == {"rser", "rsh1", "rsh2"}
@@ -27,8 +27,7 @@ def test_pad_nf_equals_loss(ngspice, run_rf, tmp_path):
 
 
 def test_pad_with_noisy_load(ngspice, tmp_path):
-    # With the 50-ohm load at 290 K as well, the output node gets as much noise again
-    # (the pad and source, seen from the output, are 50 ohms at 290 K too): F = 2L, 9.01 dB.
+    """A noisy 50-ohm load doubles the output noise, for F = 2L (9.01 dB)."""
     ngspice("pad_noise.sp", tmp_path, edits=[NOISY_LOAD])
     res = noise.measure(tmp_path)
     assert res.figures["nf_db"] == pytest.approx(10 * np.log10(2 * 10 ** (LOSS_DB / 10)),
@@ -36,12 +35,13 @@ def test_pad_with_noisy_load(ngspice, tmp_path):
 
 
 def test_noise1_units(ngspice, tmp_path):
-    # What ngspice 45 writes: V/sqrt(Hz) by default, the device parts adding in power;
-    # V^2/Hz under `set sqrnoise`, typed voltage^2-density. Both give the same figure.
+    """V/sqrt(Hz) by default and V^2/Hz under `set sqrnoise` give the same figure."""
     ngspice("pad_noise.sp", tmp_path / "a")
     ngspice("pad_noise.sp", tmp_path / "b", edits=[SQRNOISE])
     (pa,) = raw.read(tmp_path / "a" / "noise.raw")
     (pb,) = raw.read(tmp_path / "b" / "noise.raw")
+
+    # check the default units
     devs = ["onoise_rser", "onoise_rsh1", "onoise_rsh2"]
     assert noise.device_vectors(pa.names) == devs
     tot = pa.real("onoise_spectrum")[0]
@@ -49,20 +49,26 @@ def test_noise1_units(ngspice, tmp_path):
     assert pa.type_of("onoise_spectrum") == "voltage-density"
     assert np.sum(amp ** 2) == pytest.approx(tot ** 2, rel=1e-9)
     assert abs(np.sum(amp) - tot) > 0.3 * tot
+
+    # check the squared units
     assert pb.type_of("onoise_spectrum") == "voltage^2-density"
     assert pb.real("onoise_spectrum")[0] == pytest.approx(tot ** 2, rel=1e-9)
+
+    # compare the figures
     fa = noise.measure(tmp_path / "a").figures["nf_db"]
     fb = noise.measure(tmp_path / "b").figures["nf_db"]
     assert fa == pytest.approx(fb, abs=1e-6)
 
 
 def test_device_names_from_a_mosfet_stage(ngspice, tmp_path):
-    # Real BSIM4 and resistor names in a subcircuit; rl_b is a device, not a source of rl.
+    """BSIM4 and resistor names in a subcircuit, where rl_b is a device and no source of rl."""
     ngspice("cs_noise.sp", tmp_path)
     (pl,) = raw.read(tmp_path / "noise.raw")
     assert noise.device_vectors(pl.names) == ["onoise.m.x1.m1", "onoise_r.x1.rl",
                                               "onoise_r.x1.rl_b"]
-    res = noise.measure(tmp_path)          # the parts add up, or this fails
+
+    # check the parts add up
+    res = noise.measure(tmp_path)
     assert any(n.startswith("contribution m.x1.m1 ") for n in res.notes)
 
 
@@ -97,9 +103,11 @@ def _edit(path, old, new):
 def test_noise_fails(ngspice, run_rf, tmp_path, case, match):
     d = _pad(ngspice, tmp_path)
     n, a = d / "noise.raw", d / "av.raw"
+
+    # damage one file
     if case == "nan":
         lines = n.read_text().splitlines()
-        lines[-2] = "\tnan"                        # onoise_spectrum, the last vector
+        lines[-2] = "\tnan"
         n.write_text("\n".join(lines) + "\n")
     elif case == "av_zero":
         lines = a.read_text().splitlines()
@@ -114,34 +122,32 @@ def test_noise_fails(ngspice, run_rf, tmp_path, case, match):
     elif case == "truncated":
         text = n.read_text()
         n.write_text(text[:len(text) - 30])
+
     rc, figs, out, err = run_rf("noise", d)
     assert rc != 0 and not figs
     assert match in err
 
 
-# ---- the swept reading (the datasheet's curve) ----
-
+# sweep the datasheet's curve
 SWEEP_NOISE = ("noise v(out) vsrc lin 1 915e6 915e6 1", "noise v(out) vsrc lin 5 865e6 965e6 1")
 SWEEP_AC = ("ac lin 1 915e6 915e6", "ac lin 21 865e6 965e6")
 
 
 def test_swept_pad_is_flat_and_the_figure_stays_at_915(ngspice, run_rf, tmp_path):
-    # The pad is frequency-flat: its noise figure is its loss at every point of a sweep, and
-    # the printed figure is the one at the 915 MHz sample, as with a single point.
+    """The flat pad reads its loss at every point, and the figure stays the 915 MHz one."""
     ngspice("pad_noise.sp", tmp_path, edits=[SWEEP_NOISE, SWEEP_AC])
     f, nf = noise.nf_spectrum(tmp_path)
     assert np.allclose(f, [865e6, 890e6, 915e6, 940e6, 965e6])
     assert np.allclose(nf, LOSS_DB, atol=0.05)
+
+    # measure at 915 MHz
     rc, figs, out, err = run_rf("noise", tmp_path)
     assert rc == 0, err
     assert figs["nf_db"] == pytest.approx(LOSS_DB, abs=0.05)
 
 
 def test_swept_nf_follows_the_gain(ngspice, tmp_path):
-    # A noiseless source into a 50-ohm noisy load through a series C (Zc = 1/(jwC)). At the
-    # output the source's noise is 4kT Rs |Rl / (Rs + Zc + Rl)|^2 and the load's own
-    # 4kT Rl |(Rs + Zc) / (Rs + Zc + Rl)|^2, so by hand F - 1 = |Rs + Zc|^2 / (Rs Rl), all at
-    # 290 K: 7.31 dB at 865 MHz down to 6.74 dB at 965 MHz with 2 pF.
+    """A series 2 pF into a noisy 50-ohm load gives F - 1 = |Rs + Zc|^2 / (Rs Rl)."""
     deck = ("* series C into a noisy 50-ohm load\n"
             "vsrc emf 0 dc 0 ac 1\nrs emf in 50 noisy=0\nc1 in out 2p\nrl out 0 50\n"
             ".options temp=16.85\n.control\nset num_threads=1\nset filetype=ascii\n"
@@ -149,10 +155,12 @@ def test_swept_nf_follows_the_gain(ngspice, tmp_path):
             "ac lin 21 865e6 965e6\nlet av = v(out)\nwrite av.raw frequency av\n.endc\n.end\n")
     ngspice(deck, tmp_path)
     f, nf = noise.nf_spectrum(tmp_path)
+
+    # compare with the hand figure
     zc = 1 / (1j * 2 * np.pi * f * 2e-12)
     want = 10 * np.log10(1 + np.abs(50 + zc) ** 2 / (50 * 50))
     assert np.allclose(nf, want, atol=0.02)
-    assert nf[0] > nf[-1] + 0.3                      # less gain, more noise figure, low down
+    assert nf[0] > nf[-1] + 0.3
 
 
 def test_swept_ac_must_hold_every_noise_point(ngspice, tmp_path):

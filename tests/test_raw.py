@@ -1,4 +1,4 @@
-"""rf.raw against raw files written by ngspice itself, and against broken ones."""
+"""Tests of the raw-file reader."""
 
 import numpy as np
 import pytest
@@ -16,16 +16,19 @@ def formats(tmp_path_factory):
 
 
 def test_ac_complex_and_let_names(formats):
+    """ngspice writes `let Z11 = v(in)` as v(z11), and a computed let as its bare name."""
     (pl,) = raw.read(formats / "ac.raw")
     assert pl.is_complex and pl.plotname == "AC Analysis"
-    # ngspice writes `let Z11 = v(in)` as v(z11), and a computed let as its bare name.
+
+    # check the written names
     assert pl.names == ["frequency", "v(z11)", "v(z21)", "zsum"]
     f = pl.scale
     assert f.dtype == float and np.allclose(f, [902e6, 915e6, 928e6])
     z11 = pl.get("z11")
     assert np.array_equal(z11, pl.get("Z11")) and np.array_equal(z11, pl.get("v(z11)"))
     assert np.array_equal(pl.get("zsum"), pl.get("v(zsum)"))
-    # By hand: Z11 = 50 + (100 || 1 pF), Z21 = 100 || 1 pF.
+
+    # compare with the hand values
     w = 2 * np.pi * f
     zp = 100 / (1 + 1j * w * 100e-12)
     assert np.allclose(pl.get("z21"), zp, rtol=1e-9)
@@ -34,9 +37,9 @@ def test_ac_complex_and_let_names(formats):
 
 
 def test_tran_real_and_current_names(formats):
+    """`let iref = -i(vsense)` stays a current and is written i(iref)."""
     t, v = raw.vectors(formats / "tran.raw", ["iref", "vout", "BIG"], real=True)
     assert t[0] == 0 and np.all(np.diff(t) > 0)
-    # `let iref = -i(vsense)` stays a current and is written i(iref).
     assert np.allclose(v["iref"], -1e-3)
     assert np.allclose(v["vout"], 0.1)
     assert np.allclose(v["BIG"], 0.2)
@@ -45,15 +48,15 @@ def test_tran_real_and_current_names(formats):
 def test_complex_vector_makes_a_transient_plot_complex(formats):
     (pl,) = raw.read(formats / "trancx.raw")
     assert pl.is_complex
-    assert np.allclose(pl.real("vout"), 0.1)       # written as re,0.0
+    assert np.allclose(pl.real("vout"), 0.1)
     with pytest.raises(RawError, match="complex"):
         pl.real("cx")
 
 
 def test_two_plots_in_one_file(formats):
+    """A vector qualified by its plot keeps the prefix in its written name."""
     plots = raw.read(formats / "twoplots.raw")
     assert [p.plotname for p in plots] == ["AC Analysis", "Transient Analysis"]
-    # A vector qualified by its plot keeps the prefix in its written name.
     assert plots[0].names[1] == "v(ac1.z21)" and not plots[0].has("z21")
     with pytest.raises(RawError, match="another sweep"):
         raw.vectors(formats / "twoplots.raw", ["ac1.z21", "vout"])
@@ -87,7 +90,9 @@ def test_truncated_fails(formats, tmp_path, cut):
 
 def test_one_point_short_fails(formats, tmp_path):
     text = _text(formats, "ac.raw")
-    i = text.rstrip("\n").rfind("\n 2\t")          # drop the last point whole
+
+    # drop the last point whole
+    i = text.rstrip("\n").rfind("\n 2\t")
     bad = tmp_path / "short.raw"
     bad.write_text(text[:i + 1])
     with pytest.raises(RawError, match="promises 3 points, holds 2"):
@@ -115,7 +120,7 @@ def test_garbled_header_fails(formats, tmp_path, old, new, match):
                                          ("1.2.3", "does not parse"),
                                          ("1.0e-03", "does not parse")])
 def test_bad_value_fails(formats, tmp_path, value, match):
-    # The second vector of point 1 of the AC file; "1.0e-03" lacks its imaginary part.
+    """A bad second vector at point 1 of the AC file, "1.0e-03" lacking its imaginary part."""
     lines = _text(formats, "ac.raw").splitlines()
     k = next(i for i, ln in enumerate(lines) if ln.startswith(" 1\t")) + 1
     lines[k] = "\t" + (value if value == "1.0e-03" else f"{value},0.0")

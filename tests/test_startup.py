@@ -1,4 +1,4 @@
-"""rf.startup: t90 of the input device's current after a supply ramp, and its refusals."""
+"""Tests of the bias start-up time."""
 
 import numpy as np
 import pytest
@@ -41,8 +41,7 @@ def test_good_ramp(write_raw, run_rf, tmp_path):
 
 
 def test_overshoot_takes_the_last_crossing(write_raw, run_rf, tmp_path):
-    # Up through 0.9 mA at 2.75 us to 1.2 mA, down to 0.8 mA at 5 us, up again through
-    # 0.9 mA at 6 us, settling at 1.0 mA from 7 us: t90 is 6 us, not 2.75.
+    """An overshoot to 1.2 mA and a dip to 0.8 mA cross 0.9 mA last at 6 us, not 2.75 us."""
     t = np.unique(np.concatenate([grid(), [2 * US, 3 * US, 5 * US, 7 * US]]))
     id1 = np.interp(t, [0, 2 * US, 3 * US, 5 * US, 7 * US, 20 * US],
                     [0, 0, 1.2e-3, 0.8e-3, 1.0e-3, 1.0e-3])
@@ -54,12 +53,13 @@ def test_overshoot_takes_the_last_crossing(write_raw, run_rf, tmp_path):
 
 
 @pytest.mark.parametrize("args,env,ok", [
-    ((), {}, True),                                    # design 1 mA, final 1 mA
-    (("--id-design", "2.5e-3"), {}, False),            # final 1 mA under half of 2.5 mA
+    ((), {}, True),
+    (("--id-design", "2.5e-3"), {}, False),
     ((), {"ID_DESIGN": "2.5e-3"}, False),
-    (("--id-design", "1.8e-3"), {"ID_DESIGN": "2.5e-3"}, True),   # the argument wins
+    (("--id-design", "1.8e-3"), {"ID_DESIGN": "2.5e-3"}, True),
 ])
 def test_design_current(write_raw, run_rf, tmp_path, args, env, ok):
+    """A final 1 mA starts against 1 mA but not 2.5 mA, and the argument beats $ID_DESIGN."""
     t = grid()
     write_startup(write_raw, tmp_path, t, *ramp_case(t))
     rc, figs, out, err = run_rf("startup", tmp_path, *args, env=env)
@@ -77,15 +77,19 @@ def test_design_current(write_raw, run_rf, tmp_path, args, env, ok):
 ])
 def test_startup_fails(write_raw, run_rf, tmp_path, case, match):
     t = grid()
+
+    # damage the currents
     if case == "never_starts":
         id1, istart, iref = 1e-9 * np.ones_like(t), 5e-6 * np.ones_like(t), 0 * t
     elif case == "startup_on":
-        id1, istart, iref = ramp_case(t, istart_final=1e-6)      # 5 % of IREF
+        id1, istart, iref = ramp_case(t, istart_final=1e-6)
     else:
         id1, istart, iref = ramp_case(t)
     if case == "not_settled":
         id1 = id1 * (1 + 0.03 * np.sin(2 * np.pi * t / (0.7 * US)))
     write_startup(write_raw, tmp_path, t, id1, istart, iref)
+
+    # damage the file
     p = tmp_path / "startup.raw"
     if case == "missing":
         p.unlink()
@@ -93,6 +97,7 @@ def test_startup_fails(write_raw, run_rf, tmp_path, case, match):
         lines = p.read_text().splitlines()
         lines[-4] = "\tnan"
         p.write_text("\n".join(lines) + "\n")
+
     rc, figs, out, err = run_rf("startup", tmp_path)
     assert rc != 0 and not figs
     assert match in err

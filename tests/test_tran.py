@@ -1,4 +1,4 @@
-"""rf.tran: gain of a 915 MHz tone fitted over the last 50 whole cycles of a record."""
+"""Tests of the transient gain."""
 
 import numpy as np
 import pytest
@@ -23,8 +23,7 @@ def write_tran(write_raw, d, t, vout, vemf):
 
 
 def test_known_gain_offset_drift(write_raw, run_rf, tmp_path):
-    # EMF 2 mV, output 12.6 mV on 0.9 V with a drift of 10 kV/s (0.55 mV over the window),
-    # at other phases: 20 log10(12.6/1) = 22.007 dB.
+    """EMF 2 mV, output 12.6 mV on 0.9 V drifting 10 kV/s at another phase, 22.007 dB."""
     t = grid()
     w = 2 * np.pi * F0
     vemf = 2e-3 * np.sin(w * t + 0.3)
@@ -47,7 +46,7 @@ def test_small_noise_passes(write_raw, tmp_path):
 
 
 def test_divider_from_ngspice(ngspice, run_rf, tmp_path):
-    # tran_divider.sp: gain 1.2 from half the EMF, +1.584 dB, on ngspice's own time points.
+    """tran_divider.sp on ngspice's own time points has a gain of 1.2 (+1.584 dB)."""
     ngspice("tran_divider.sp", tmp_path)
     rc, figs, out, err = run_rf("tran", tmp_path)
     assert rc == 0, err
@@ -68,15 +67,19 @@ def test_tran_fails(write_raw, run_rf, tmp_path, case, match):
     w = 2 * np.pi * F0
     vemf = 2e-3 * np.sin(w * t)
     vout = 10e-3 * np.sin(w * t)
+
+    # damage the signals
     if case == "wrong_frequency":
         vout = 10e-3 * np.sin(2 * np.pi * 900e6 * t)
     elif case == "noisy":
         vout = vout + 3e-3 * np.random.default_rng(3).standard_normal(t.size)
     elif case == "unsettled":
-        vout = vout + 0.5 * np.exp(-(t - t[0]) / 20e-9)     # a bias still moving
+        vout = vout + 0.5 * np.exp(-(t - t[0]) / 20e-9)
     elif case == "no_emf":
         vemf = 0 * t
     write_tran(write_raw, tmp_path, t, vout, vemf)
+
+    # damage the file
     p = tmp_path / "tran.raw"
     if case == "missing":
         p.unlink()
@@ -84,6 +87,7 @@ def test_tran_fails(write_raw, run_rf, tmp_path, case, match):
         lines = p.read_text().splitlines()
         lines[-3] = "\tnan"
         p.write_text("\n".join(lines) + "\n")
+
     rc, figs, out, err = run_rf("tran", tmp_path)
     assert rc != 0 and not figs
     assert match in err
