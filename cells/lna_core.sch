@@ -4,17 +4,14 @@ K {}
 V {}
 S {}
 E {}
-T {lna_core: input device M1, cascode M2, replica stack M4 on M3 that sets VCAS (M1's drain at M3's),
-Rbias from M3's gate to M1's gate, Cex from gate to SRC (never to IREF), decoupling of VCAS and VDD.
-Typical bias: IREF 60 uA into VCAS; M1 about 1.0 mA (mirror 3 : 50 fingers).} 40 -1160 0 0 0.3 0.3 {}
-T {Row A, one continuous diffusion of 57 fingers of 2 um at L = 0.15, pitch 0.43 um (0.28 um contacted
-diffusion between gates, 0.29 um at the ends), left to right: DA1 | M1A (25) | DA2 | M3 (3) | DA3 | M1B (25) | DA4.
-M3's fingers share M1's width, length and stress, so the mirror ratio is the finger count, 50/3 (DR12, DR13).
-sa and sb of each group are its distances to the row's diffusion ends, sd the 0.28 um between fingers,
-as drawn (layout/lna_core.tcl); the extraction leaves them out, so the schematic carries them.} 40 -1060 0 0 0.2 0.2 {}
-T {Row B, one continuous diffusion of 21 fingers of 3 um, same pitch: DB1 | M2A (8) | DB2 | M4 | DB3 | M2B (8) | DB4.
-M4 sits at M2's current density (60 uA in 3 um, 1 mA in 48 um), so VGS4 = VGS2 and M1's drain sits at M3's.
-Dummies: gate at VSS, off; the end dummies have both diffusions on one net.} 40 -940 0 0 0.2 0.2 {}
+T {lna_core, cascode LNA core} 40 -1160 0 0 0.3 0.3 {}
+T {Row A holds 57 fingers of 2 um at L = 0.15 on one diffusion, pitch 0.43 um, in the order
+DA1, M1A (25), DA2, M3 (3), DA3, M1B (25), DA4.
+M3 shares M1's width, length and stress, so the mirror ratio is the finger count, 50/3.
+Enter sa, sb and sd here as drawn, because the extraction leaves them out.} 40 -1060 0 0 0.2 0.2 {}
+T {Row B holds 21 fingers of 3 um on one diffusion at the same pitch, in the order
+DB1, M2A (8), DB2, M4, DB3, M2B (8), DB4.
+M4 runs at M2's current density, so VGS4 = VGS2 and M1's drain sits at M3's. Every dummy is off with its gate at VSS.} 40 -940 0 0 0.2 0.2 {}
 C {devices/iopin.sym} 60 -1240 0 0 {name=p1 lab=VDD}
 C {devices/iopin.sym} 60 -1210 0 0 {name=p2 lab=VSS}
 C {devices/iopin.sym} 200 -1240 0 0 {name=p3 lab=RFG}
@@ -37,7 +34,7 @@ C {devices/lab_pin.sym} 1820 -430 0 1 {name=l1 lab=SRC}
 C {devices/lab_pin.sym} 1780 -400 0 0 {name=l2 lab=VSS}
 C {devices/lab_pin.sym} 1820 -370 0 1 {name=l3 lab=SRC}
 C {devices/lab_pin.sym} 1820 -400 0 1 {name=l4 lab=VSS}
-T {DA1: end dummy of row A, off, both sides SRC} 1860 -460 0 0 0.15 0.15 {}
+T {DA1, end dummy of row A, both sides on SRC} 1860 -460 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 480 -400 0 0 {name=M1A
 L=0.15
 W=50
@@ -54,7 +51,7 @@ C {devices/lab_pin.sym} 500 -430 0 1 {name=l5 lab=D1}
 C {devices/lab_pin.sym} 460 -400 0 0 {name=l6 lab=RFG}
 C {devices/lab_pin.sym} 500 -370 0 1 {name=l7 lab=SRC}
 C {devices/lab_pin.sym} 500 -400 0 1 {name=l8 lab=VSS}
-T {M1A: 25 of M1's 50 fingers of 2 um, L = 0.15: gm/ID about 13 at 1 mA, least noise at its current; gates strapped at both ends} 540 -460 0 0 0.15 0.15 {}
+T {M1A, 25 of M1's 50 fingers of 2 um, gm/ID about 13 at 1 mA for least noise at its current, gates strapped at both ends} 540 -460 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2100 -400 0 0 {name=DA2
 L=0.15
 W=2
@@ -71,7 +68,7 @@ C {devices/lab_pin.sym} 2120 -430 0 1 {name=l9 lab=D1}
 C {devices/lab_pin.sym} 2080 -400 0 0 {name=l10 lab=VSS}
 C {devices/lab_pin.sym} 2120 -370 0 1 {name=l11 lab=VSS}
 C {devices/lab_pin.sym} 2120 -400 0 1 {name=l12 lab=VSS}
-T {DA2: separator dummy, off, between M1A's drain and M3's source} 2160 -460 0 0 0.15 0.15 {}
+T {DA2, separator dummy between M1A's drain and M3's source} 2160 -460 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 160 -300 0 0 {name=M3
 L=0.15
 W=6
@@ -88,7 +85,7 @@ C {devices/lab_pin.sym} 180 -330 0 1 {name=l13 lab=P}
 C {devices/lab_pin.sym} 140 -300 0 0 {name=l14 lab=GY}
 C {devices/lab_pin.sym} 180 -270 0 1 {name=l15 lab=VSS}
 C {devices/lab_pin.sym} 180 -300 0 1 {name=l16 lab=VSS}
-T {M3: mirror reference, 3 fingers of M1's 2 um in the middle of M1's row: 60 uA gives M1 50/3 x 60 uA = 1.0 mA} 220 -360 0 0 0.15 0.15 {}
+T {M3, mirror reference, 3 of M1's fingers in the middle of its row, so IREF = 60 uA gives M1 50/3 x 60 uA = 1.0 mA} 220 -360 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2400 -400 0 0 {name=DA3
 L=0.15
 W=2
@@ -105,7 +102,7 @@ C {devices/lab_pin.sym} 2420 -430 0 1 {name=l17 lab=P}
 C {devices/lab_pin.sym} 2380 -400 0 0 {name=l18 lab=VSS}
 C {devices/lab_pin.sym} 2420 -370 0 1 {name=l19 lab=D1}
 C {devices/lab_pin.sym} 2420 -400 0 1 {name=l20 lab=VSS}
-T {DA3: separator dummy, off, between P and D1 (at the same voltage)} 2460 -460 0 0 0.15 0.15 {}
+T {DA3, separator dummy between P and D1, which sit at the same voltage} 2460 -460 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1100 -400 0 0 {name=M1B
 L=0.15
 W=50
@@ -122,7 +119,7 @@ C {devices/lab_pin.sym} 1120 -430 0 1 {name=l21 lab=D1}
 C {devices/lab_pin.sym} 1080 -400 0 0 {name=l22 lab=RFG}
 C {devices/lab_pin.sym} 1120 -370 0 1 {name=l23 lab=SRC}
 C {devices/lab_pin.sym} 1120 -400 0 1 {name=l24 lab=VSS}
-T {M1B: the other 25 fingers of M1, mirror image of M1A} 1160 -460 0 0 0.15 0.15 {}
+T {M1B, the other 25 fingers of M1, mirror image of M1A} 1160 -460 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2700 -400 0 0 {name=DA4
 L=0.15
 W=2
@@ -139,7 +136,7 @@ C {devices/lab_pin.sym} 2720 -430 0 1 {name=l25 lab=SRC}
 C {devices/lab_pin.sym} 2680 -400 0 0 {name=l26 lab=VSS}
 C {devices/lab_pin.sym} 2720 -370 0 1 {name=l27 lab=SRC}
 C {devices/lab_pin.sym} 2720 -400 0 1 {name=l28 lab=VSS}
-T {DA4: end dummy of row A, off, both sides SRC} 2760 -460 0 0 0.15 0.15 {}
+T {DA4, end dummy of row A, both sides on SRC} 2760 -460 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1800 -660 0 0 {name=DB1
 L=0.15
 W=3
@@ -156,7 +153,7 @@ C {devices/lab_pin.sym} 1820 -690 0 1 {name=l29 lab=D1}
 C {devices/lab_pin.sym} 1780 -660 0 0 {name=l30 lab=VSS}
 C {devices/lab_pin.sym} 1820 -630 0 1 {name=l31 lab=D1}
 C {devices/lab_pin.sym} 1820 -660 0 1 {name=l32 lab=VSS}
-T {DB1: end dummy of row B, off, both sides D1} 1860 -720 0 0 0.15 0.15 {}
+T {DB1, end dummy of row B, both sides on D1} 1860 -720 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 480 -660 0 0 {name=M2A
 L=0.15
 W=24
@@ -173,7 +170,7 @@ C {devices/lab_pin.sym} 500 -690 0 1 {name=l33 lab=OUT}
 C {devices/lab_pin.sym} 460 -660 0 0 {name=l34 lab=IREF}
 C {devices/lab_pin.sym} 500 -630 0 1 {name=l35 lab=D1}
 C {devices/lab_pin.sym} 500 -660 0 1 {name=l36 lab=VSS}
-T {M2A: 8 of the cascode's 16 fingers of 3 um: 1 mA in 48 um, 21 uA/um} 540 -720 0 0 0.15 0.15 {}
+T {M2A, 8 of the cascode's 16 fingers of 3 um, 1 mA in 48 um (21 uA/um)} 540 -720 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2100 -660 0 0 {name=DB2
 L=0.15
 W=3
@@ -190,7 +187,7 @@ C {devices/lab_pin.sym} 2120 -690 0 1 {name=l37 lab=D1}
 C {devices/lab_pin.sym} 2080 -660 0 0 {name=l38 lab=VSS}
 C {devices/lab_pin.sym} 2120 -630 0 1 {name=l39 lab=P}
 C {devices/lab_pin.sym} 2120 -660 0 1 {name=l40 lab=VSS}
-T {DB2: separator dummy, off, between D1 and P (at the same voltage)} 2160 -720 0 0 0.15 0.15 {}
+T {DB2, separator dummy between D1 and P, which sit at the same voltage} 2160 -720 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 160 -540 0 0 {name=M4
 L=0.15
 W=3
@@ -207,7 +204,7 @@ C {devices/lab_pin.sym} 180 -570 0 1 {name=l41 lab=GY}
 C {devices/lab_pin.sym} 140 -540 0 0 {name=l42 lab=IREF}
 C {devices/lab_pin.sym} 180 -510 0 1 {name=l43 lab=P}
 C {devices/lab_pin.sym} 180 -540 0 1 {name=l44 lab=VSS}
-T {M4: replica cascode, one finger of M2's 3 um in M2's row: 60 uA in 3 um, M2's density} 220 -600 0 0 0.15 0.15 {}
+T {M4, replica cascode, one 3 um finger in M2's row, 60 uA in 3 um at M2's density} 220 -600 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2400 -660 0 0 {name=DB3
 L=0.15
 W=3
@@ -224,7 +221,7 @@ C {devices/lab_pin.sym} 2420 -690 0 1 {name=l45 lab=GY}
 C {devices/lab_pin.sym} 2380 -660 0 0 {name=l46 lab=VSS}
 C {devices/lab_pin.sym} 2420 -630 0 1 {name=l47 lab=D1}
 C {devices/lab_pin.sym} 2420 -660 0 1 {name=l48 lab=VSS}
-T {DB3: separator dummy, off, between GY and D1} 2460 -720 0 0 0.15 0.15 {}
+T {DB3, separator dummy between GY and D1} 2460 -720 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1100 -660 0 0 {name=M2B
 L=0.15
 W=24
@@ -241,7 +238,7 @@ C {devices/lab_pin.sym} 1120 -690 0 1 {name=l49 lab=OUT}
 C {devices/lab_pin.sym} 1080 -660 0 0 {name=l50 lab=IREF}
 C {devices/lab_pin.sym} 1120 -630 0 1 {name=l51 lab=D1}
 C {devices/lab_pin.sym} 1120 -660 0 1 {name=l52 lab=VSS}
-T {M2B: the other 8 fingers of M2, mirror image of M2A} 1160 -720 0 0 0.15 0.15 {}
+T {M2B, the other 8 fingers of M2, mirror image of M2A} 1160 -720 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2700 -660 0 0 {name=DB4
 L=0.15
 W=3
@@ -258,27 +255,25 @@ C {devices/lab_pin.sym} 2720 -690 0 1 {name=l53 lab=D1}
 C {devices/lab_pin.sym} 2680 -660 0 0 {name=l54 lab=VSS}
 C {devices/lab_pin.sym} 2720 -630 0 1 {name=l55 lab=D1}
 C {devices/lab_pin.sym} 2720 -660 0 1 {name=l56 lab=VSS}
-T {DB4: end dummy of row B, off, both sides D1} 2760 -720 0 0 0.15 0.15 {}
-T {Rc: 7.3 kOhm (res_high_po 0.69 x 15.5 um); IREF x Rc (0.44 V at 60 uA) keeps M4 saturated and lifts VCAS above M3's gate,
-so the stack needs VGS3 + IREF Rc of headroom, not two VGS.} 40 -860 0 0 0.2 0.2 {}
-T {Rbias: 64 kOhm; Rbias x (Cdc + Ct) about 0.3 us, so the gate settles within the ramp;
-its noise is small against the 50-ohm source (gate node impedance about 300 ohms).} 740 -200 0 0 0.2 0.2 {}
-T {Cex: 13 x 13 um MIM (about 0.36 pF): sets the gate-to-source capacitance,
-so the tuning and Rin depend less on M1's own Cgs.} 740 -100 0 0 0.2 0.2 {}
-T {Cv: VCAS decoupling, 30 x 30 um (about 1.9 pF): the cascode gate is AC ground.} 40 -1000 0 0 0.2 0.2 {}
-T {Damped VDD decoupling (DR11): Rdd in series with Mdc and Cdm, from VDD to VSS, about 39 pF and 3.5 ohms.
-The 2 nH VDD bond wire rang with an undamped 3.3 pF near 1.8 GHz (K -0.6): with 39 pF the loop of both wires
-(2.5 nH) resonates near 0.5 GHz, and about 3.5 ohms in series, under half of sqrt(2.5 nH / 39 pF) = 8.0 ohms, damps it
-while keeping the load's return short at 915 MHz; the gain stays within 0.7 dB of its value on ideal rails.} 1000 -1140 0 0 0.2 0.2 {}
-T {Rdd: metal-1 resistor, 3 x 60 um, 20 squares: 2.5 ohms at tt (1.7 to 3.9 over corners and temperature);
+T {DB4, end dummy of row B, both sides on D1} 2760 -720 0 0 0.15 0.15 {}
+T {Rc, 7.3 kOhm (res_high_po 0.69 x 15.5 um). IREF x Rc (0.44 V at 60 uA) keeps M4 saturated and lifts VCAS above M3's gate,
+so the stack needs VGS3 + IREF Rc of headroom rather than two VGS.} 40 -860 0 0 0.2 0.2 {}
+T {Rbias, 64 kOhm. Rbias x (Cdc + Ct) is about 0.3 us, so the gate settles within the ramp.
+Its noise is small against the 50-ohm source, because the gate node is about 300 ohms.} 740 -200 0 0 0.2 0.2 {}
+T {Cex, 13 x 13 um MIM (about 0.36 pF) from the gate to SRC, never to IREF.
+It sets the gate-to-source capacitance, so the tuning and Rin depend less on M1's own Cgs.} 740 -100 0 0 0.2 0.2 {}
+T {Cv, VCAS decoupling, 30 x 30 um MIM (about 1.9 pF), holds the cascode gate at AC ground.} 40 -1000 0 0 0.2 0.2 {}
+T {Damped VDD decoupling, Rdd in series with Mdc and Cdm from VDD to VSS, about 39 pF and 3.5 ohms.
+An undamped 3.3 pF rang with the 2 nH VDD bond wire near 1.8 GHz (K -0.6). With 39 pF the loop of both wires (2.5 nH)
+resonates near 0.5 GHz, and 3.5 ohms, under half of sqrt(2.5 nH / 39 pF) = 8.0 ohms, damps it while the load's return
+stays short at 915 MHz. The gain stays within 0.7 dB of its value on ideal rails.} 1000 -1140 0 0 0.2 0.2 {}
+T {Rdd, metal-1 resistor, 3 x 60 um, 20 squares, 2.5 ohms at tt (1.7 to 3.9 over corners and temperature).
 Mdc's channel and gate poly add about 1 ohm more.} 900 -1040 0 0 0.15 0.15 {}
-T {Mdc: MOS capacitance, 6 units of 12 fingers of 24 x 2 um, one under each Cdm unit: 72 fingers, 3456 um2 of gate,
-27.7 pF (tt, 1.8 V); gate on DEC, inverted at any supply (within 0.5% from 1.62 to 1.98 V). Few wide fingers keep
-the extracted core small. L = 2 um keeps the series resistance known and small, at tt: the channel at VDS -> 0,
-1.47 kOhm x (2/24) / (2/5) = 0.31 kOhm a finger, over 12 (contacted both sides) and 72 fingers, 0.35 ohm; the gate
-poly along the finger, contacted at both ends, 48.2 ohm/sq x 12 sq / 12 = 48 ohms a finger, over 72 fingers,
-0.67 ohm; 1.0 ohm in all, which adds to Rdd's 2.5 ohms and which the simulation leaves out (the kit's nfet: rgatemod = 0, acnqsmod = 0).} 1120 -880 0 0 0.15 0.15 {}
-T {Cdm: 6 MIM units of 30 x 30 um (a plate at most 30 um a side, DR15) over Mdc, 10.9 pF.} 1400 -1040 0 0 0.15 0.15 {}
+T {Mdc, MOS capacitance, 6 units of 12 fingers of 24 x 2 um, one under each Cdm unit, 3456 um2 of gate, 27.7 pF (tt, 1.8 V).
+Its gate is on DEC, inverted at any supply (within 0.5% from 1.62 to 1.98 V). Few wide fingers keep the extracted core small.
+L = 2 um keeps the series resistance known and small, 0.35 ohm of channel and 0.67 ohm of gate poly at tt.
+The simulation leaves this 1.0 ohm out, because the kit's nfet has rgatemod = 0 and acnqsmod = 0.} 1120 -880 0 0 0.15 0.15 {}
+T {Cdm, 6 MIM units of 30 x 30 um over Mdc, 10.9 pF. Keep every MIM plate at most 30 um a side, because the kit's generator clamps it there.} 1400 -1040 0 0 0.15 0.15 {}
 C {sky130_fd_pr/res_high_po.sym} 160 -800 0 0 {name=Rc
 W=0.69
 L=15.5

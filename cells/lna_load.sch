@@ -4,13 +4,13 @@ K {}
 V {}
 S {}
 E {}
-T {lna_load: the tuned load. Ctank and Rdq both from OUT to VDD; Lload (board) closes the tank.
-Rdq is res_high_po, the kind of the bias reference resistor, so that gm x Rdq tracks over process and temperature.
-VSS only ties the resistor's body (the substrate under the poly).} 40 -520 0 0 0.3 0.3 {}
-T {Ctank: 2 x (25 x 25 um) MIM, about 2.5 pF: with the 0.3 pF mixer, pads and M2's drain
-(about 3 pF in all) it resonates Lload = 10 nH at 915 MHz.} 60 -380 0 0 0.2 0.2 {}
-T {Rdq: about 160 ohms at tt (5.73 um wide, 1.5 um long, with its heads): Rload = Rdq || Lload's loss
-(1.7 kOhm) = 145 ohms, gain from gate to OUT gm x Rload about 1.9, loaded tank Q about 2 (wide over process).} 420 -380 0 0 0.2 0.2 {}
+T {lna_load, tuned load} 40 -520 0 0 0.3 0.3 {}
+T {Ctank, 2 x (25 x 25 um) MIM, about 2.5 pF. With the 0.3 pF mixer, pads and M2's drain
+(about 3 pF in all) it resonates Lload = 10 nH on the board at 915 MHz.} 60 -380 0 0 0.2 0.2 {}
+T {Rdq, about 160 ohms at tt (5.73 um wide, 1.5 um long, with its heads). Rload = Rdq || Lload's loss (1.7 kOhm) = 145 ohms,
+so the gain from gate to OUT is about 1.9 and the loaded tank Q about 2, wide over process.
+Rdq is res_high_po like the bias reference resistor, so gm x Rdq tracks over process and temperature.
+VSS ties only its body.} 420 -380 0 0 0.2 0.2 {}
 C {devices/iopin.sym} 60 -600 0 0 {name=p1 lab=OUT}
 C {devices/iopin.sym} 60 -570 0 0 {name=p2 lab=VDD}
 C {devices/iopin.sym} 200 -600 0 0 {name=p3 lab=VSS}
