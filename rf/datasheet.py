@@ -1,44 +1,4 @@
-"""saulna's datasheet: the generated parts of doc/datasheet.md and its curves (`make datasheet`).
-
-doc/datasheet.md is hand-written prose with generated parts between marked lines,
-
-    <!-- generated:NAME begin: ... -->
-    ...
-    <!-- generated:NAME end -->
-
-which this module fills, every one of them, from runs and from the project's own files:
-
-    the sign-off run    build/signoff/saulna/ and build/signoff/lna_core/ (`make signoff`):
-                        report.json, spec/values.csv, spec/table.md and each run's post.log;
-                        the table of every row of both locked limits files at every corner
-    the curves' runs    one run a corner, two at once, made here:
-                            signoff sim signoff/saulna.toml ac noise startup --corner C
-                                --samples 0 -j 1 --out build/datasheet/C
-                        the ac bench's Z-matrix, the noise bench's swept .noise and AC, the
-                        startup bench's record
-    the trim record     rf.trim: ac, idd and startup at tt over the eight BTRIM codes
-    the crossings       build/crossings/ (`make crossings`), read by sweeps/crossings.py
-    the two-tone run    build/two-tone/results.json (`make two-tone`)
-    the package         spice/board.spice (rf.board); the corners from the locked limits
-
-and draws the curves, small PNGs in doc/ (matplotlib, Agg):
-
-    curve_gain.png  curve_s11.png  curve_nf.png   against frequency, five corners
-    curve_k.png     Rollett K, 10 MHz to 6 GHz, five corners
-    curve_startup.png   M1's current after the supply ramp, five corners
-    curve_im3.png   fundamental and IM3 against the input level (from the two-tone run)
-
-Gain and S11 against frequency come from the noise bench's AC sweep (1 MHz steps): with a
-50-ohm source of EMF 1, Z11 = 50 vin / (1 - vin) and Z21 = 50 av / (1 - vin), and rf.ac's own
-gain_db and s11_in give the figures. They are checked against the ac bench's Z-matrix at its
-27 in-band points (gain within 0.05 dB, reflection within 0.01), or the datasheet fails.
-
-    python3 -m rf.datasheet [--no-run] [--doc doc/datasheet.md] [--plots doc]
-
---no-run reuses the curves' and the trim runs already in build/datasheet/. An input that is
-missing or garbled does not stop the others: its part says plainly that it is not made, and the
-command exits 1 at the end. A figure that no run gave is written as "no figure", never guessed.
-"""
+"""Generated parts and curves of doc/datasheet.md (make datasheet)."""
 
 from __future__ import annotations
 
@@ -52,6 +12,7 @@ import math
 import re
 import subprocess
 import sys
+import time
 import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -74,17 +35,17 @@ CONFIG = "signoff/saulna.toml"
 CORE_CONFIG = "signoff/lna_core.toml"
 XCONFIG = "sweeps/crossings.toml"
 BENCHES = ("ac", "noise", "startup")
-JOBS = 2                        # corners run at once, one ngspice thread each
+JOBS = 2
 
 MARK = re.compile(r"<!-- generated:([a-z0-9_]+) begin[^>]*-->\n(.*?)<!-- generated:\1 end -->",
                   re.S)
 FIGURE = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*) = (\S+)$")
 SCHEMATIC_NOTE = re.compile(r"^(.*): simulated from the SPICE netlist, with no layout extracted$")
 
-# Short names of the rows for the table; a row not named here is shown by its own `about`.
+# Name rows for the table
 SHORT = {
     "gain_915": "gain at 915 MHz, from half the source EMF to the mixer gate",
-    "gain_915_peak": "highest corner gain at 915 MHz (read by the spread goal; 100 dB is no limit)",
+    "gain_915_peak": "highest corner gain at 915 MHz, read by the spread goal (100 dB is no limit)",
     "gain_915_mismatch": "gain at 915 MHz, 30 mismatch seeds at tt",
     "nf_915": "noise figure at 915 MHz, 50-ohm source at 290 K",
     "s11_band_tt": "worst S11, 902 to 928 MHz, at tt",
@@ -103,7 +64,7 @@ SHORT = {
 GOALS = {"gain_spread_db": "gain spread over the corners (highest less lowest corner gain)"}
 COLOURS = {"tt": "black", "ss_cold": "tab:blue", "ss_hot": "tab:red", "ff_cold": "tab:cyan",
            "ff_hot": "tab:orange"}
-# Process by colour, temperature by line: cold solid, hot dashed (drawn over the cold one).
+# Draw hot corners dashed
 STYLES = {"tt": "-", "ss_cold": "-", "ss_hot": "--", "ff_cold": "-", "ff_hot": "--"}
 
 
@@ -137,7 +98,7 @@ DECIMALS = {"dB": 2, "dBm": 2, "us": 2, "mA": 3, "uA": 1, "MHz": 1, "um2": 0}
 
 
 def fmtu(v: float | None, unit: str) -> str:
-    """A figure with the decimals its unit takes here; three digits where it has no unit."""
+    """A figure with its unit's decimals, or three digits without a unit."""
     if v is None:
         return "no figure"
     if unit in DECIMALS:
@@ -153,7 +114,7 @@ def md(text: str) -> str:
     return str(text).replace("|", "\\|").replace("\n", " ")
 
 
-# ---- the configurations and their locked limits ---------------------------------------------
+# Locked limits
 
 @dataclass
 class Limits:
@@ -194,7 +155,7 @@ def corner_text(c: dict) -> str:
     return f"{c['process']}, {c['vdd']:.2f} V, {c['temp']:g} C, passives {rc}"
 
 
-# ---- the sign-off run -----------------------------------------------------------------------
+# Sign-off run
 
 @dataclass
 class SignoffRun:
@@ -202,11 +163,11 @@ class SignoffRun:
     config: str
     folder: Path
     report: dict
-    values: dict            # row -> {where: value}
-    table: list[dict]       # spec/table.md rows, in order
+    values: dict
+    table: list[dict]
     date: str
-    stale: list[str]        # inputs whose content differs now from the run's
-    schematic: list[str]    # leaves the run simulated as schematics
+    stale: list[str]
+    schematic: list[str]
     extracted: list[str]
     limits: Limits
 
@@ -305,7 +266,7 @@ def post_figures(path: Path) -> dict:
     return {"figures": figs, "notes": notes}
 
 
-# ---- the table of rows ----------------------------------------------------------------------
+# Row table
 
 def source_of(run: SignoffRun, row: dict) -> str:
     bench = str(row.get("figure", "")).split(".")[0]
@@ -319,8 +280,8 @@ def source_of(run: SignoffRun, row: dict) -> str:
 
 
 def verdict_of(run: SignoffRun, row: dict, used: set) -> str:
-    """signoff's status of the row as its spec/table.md wrote it (rows matched by their words
-    and limit, in order), with the reason of a row that was not measured."""
+    """The row's status in spec/table.md, with the reason of a row that was not measured."""
+    # Match rows by their words and limit, in order, because two rows can share a figure
     bare = xing.limit_text({k: v for k, v in row.items() if k != "unit"})
     status = None
     for k, t in enumerate(run.table):
@@ -366,64 +327,97 @@ def row_cells(run: SignoffRun, row: dict, corners: list[str]) -> list[str]:
     return out
 
 
+def pending_keys() -> set[str]:
+    path = ROOT / "signoff" / "pending"
+    if not path.is_file():
+        return set()
+    return {line.split()[0] for line in path.read_text().splitlines()
+            if line.strip() and not line.startswith("#")}
+
+
 def section_rows(runs: list[tuple[str, SignoffRun]]) -> str:
     corners = [c["name"] for c in runs[0][1].limits.corners]
     head = ("| row | limit | " + " | ".join(corners) + " | signoff's verdict | source | run |")
     lines = [head, "|" + "---|" * (len(corners) + 5)]
+    pending = pending_keys()
+    unbuilt = []
     for key, run in runs:
         used: set = set()
         for row in run.limits.rows:
             label = SHORT.get(row["name"], row.get("about", row["name"]))
             cells = row_cells(run, row, corners)
             v = verdict_of(run, row, used)
+
+            # List unbuilt rows apart
+            if not run.values.get(row["name"]) and (
+                    f"{run.name}:spec:{row['name']}" in pending
+                    or v == "not in the run's table"):
+                unbuilt.append(f"`{row['name']}` ({limit_text(row)})")
+                continue
             lines.append(f"| `{row['name']}`: {md(label)} | {md(limit_text(row))} | "
                          + " | ".join(cells) + f" | {md(v)} | {source_of(run, row)} | {key} |")
         for g in run.limits.goals:
             fig = g["figure"]
             val = run.report.get("figures", {}).get(fig)
+            bound = " and ".join(f"at {'least' if k == 'min' else 'most'} {g[k]:g}"
+                                 for k in ("min", "max") if k in g)
+            unit = " dB" if fig.endswith("_db") else ""
+            if f"{run.name}:goals:{fig}" in pending and val is None:
+                unbuilt.append(f"goal `{fig}` ({bound}{unit})")
+                continue
             gi = next((i for i in run.report["checks"].get("goals", {}).get("items", [])
                        if i.get("name") == fig), None)
             st = {"pass": "met", "fail": "missed"}.get(gi.get("status"), gi.get("status")) \
                 if gi else "no verdict"
-            bound = " and ".join(f"at {'least' if k == 'min' else 'most'} {g[k]:g}"
-                                 for k in ("min", "max") if k in g)
             cells = [f"{fmtu(val, 'dB')} over all corners" if val is not None else "no figure"] + \
                 ["" for _ in corners[1:]]
-            unit = " dB" if fig.endswith("_db") else ""
             lines.append(f"| goal `{fig}`: {md(GOALS.get(fig, g.get('value', fig)))} | "
                          f"{bound}{unit} | " + " | ".join(cells)
                          + f" | {st} | {source_of(run, {'figure': 'ac.gain_db'})} | {key} |")
+    if unbuilt:
+        lines += ["", "These rows are locked but not built yet, so the sign-off run gives them "
+                  "neither a figure nor a verdict, and `signoff/pending` holds the binding ones: "
+                  + ", ".join(unbuilt) + "."]
     return "\n".join(lines)
 
 
+def leaves_text(extracted: list[str], schematic: list[str]) -> str:
+    parts = []
+    if extracted:
+        parts.append(" and ".join(extracted) + " extracted")
+    if schematic:
+        parts.append(" and ".join(schematic) + " as schematics")
+    return ", ".join(parts)
+
+
 def section_runs(runs: list[tuple[str, SignoffRun]]) -> str:
-    out = []
+    lines = ["| run | command | finished | verdict | netlists | layout checks |",
+             "|---|---|---|---|---|---|"]
+    stale: dict[str, list[str]] = {}
     for key, run in runs:
-        src = []
-        if run.extracted:
-            src.append("extracted " + ", ".join(run.extracted))
-        if run.schematic:
-            src.append("schematic " + ", ".join(run.schematic))
-        ck = run.report["checks"]
-        extra = []
-        for c in ("drc", "lvs", "pex"):
-            if c in ck and ck[c].get("items"):
-                extra.append(f"{c.upper()} {ck[c]['status']} ({ck[c]['items'][0]['text']})")
-        out.append(f"- **{key}**: `signoff run {run.config}` (part of `make signoff`), finished "
-                   f"{run.date}; verdict SIGNOFF {run.report['verdict']}; netlists: "
-                   f"{'; '.join(src)}" + (f"; {'; '.join(extra)}" if extra else "") + ".")
-        if run.stale:
-            out.append(f"  Inputs changed since that run (their content differs from the "
-                       f"run's record): {', '.join('`' + s + '`' for s in run.stale)}. The "
-                       "figures are those of the run; `make signoff` then `make datasheet` "
-                       "brings them up to date.")
-        else:
-            out.append("  Every input of that run is unchanged since.")
-    return "\n".join(out)
+        checks = run.report["checks"]
+        layout = [f"{c.upper()} {checks[c]['status']} ({checks[c]['items'][0]['text']})"
+                  for c in ("drc", "lvs", "pex") if c in checks and checks[c].get("items")]
+        lines.append(f"| {key} | `signoff run {run.config}` | {run.date} | SIGNOFF "
+                     f"{run.report['verdict']} | {leaves_text(run.extracted, run.schematic)} | "
+                     f"{md(', '.join(layout)) or '-'} |")
+        for name in run.stale:
+            stale.setdefault(name, []).append(key)
+    day = runs[0][1].date.split()[0]
+    lines += ["", f"The sign-off figures of this datasheet are those of the sign-off run of "
+              f"{day} (`make signoff`)."]
+    if stale:
+        lines[-1] += (" These inputs have changed since that run, so the figures are the run's "
+                      "and `make signoff` followed by `make datasheet` brings them up to date: "
+                      + ", ".join(f"`{name}` ({', '.join(keys)})"
+                                  for name, keys in stale.items()) + ".")
+    else:
+        lines[-1] += " Every input of both runs is unchanged since."
+    return "\n".join(lines)
 
 
 def section_record(run: SignoffRun) -> str:
-    """Figures for the record (no row), from the sign-off run's own post-script output."""
+    """Figures with no row, from the sign-off run's post-script output."""
     corners = [c["name"] for c in run.limits.corners]
     want = [("ac", "f_in_mhz", "input resonance (Im Zin = 0), MHz", "MHz"),
             ("startup", "id1_ma", "M1's settled current, mA (design 1.0)", "mA")]
@@ -453,18 +447,18 @@ def section_mismatch(run: SignoffRun) -> str:
     sd = float(np.std(v, ddof=1))
     lim = limit_text(row)
     it = run.item(row["name"]) or {}
+    status = {"pass": "passed", "fail": "failed"}.get(it.get("status"), "has no verdict")
     return "\n".join([
-        f"Row `{row['name']}` ({lim}, every seed), from the sign-off run (S1): "
-        f"{len(v)} fixed seeds at tt, {source_of(run, row)}. Least {v.min():.2f} dB (seed "
+        f"Row `{row['name']}` must be {lim} at every seed. Over the {len(v)} fixed seeds at tt "
+        f"of S1 ({source_of(run, row)}) it {status}. Least {v.min():.2f} dB (seed "
         f"{seeds[int(np.argmin(v))][0]}), greatest {v.max():.2f} dB, mean {v.mean():.2f} dB, "
-        f"sample standard deviation {sd:.2f} dB (3 sigma {3 * sd:.2f} dB); signoff: "
-        f"{it.get('status', 'no verdict')}.",
+        f"sample standard deviation {sd:.2f} dB (3 sigma {3 * sd:.2f} dB).",
         "",
-        "Each seed's gain, dB: " + " ".join(f"{s[1]:.2f}" for s in seeds) + ".",
+        "The gain at each seed, in dB, is " + " ".join(f"{s[1]:.2f}" for s in seeds) + ".",
     ])
 
 
-# ---- the conditions -------------------------------------------------------------------------
+# Board conditions
 
 def section_conditions(lim: Limits) -> str:
     p = board.package()
@@ -490,8 +484,8 @@ def section_conditions(lim: Limits) -> str:
         "| trim | BTRIM = 100 (code 4 of 0 to 7) | BTRIM2 to the chip's VDD, BTRIM1 and BTRIM0 "
         "to its VSS |",
         "",
-        f"Read from `spice/board.spice` by `rf/board.py`. The corners of every row "
-        f"(`{rel(lim.config)}` and its locked limits):",
+        f"The values are read from `spice/board.spice`. Every row is taken at the corners "
+        f"below, from `{rel(lim.config)}` and its locked limits.",
         "",
         "| corner | process, supply, temperature, passives |",
         "|---|---|",
@@ -500,16 +494,18 @@ def section_conditions(lim: Limits) -> str:
     return "\n".join(lines)
 
 
-# ---- the crossings --------------------------------------------------------------------------
+# Crossings summary
 
 def section_crossings(runs: Path = CROSSINGS) -> str:
     cfg = xing.read_config(ROOT / XCONFIG)
     if not runs.is_dir():
         raise DatasheetError(f"no crossings' runs in {rel(runs)} (make crossings)")
-    lines = ["| corner | set | process, supply, temperature, passives | gain dB | worst S11 dB "
-             "| K min | NF dB | t90 us | binding rows |", "|---|---|---|---|---|---|---|---|---|"]
+    lines = ["| crossing | process, supply, temperature, passives | gain dB | worst S11 dB "
+             "| K min | NF dB | t90 us | binding rows |", "|---|---|---|---|---|---|---|---|"]
     bad_total = 0
     for c in cfg.corners:
+
+        # Read every corner, show crossings only
         run = xing.read_run(runs, c.name, cfg.benches)
         if run.log is None:
             raise DatasheetError(f"{rel(runs)}: no log of corner {c.name}")
@@ -524,18 +520,21 @@ def section_crossings(runs: Path = CROSSINGS) -> str:
         bad += sum(x.value is None for x in cells.values())
         bad_total += bad
         verdict = "all met" if bad == 0 else f"{bad} not met"
-        lines.append(f"| {c.name} | {'locked' if c.locked else 'crossing'} | {xing.fmt_corner(c)} "
-                     f"| " + " | ".join(vals) + f" | {verdict} |")
+        if not c.locked:
+            lines.append(f"| {c.name} | {xing.fmt_corner(c)} | " + " | ".join(vals)
+                         + f" | {verdict} |")
     when = utc(max((runs / f"{c.name}.log").stat().st_mtime for c in cfg.corners))
-    lines += ["", f"Source: {cfg.source} (lna_core), as the configuration `{XCONFIG}` sets; "
-              f"runs of `make crossings` in `{rel(runs)}`, finished {when}, one "
-              "`signoff sim` a corner; signoff's own figures and verdicts. "
-              + ("Every binding row held at every crossing." if bad_total == 0 else
-                 f"{bad_total} figures missing or binding rows not met: see doc/crossings.md.")]
+    lines += ["", f"lna_core is {cfg.source} in these runs of `make crossings` (`{XCONFIG}`, "
+              f"one `signoff sim` a corner), which finished {when}. The figures and verdicts "
+              "are signoff's own. "
+              + ("Every binding row held at every corner, the locked ones included."
+                 if bad_total == 0 else
+                 f"{bad_total} figures are missing or binding rows not met, as listed in "
+                 "`doc/crossings.md`.")]
     return "\n".join(lines)
 
 
-# ---- the curves' runs -----------------------------------------------------------------------
+# Curve runs
 
 def curve_command(corner: str, out: Path = RUNS) -> list[str]:
     return ["signoff", "sim", CONFIG, *BENCHES, "--corner", corner, "--samples", "0", "-j", "1",
@@ -543,31 +542,38 @@ def curve_command(corner: str, out: Path = RUNS) -> list[str]:
 
 
 def run_curves(corners: list[str], out: Path = RUNS) -> dict[str, int]:
-    """The three benches at each corner, JOBS corners at once; each run's output goes to
-    build/datasheet/CORNER.log, its exit status is returned."""
+    """Run the three benches at each corner, JOBS at once, and return each exit status."""
     out.mkdir(parents=True, exist_ok=True)
     pending = list(corners)
-    live: list[tuple[str, subprocess.Popen, object]] = []
-    rcs: dict[str, int] = {}
+    live: list[tuple[str, subprocess.Popen, object, float]] = []
+    status: dict[str, int] = {}
     while pending or live:
+
+        # Start corners up to JOBS
         while pending and len(live) < JOBS:
-            c = pending.pop(0)
-            cmd = curve_command(c, out)
+            corner = pending.pop(0)
+            cmd = curve_command(corner, out)
+            print(f"datasheet: curves at {corner} started", flush=True)
             print("$ " + " ".join(cmd), flush=True)
-            fh = (out / f"{c}.log").open("w")
-            live.append((c, subprocess.Popen(cmd, cwd=ROOT, stdin=subprocess.DEVNULL, stdout=fh,
-                                             stderr=subprocess.STDOUT), fh))
-        c, proc, fh = live.pop(0)
-        rcs[c] = proc.wait()
-        fh.close()
-        (out / f"{c}.rc").write_text(f"{rcs[c]}\n")
-    return rcs
+            log = (out / f"{corner}.log").open("w")
+            live.append((corner, subprocess.Popen(cmd, cwd=ROOT, stdin=subprocess.DEVNULL,
+                                                  stdout=log, stderr=subprocess.STDOUT),
+                         log, time.time()))
+
+        # Wait for the oldest
+        corner, proc, log, start = live.pop(0)
+        status[corner] = proc.wait()
+        log.close()
+        (out / f"{corner}.rc").write_text(f"{status[corner]}\n")
+        print(f"datasheet: curves at {corner} done in {time.time() - start:.0f} s, exit "
+              f"status {status[corner]}", flush=True)
+    return status
 
 
 @dataclass
 class CornerCurves:
     corner: str
-    f_ac: np.ndarray = field(default=None)          # noise bench's AC sweep
+    f_ac: np.ndarray = field(default=None)
     gain_db: np.ndarray = field(default=None)
     s11_db: np.ndarray = field(default=None)
     f_nf: np.ndarray = field(default=None)
@@ -577,8 +583,8 @@ class CornerCurves:
     t: np.ndarray = field(default=None)
     id1: np.ndarray = field(default=None)
     t90_us: float | None = None
-    s50: np.ndarray = field(default=None)           # S in 50 ohms at 915 MHz, ac bench
-    s11_band_max: float | None = None               # worst in-band S11, ac bench's band sweep
+    s50: np.ndarray = field(default=None)
+    s11_band_max: float | None = None
     said: str = ""
 
 
@@ -612,8 +618,7 @@ GAMMA_TOL = 0.01
 
 
 def check_against_ac(corner: str, f, z11, z21, zb_f, zb):
-    """The noise bench's AC sweep against the ac bench's Z-matrix at the ac bench's in-band
-    points that the sweep holds too."""
+    """Check the noise bench's AC sweep against the ac bench's Z-matrix in the band."""
     n = 0
     for j, fj in enumerate(zb_f):
         i = int(np.argmin(np.abs(f - fj)))
@@ -657,7 +662,7 @@ def read_curves(corner: str, out: Path = RUNS) -> CornerCurves:
     return cc
 
 
-# ---- the plots ------------------------------------------------------------------------------
+# Plot helpers
 
 def _plt():
     import matplotlib
@@ -686,8 +691,7 @@ def _band_axis(plt, curves: list[CornerCurves], x, y, **style):
 
 def _band_finish(fig, axis, ylabel: str, title: str, loc: str, ncol: int, path: Path,
                  made_by: str) -> Path:
-    """The band shaded, the labels, the grid and the legend of a curve against frequency;
-    the figure saved."""
+    """Shade the band, label and save a curve against frequency."""
     axis.axvspan(902, 928, color="0.9", zorder=0)
     axis.set_xlabel("frequency, MHz")
     axis.set_ylabel(ylabel)
@@ -702,13 +706,13 @@ def plot_band(curves: list[CornerCurves], lim: Limits, plots: Path, made_by: str
     plt = _plt()
     rows = {r["name"]: r for r in lim.rows}
     out = []
-    # gain
+    # Plot gain
     fig, axis = _band_axis(plt, curves, lambda cc: cc.f_ac, lambda cc: cc.gain_db)
     axis.axhline(rows["gain_915"]["min"], color="grey", lw=0.8, ls=":", label="limit at 915 MHz")
     out.append(_band_finish(fig, axis, "gain, dB (half the source EMF to the mixer gate)",
                             "Gain against frequency, five corners (extracted core)",
                             "lower center", 3, plots / "curve_gain.png", made_by))
-    # S11
+    # Plot S11
     fig, axis = _band_axis(plt, curves, lambda cc: cc.f_ac, lambda cc: cc.s11_db)
     axis.plot([902, 928], [rows["s11_band_tt"]["max"]] * 2, color="black", lw=2)
     axis.plot([902, 928], [rows["s11_band"]["max"]] * 2, color="grey", lw=2)
@@ -718,14 +722,14 @@ def plot_band(curves: list[CornerCurves], lim: Limits, plots: Path, made_by: str
     out.append(_band_finish(fig, axis, "S11, dB (50 ohms, OUT loaded by the mixer)",
                             "Input reflection against frequency, five corners (extracted core)",
                             "lower right", 1, plots / "curve_s11.png", made_by))
-    # NF
+    # Plot noise figure
     fig, axis = _band_axis(plt, curves, lambda cc: cc.f_nf, lambda cc: cc.nf_db, marker=".")
     axis.plot([915], [rows["nf_915"]["max"]], "v", color="grey")
     axis.text(0.03, 0.05, f"markers at 915 MHz: the limit, {rows['nf_915']['max']:g} dB "
               f"(grey),\nthe stretch at tt, {rows['nf_915_tt']['max']:g} dB (open)", fontsize=8,
               transform=axis.transAxes)
     axis.plot([915], [rows["nf_915_tt"]["max"]], "v", color="black", mfc="none")
-    axis.set_ylim(bottom=min(float(np.min(cc.nf_db)) for cc in curves) - 1.0)   # room for the note
+    axis.set_ylim(bottom=min(float(np.min(cc.nf_db)) for cc in curves) - 1.0)
     out.append(_band_finish(fig, axis, "noise figure, dB (source at 290 K)",
                             "Noise figure against frequency, five corners (extracted core)",
                             "upper center", 5, plots / "curve_nf.png", made_by))
@@ -775,17 +779,13 @@ def plot_startup(curves: list[CornerCurves], lim: Limits, plots: Path, made_by: 
     return p
 
 
-# ---- the two-tone run -----------------------------------------------------------------------
+# Two-tone run
 
 TT_KEYS = ("pin_dbm", "fund_lo_dbv", "fund_hi_dbv", "im3_lo_dbv", "im3_hi_dbv")
 
 
 def read_two_tone(path: Path = TWO_TONE) -> dict:
-    """build/two-tone/results.json as rf/two_tone.py writes it: under `corners`, for each
-    corner, `levels` (one dict a level: pin_dbm, the available power of each tone; fund_lo_dbv
-    and fund_hi_dbv, the fundamentals at 914 and 916 MHz at the output; im3_lo_dbv and
-    im3_hi_dbv, the products at 912 and 918 MHz), `iip3_dbm`, `status` and `problems`; beside
-    them `source`, `made_by` and `date`."""
+    """Each corner's levels, IIP3 and status from the two-tone results, sorted by level."""
     if not path.is_file():
         raise DatasheetError(f"{rel(path)} is missing: the two-tone run was not made "
                              "(make two-tone)")
@@ -835,7 +835,7 @@ def plot_im3(tt: dict, plots: Path, made_by: str) -> Path:
         axis.plot(c["pin"], c["im3_lo"], "s--", color=col, ms=3)
         axis.plot(c["pin"], c["im3_hi"], "^:", color=col, ms=3)
         if c["iip3"] is not None:
-            # slope-1 and slope-3 lines through the points of the worse side, out to the IIP3
+            # Draw the worse side's slopes
             side = "lo" if np.mean(c["pin"] + (c["fund_lo"] - c["im3_lo"]) / 2) <= \
                 np.mean(c["pin"] + (c["fund_hi"] - c["im3_hi"]) / 2) else "hi"
             a1 = np.mean(c[f"fund_{side}"] - c["pin"])
@@ -856,11 +856,10 @@ def plot_im3(tt: dict, plots: Path, made_by: str) -> Path:
     return p
 
 
-# ---- the document ---------------------------------------------------------------------------
+# Document filling
 
 def fill(text: str, parts: dict[str, str]) -> str:
-    """Replace every generated part of the document; each must be marked exactly once, and
-    every marked part must be given."""
+    """Replace every generated part, each marked exactly once and each given."""
     found = [m.group(1) for m in MARK.finditer(text)]
     dup = {n for n in found if found.count(n) > 1}
     if dup:
@@ -895,30 +894,47 @@ def check_pins(doc: str) -> str:
     if absent:
         raise DatasheetError(f"the pin table has no row for the port(s) {', '.join(absent)} "
                              "of .subckt saulna")
-    return ("Ports of `.subckt saulna` in `spice/saulna.spice`, in order: "
+    return ("The ports of `.subckt saulna` in `spice/saulna.spice` are, in order, "
             + " ".join(f"`{p}`" for p in ports) + ".")
 
 
+def layout_text(run: SignoffRun) -> str:
+    area = run.report.get("figures", {}).get("lna_core.area_um2")
+    checks = run.report["checks"]
+    found = [f"{c.upper()} reports {checks[c]['items'][0]['text']}" for c in ("drc", "lvs")
+             if checks.get(c, {}).get("items")]
+    return ("lna_core is drawn by `layout/lna_core.tcl` (`make layout`) and pictured by "
+            "`layout/png.py` (`make layout-png`). In S2 it covers "
+            f"{fmt(area, 5) if area else 'no figure of'} um2, "
+            + (" and ".join(found) if found else "with no DRC or LVS result") + ".")
+
+
 def main(argv=None) -> int:
-    ap = argparse.ArgumentParser(prog="python3 -m rf.datasheet", description=__doc__.split("\n")[0])
-    ap.add_argument("--no-run", action="store_true",
-                    help="reuse the curves' and trim runs already in build/datasheet")
-    ap.add_argument("--doc", default=str(DOC))
-    ap.add_argument("--plots", default=str(PLOTS))
-    args = ap.parse_args(argv)
+    parser = argparse.ArgumentParser(prog="python3 -m rf.datasheet",
+                                     description=__doc__.split("\n")[0])
+    parser.add_argument("--no-run", action="store_true",
+                        help="reuse the curves' and trim runs already in build/datasheet")
+    parser.add_argument("--doc", default=str(DOC))
+    parser.add_argument("--plots", default=str(PLOTS))
+    args = parser.parse_args(argv)
     doc_path, plots = Path(args.doc), Path(args.plots)
     problems: list[str] = []
     parts: dict[str, str] = {}
+    start = time.time()
 
     def fail(part: str, what: str, e: Exception):
         problems.append(f"{part}: {e}")
         parts[part] = not_made(what, str(e))
         print(f"rf.datasheet: error: {part}: {e}", file=sys.stderr)
 
+    def done(step: str):
+        print(f"datasheet: {step} done at {time.time() - start:.0f} s", flush=True)
+
     doc = doc_path.read_text()
     lim = read_limits(CONFIG)
     corners = [c["name"] for c in lim.corners]
 
+    # Check pins and conditions
     try:
         parts["pins"] = check_pins(doc)
     except DatasheetError as e:
@@ -927,8 +943,9 @@ def main(argv=None) -> int:
         parts["conditions"] = section_conditions(lim)
     except (DatasheetError, board.BoardError) as e:
         fail("conditions", "the conditions", e)
+    done("conditions")
 
-    # The sign-off run.
+    # Read the sign-off run
     runs = []
     for key, name, cfg in (("S1", "saulna", CONFIG), ("S2", "lna_core", CORE_CONFIG)):
         try:
@@ -944,31 +961,23 @@ def main(argv=None) -> int:
             parts["mismatch"] = section_mismatch(runs[0][1])
         except DatasheetError as e:
             fail("mismatch", "the mismatch run", e)
-        core = runs[1][1].report.get("figures", {})
-        ck = runs[1][1].report["checks"]
-        area = core.get("lna_core.area_um2")
-        parts["layout"] = (
-            f"lna_core as drawn by `layout/lna_core.tcl` (`make layout`), pictured by "
-            f"`layout/png.py` (`make layout-png`); {fmt(area, 5) if area else 'no figure'} um2 "
-            f"(S2's lna_core.area_um2). "
-            + "; ".join(f"{c.upper()}: {ck[c]['items'][0]['text']}"
-                        for c in ("drc", "lvs") if ck.get(c, {}).get("items"))
-            + " (S2).")
+        parts["layout"] = layout_text(runs[1][1])
     else:
         for p in ("runs", "rows", "record", "mismatch", "layout"):
             parts[p] = not_made("the tables of the sign-off run", "; ".join(problems))
+    done("signoff")
 
-    # The crossings.
+    # Summarise the crossings
     try:
         parts["crossings"] = section_crossings()
     except (DatasheetError, xing.CrossingsError) as e:
         fail("crossings", "the crossings' summary", e)
+    done("crossings")
 
-    # The curves' runs.
-    made_at = utc(datetime.datetime.now().timestamp())
+    # Run the curves and trim
     if not args.no_run:
-        rcs = run_curves(corners)
-        for c, rc in rcs.items():
+        status = run_curves(corners)
+        for c, rc in status.items():
             if rc != 0:
                 print(f"rf.datasheet: the run at {c} exited with status {rc} "
                       f"(see build/datasheet/{c}.log)", file=sys.stderr)
@@ -976,47 +985,54 @@ def main(argv=None) -> int:
     else:
         trim_cmd = trim.command(RUNS / "trim" / "trim.toml", RUNS / "trim" / "runs")
         trim_rc = None
+
+    # Draw the curves
     curves, said = [], ""
     try:
         for c in corners:
             cc = read_curves(c)
             curves.append(cc)
             said = cc.said
-        ext, sch = blocks(said)
-        src = "; ".join(s for s in ("extracted " + ", ".join(ext) if ext else "",
-                                    "schematic " + ", ".join(sch) if sch else "") if s)
+        extracted, schematic = blocks(said)
         when = utc(max((RUNS / f"{c}.log").stat().st_mtime for c in corners))
         cmd = " ".join(curve_command("C"))
         made_by = f"{cmd} for C in {', '.join(corners)} ({when})"
-        pl = plot_band(curves, lim, plots, made_by)
-        pk = plot_k(curves, plots, made_by)
-        ps = plot_startup(curves, lim, plots, made_by)
+        band = plot_band(curves, lim, plots, made_by)
+        k_plot = plot_k(curves, plots, made_by)
+        startup_plot = plot_startup(curves, lim, plots, made_by)
         against = ""
         if len(runs) == 2:
             against = against_signoff(corners, runs[0][1])
-        parts["curves"] = curves_text(curves, cmd, when, src, pl, pk, ps, against)
+        parts["curves"] = curves_text(curves, cmd, when, leaves_text(extracted, schematic),
+                                      band, k_plot, startup_plot, against)
     except (DatasheetError, MeasureError, RawError) as e:
         fail("curves", "the curves against frequency, K and start-up", e)
+    done("curves")
 
+    # Tabulate the trim
     try:
         parts["trim"] = trim_text(trim.read(RUNS / "trim" / "runs"), trim_cmd, trim_rc)
     except DatasheetError as e:
         fail("trim", "the trim record", e)
+    done("trim")
 
+    # Plot the two tones
     try:
-        tt = read_two_tone()
-        p = plot_im3(tt, plots, f"from {rel(TWO_TONE)} (make two-tone)")
-        parts["im3"] = im3_text(tt, p)
+        two_tone = read_two_tone()
+        p = plot_im3(two_tone, plots, f"from {rel(TWO_TONE)} (make two-tone)")
+        parts["im3"] = im3_text(two_tone, p)
     except DatasheetError as e:
         fail("im3", "the plot of IM3 against the input level", e)
+    done("im3")
 
+    # Fill the document
     parts["open"] = open_text()
     try:
         doc_path.write_text(fill(doc, parts))
     except DatasheetError as e:
         print(f"rf.datasheet: error: {e}", file=sys.stderr)
         return 1
-    print(f"wrote {rel(doc_path)}")
+    print(f"datasheet: wrote {rel(doc_path)} in {time.time() - start:.0f} s")
     if problems:
         print("rf.datasheet: not made: " + "; ".join(problems), file=sys.stderr)
         return 1
@@ -1029,8 +1045,7 @@ AGAINST = (("ac", "gain_db", "gain_915", "dB"), ("ac", "s11_max_db", "s11_band",
 
 
 def against_signoff(corners: list[str], run: SignoffRun, out: Path = RUNS) -> str:
-    """The curves' runs (present inputs) against the sign-off run's figures, corner by corner:
-    the largest difference of each figure."""
+    """The largest difference of each figure between the curve runs and S1."""
     parts = []
     for bench, fig, row, unit in AGAINST:
         worst = None
@@ -1042,54 +1057,51 @@ def against_signoff(corners: list[str], run: SignoffRun, out: Path = RUNS) -> st
                                      "in the sign-off run to compare")
             d = abs(here - there)
             worst = d if worst is None else max(worst, d)
-        parts.append(f"{fig} {worst:.2g}{' ' + unit if unit else ''}")
-    return ("Against the sign-off run S1, these runs (made from the present inputs) differ at "
-            "most by: " + ", ".join(parts) + " over the five corners.")
+        parts.append(f"{worst:.2g}{' ' + unit if unit else ''} in {fig}")
+    return (f"These runs differ from S1 by at most {', '.join(parts[:-1])} and "
+            f"{parts[-1]} over the {len(corners)} corners.")
 
 
 def curves_text(curves, cmd, when, src, pl, pk, ps, against="") -> str:
     def img(p, alt):
         return f"![{alt}]({p.name})"
-    at915 = []
-    for cc in curves:
-        i = int(np.argmin(np.abs(cc.f_ac - ac.F0)))
-        j = int(np.argmin(np.abs(cc.f_nf - ac.F0)))
-        s21 = abs(cc.s50[1, 0])
-        at915.append(f"{cc.corner}: gain {cc.gain_db[i]:.2f} dB, worst S11 in band "
-                     f"{cc.s11_band_max:.2f} dB, NF {cc.nf_db[j]:.2f} dB, K min "
-                     f"{np.nanmin(cc.k):.3g}, t90 {fmtu(cc.t90_us, 'us')} us; |S21| in 50 ohms "
-                     f"at both ports {20 * np.log10(s21):.2f} dB")
-    c0 = curves[0]
+
+    # Tabulate S21 at 915 MHz
+    table = ["| corner | " + " | ".join(cc.corner for cc in curves) + " |",
+             "|---|" + "---|" * len(curves),
+             "| S21 in 50 ohms at 915 MHz, dB | "
+             + " | ".join(f"{20 * np.log10(abs(cc.s50[1, 0])):.2f}" for cc in curves) + " |"]
+    first = curves[0]
 
     def span(f):
         step = (f[-1] - f[0]) / (len(f) - 1) if len(f) > 1 else 0.0
         return f"{f[0] / 1e6:g} to {f[-1] / 1e6:g} MHz in {step / 1e6:g} MHz steps"
-    run = (f"Runs: `{cmd}` for each corner C, two at once, finished {when} (`make "
-           f"datasheet`); netlists: {src}, as the sign-off tool said.")
+
+    # Write captions
     return "\n".join([
-        run, "",
+        f"The curves come from their own runs, made by `make datasheet` from the present "
+        f"inputs with {src} and finished {when}. Each corner C is one run, two at once.", "",
+        f"    {cmd}", "",
         img(pl[0], "gain against frequency"), "",
-        f"*Gain from half the source EMF to the mixer gate, {span(c0.f_ac)}, "
-        f"from the noise bench's AC sweep (rf.ac's gain_db on Z11 and Z21 of that sweep), "
-        f"checked against the ac bench's Z-matrix in the band (within {GAIN_TOL_DB} dB). "
-        f"Extracted core. The band, 902 to 928 MHz, is shaded.*", "",
+        f"*Gain from half the source EMF to the mixer gate, {span(first.f_ac)}, from the AC "
+        "sweep of the noise testbench. In the shaded band it agrees with the Z-matrix of the "
+        f"ac testbench within {GAIN_TOL_DB} dB. Extracted core.*", "",
         img(pl[1], "S11 against frequency"), "",
-        "*S11 in 50 ohms with OUT loaded only by the mixer, from the same sweep (rf.ac's "
-        f"s11_in), checked against the ac bench in the band (reflection within {GAMMA_TOL}). "
-        "Extracted core. The bars are the limits over the band.*", "",
+        "*S11 in 50 ohms with OUT loaded only by the mixer, from the same sweep, within "
+        f"{GAMMA_TOL} of the reflection of the ac testbench in the band. The bars are the "
+        "limits over the band. Extracted core.*", "",
         img(pl[2], "noise figure against frequency"), "",
-        f"*Noise figure, {span(c0.f_nf)}, from the noise bench's swept .noise "
-        "(rf.noise's nf_spectrum, the same arithmetic as its 915 MHz figure). Extracted core.*",
-        "",
+        f"*Noise figure, {span(first.f_nf)}, from the swept .noise of the noise testbench, by "
+        "the same arithmetic as its 915 MHz figure. Extracted core.*", "",
         img(pk, "Rollett K"), "",
-        "*Rollett K from 10 MHz to 6 GHz, from the ac bench's Z-matrix (log sweep of 50 points "
-        "a decade and the band; rf.ac's rollett_k). Extracted core.*", "",
+        "*Rollett K from 10 MHz to 6 GHz, from the Z-matrix of the ac testbench (a log sweep "
+        "of 50 points a decade and the band). Extracted core.*", "",
         img(ps, "start-up"), "",
-        "*M1's drain current (read in Ls) after a 10 us supply ramp from 0 V, startup bench; "
-        "t90 as rf.startup prints it. Extracted core.*", "",
-        "At 915 MHz in these runs (extracted core; S21 as in the Touchstone files, from the ac "
-        "bench's band sweep): " + "; ".join(at915) + ".",
-    ] + (["", against] if against else []))
+        "*M1's drain current, read in Ls, after a 10 us supply ramp from 0 V, from the startup "
+        "testbench, with t90 as rf.startup prints it. Extracted core.*", "",
+    ] + ([against, ""] if against else []) + [
+        "S21 in 50 ohms from the same runs (extracted core) is the one in the Touchstone files, "
+        "far under the gain into the mixer gate.", ""] + table)
 
 
 def trim_text(rows: list[dict], cmd: list[str], rc) -> str:
@@ -1114,11 +1126,13 @@ def trim_text(rows: list[dict], cmd: list[str], rc) -> str:
     log = RUNS / "trim" / "signoff.log"
     if log.is_file():
         when = utc(log.stat().st_mtime)
-    lines += ["", f"Run: `{' '.join(cmd)}`" + (f", finished {when}" if when else "")
-              + (f", exit status {rc}" if rc is not None else "")
-              + " (`make datasheet`, through `rf/trim.py`). Typical corner (tt, 1.8 V, 27 C); "
-              "extracted core, schematic lna_bias and lna_load; each figure printed by the "
-              "bench's own post script (rf.ac, rf.idd, rf.startup); IREF from rf.startup's note."]
+    lines += ["", "The record is made by `make datasheet` through `rf/trim.py`"
+              + (f" and finished {when}" if when else "")
+              + (f" with exit status {rc}" if rc is not None else "")
+              + ". It runs at tt (1.8 V, 27 C) with lna_core extracted and lna_bias and "
+              "lna_load as schematics. Each figure is printed by the testbench's own post "
+              "script, and IREF is read from the note of rf.startup.", "",
+              f"    {' '.join(cmd)}"]
     return "\n".join(lines)
 
 
@@ -1126,7 +1140,7 @@ IREF_NOTE = re.compile(r"iref ([-0-9.eE+]+) uA")
 
 
 def trim_iref(r: dict) -> float | None:
-    """IREF at the end of the start-up record, from rf.startup's note in the run's post.log."""
+    """IREF at the end of the start-up record, from the note of rf.startup."""
     folder = trim.run_folders(RUNS / "trim" / "runs", "startup").get(r["code"])
     if folder is None or not (folder / "post.log").is_file():
         return None
@@ -1136,20 +1150,23 @@ def trim_iref(r: dict) -> float | None:
 
 def im3_text(tt: dict, p: Path) -> str:
     meta = tt["meta"]
-    per = []
-    for n, c in tt["corners"].items():
-        s = f"{n}: IIP3 {fmtu(c['iip3'], 'dBm')} dBm" if c["iip3"] is not None else \
-            f"{n}: no IIP3"
-        s += f" ({len(c['pin'])} levels, {c['status']}"
-        s += (": " + "; ".join(c["problems"]) if c["problems"] else "") + ")"
-        per.append(s)
+    fitted, failed = [], []
+    for name, c in tt["corners"].items():
+        fitted.append(f"{fmtu(c['iip3'], 'dBm')} dBm at {name}" if c["iip3"] is not None
+                      else f"none at {name}")
+        if c["status"] != "ok" or c["problems"]:
+            failed.append(f"{name} ({c['status']}, {'; '.join(c['problems']) or 'no reason'})")
+    levels = sorted({len(c["pin"]) for c in tt["corners"].values()})
+    said = (", ".join(fitted[:-1]) + " and " + fitted[-1]) if len(fitted) > 1 else fitted[0]
     return "\n".join([
         f"![IM3 against input level]({p.name})", "",
-        f"*Fundamental and third-order products at the output against the available power of "
-        f"each tone, from `{rel(TWO_TONE)}`, written by `{meta.get('made_by', 'make two-tone')}` "
-        f"({meta.get('date', 'no date')}); source: {meta.get('source', 'not stated')} core. "
-        f"IIP3 as that run fitted it (the worse side): {'; '.join(per)}. The full record of "
-        "that run is `doc/two-tone.md`.*"])
+        "*Fundamental and third-order products at the output against the available power of "
+        f"each tone, from `{rel(TWO_TONE)}` of `{meta.get('made_by', 'make two-tone')}` "
+        f"({meta.get('date', 'no date')}), {meta.get('source', 'unstated')} core. The IIP3 "
+        f"that run fitted on the worse side is {said}, from "
+        f"{' or '.join(str(n) for n in levels)} levels a corner. "
+        + (f"The run failed at {', '.join(failed)}. " if failed else "")
+        + "The full record is `doc/two-tone.md`.*"])
 
 
 def open_text() -> str:
@@ -1158,10 +1175,15 @@ def open_text() -> str:
         if path.is_file() else []
     if not rows:
         return "`signoff/pending` lists nothing open."
-    out = ["From `signoff/pending` (what is not met or not built yet):", ""]
-    for ln in rows:
-        key, _, why = ln.partition(" ")
-        out.append(f"- `{key}`: {why.strip()}")
+    # Group items by their reason
+    groups: dict[str, list[str]] = {}
+    for line in rows:
+        key, _, why = line.partition(" ")
+        groups.setdefault(why.strip(), []).append(f"`{key}`")
+    out = ["`signoff/pending` lists what is not met or not built yet.", "",
+           "| items | state |", "|---|---|"]
+    for why, keys in groups.items():
+        out.append(f"| {', '.join(keys)} | {md(why)} |")
     return "\n".join(out)
 
 

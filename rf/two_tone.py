@@ -1,55 +1,4 @@
-"""Two-tone intermodulation: the tones of one transient, and the IIP3 fitted over levels.
-
-The bench (benches/two_tone.sp) feeds two equal tones at F1 = 914 and F2 = 916 MHz through the
-50-ohm source and writes two_tone.raw with time (s), vout (the output, V), vemf (the source
-EMF, V) and idd (the supply current, A). Every product of the two tones lies on a multiple of
-2 MHz, so the steady state repeats every 500 ns. The last WINDOW = 1 us of the record (two
-whole periods) is put on a uniform grid of 64 points a nanosecond by a cubic spline, and each
-tone is read there as the DFT at its own frequency:
-
-    X(f) = (2 / N) sum_n v(t_n) exp(-j 2 pi f t_n),   amplitude |X(f)|
-
-Over whole periods this is exact for every product: the fundamentals at 914 and 916 MHz, the
-third-order products at 2 F1 - F2 = 912 and 2 F2 - F1 = 918 MHz. The odd-MHz frequencies
-between them (911 to 919 MHz) hold nothing in a steady state: what is read there is what
-changed from the first 500 ns to the second (a start-up that has not settled, a drifting bias,
-numerical noise), the record's floor. An error that repeats with the pattern, as the
-integration's does on an even step, lands on the products themselves and is not seen there:
-the record's run at half the step bounds it. The available power of each tone, from its EMF
-amplitude E in 50 ohms, is
-
-    pin_dbm = 10 log10(E^2 / (8 x 50 ohm) / 1 mW)
-
-and, with the output amplitudes in dBV, the intercept read at one level on one side is
-
-    iip3 = pin + (fund - im3) / 2          (fund at 914 with im3 at 912; 916 with 918)
-
-The run's figures (python3 -m rf.two_tone, the bench's post script): pin_dbm, gain_db (the
-fundamentals' mean from half the EMF), fund_lo_dbv, fund_hi_dbv, im3_lo_dbv, im3_hi_dbv,
-floor_dbv, margin_db (the weaker product over the floor), iip3_dbm (the worse side at this
-level) and idd_ma (the mean supply current over the window). The measurement fails, printing
-no figure, when the record is shorter than the window, when the EMF is not two equal tones at
-914 and 916 MHz, or when a product stands less than MIN_MARGIN_DB over the floor.
-
-Over several levels (fit_levels) the fundamentals and the products are fitted against pin by
-least squares: the slopes (1 and 3 in the region of the cubic), and on each side the IIP3 of
-lines of slope 1 and 3 through the points (the mean of the per-level intercepts), with the
-crossing of the free fits for comparison. The IIP3 of the corner is the worse side's.
-
-`python3 -m rf.two_tone record` (`make two-tone`) makes the record outside CI. Through the
-sign-off tool it runs, three simulations at once: the levels at tt, ss_cold and ff_hot
-(sweeps/two_tone.toml, the core extracted); the lowest level at tt again at half the step; the
-idd bench at each corner; and the model bench of signoff/saulna.toml at each corner, whose
-printed iip3_dbm is written beside the measured one. Its checks:
-- the step: each tone of the half-step run within STEP_TOL_DB of the full-step run;
-- the bias: the runs start from the operating point, so their supply current, taken to no
-  tone by a line in the tones' power through the two lowest levels, must be within IDD_TOL
-  of the idd bench's (taken after a supply ramp);
-- the slopes: the fitted ones within SLOPE_FUND and SLOPE_IM3.
-A level that gave no figure, a failed check, a missing idd figure or a model figure that is not
-available is written down with its reason, and the command exits 1 after writing
-doc/two-tone.md and build/two-tone/results.json.
-"""
+"""Two-tone intermodulation and IIP3 fit."""
 
 from __future__ import annotations
 
@@ -76,18 +25,19 @@ F1 = 914e6
 F2 = 916e6
 IM3_LO = 2 * F1 - F2            # 912 MHz
 IM3_HI = 2 * F2 - F1            # 918 MHz
-PERIOD = 500e-9                 # 1 / gcd(F1, F2) = 1 / 2 MHz
+PERIOD = 500e-9                 # 1 / gcd(F1, F2)
 WINDOW = 2 * PERIOD
-PER_NS = 64                     # uniform grid: 64 points a ns, 64 GS/s
+PER_NS = 64
 FLOOR_BINS = (911e6, 913e6, 915e6, 917e6, 919e6)
 R_SOURCE = 50.0
-MIN_MARGIN_DB = 20.0            # a product under floor + 20 dB could be off by 0.9 dB
-EMF_MATCH = 0.005               # the two EMF tones equal within 0.5 %
-EMF_PURE = 1e-4                 # the EMF holds nothing else over 1e-4 of a tone
-MIN_EMF = 1e-6                  # V
+# A product under floor + 20 dB could be off by 0.9 dB
+MIN_MARGIN_DB = 20.0
+EMF_MATCH = 0.005
+EMF_PURE = 1e-4
+MIN_EMF = 1e-6
 
 
-# ---- one run ------------------------------------------------------------------------------
+# One run
 
 def window(t, v, span=WINDOW, per_ns=PER_NS):
     """The last `span` seconds of (t, v), on a uniform grid of `per_ns` points a ns."""
@@ -95,14 +45,14 @@ def window(t, v, span=WINDOW, per_ns=PER_NS):
     v = np.asarray(v, dtype=float)
     if t.size < 4:
         raise MeasureError(f"the record holds {t.size} points")
-    # ngspice can repeat a time point at a breakpoint: keep the last value at each time.
+    # Keep the last value at a repeated time point, which ngspice writes at breakpoints
     keep = np.concatenate([np.diff(t) > 0, [True]])
     t, v = t[keep], v[keep]
     if np.any(np.diff(t) <= 0):
         raise MeasureError("time does not rise")
     t1 = t[-1]
     t0 = t1 - span
-    if t0 < t[0] - 1e-12:           # 1 ps: a record of exactly the window's length passes
+    if t0 < t[0] - 1e-12:
         raise MeasureError(f"the record is {(t1 - t[0]) * 1e9:.1f} ns long, shorter than the "
                            f"{span * 1e9:.0f} ns window")
     n = int(round(span * 1e9 * per_ns))
@@ -130,13 +80,13 @@ def pin_dbm(emf_amplitude):
 @dataclass
 class Tones:
     pin_dbm: float
-    emf: float                  # mean EMF amplitude of the two tones, V
-    fund_lo: float              # output amplitudes, V
+    emf: float
+    fund_lo: float
     fund_hi: float
     im3_lo: float
     im3_hi: float
-    floor: float                # largest output amplitude at the floor bins, V
-    idd: float | None           # mean supply current, A
+    floor: float
+    idd: float | None
 
     @property
     def gain_db(self):
@@ -208,7 +158,7 @@ def measure(folder, args=None) -> cli.Result:
     return res
 
 
-# ---- over levels --------------------------------------------------------------------------
+# Fit over levels
 
 SLOPE_FUND = (0.9, 1.1)
 SLOPE_IM3 = (2.7, 3.3)
@@ -230,13 +180,7 @@ def line(x, y):
 
 
 def fit_levels(levels: list[dict]) -> dict:
-    """Slopes and IIP3 from the levels of one corner (each a dict of KEYS, in dBm and dBV).
-
-    Returns, for each side (lo: 914 with 912 MHz; hi: 916 with 918 MHz), the slopes of the
-    fundamental and of the product against pin, the IIP3 of slope-1 and slope-3 lines (the
-    mean of pin + (fund - im3) / 2), the crossing of the free fits and the spread of the
-    per-level intercepts; `iip3_dbm` is the worse side's, and `problems` lists each slope
-    outside SLOPE_FUND or SLOPE_IM3."""
+    """Slopes and IIP3 of each side from the levels of one corner, the worse side's IIP3."""
     if len(levels) < MIN_LEVELS:
         raise FitError(f"{len(levels)} levels: at least {MIN_LEVELS} are needed for a fit")
     for k, lv in enumerate(levels):
@@ -274,9 +218,8 @@ def fit_levels(levels: list[dict]) -> dict:
     return out
 
 
-# ---- signoff's output ---------------------------------------------------------------------
+# Signoff output
 
-# BENCH CORNER [NAME=VALUE ...]: figures "name=value, ..." or the reason there are none
 LINE = re.compile(r"^([A-Za-z_]\w*) ([A-Za-z_]\w*)((?: [A-Za-z_]\w*=\S+)*): (.*)$")
 PAIR = re.compile(r"^([A-Za-z_]\w*)=([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)$")
 
@@ -285,8 +228,8 @@ PAIR = re.compile(r"^([A-Za-z_]\w*)=([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)$
 class Printed:
     bench: str
     corner: str
-    at: dict                    # the --at values of the run, as printed
-    figures: dict | None        # name -> float; None when the run gave none
+    at: dict
+    figures: dict | None
     reason: str = ""
 
 
@@ -327,23 +270,20 @@ def model_figure(text: str, corner: str, rc: int) -> tuple[float | None, str]:
                   f"{last_words(text)}")
 
 
-# ---- the record ---------------------------------------------------------------------------
+# Record runs
 
 ROOT = Path(__file__).resolve().parents[1]
 CONFIG = "sweeps/two_tone.toml"
 MODEL_CONFIG = "signoff/saulna.toml"
 CORNERS = ("tt", "ss_cold", "ff_hot")
-# The levels: where the products rise 3 dB a dB at every corner. Above -34 dBm the tones'
-# rectification raises M1's current (the supply current +20 % at -28 dBm at tt) and the
-# products leave slope 3: from -34 to -28 dBm they rose 1.7 dB a dB at tt, and at ss_cold they
-# fell from -28 to -25 dBm (extracted core, 50 ps step: signoff sim sweeps/two_tone.toml
-# two_tone --corner C --at pin=-46,-40,-34,-28,-25 --at tmax=50p).
+# Stay at or under -34 dBm, because rectification above it raises M1's current and the
+# products leave slope 3
 LEVELS = (-46, -43, -40, -37, -34)
 TMAX = "25p"
 HALF_TMAX = "12.5p"
 STEP_CORNER = "tt"
-STEP_TOL_DB = 0.3               # the products at half the step, within 0.3 dB
-IDD_TOL = 0.01                  # the two-tone runs' supply current against the idd bench
+STEP_TOL_DB = 0.3
+IDD_TOL = 0.01
 OUT = "build/two-tone"
 DOC = "doc/two-tone.md"
 JSON = "build/two-tone/results.json"
@@ -361,14 +301,15 @@ class Job:
 
 
 def run_job(job: Job) -> Job:
-    t0 = time.time()
+    start = time.time()
+    print(f"two-tone: {job.key} started", flush=True)
     with open(job.log, "w") as f:
-        p = subprocess.run(job.cmd, cwd=ROOT, stdout=f, stderr=subprocess.STDOUT,
-                           stdin=subprocess.DEVNULL)
-    job.rc = p.returncode
-    job.seconds = time.time() - t0
+        proc = subprocess.run(job.cmd, cwd=ROOT, stdout=f, stderr=subprocess.STDOUT,
+                              stdin=subprocess.DEVNULL)
+    job.rc = proc.returncode
+    job.seconds = time.time() - start
     job.text = job.log.read_text(errors="replace")
-    print(f"{' '.join(job.cmd)}: exit {job.rc}, {job.seconds:.0f} s", flush=True)
+    print(f"two-tone: {job.key} done in {job.seconds:.0f} s, exit status {job.rc}", flush=True)
     return job
 
 
@@ -395,11 +336,9 @@ def jobs_for(corners, levels, out: Path) -> list[Job]:
 
 
 def idd_without_tones(levels: list[dict]) -> float:
-    """The supply current with no tone, mA, from the two lowest levels.
-
-    The tones shift the bias by rectification: the current rises with the square of their
-    amplitude, i.e. in proportion to the available power P. A line through the two lowest
-    levels, idd = I0 + k P, gives I0."""
+    """The supply current with no tone, mA, from the two lowest levels."""
+    # Extrapolate linearly in power, because rectification raises the current with the
+    # square of the tones' amplitude
     a, b = sorted(levels, key=lambda lv: lv["pin_dbm"])[:2]
     pa, pb = 10 ** (a["pin_dbm"] / 10), 10 ** (b["pin_dbm"] / 10)
     return (pb * a["idd_ma"] - pa * b["idd_ma"]) / (pb - pa)
@@ -424,12 +363,12 @@ def at_pin(p: Printed) -> str:
 @dataclass
 class CornerResult:
     corner: str
-    levels: list = field(default_factory=list)      # dicts of the figures, by level
-    failed: list = field(default_factory=list)      # (level, reason)
+    levels: list = field(default_factory=list)
+    failed: list = field(default_factory=list)
     fit: dict | None = None
     fit_error: str = ""
     idd_bench_ma: float | None = None
-    idd_zero_ma: float | None = None                 # the runs' supply current at no tone
+    idd_zero_ma: float | None = None
     idd_reason: str = ""
     model_iip3: float | None = None
     model_reason: str = ""
@@ -469,7 +408,7 @@ def gather(corners, levels, jobs: dict) -> tuple[dict, dict]:
             except FitError as e:
                 r.fit_error = str(e)
                 r.problems.append(f"no fit: {e}")
-        # the bias: the supply current against the idd bench's at this corner
+        # Compare bias with idd bench
         ij = jobs[f"idd:{c}"]
         got = [p for p in parse_signoff(ij.text) if p.bench == "idd" and p.corner == c]
         if got and got[0].figures and "idd_ma" in got[0].figures:
@@ -496,7 +435,7 @@ def gather(corners, levels, jobs: dict) -> tuple[dict, dict]:
         if r.model_iip3 is None:
             r.problems.append(f"model figure: not available: {r.model_reason}")
         res[c] = r
-    # the step: the lowest level at half the step against the same level at the step
+    # Compare the half step
     step = {"corner": STEP_CORNER, "pin": min(levels), "tmax": TMAX, "half": HALF_TMAX,
             "problems": []}
     sj = jobs["step"]
@@ -537,69 +476,44 @@ def fmt(v, nd=2):
     return "n/a" if v is None else f"{v:.{nd}f}"
 
 
+def ps(step: str) -> str:
+    return step.replace("p", " ps")
+
+
 def write_record(corners, levels, res, step, jobs, source, made_by, when, seconds) -> str:
-    L = []
-    cmd = lambda j: " ".join(j.cmd)
-    L.append("# saulna: the two-tone record")
-    L.append("")
-    L.append(f"Generated file: written by `rf/two_tone.py` from the runs of `{made_by}` on "
-             f"{when}; do not edit it by hand, run the command again.")
-    L.append("")
-    L.append("A transient two-tone test of the whole amplifier: two equal tones at 914 and "
-             "916 MHz from the 50-ohm source (EMF in series with 50 ohm) through the board and "
-             "the package, into the mixer's 0.3 pF, trim at mid code, from the operating point "
-             "(no supply ramp). The deck is `benches/two_tone.sp`, run through the "
-             f"configuration `{CONFIG}` (kept out of CI); `rf/two_tone.py` reads each run and "
-             "fits the levels. The input level is the available power of each tone from "
-             "50 ohms; the output is the mixer gate's voltage against the chip's VSS, in dBV "
-             "of amplitude.")
-    L.append("")
+    def cmd(job):
+        return " ".join(job.cmd)
+
+    # Write the opening
+    lines = [
+        "# saulna two-tone record",
+        "",
+        f"Generated file, written by `rf/two_tone.py` from the runs of `{made_by}` on {when}. "
+        "To change it, run the command again.",
+        "",
+        "This record bounds the model's IIP3 (row iip3_model) with a transient of the "
+        "transistors. Two equal tones at 914 and 916 MHz come from the 50-ohm source through "
+        "the board and the package into the mixer's 0.3 pF, with the trim at mid code and no "
+        "supply ramp. The input level is the available power of each tone, and the output is "
+        "the amplitude at the mixer gate against the chip's VSS, in dBV. No locked row reads "
+        f"this testbench (`benches/two_tone.sp`, run through `{CONFIG}` outside CI).",
+        "",
+    ]
     if source == "extracted":
-        L.append("**Source: extracted.** lna_core is its extracted layout (the `layout` key of "
-                 "the configuration); lna_bias and lna_load are schematics. No figure here "
-                 "is from the model except the column that says so.")
+        lines.append("**Source: extracted.** lna_core is its extracted layout, and lna_bias and "
+                     "lna_load are schematics. Only the model column comes from the model.")
     else:
-        L.append("**Source: schematic.** lna_core has no `layout` key in the configuration: "
-                 "every leaf is its schematic. No figure here is from the model except the "
-                 "column that says so.")
-    L.append("")
-    L.append("Each corner's levels are one run of the sign-off tool, one level after another:")
-    L.append("")
-    for c in corners:
-        L.append(f"    {cmd(jobs['two_tone:' + c])}")
-    L.append("")
-    L.append(f"Window: each run settles for 2 us from the operating point (the input "
-             "network's Q of about 3 and the load's of about 2 settle in tens of ns; what the "
-             "tones' start leaves on the gate's bias network decays with about 0.4 us, and in "
-             "a 4.5 us trial at tt, -40 dBm the products read over 2 to 3 us were within "
-             "0.01 dB of those over 3.5 to 4.5 us), then the last 1 us, two whole periods of "
-             "the 2 MHz pattern, is read at 914, 916, 912 and 918 MHz. What the odd-MHz "
-             "frequencies 911 to 919 MHz hold is what changed between the two periods: the "
-             f"record's floor; each run needs its products {MIN_MARGIN_DB:g} dB over it. "
-             f"Largest time step {TMAX}." + (f" The runs took {seconds:.0f} s, {JOBS} at once."
-                                            if seconds is not None else ""))
-    L.append("")
+        lines.append("**Source: schematic.** lna_core has no `layout` key in the configuration, "
+                     "so every leaf is its schematic. Only the model column comes from the "
+                     "model.")
+    lines.append("")
 
-    L.append("Levels: " + ", ".join(f"{x:g}" for x in levels) + " dBm a tone."
-             + ("" if tuple(levels) != LEVELS else " There the "
-             "products rise 3 dB a dB at every corner; above -34 dBm the tones' rectification "
-             "raises M1's current (the supply current +20 % at -28 dBm at tt) and the products "
-             "leave slope 3: from -34 to -28 dBm they rose 1.7 dB a dB at tt, and at ss_cold "
-             "they fell from -28 to -25 dBm (extracted core, 50 ps step, from a trial "
-             "`signoff sim sweeps/two_tone.toml two_tone --corner C --at "
-             "pin=-46,-40,-34,-28,-25 --at tmax=50p`).")
-             + " No locked row reads the two_tone bench: the sign-off tool prints its figures "
-             "and judges none of them.")
-    L.append("")
-
-    # summary
-    L.append("## IIP3 per corner")
-    L.append("")
-    L.append("| corner | IIP3, dBm (extracted, two-tone) | 912 MHz side | 918 MHz side | "
-             "crossing of the free fits (912 / 918) | slopes, fundamental (912 / 918 side) | "
-             "slopes, IM3 (912 / 918) | IIP3 on the model, dBm | model less two-tone, dB | "
-             "status |")
-    L.append("|---|---|---|---|---|---|---|---|---|---|")
+    # Write the IIP3 table
+    lines += ["## IIP3", "",
+              "| corner | IIP3 dBm (two-tone) | 912 MHz side | 918 MHz side | free fits, "
+              "912 / 918 | fundamental slopes | IM3 slopes | IIP3 dBm (model) | model less "
+              "two-tone, dB | status |",
+              "|---|---|---|---|---|---|---|---|---|---|"]
     for c in corners:
         r = res[c]
         if r.fit:
@@ -616,101 +530,121 @@ def write_record(corners, levels, res, step, jobs, source, made_by, when, second
         diff = (f"{r.model_iip3 - r.fit['iip3_dbm']:+.2f}"
                 if r.model_iip3 is not None and r.fit else "n/a")
         status = "FAILED" if r.problems else "ok"
-        L.append(f"| {c} | " + " | ".join(row) + f" | {model} | {diff} | {status} |")
-    L.append("")
-    L.append("The IIP3 of a corner is the worse side's: lines of slope 1 and 3 through the "
-             "points, i.e. the mean over the levels of pin + (fund - IM3) / 2. A corner whose "
-             f"fitted slopes leave {SLOPE_FUND[0]:g} to {SLOPE_FUND[1]:g} (fundamental) or "
-             f"{SLOPE_IM3[0]:g} to {SLOPE_IM3[1]:g} (IM3) is failed. The model's "
-             f"figure is the `iip3_dbm` that `signoff sim {MODEL_CONFIG} model --corner C` "
-             "prints (the model bench); it is written only as that run printed it.")
-    L.append("")
+        lines.append(f"| {c} | " + " | ".join(row) + f" | {model} | {diff} | {status} |")
+    lines += [
+        "",
+        "The IIP3 of a corner is that of its worse side, from lines of slope 1 and 3 through "
+        "the points (the mean over the levels of pin + (fund - IM3) / 2). A corner is failed "
+        f"when a fundamental's slope leaves {SLOPE_FUND[0]:g} to {SLOPE_FUND[1]:g} or a "
+        f"product's leaves {SLOPE_IM3[0]:g} to {SLOPE_IM3[1]:g}. The model column is the "
+        f"`iip3_dbm` printed by `signoff sim {MODEL_CONFIG} model --corner C`.",
+        "",
+    ]
 
-    # per level
-    L.append("## Each level (extracted)")
-    L.append("")
-    L.append("| corner | pin per tone, dBm | gain, dB | 914 MHz, dBV | 916 MHz, dBV | "
-             "912 MHz (IM3), dBV | 918 MHz (IM3), dBV | floor, dBV | margin, dB | "
-             "IIP3 at this level, dBm | supply current, mA |")
-    L.append("|---|---|---|---|---|---|---|---|---|---|---|")
+    # Write the method
+    lines += [
+        "## Method",
+        "",
+        "Each run starts from the operating point, settles for 2 us and reads the last 1 us, "
+        "two whole periods of the 2 MHz pattern, as the DFT at 914, 916, 912 and 918 MHz. A "
+        "4.5 us run at tt and -40 dBm read the same products over 2 to 3 us as over 3.5 to "
+        "4.5 us, within 0.01 dB. The odd-MHz frequencies from 911 to 919 MHz hold only what "
+        "changed between the two periods, which is the floor of the record, and every product "
+        f"must stand {MIN_MARGIN_DB:g} dB over it. The largest time step is {ps(TMAX)}."
+        + (f" The runs took {seconds:.0f} s, {JOBS} at once." if seconds is not None else ""),
+        "",
+        "The levels are " + ", ".join(f"{x:g}" for x in levels) + " dBm a tone."
+        + ("" if tuple(levels) != LEVELS else
+           " There the products rise 3 dB a dB at every corner. Above -34 dBm the tones' "
+           "rectification raises M1's current (the supply current by 20% at -28 dBm at tt), "
+           "and the products leave slope 3. From -34 to -28 dBm they rose 1.7 dB a dB at tt, "
+           "and at ss_cold they fell from -28 to -25 dBm (extracted core, 50 ps step, "
+           "`signoff sim sweeps/two_tone.toml two_tone --corner C --at "
+           "pin=-46,-40,-34,-28,-25 --at tmax=50p`)."),
+        "",
+    ]
+
+    # Write each level
+    lines += ["## Levels (extracted)", "",
+              "| corner | pin per tone, dBm | gain, dB | 914 MHz, dBV | 916 MHz, dBV | "
+              "912 MHz, dBV | 918 MHz, dBV | floor, dBV | margin, dB | IIP3 at this level, "
+              "dBm | supply, mA |",
+              "|---|---|---|---|---|---|---|---|---|---|---|"]
     for c in corners:
         r = res[c]
         for lv in r.levels:
-            L.append(f"| {c} | {lv['pin_dbm']:.2f} | {lv['gain_db']:.2f} | "
-                     f"{lv['fund_lo_dbv']:.2f} | {lv['fund_hi_dbv']:.2f} | "
-                     f"{lv['im3_lo_dbv']:.2f} | {lv['im3_hi_dbv']:.2f} | "
-                     f"{lv['floor_dbv']:.1f} | {lv['margin_db']:.1f} | {lv['iip3_dbm']:.2f} | "
-                     f"{lv['idd_ma']:.4f} |")
-        for lvl, why in r.failed:
-            L.append(f"| {c} | {lvl} (set) | FAILED: {md(why)} | | | | | | | | |")
-    L.append("")
+            lines.append(f"| {c} | {lv['pin_dbm']:.2f} | {lv['gain_db']:.2f} | "
+                         f"{lv['fund_lo_dbv']:.2f} | {lv['fund_hi_dbv']:.2f} | "
+                         f"{lv['im3_lo_dbv']:.2f} | {lv['im3_hi_dbv']:.2f} | "
+                         f"{lv['floor_dbv']:.1f} | {lv['margin_db']:.1f} | "
+                         f"{lv['iip3_dbm']:.2f} | {lv['idd_ma']:.4f} |")
+        for level, why in r.failed:
+            lines.append(f"| {c} | {level} (set) | FAILED: {md(why)} | | | | | | | | |")
+    lines.append("")
 
-    # checks
-    L.append("## Checks")
-    L.append("")
-    L.append("**The bias is the settled one.** The deck starts from the operating point of a "
-             "self-biased reference, with no supply ramp. The tones raise the supply current "
-             "by rectification, in proportion to their power; the line through the two lowest "
-             "levels, taken to no tone, must be within "
-             f"{IDD_TOL:.0%} of what the idd bench reads at the same corner after a 10 us "
-             "supply ramp and 40 us of settling (same configuration, extracted core):")
-    L.append("")
-    L.append("| corner | two-tone runs, lowest level, mA | the same, taken to no tone, mA | "
-             "idd bench, mA | difference | idd bench run |")
-    L.append("|---|---|---|---|---|---|")
+    # Write the bias check
+    lines += [
+        "## Checks",
+        "",
+        "The bias must be the settled one. The tones raise the supply current by "
+        "rectification, in proportion to their power, so the line through the two lowest "
+        f"levels is taken to no tone. It must come within {IDD_TOL:.0%} of the idd testbench "
+        "at the same corner, which reads the current after a 10 us supply ramp and 40 us of "
+        "settling.",
+        "",
+        "| corner | lowest level, mA | taken to no tone, mA | idd testbench, mA | difference |",
+        "|---|---|---|---|---|",
+    ]
     for c in corners:
         r = res[c]
         low = r.levels[0]["idd_ma"] if r.levels else None
         if r.idd_bench_ma is not None and r.idd_zero_ma is not None:
-            d = f"{r.idd_zero_ma / r.idd_bench_ma - 1:+.2%}"
+            diff = f"{r.idd_zero_ma / r.idd_bench_ma - 1:+.2%}"
         else:
-            d = "not compared: " + md(r.idd_reason or "fewer than two levels")
-        L.append(f"| {c} | {fmt(low, 4)} | {fmt(r.idd_zero_ma, 4)} | "
-                 f"{fmt(r.idd_bench_ma, 4)} | {d} | `{cmd(jobs['idd:' + c])}` |")
-    L.append("")
-    L.append(f"**The step.** The lowest level at {STEP_CORNER} again at half the largest step "
-             f"({HALF_TMAX} against {TMAX}); each tone must move by at most "
-             f"{STEP_TOL_DB:g} dB:")
-    L.append("")
-    L.append(f"    {cmd(jobs['step'])}")
-    L.append("")
+            diff = "not compared: " + md(r.idd_reason or "fewer than two levels")
+        lines.append(f"| {c} | {fmt(low, 4)} | {fmt(r.idd_zero_ma, 4)} | "
+                     f"{fmt(r.idd_bench_ma, 4)} | {diff} |")
+    lines.append("")
+
+    # Write the step check
+    lines += [
+        f"The step must be fine enough. The lowest level at {STEP_CORNER} is run again at "
+        f"half the largest step ({ps(HALF_TMAX)} against {ps(TMAX)}), and each tone must move "
+        f"by at most {STEP_TOL_DB:g} dB.",
+        "",
+    ]
     if "full" in step:
-        L.append(f"| figure | at {TMAX} | at {HALF_TMAX} | change, dB |")
-        L.append("|---|---|---|---|")
+        lines += [f"| figure | at {ps(TMAX)} | at {ps(HALF_TMAX)} | change, dB |",
+                  "|---|---|---|---|"]
         for k in KEYS[1:] + ("floor_dbv",):
             a, b = step["full"].get(k), step["halfstep"].get(k)
-            ch = f"{b - a:+.3f}" if a is not None and b is not None else "n/a"
-            L.append(f"| {k} | {fmt(a, 3)} | {fmt(b, 3)} | {ch} |")
-        L.append("")
-    L.append("Step check: " + ("met." if not step["problems"] else
-                               "FAILED: " + "; ".join(step["problems"])))
-    L.append("")
-    L.append("**The floor.** Every run's weaker product stands at least "
-             f"{MIN_MARGIN_DB:g} dB over the odd-MHz floor (the margin column), or the run "
-             "gives no figure and is listed as failed.")
-    L.append("")
+            change = f"{b - a:+.3f}" if a is not None and b is not None else "n/a"
+            lines.append(f"| {k} | {fmt(a, 3)} | {fmt(b, 3)} | {change} |")
+        lines.append("")
+    lines += [("The step check was met." if not step["problems"] else
+               "The step check FAILED: " + "; ".join(step["problems"])), ""]
+    lines += [f"Every product of every run stands at least {MIN_MARGIN_DB:g} dB over the "
+              "floor (the margin column), or the run gives no figure and is listed as failed.",
+              ""]
 
-    # runs
-    L.append("## Runs")
-    L.append("")
-    L.append("| run | exit status | time, s | log |")
-    L.append("|---|---|---|---|")
-    for j in jobs.values():
-        log = j.log.name if isinstance(j.log, Path) else "n/a"
-        L.append(f"| `{cmd(j)}` | {j.rc} | {j.seconds:.0f} | {OUT}/{log} |")
-    L.append("")
+    # Write the runs
+    lines += ["## Runs", "",
+              f"Each run's log is in `{OUT}/`.", "",
+              "| run | exit status | time, s |", "|---|---|---|"]
+    for job in jobs.values():
+        lines.append(f"| `{cmd(job)}` | {job.rc} | {job.seconds:.0f} |")
+    lines.append("")
 
-    # failures
-    L.append("## Failures")
-    L.append("")
-    probs = [(c, p) for c in corners for p in res[c].problems] + \
-            [("step", p) for p in step["problems"]]
-    if not probs:
-        L.append("None: every level ran, every slope is in range, and every check was met.")
-    for c, p in probs:
-        L.append(f"- {c}: {md(p)}")
-    L.append("")
-    return "\n".join(L)
+    # Write the failures
+    lines += ["## Failures", ""]
+    problems = [(c, p) for c in corners for p in res[c].problems] + \
+        [("step", p) for p in step["problems"]]
+    if not problems:
+        lines.append("None: every level ran, every slope is in range, and every check was met.")
+    for c, p in problems:
+        lines.append(f"- {c}: {md(p)}")
+    lines.append("")
+    return "\n".join(lines)
 
 
 def md(text: str) -> str:
@@ -736,38 +670,47 @@ def results_json(corners, levels, res, step, source, made_by, when) -> dict:
 
 
 def record_main(argv=None) -> int:
-    p = argparse.ArgumentParser(prog="python3 -m rf.two_tone record",
-                                description="Run the two-tone levels at each corner and write "
-                                            "the record.")
-    p.add_argument("--corners", default=",".join(CORNERS))
-    p.add_argument("--levels", default=",".join(f"{x:g}" for x in LEVELS),
-                   help="available power of each tone, dBm, with commas")
-    p.add_argument("--out", default=OUT)
-    p.add_argument("--doc", default=DOC)
-    p.add_argument("--json", default=JSON)
-    p.add_argument("--made-by", default="make two-tone")
-    p.add_argument("--jobs", type=int, default=JOBS)
-    a = p.parse_args(argv)
-    corners = [c for c in a.corners.split(",") if c]
-    levels = [float(x) for x in a.levels.split(",") if x]
-    out = ROOT / a.out
+    parser = argparse.ArgumentParser(prog="python3 -m rf.two_tone record",
+                                     description="Run the two-tone levels at each corner and "
+                                                 "write the record.")
+    parser.add_argument("--corners", default=",".join(CORNERS))
+    parser.add_argument("--levels", default=",".join(f"{x:g}" for x in LEVELS),
+                        help="available power of each tone, dBm, with commas")
+    parser.add_argument("--out", default=OUT)
+    parser.add_argument("--doc", default=DOC)
+    parser.add_argument("--json", default=JSON)
+    parser.add_argument("--made-by", default="make two-tone")
+    parser.add_argument("--jobs", type=int, default=JOBS)
+    args = parser.parse_args(argv)
+    corners = [c for c in args.corners.split(",") if c]
+    levels = [float(x) for x in args.levels.split(",") if x]
+    out = ROOT / args.out
     out.mkdir(parents=True, exist_ok=True)
     source = source_of(ROOT / CONFIG)
-    t0 = time.time()
-    jobs = jobs_for(corners, levels, Path(a.out))
-    for j in jobs:
-        j.log = ROOT / j.log
-    with ThreadPoolExecutor(max_workers=a.jobs) as ex:
-        done = list(ex.map(run_job, jobs))
-    by = {j.key: j for j in done}
-    seconds = time.time() - t0
+
+    # Run every job
+    start = time.time()
+    jobs = jobs_for(corners, levels, Path(args.out))
+    for job in jobs:
+        job.log = ROOT / job.log
+    print(f"two-tone: {len(jobs)} runs at {', '.join(corners)}, {args.jobs} at once",
+          flush=True)
+    with ThreadPoolExecutor(max_workers=args.jobs) as pool:
+        done = list(pool.map(run_job, jobs))
+    by_key = {job.key: job for job in done}
+    seconds = time.time() - start
+    print(f"two-tone: all runs done in {seconds:.0f} s", flush=True)
+
+    # Write the record and results
     when = datetime.now(timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
-    res, step = gather(corners, levels, by)
-    text = write_record(corners, levels, res, step, by, source, a.made_by, when, seconds)
-    (ROOT / a.doc).write_text(text + "\n")
-    (ROOT / a.json).parent.mkdir(parents=True, exist_ok=True)
-    (ROOT / a.json).write_text(json.dumps(
-        results_json(corners, levels, res, step, source, a.made_by, when), indent=1) + "\n")
+    res, step = gather(corners, levels, by_key)
+    text = write_record(corners, levels, res, step, by_key, source, args.made_by, when, seconds)
+    (ROOT / args.doc).write_text(text + "\n")
+    (ROOT / args.json).parent.mkdir(parents=True, exist_ok=True)
+    (ROOT / args.json).write_text(json.dumps(
+        results_json(corners, levels, res, step, source, args.made_by, when), indent=1) + "\n")
+
+    # Report each corner
     bad = [c for c in corners if res[c].problems] + (["step"] if step["problems"] else [])
     for c in corners:
         r = res[c]
@@ -776,7 +719,7 @@ def record_main(argv=None) -> int:
               + ("" if not r.problems else f"; FAILED: {'; '.join(r.problems)}"))
     if step["problems"]:
         print("step check FAILED: " + "; ".join(step["problems"]))
-    print(f"wrote {a.doc} and {a.json}")
+    print(f"two-tone: wrote {args.doc} and {args.json}")
     return 1 if bad else 0
 
 

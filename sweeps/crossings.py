@@ -1,38 +1,11 @@
-"""The crossings of the specification's ranges: the plan of runs, and the record they give.
-
-`make crossings` runs each block's shortest bench (the benches of sweeps/crossings.toml) once
-at every corner of that configuration: the five locked corners and the crossings it adds. It
-runs one `signoff sim` a corner, so that signoff judges each row at that corner alone, and
-keeps each run's output in build/crossings/CORNER.log. This script
-
-    plan CONFIG --runs DIR      prints one line a corner: the name, a space, the command
-    doc CONFIG --runs DIR ...   writes the record (Markdown) from the runs' output
-
-The record takes every figure and every verdict from signoff's own output; it judges nothing
-itself. For each corner it reads from CORNER.log
-
-    BENCH CORNER: name=value, name=value, ...       the figures the bench printed
-    BENCH CORNER: anything else                      the bench gave no figure: the reason
-    row ROW, STATUS: text                            signoff's verdict on ROW at that corner
-
-and from CORNER.rc the command's exit status. `--corner` makes signoff judge every row at the
-named corner, so a row that the locked limits hold at some corners only (`corners = [...]`) is
-taken only at those. A row with samples (mismatch) is not run (`--samples 0`), and a row whose
-bench is not in the configuration is listed as not run.
-
-Every corner and every figure named in FIGURES appears in the record: a run that failed, a
-figure that is missing and a log that is absent are written as such. `doc` exits 1 when any
-figure is missing or any binding row is missed or not measured, after writing the record.
-
-The source of every figure is "extracted" when lna_core has a non-empty `layout` key in the
-configuration (signoff then simulates its extracted netlist), else "schematic".
-"""
+"""Crossings of the specification's ranges: run plan and record."""
 
 from __future__ import annotations
 
 import argparse
 import re
 import sys
+import time
 import tomllib
 from dataclasses import dataclass, field
 from datetime import datetime, timezone
@@ -40,13 +13,13 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 
-# The figures of the record, bench by bench, in the record's column order.
+# List record columns by bench
 FIGURES = {
     "ac": ["gain_db", "s11_max_db", "k_min", "f_in_mhz"],
     "noise": ["nf_db"],
     "startup": ["t90_us", "id1_ma"],
 }
-CORE = "lna_core"           # the block whose layout key sets the source
+CORE = "lna_core"
 NUMBER = re.compile(r"^[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$")
 FIGURE = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*)=(\S+)$")
 ROW = re.compile(r"^row ([A-Za-z_][A-Za-z0-9_]*), ([^:]+): (.*)$")
@@ -56,7 +29,11 @@ class CrossingsError(Exception):
     """A configuration or a run record that cannot be read."""
 
 
-# ---- the configuration ----------------------------------------------------------------------
+def progress(message: str) -> None:
+    print(f"crossings: {message}", file=sys.stderr, flush=True)
+
+
+# Configuration reading
 
 @dataclass
 class Corner:
@@ -66,8 +43,8 @@ class Corner:
     temp: float
     res: str
     cap: str
-    locked: bool            # from an included (locked) file, else added by the configuration
-    why: str = ""           # the comment lines directly above it in its file
+    locked: bool
+    why: str = ""
 
 
 @dataclass
@@ -87,9 +64,9 @@ class Config:
         raise CrossingsError(f"{self.path}: no [[cell]] named {CORE}")
 
     def corner(self, name: str) -> Corner:
-        for c in self.corners:
-            if c.name == name:
-                return c
+        for corner in self.corners:
+            if corner.name == name:
+                return corner
         raise CrossingsError(f"no corner {name} in {self.path}")
 
 
@@ -103,13 +80,13 @@ def _read_toml(path: Path) -> dict:
 
 
 def _corner_comments(path: Path) -> list[str]:
-    """For each [[corner]] of a file, in order, the comment lines directly above it."""
+    """The comment block directly above each [[corner]] of a file, in order."""
     out, block = [], []
     for line in path.read_text().splitlines():
-        s = line.strip()
-        if s.startswith("#"):
-            block.append(s.lstrip("#").strip())
-        elif s == "[[corner]]":
+        text = line.strip()
+        if text.startswith("#"):
+            block.append(text.lstrip("#").strip())
+        elif text == "[[corner]]":
             out.append(" ".join(block))
             block = []
         else:
@@ -132,31 +109,36 @@ def _corners(path: Path, data: dict, locked: bool) -> list[Corner]:
 
 
 def read_config(path: Path, root: Path = ROOT) -> Config:
-    """The configuration with its included files: corners (included first), benches, rows
-    and cells."""
+    """The configuration with its included files, the included corners first."""
     path = Path(path)
     data = _read_toml(path)
-    inc = data.get("include", [])
-    inc = [inc] if isinstance(inc, str) else list(inc)
+    include = data.get("include", [])
+    include = [include] if isinstance(include, str) else list(include)
     corners, rows, cells, benches, includes = [], [], [], [], []
-    for name in inc:
-        ipath = root / name
-        idata = _read_toml(ipath)
-        includes.append(ipath)
-        corners += _corners(ipath, idata, locked=True)
+
+    # Read included limits
+    for name in include:
+        included = root / name
+        idata = _read_toml(included)
+        includes.append(included)
+        corners += _corners(included, idata, locked=True)
         rows += idata.get("spec", [])
         cells += idata.get("cell", [])
         benches += [b["name"] for b in idata.get("bench", [])]
+
+    # Add own corners and benches
     corners += _corners(path, data, locked=False)
     rows += data.get("spec", [])
     cells += data.get("cell", [])
     benches += [b["name"] for b in data.get("bench", [])]
+
+    # Check names
     if not corners:
         raise CrossingsError(f"{path}: no corners")
     names = [c.name for c in corners]
-    dup = sorted({n for n in names if names.count(n) > 1})
-    if dup:
-        raise CrossingsError(f"{path}: corner named twice: {', '.join(dup)}")
+    twice = sorted({n for n in names if names.count(n) > 1})
+    if twice:
+        raise CrossingsError(f"{path}: corner named twice: {', '.join(twice)}")
     if not benches:
         raise CrossingsError(f"{path}: no benches")
     return Config(path=path, corners=corners, benches=benches, rows=rows, cells=cells,
@@ -164,60 +146,55 @@ def read_config(path: Path, root: Path = ROOT) -> Config:
 
 
 def command(cfg: Config, corner: str, runs: Path) -> str:
-    """The run at one corner: every bench of the configuration, two simulations at once."""
     return (f"signoff sim {cfg.path} {' '.join(cfg.benches)} --corner {corner} "
             f"--samples 0 -j 2 --out {runs}/{corner}")
 
 
-# ---- what signoff printed -------------------------------------------------------------------
+# Signoff output
 
 @dataclass
 class Verdict:
-    status: str             # as signoff printed it, e.g. "met on the schematic"
+    status: str
     text: str
 
     @property
     def kind(self) -> str:
-        s = self.status.strip().lower()
-        if s.startswith("met"):
-            return "met"
-        if s.startswith("missed"):
-            return "missed"
-        if s.startswith("not measured"):
-            return "not measured"
-        return s            # anything else is no pass
+        status = self.status.strip().lower()
+        for kind in ("met", "missed", "not measured"):
+            if status.startswith(kind):
+                return kind
+        return status
 
 
 @dataclass
 class CornerRun:
     corner: str
-    rc: int | None                                          # None: no exit status recorded
-    log: str | None                                         # None: no log
-    figures: dict = field(default_factory=dict)             # bench -> {name: printed value}
-    bench_errors: dict = field(default_factory=dict)        # bench -> reason
-    verdicts: dict = field(default_factory=dict)            # row -> Verdict
-    summary: str = ""                                       # signoff's closing line
+    rc: int | None
+    log: str | None
+    figures: dict = field(default_factory=dict)
+    bench_errors: dict = field(default_factory=dict)
+    verdicts: dict = field(default_factory=dict)
+    summary: str = ""
 
 
 def parse_run(text: str, corner: str, benches: list[str]) -> CornerRun:
-    """Figures, bench failures and row verdicts from one corner's `signoff sim` output."""
+    """Figures, bench failures and row verdicts of one corner's `signoff sim` output."""
     run = CornerRun(corner=corner, rc=None, log=text)
     for line in text.splitlines():
         line = line.rstrip()
-        m = ROW.match(line)
-        if m:
-            run.verdicts[m.group(1)] = Verdict(m.group(2), m.group(3))
+        match = ROW.match(line)
+        if match:
+            run.verdicts[match.group(1)] = Verdict(match.group(2), match.group(3))
             continue
-        for b in benches:
-            head = f"{b} {corner}: "
+        for bench in benches:
+            head = f"{bench} {corner}: "
             if line.startswith(head):
                 rest = line[len(head):]
-                parts = [p.strip() for p in rest.split(", ")]
-                figs = [FIGURE.match(p) for p in parts]
-                if all(figs) and all(NUMBER.match(f.group(2)) for f in figs):
-                    run.figures[b] = {f.group(1): f.group(2) for f in figs}
+                pairs = [FIGURE.match(p.strip()) for p in rest.split(", ")]
+                if all(pairs) and all(NUMBER.match(p.group(2)) for p in pairs):
+                    run.figures[bench] = {p.group(1): p.group(2) for p in pairs}
                 else:
-                    run.bench_errors[b] = rest
+                    run.bench_errors[bench] = rest
                 break
         else:
             if line.startswith(("Not a sign-off", "SIGNOFF")):
@@ -227,20 +204,20 @@ def parse_run(text: str, corner: str, benches: list[str]) -> CornerRun:
 
 def read_run(runs: Path, corner: str, benches: list[str]) -> CornerRun:
     log = runs / f"{corner}.log"
-    rcf = runs / f"{corner}.rc"
+    status = runs / f"{corner}.rc"
     if not log.is_file():
         run = CornerRun(corner=corner, rc=None, log=None)
     else:
         run = parse_run(log.read_text(errors="replace"), corner, benches)
-    if rcf.is_file():
+    if status.is_file():
         try:
-            run.rc = int(rcf.read_text().strip())
+            run.rc = int(status.read_text().strip())
         except ValueError:
             run.rc = None
     return run
 
 
-# ---- the rows -------------------------------------------------------------------------------
+# Locked rows
 
 def limit_text(row: dict) -> str:
     unit = f" {row['unit']}" if row.get("unit") else ""
@@ -253,78 +230,78 @@ def limit_text(row: dict) -> str:
 
 
 def rows_for(cfg: Config, bench: str, figure: str, corner: str) -> list[dict]:
-    """The locked rows that judge BENCH.FIGURE at this corner (mismatch rows aside)."""
+    """The locked rows, mismatch rows aside, that judge BENCH.FIGURE at this corner."""
     out = []
-    for r in cfg.rows:
-        if r.get("figure") != f"{bench}.{figure}" or r.get("samples"):
+    for row in cfg.rows:
+        if row.get("figure") != f"{bench}.{figure}" or row.get("samples"):
             continue
-        if "corners" in r and corner not in r["corners"]:
+        if "corners" in row and corner not in row["corners"]:
             continue
-        out.append(r)
+        out.append(row)
     return out
 
 
 def rows_not_run(cfg: Config) -> list[tuple[dict, str]]:
     out = []
-    for r in cfg.rows:
-        bench = str(r.get("figure", "")).split(".")[0]
+    for row in cfg.rows:
+        bench = str(row.get("figure", "")).split(".")[0]
         if bench not in cfg.benches:
-            out.append((r, f"its bench {bench} is not one of the crossings' benches"))
-        elif r.get("samples"):
-            out.append((r, f"a mismatch row ({r['samples']} samples at typical): "
-                           "the crossings run no samples"))
+            out.append((row, f"its bench {bench} is not one of the crossings' benches"))
+        elif row.get("samples"):
+            out.append((row, f"a mismatch row of {row['samples']} samples at typical, which "
+                             "the crossings do not run"))
     return out
 
 
-# ---- the record -----------------------------------------------------------------------------
+# Record text
 
 @dataclass
 class Cell:
     corner: str
     bench: str
     figure: str
-    value: str | None           # as signoff printed it; None: no figure
-    reason: str                 # why there is no figure
-    judged: list                # (row, Verdict or None)
+    value: str | None
+    reason: str
+    judged: list
 
 
 def cells_of(cfg: Config, run: CornerRun) -> list[Cell]:
     out = []
-    for bench, figs in FIGURES.items():
-        for fig in figs:
+    for bench, figures in FIGURES.items():
+        for figure in figures:
             value, reason = None, ""
             if bench not in cfg.benches:
                 reason = f"the bench {bench} is not in the configuration"
             elif run.log is None:
-                reason = "no run log: the run did not take place"
+                reason = "no run log, so the run did not take place"
             elif bench in run.bench_errors:
                 reason = run.bench_errors[bench]
             elif bench not in run.figures:
                 reason = (f"signoff printed no line for {bench} at {run.corner}"
                           + (f" (exit status {run.rc})" if run.rc is not None else ""))
-            elif fig not in run.figures[bench]:
-                reason = f"{bench} printed no {fig}"
+            elif figure not in run.figures[bench]:
+                reason = f"{bench} printed no {figure}"
             else:
-                value = run.figures[bench][fig]
-            judged = [(r, run.verdicts.get(r["name"]))
-                      for r in rows_for(cfg, bench, fig, run.corner)]
-            out.append(Cell(run.corner, bench, fig, value, reason, judged))
+                value = run.figures[bench][figure]
+            judged = [(row, run.verdicts.get(row["name"]))
+                      for row in rows_for(cfg, bench, figure, run.corner)]
+            out.append(Cell(run.corner, bench, figure, value, reason, judged))
     return out
 
 
-def verdict_text(row: dict, v: Verdict | None) -> str:
+def verdict_text(row: dict, verdict: Verdict | None) -> str:
     tag = " (stretch)" if row.get("stretch") else ""
     name = f"{row['name']}{tag}, {limit_text(row)}"
-    if v is None:
+    if verdict is None:
         return f"{name}: no verdict printed"
-    if v.kind == "not measured":
+    if verdict.kind == "not measured":
         return f"{name}: not measured"
-    return f"{name}: {v.status}"
+    return f"{name}: {verdict.status}"
 
 
-def is_bad(row: dict, v: Verdict | None) -> bool:
-    """A binding row with no pass at this corner (missed, not measured or no verdict)."""
-    return not row.get("stretch") and (v is None or v.kind != "met")
+def is_bad(row: dict, verdict: Verdict | None) -> bool:
+    """A binding row with no pass at this corner."""
+    return not row.get("stretch") and (verdict is None or verdict.kind != "met")
 
 
 def md(text: str) -> str:
@@ -332,176 +309,177 @@ def md(text: str) -> str:
 
 
 def fmt_corner(c: Corner) -> str:
-    rc = c.res if c.res == c.cap else f"res {c.res}, cap {c.cap}"
-    return f"{c.process}, {c.vdd:.2f} V, {c.temp:g} C, passives {rc}"
+    passives = c.res if c.res == c.cap else f"res {c.res}, cap {c.cap}"
+    return f"{c.process}, {c.vdd:.2f} V, {c.temp:g} C, passives {passives}"
 
 
 def write_doc(cfg: Config, runs: Path, made_by: str, when: str, seconds: float | None,
               root: Path = ROOT) -> tuple[str, int]:
-    """The record as Markdown, and the number of problems (missing figures, binding rows
-    not met)."""
-    rel = lambda p: Path(p).resolve().relative_to(root.resolve()) \
-        if Path(p).resolve().is_relative_to(root.resolve()) else Path(p)
+    """The record as Markdown, and its count of missing figures and unmet binding rows."""
+    def rel(p):
+        p = Path(p).resolve()
+        return p.relative_to(root.resolve()) if p.is_relative_to(root.resolve()) else p
+
+    # Read every corner
     source = cfg.source
-    runs_by = {c.name: read_run(runs, c.name, cfg.benches) for c in cfg.corners}
+    runs_by = {}
+    for c in cfg.corners:
+        runs_by[c.name] = read_run(runs, c.name, cfg.benches)
+        run = runs_by[c.name]
+        progress(f"read {c.name}, " + ("no run log" if run.log is None else
+                                       f"{sum(len(f) for f in run.figures.values())} figures, "
+                                       f"exit status {run.rc}"))
     cells = {c.name: cells_of(cfg, runs_by[c.name]) for c in cfg.corners}
+
+    # Collect problems
     problems = []
     for c in cfg.corners:
         for cell in cells[c.name]:
             if cell.value is None:
                 problems.append((c, cell, None, f"no figure: {cell.reason}"))
-            for row, v in cell.judged:
-                if is_bad(row, v):
-                    problems.append((c, cell, row, verdict_text(row, v)))
+            for row, verdict in cell.judged:
+                if is_bad(row, verdict):
+                    problems.append((c, cell, row, verdict_text(row, verdict)))
 
-    L = []
-    L.append("# saulna at the crossings of its ranges")
-    L.append("")
-    L.append(f"Generated file: written by `sweeps/crossings.py` from the runs of `{made_by}` on "
-             f"{when}; do not edit it by hand, run the command again.")
-    L.append("")
-    L.append("The specification asks, before the corners count as closed, that each block's "
-             "shortest bench run once, outside CI, at the crossings that its ranges allow. "
-             f"The configuration `{rel(cfg.path)}` (kept out of CI) includes the locked limits, "
-             "and adds the crossings to the five locked corners. Its benches: "
-             + ", ".join(f"`{b}`" for b in cfg.benches)
-             + " (ac and noise for lna_core and lna_load, startup for lna_bias).")
-    L.append("")
-    core = next(c for c in cfg.cells if c.get("name") == CORE)
+    # Write the opening
+    drawn = [cell["name"] for cell in cfg.cells if cell.get("name") != CORE and cell.get("layout")]
+    plain = [cell["name"] for cell in cfg.cells if cell.get("name") != CORE
+             and not cell.get("layout")]
+    others = ", ".join(part for part in (" and ".join(drawn) + " from their layouts" if drawn
+                                         else "", " and ".join(plain) + " as schematics"
+                                         if plain else "") if part)
+    core = next(cell for cell in cfg.cells if cell.get("name") == CORE)
+    lines = [
+        "# saulna at the crossings of its ranges",
+        "",
+        f"Generated file, written by `sweeps/crossings.py` from the runs of `{made_by}` on "
+        f"{when}. To change it, run the command again.",
+        "",
+        f"The crossings add {sum(not c.locked for c in cfg.corners)} corners to the "
+        f"{sum(c.locked for c in cfg.corners)} locked ones "
+        "where process, supply, temperature and the passives pull against one another. Each "
+        "block's shortest testbench ("
+        + ", ".join(f"`{b}`" for b in cfg.benches)
+        + ") is run once at every corner, outside CI, with one `signoff sim` a corner so that "
+        f"each row is judged at that corner alone. The configuration `{rel(cfg.path)}` "
+        "includes the locked limits, and every verdict below is the one signoff printed.",
+        "",
+    ]
     if source == "extracted":
-        L.append(f"**Source: extracted.** lna_core has the `layout` key `{core['layout']}` in "
-                 "the configuration, so its extracted netlist is simulated; the other leaves "
-                 "are simulated as "
-                 + ", ".join(f"{c['name']} ({'layout' if c.get('layout') else 'schematic'})"
-                             for c in cfg.cells if c.get("name") != CORE) + ".")
+        lines.append(f"**Source: extracted.** lna_core is simulated from its layout "
+                     f"(`{core['layout']}`), and {others}.")
     else:
-        L.append("**Source: schematic.** lna_core has no `layout` key in the configuration, so "
-                 "its schematic netlist is simulated (xschem transistors with estimated wire "
-                 "loads), as are lna_bias and lna_load. No figure here is from the model or an "
-                 "extracted layout.")
-    L.append("")
-    L.append("Each corner is one run, so that each row is judged at that corner alone:")
-    L.append("")
-    L.append("    " + command(cfg, "NAME", rel(runs)))
-    L.append("")
-    L.append("Every verdict below is signoff's own, as it printed it for that run; a row that "
-             "the locked limits hold at some corners only is shown only at those."
-             + (f" The runs of all corners took {seconds:.0f} s (two simulations at once)."
-                if seconds is not None else ""))
-    L.append("")
+        lines.append("**Source: schematic.** lna_core has no `layout` key in the configuration, "
+                     "so every leaf is simulated as its schematic. No figure here comes from the "
+                     "model or an extracted layout.")
+    lines += ["", "You can repeat one corner with the command below.", "",
+              "    " + command(cfg, "NAME", rel(runs)), ""]
+    if seconds is not None:
+        lines += [f"The runs of all corners took {seconds:.0f} s, two simulations at once.", ""]
 
-    # Corners
-    L.append("## Corners")
-    L.append("")
-    L.append("| corner | set | process, supply, temperature, passives | run | why |")
-    L.append("|---|---|---|---|---|")
+    # Write the corners
+    lines += ["## Corners", "",
+              "| corner | set | process, supply, temperature, passives | run | source | why |",
+              "|---|---|---|---|---|---|"]
     for c in cfg.corners:
-        r = runs_by[c.name]
-        st = ("no run" if r.log is None else
-              f"exit {r.rc}" if r.rc is not None else "exit status not recorded")
-        why = c.why if not c.locked else "a locked corner, for comparison"
-        L.append(f"| {c.name} | {'locked' if c.locked else 'crossing'} | {fmt_corner(c)} | "
-                 f"{st} | {md(why)} |")
-    L.append("")
+        run = runs_by[c.name]
+        status = ("no run" if run.log is None else
+                  f"exit {run.rc}" if run.rc is not None else "exit status not recorded")
+        why = c.why if not c.locked else "for comparison"
+        lines.append(f"| {c.name} | {'locked' if c.locked else 'crossing'} | {fmt_corner(c)} "
+                     f"| {status} | {source} | {md(why)} |")
+    lines.append("")
 
-    # Summary table
-    cols = [(b, f) for b, fs in FIGURES.items() for f in fs]
-    L.append(f"## Figures ({source})")
-    L.append("")
-    L.append("A figure that misses a binding row is marked **missed**; one that no run gave is "
-             "**no figure**. Rows and verdicts for each are in the next table.")
-    L.append("")
-    L.append("| corner | " + " | ".join(f"{f} ({b})" for b, f in cols) + " |")
-    L.append("|---|" + "---|" * len(cols))
+    # Write the figures
+    columns = [(b, f) for b, figures in FIGURES.items() for f in figures]
+    lines += [f"## Figures ({source})", "",
+              "A figure that misses a binding row is marked **missed**, and one that no run gave "
+              "is marked **no figure**.", "",
+              "| corner | " + " | ".join(f"{f} ({b})" for b, f in columns) + " |",
+              "|---|" + "---|" * len(columns)]
     for c in cfg.corners:
         out = []
         for cell in cells[c.name]:
             if cell.value is None:
                 out.append("**no figure**")
                 continue
-            bad = [row["name"] for row, v in cell.judged if is_bad(row, v)]
+            bad = [row["name"] for row, verdict in cell.judged if is_bad(row, verdict)]
             out.append(cell.value + (f" **missed** ({', '.join(bad)})" if bad else ""))
-        L.append(f"| {c.name} | " + " | ".join(out) + " |")
-    L.append("")
+        lines.append(f"| {c.name} | " + " | ".join(out) + " |")
+    lines.append("")
 
-    # Long table
-    L.append("## Each figure, its row and its verdict")
-    L.append("")
-    L.append("| corner | bench | figure | value | row, limit: verdict | source |")
-    L.append("|---|---|---|---|---|---|")
+    # Write each verdict
+    lines += ["## Verdicts", "",
+              "| corner | bench | figure | value | row, limit and verdict |",
+              "|---|---|---|---|---|"]
     for c in cfg.corners:
         for cell in cells[c.name]:
-            val = cell.value if cell.value is not None else f"no figure: {cell.reason}"
-            rows = ("; ".join(verdict_text(r, v) for r, v in cell.judged)
-                    or "no row: for the record")
-            L.append(f"| {c.name} | {cell.bench} | {cell.figure} | {md(val)} | {md(rows)} | "
-                     f"{source} |")
-    L.append("")
+            value = cell.value if cell.value is not None else f"no figure: {cell.reason}"
+            judged = "<br>".join(verdict_text(r, v) for r, v in cell.judged) or "for the record"
+            lines.append(f"| {c.name} | {cell.bench} | {cell.figure} | {md(value)} | "
+                         f"{md(judged)} |")
+    lines.append("")
 
-    # Problems
-    L.append("## Missed rows and missing figures")
-    L.append("")
-    cross = [p for p in problems if not p[0].locked]
-    locked = [p for p in problems if p[0].locked]
+    # Write the problems
+    lines += ["## Missed rows and missing figures", ""]
     if not problems:
-        L.append("None: every figure was given and every binding row was met at every corner "
-                 f"({source}).")
-    for title, ps in (("At the crossings", cross), ("At the locked corners", locked)):
-        if not problems:
-            break
-        L.append(f"{title}:" + (" none." if not ps else ""))
-        if ps:
-            L.append("")
-            for c, cell, row, text in ps:
-                L.append(f"- {c.name}, {cell.bench}.{cell.figure} = "
-                         f"{cell.value if cell.value is not None else 'none'}: {md(text)}")
-        L.append("")
+        lines += ["None: every figure was given and every binding row was met at every corner "
+                  f"({source}).", ""]
+    else:
+        crossing = [p for p in problems if not p[0].locked]
+        locked = [p for p in problems if p[0].locked]
+        for title, found in (("At the crossings", crossing), ("At the locked corners", locked)):
+            lines.append(f"{title}:" + (" none." if not found else ""))
+            if found:
+                lines.append("")
+                for c, cell, row, text in found:
+                    value = cell.value if cell.value is not None else "none"
+                    lines.append(f"- {c.name}, {cell.bench}.{cell.figure} = {value}: {md(text)}")
+            lines.append("")
 
-    # Not run
-    L.append("## Not run here")
-    L.append("")
-    nr = rows_not_run(cfg)
-    for r, why in nr:
-        L.append(f"- {r['name']} ({r.get('figure')}{', stretch' if r.get('stretch') else ''}): "
-                 f"{why}.")
-    L.append("- The spread goal over the locked corners: it is judged by the sign-off run, not "
-             "here.")
-    L.append("")
-    text = "\n".join(L).replace("\n\n\n", "\n\n")
-    return text, len(problems)
+    # Write the rows not run
+    lines += ["## Not run here", ""]
+    for row, why in rows_not_run(cfg):
+        stretch = ", stretch" if row.get("stretch") else ""
+        lines.append(f"- {row['name']} ({row.get('figure')}{stretch}): {why}.")
+    lines += ["- The gain spread goal is judged by the sign-off run only.", ""]
+    return "\n".join(lines), len(problems)
 
 
-# ---- the command ----------------------------------------------------------------------------
+# Command line
 
 def main(argv=None) -> int:
-    ap = argparse.ArgumentParser(prog="sweeps/crossings.py", description=__doc__.split("\n")[0])
-    sub = ap.add_subparsers(dest="what", required=True)
-    p = sub.add_parser("plan", help="one line a corner: name, space, command")
-    p.add_argument("config", type=Path)
-    p.add_argument("--runs", type=Path, required=True)
-    d = sub.add_parser("doc", help="write the record from the runs")
-    d.add_argument("config", type=Path)
-    d.add_argument("--runs", type=Path, required=True)
-    d.add_argument("--out", type=Path, required=True)
-    d.add_argument("--made-by", default="make crossings")
-    d.add_argument("--seconds", type=float)
-    args = ap.parse_args(argv)
+    parser = argparse.ArgumentParser(prog="sweeps/crossings.py",
+                                     description=__doc__.split("\n")[0])
+    sub = parser.add_subparsers(dest="what", required=True)
+    plan = sub.add_parser("plan", help="one line a corner: name, space, command")
+    plan.add_argument("config", type=Path)
+    plan.add_argument("--runs", type=Path, required=True)
+    doc = sub.add_parser("doc", help="write the record from the runs")
+    doc.add_argument("config", type=Path)
+    doc.add_argument("--runs", type=Path, required=True)
+    doc.add_argument("--out", type=Path, required=True)
+    doc.add_argument("--made-by", default="make crossings")
+    doc.add_argument("--seconds", type=float)
+    args = parser.parse_args(argv)
+    start = time.time()
     try:
         cfg = read_config(args.config)
         if args.what == "plan":
             for c in cfg.corners:
                 print(f"{c.name} {command(cfg, c.name, args.runs)}")
+            progress(f"planned {len(cfg.corners)} corners")
             return 0
         when = datetime.now(timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
-        text, n = write_doc(cfg, args.runs, args.made_by, when, args.seconds)
+        text, count = write_doc(cfg, args.runs, args.made_by, when, args.seconds)
     except CrossingsError as e:
         print(f"crossings: {e}", file=sys.stderr)
         return 2
     args.out.write_text(text)
-    print(f"crossings: wrote {args.out}; "
-          + (f"{n} missed rows or missing figures (listed there)" if n else
+    print(f"crossings: wrote {args.out} in {time.time() - start:.1f} s, "
+          + (f"{count} missed rows or missing figures (listed there)" if count else
              "every figure given and every binding row met"))
-    return 1 if n else 0
+    return 1 if count else 0
 
 
 if __name__ == "__main__":

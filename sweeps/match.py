@@ -1,15 +1,5 @@
 #!/usr/bin/env python3
-"""The input match, set once: a grid of Lg and Ls (and Cdc) run through the ac bench at the
-five locked corners, the worst in-band S11 of each set, and the record doc/match.md.
-
-    python3 sweeps/match.py --lg 58n,59n,60n --ls 1.7n,1.9n [--cdc 4p] [--config CONFIG]
-
-Every set runs through `signoff sim CONFIG ac --at lg=... --at ls=... --at cdc=...` at every
-corner of the configuration; the figures are signoff's printed ones. A set that gives no
-figure at some corner is listed as failed, never dropped. The record sorts the sets by the
-worst S11 over the corners, with S11 at tt, the gain and f_in beside it, and says whether
-lna_core was its extracted layout or its schematic (signoff's closing line). Outside CI.
-"""
+"""Input match grid over the locked corners."""
 from __future__ import annotations
 
 import argparse
@@ -17,49 +7,81 @@ import datetime as dt
 import re
 import subprocess
 import sys
+import time
 from pathlib import Path
 
+ROOT = Path(__file__).resolve().parents[1]
 LINE = re.compile(r"^ac (\S+) (.*?): (.*)$")
 FIG = re.compile(r"^(\w+)=(\S+)$")
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"]
 
 
 def parse(text: str) -> tuple[dict, str]:
-    """{(corner, params): {figure: value}} and the closing line, from signoff's output."""
+    """{(corner, params): {figure: value}} and the closing line of signoff's output."""
     runs, closing = {}, ""
     for line in text.splitlines():
-        m = LINE.match(line)
-        if m:
-            figs = [FIG.match(p.strip()) for p in m.group(3).split(", ")]
-            if all(figs):
-                runs[(m.group(1), m.group(2))] = {f.group(1): float(f.group(2)) for f in figs}
+        match = LINE.match(line)
+        if match:
+            figures = [FIG.match(p.strip()) for p in match.group(3).split(", ")]
+            key = (match.group(1), match.group(2))
+            if all(figures):
+                runs[key] = {f.group(1): float(f.group(2)) for f in figures}
             else:
-                runs[(m.group(1), m.group(2))] = {"error": m.group(3)}
+                runs[key] = {"error": match.group(3)}
         elif line.startswith("Not a sign-off"):
             closing = line
     return runs, closing
 
 
+def leaves(closing: str) -> str:
+    """The leaves as signoff named them, in the record's words."""
+    match = re.match(r"Not a sign-off\. Schematic of ([^;]*);", closing)
+    if not match:
+        return f"as signoff said ({closing or 'no closing line'})"
+    return (f"{match.group(1).replace(', ', ' and ')} as schematics, "
+            "every other leaf extracted")
+
+
+def board_set() -> str:
+    """The match set of spice/board.spice, as signoff names a point of the grid."""
+    params = {}
+    for line in (ROOT / "spice" / "board.spice").read_text().splitlines():
+        if line.lower().startswith(".param"):
+            params.update(dict(re.findall(r"(\w+)=(\S+)", line)))
+    return " ".join(f"{k}={params.get(k, '?')}" for k in ("cdc", "lg", "ls"))
+
+
 def main(argv=None) -> int:
-    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    ap.add_argument("--config", default="signoff/saulna.toml")
-    ap.add_argument("--lg", required=True)
-    ap.add_argument("--ls", required=True)
-    ap.add_argument("--cdc", default="4p")
-    ap.add_argument("--out", default="doc/match.md")
-    ap.add_argument("-j", default="4")
-    a = ap.parse_args(argv)
-    cmd = ["signoff", "sim", a.config, "ac", "--corner", ",".join(CORNERS), "--samples", "0",
-           "--at", f"lg={a.lg}", "--at", f"ls={a.ls}", "--at", f"cdc={a.cdc}", "-j", a.j,
-           "--out", "build/match"]
-    p = subprocess.run(cmd, capture_output=True, text=True)
-    runs, closing = parse(p.stdout)
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("--config", default="signoff/saulna.toml")
+    parser.add_argument("--lg", required=True)
+    parser.add_argument("--ls", required=True)
+    parser.add_argument("--cdc", default="4p")
+    parser.add_argument("--out", default="doc/match.md")
+    parser.add_argument("-j", default="4")
+    args = parser.parse_args(argv)
+    cmd = ["signoff", "sim", args.config, "ac", "--corner", ",".join(CORNERS), "--samples", "0",
+           "--at", f"lg={args.lg}", "--at", f"ls={args.ls}", "--at", f"cdc={args.cdc}",
+           "-j", args.j, "--out", "build/match"]
+
+    # Run the grid
+    start = time.time()
+    print(f"match: grid lg={args.lg} ls={args.ls} cdc={args.cdc} at {len(CORNERS)} corners "
+          "started", flush=True)
+    print("$ " + " ".join(cmd), flush=True)
+    proc = subprocess.run(cmd, capture_output=True, text=True)
+    print(f"match: runs done in {time.time() - start:.0f} s, exit status {proc.returncode}",
+          flush=True)
+    runs, closing = parse(proc.stdout)
     sets = sorted({params for _, params in runs})
+
+    # Stop without any figure
     if not sets:
-        # signoff sim exits 1 when a row is missed; only a run with no figure at all is void
-        print(p.stdout + p.stderr, file=sys.stderr)
-        print(f"match: signoff sim exited {p.returncode} and printed no set", file=sys.stderr)
+        print(proc.stdout + proc.stderr, file=sys.stderr)
+        print(f"match: signoff sim exited {proc.returncode} and printed no set", file=sys.stderr)
         return 1
+
+    # Rank sets by worst S11
     rows, failed = [], []
     for s in sets:
         got = {c: runs.get((c, s), {"error": "no line"}) for c in CORNERS}
@@ -68,27 +90,42 @@ def main(argv=None) -> int:
             failed.append((s, ", ".join(f"{c}: {got[c].get('error', 'no S11')}" for c in bad)))
             continue
         worst = max(got.values(), key=lambda f: f["s11_max_db"])
-        wc = [c for c in CORNERS if got[c] is worst][0]
-        rows.append((worst["s11_max_db"], wc, s, got))
+        worst_corner = [c for c in CORNERS if got[c] is worst][0]
+        rows.append((worst["s11_max_db"], worst_corner, s, got))
     rows.sort(key=lambda r: r[0])
-    L = ["# saulna: the input match, set once", "",
-         f"Made by `sweeps/match.py` (`python3 {' '.join(sys.argv)}`) on "
-         f"{dt.datetime.now(dt.timezone.utc):%Y-%m-%d %H:%M} UTC, from `{' '.join(cmd)}`.",
-         f"signoff said: {closing or '(no closing line)'} (a leaf that it does not name as a "
-         "schematic is its extracted layout).", "",
-         "Each set of the grid at the five locked corners, sorted by its worst in-band S11 "
-         "(902 to 928 MHz); the ac bench with the package. Lg and Ls carry the loss of Q = 30.", "",
-         "| set | worst S11 dB (corner) | S11 tt dB | f_in tt MHz | gain tt dB | gain min dB | K min |",
-         "|---|---|---|---|---|---|---|"]
-    for worst, wc, s, got in rows:
-        L.append(f"| {s} | {worst:.2f} ({wc}) | {got['tt']['s11_max_db']:.2f} | "
-                 f"{got['tt']['f_in_mhz']:.1f} | {got['tt']['gain_db']:.2f} | "
-                 f"{min(f['gain_db'] for f in got.values()):.2f} | "
-                 f"{min(f['k_min'] for f in got.values()):.2f} |")
+
+    # Write the record
+    lines = [
+        "# saulna input match",
+        "",
+        f"Generated file, written by `python3 {' '.join(sys.argv)}` on "
+        f"{dt.datetime.now(dt.timezone.utc):%Y-%m-%d %H:%M} UTC. To change it, run the "
+        "command again.",
+        "",
+        "The match (Cdc, Lg and Ls) is one fixed set at every corner. Each set of the grid "
+        "below was run through the ac testbench with the package at the five locked corners, "
+        "and the sets are sorted by their worst S11 from 902 to 928 MHz over the corners. Lg "
+        "and Ls carry the loss of Q = 30. The set marked * is the one in `spice/board.spice`.",
+        "",
+        f"Source: {leaves(closing)}, from the run below.",
+        "",
+        "    " + " ".join(cmd),
+        "",
+        "| set | worst S11 dB (corner) | S11 tt dB | f_in tt MHz | gain tt dB | gain min dB | K min |",
+        "|---|---|---|---|---|---|---|",
+    ]
+    chosen = board_set()
+    for worst, worst_corner, s, got in rows:
+        mark = " *" if s == chosen else ""
+        lines.append(f"| {s}{mark} | {worst:.2f} ({worst_corner}) | {got['tt']['s11_max_db']:.2f} | "
+                     f"{got['tt']['f_in_mhz']:.1f} | {got['tt']['gain_db']:.2f} | "
+                     f"{min(f['gain_db'] for f in got.values()):.2f} | "
+                     f"{min(f['k_min'] for f in got.values()):.2f} |")
     for s, why in failed:
-        L.append(f"| {s} | FAILED: {why} | | | | | |")
-    Path(a.out).write_text("\n".join(L) + "\n")
-    print("\n".join(L[:16]))
+        lines.append(f"| {s} | FAILED: {why} | | | | | |")
+    Path(args.out).write_text("\n".join(lines) + "\n")
+    print(f"match: wrote {args.out}, {len(rows)} sets ranked, {len(failed)} failed")
+    print("\n".join(lines[-len(rows) - len(failed):][:6]))
     return 1 if failed else 0
 
 

@@ -1,7 +1,4 @@
-"""sweeps/crossings.py: the record of the crossings, from a configuration and signoff's output.
-
-The configurations and run logs here are small ones written by the tests; the log lines follow
-what `signoff sim` prints (a bench's figures, a bench's failure, a row's verdict)."""
+"""Crossings record from small configurations and signoff logs."""
 
 import importlib.util
 import sys
@@ -157,7 +154,7 @@ def write_runs(d: Path, logs: dict, rcs: dict | None = None) -> Path:
     return runs
 
 
-# ---- the configuration ----
+# Configuration
 
 def test_corners_included_first_with_their_reasons(tmp_path):
     cfg = xing.read_config(make_config(tmp_path), root=tmp_path)
@@ -217,7 +214,7 @@ def test_plan_runs_every_corner_with_every_bench(tmp_path, capsys):
         "--out build/crossings/ss_cold")
 
 
-# ---- signoff's output ----
+# Signoff output
 
 def test_parse_figures_failures_and_verdicts():
     text = ("ac ss_cold: gain_db=14.548, s11_max_db=-9.7915, k_min=-0.54656, f_in_mhz=884.74\n"
@@ -243,7 +240,7 @@ def test_a_figure_that_is_not_a_number_is_a_failure():
     assert "ac" not in run.figures and run.bench_errors["ac"] == "gain_db=nan, k_min=2"
 
 
-# ---- the record ----
+# Record
 
 def test_all_met_gives_no_problem(tmp_path):
     cfg = xing.read_config(make_config(tmp_path), root=tmp_path)
@@ -253,14 +250,14 @@ def test_all_met_gives_no_problem(tmp_path):
     assert "None: every figure was given and every binding row was met" in text
     assert "took 24 s" in text and "`make crossings` on 2026-12-23" in text
     assert "Generated file" in text
-    # every corner and every figure of the record, each with its bench and source
+    # Check every corner and figure
     for c in cfg.corners:
         for bench, figs in xing.FIGURES.items():
             for f in figs:
                 assert f"| {c.name} | {bench} | {f} |" in text
-    # the rows that the limits hold at tt only appear at tt only
+    # Check rows held at tt only
     assert text.count("s11_band_tt,") == 1 and text.count("nf_915_tt (stretch),") == 1
-    # not run: the mismatch row and the row of a bench not in the configuration
+    # Check rows not run
     assert "- gain_915_mismatch (ac.gain_db): a mismatch row" in text
     assert "- idd_tt (idd.idd_ma): its bench idd is not one" in text
 
@@ -272,7 +269,8 @@ def test_a_miss_at_a_crossing_is_listed_there(tmp_path):
                                     verdicts={"s11_band": "missed", "s11_band_tt": "missed"})
     text, n = xing.write_doc(cfg, write_runs(tmp_path, logs), "make crossings", "d", None,
                              root=tmp_path)
-    assert n == 1     # s11_band_tt does not hold at a crossing, so only s11_band counts
+    # Count s11_band only, because s11_band_tt does not hold at a crossing
+    assert n == 1
     cross = text.split("At the crossings:")[1].split("At the locked corners:")
     assert ("- ss_lo_rc_hot, ac.s11_max_db = -5.1: s11_band, at most -6 dB: missed on the "
             "schematic") in cross[0]
@@ -298,8 +296,8 @@ def test_failed_and_absent_runs_are_recorded(tmp_path):
                 "row bias_startup, met on the schematic", "row bias_startup, not measured")}
     text, n = xing.write_doc(cfg, write_runs(tmp_path, logs, {"ss_cold": 1}), "m", "d", None,
                              root=tmp_path)
-    # ss_cold: two figures missing and one row not measured; ss_lo_rc_hot: no log at all,
-    # so seven figures missing and seven binding rows with no verdict
+    # Count two figures and one row at ss_cold, and seven figures and five binding rows
+    # without a log at ss_lo_rc_hot
     assert n == 2 + 1 + 7 + 5
     assert "| ss_cold | startup | t90_us | no figure: post: the bias did not start |" in text
     assert "bias_startup, at most 12 us: not measured" in text

@@ -1,6 +1,4 @@
-"""The datasheet's product code: the Touchstone writer, the board's values, the trim decks, the
-reading of the sign-off run, of the noise bench's AC sweep and of the two-tone record, and the
-filling of the generated parts. Inputs are small ones written here; none needs a simulation."""
+"""Datasheet generator on small inputs."""
 
 import json
 
@@ -11,10 +9,11 @@ import skrf
 from rf import ac, board, datasheet, touchstone, trim
 from rf.datasheet import DatasheetError
 
-# ---- Touchstone ----
+# Touchstone writer
 
-L_NET = np.array([[150, 100], [100, 100]], dtype=complex)   # series 50 ohms, 100 ohms shunt
-L_S = np.array([[0.25, 0.5], [0.5, 0.0]])                    # by hand, in 50 ohms (test_ac)
+# Series 50 ohms then 100 ohms shunt, S by hand in 50 ohms
+L_NET = np.array([[150, 100], [100, 100]], dtype=complex)
+L_S = np.array([[0.25, 0.5], [0.5, 0.0]])
 
 
 def write_z(write_raw, path, f, z):
@@ -45,7 +44,7 @@ def test_touchstone_gives_back_a_known_two_port(write_raw, tmp_path):
     back = skrf.Network(str(path))
     assert np.allclose(back.f, net.f)
     assert np.allclose(back.s, np.repeat(L_S[None], len(net.f), 0), atol=1e-12)
-    # S21 of the L network is 0.5 in 50 ohms while its gain into an open port 2 is 0 dB.
+    # Check gain into an open port
     assert ac.gain_db(L_NET[0, 0], L_NET[1, 0]) == pytest.approx(0.0, abs=1e-12)
 
 
@@ -63,10 +62,10 @@ def test_blocks_from_the_tools_words():
     ext, sch = touchstone.blocks("Schematic of lna_bias, lna_load")
     assert ext == ["lna_core"] and sch == ["lna_bias", "lna_load"]
     with pytest.raises(touchstone.MeasureError, match="neither"):
-        touchstone.blocks("Schematic of lna_core")          # lna_bias, lna_load would be nothing
+        touchstone.blocks("Schematic of lna_core")
 
 
-# ---- the board ----
+# Board values
 
 BOARD = """* a board
 .param cdc=4p lg=56n
@@ -106,7 +105,7 @@ def test_board_fails_plainly(tmp_path):
         board.values(tmp_path / "none.spice")
 
 
-# ---- the trim decks ----
+# Trim decks
 
 def test_trim_deck_replaces_only_the_tie():
     deck = "* title\n.include x\n" + trim.TIE + "Cmix out vssc 0.3p\n"
@@ -130,11 +129,11 @@ def test_trim_folder_names(name, code):
     assert trim.folder_code(name) == code
 
 
-# ---- the noise bench's AC sweep as a two-port reading ----
+# Noise bench AC sweep
 
 def test_band_reading(write_raw, tmp_path):
-    # Zin = 75 ohms behind a 50-ohm source of EMF 1: vin = 0.6, S11 = 0.2 = 2 vin - 1; an
-    # output of 3 times the EMF is a gain of 6 from half the EMF, 15.563 dB.
+    # Zin = 75 ohms behind 50 ohms gives vin = 0.6 and S11 = 0.2, and an output of 3 EMF is a
+    # gain of 6 (15.563 dB) from half the EMF
     f = np.array([902e6, 915e6, 928e6])
     write_raw(tmp_path / "av.raw", [dict(plotname="AC Analysis", vectors=[
         ("frequency", "frequency", f.astype(complex)),
@@ -143,7 +142,7 @@ def test_band_reading(write_raw, tmp_path):
     assert np.allclose(z11, 75) and np.allclose(z21, 375)
     assert np.allclose(ac.s11_in(z11), 0.2)
     assert np.allclose(ac.gain_db(z11, z21), 20 * np.log10(6))
-    # The same circuit as a Z-matrix passes the check; 0.1 dB more gain there fails it.
+    # Fail on 0.1 dB more gain
     zb = np.repeat(np.array([[[75, 0], [375, 100]]], dtype=complex), 3, 0)
     assert datasheet.check_against_ac("tt", ff, z11, z21, f, zb) == 3
     with pytest.raises(DatasheetError, match="holds 2 of"):
@@ -153,7 +152,7 @@ def test_band_reading(write_raw, tmp_path):
         datasheet.check_against_ac("tt", ff, z11, z21, f, zb)
 
 
-# ---- the sign-off run ----
+# Sign-off run
 
 def signoff_folder(tmp, values, report=None):
     d = tmp / "saulna"
@@ -178,7 +177,7 @@ def signoff_folder(tmp, values, report=None):
 
 
 def test_mismatch_from_the_run(tmp_path):
-    # 15 seeds at 19 dB and 15 at 21 dB: mean 20, sample sigma sqrt(30/29) = 1.017 dB.
+    # Alternate 19 and 21 dB, so the sample sigma is sqrt(30/29) = 1.017 dB
     vals = [("gain_915_mismatch", f"tt sample {k + 1}", 19.0 if k % 2 else 21.0)
             for k in range(30)] + [("gain_915", "ss_hot", 19.5)]
     run = datasheet.read_signoff("saulna", datasheet.CONFIG, signoff_folder(tmp_path, vals))
@@ -188,7 +187,7 @@ def test_mismatch_from_the_run(tmp_path):
     assert "sample standard deviation 1.02 dB (3 sigma 3.05 dB)" in text
     rows = datasheet.section_rows([("S1", run)])
     line = next(ln for ln in rows.splitlines() if ln.startswith("| `gain_915`:"))
-    # ss_hot has its figure; the other corners have none, and say so
+    # Mark missing corners
     assert "| no figure | no figure | 19.50 | no figure | no figure |" in line
     assert "not in the run's table" in line
     mm = next(ln for ln in rows.splitlines() if ln.startswith("| `gain_915_mismatch`:"))
@@ -227,7 +226,7 @@ def test_signoff_run_garbled_or_missing(tmp_path, case, match):
         datasheet.read_signoff("saulna", datasheet.CONFIG, base)
 
 
-# ---- the two-tone record ----
+# Two-tone record
 
 def two_tone_file(path, corners):
     path.write_text(json.dumps({"source": "extracted", "made_by": "make two-tone",
@@ -246,8 +245,8 @@ def test_two_tone_read(tmp_path):
         "status": "ok", "problems": [], "iip3_dbm": -12.0,
         "levels": [level(-28.0), level(-40.0), level(-34.0)]}})
     tt = datasheet.read_two_tone(p)["corners"]["tt"]
-    assert list(tt["pin"]) == [-40.0, -34.0, -28.0]             # sorted by level
-    # the intercept of slope-1 and slope-3 lines through the points
+    assert list(tt["pin"]) == [-40.0, -34.0, -28.0]
+    # Check the slope intercept
     assert np.allclose(tt["pin"] + (tt["fund_lo"] - tt["im3_lo"]) / 2, -12.0)
     assert tt["iip3"] == -12.0
 
@@ -271,7 +270,7 @@ def test_two_tone_missing_or_garbled(tmp_path, content, match):
         datasheet.read_two_tone(p)
 
 
-# ---- the generated parts ----
+# Generated parts
 
 DOC = ("# title\nprose\n<!-- generated:a begin: by rf/datasheet.py -->\nold a\n"
        "<!-- generated:a end -->\nmore prose\n<!-- generated:b2 begin: x -->\n"
@@ -283,7 +282,7 @@ def test_fill_replaces_only_the_marked_parts():
     assert out == ("# title\nprose\n<!-- generated:a begin: by rf/datasheet.py -->\nnew a\n"
                    "<!-- generated:a end -->\nmore prose\n<!-- generated:b2 begin: x -->\n| t |\n"
                    "<!-- generated:b2 end -->\n")
-    assert datasheet.fill(out, {"a": "new a", "b2": "| t |"}) == out    # the same again
+    assert datasheet.fill(out, {"a": "new a", "b2": "| t |"}) == out
 
 
 @pytest.mark.parametrize("parts,match", [

@@ -1,10 +1,4 @@
-"""rf.two_tone: the tones of a two-tone record, and the IIP3 fitted over levels.
-
-The signals here are a memoryless cubic y = a1 x + a3 x^3 driven by two equal tones of
-amplitude A (x = EMF / 2, the voltage a matched input sees). Its products are known:
-the fundamental a1 A + 9/4 a3 A^3, the third-order product 3/4 |a3| A^3, and the input
-intercept A_ip3^2 = 4/3 |a1 / a3|, an EMF of 2 A_ip3 a tone. With a1 = 10 and |a3| = 4000/3
-that is A_ip3 = 0.1 V, (0.2 V)^2 / (8 x 50 ohm) = 0.1 mW: IIP3 = -10 dBm."""
+"""Two-tone reading and IIP3 fit on a known cubic."""
 
 import numpy as np
 import pytest
@@ -12,6 +6,9 @@ import pytest
 from rf import two_tone as tt
 
 W1, W2 = 2 * np.pi * tt.F1, 2 * np.pi * tt.F2
+
+# Use y = a1 x + a3 x^3 with x = EMF / 2, whose intercept A_ip3^2 = 4/3 |a1 / a3| is an EMF of
+# 0.2 V a tone, 0.1 mW available from 50 ohms
 T = 1 / tt.F1
 A1, A3 = 10.0, -4000.0 / 3
 IIP3 = -10.0
@@ -46,7 +43,7 @@ def expected(pin_dbm, a1=A1, a3=A3):
 
 
 def test_pin_from_the_emf():
-    # 0 dBm: 1 mW available from 50 ohms is an EMF of sqrt(8 x 50 x 1 mW) = 0.6325 V.
+    # Check 1 mW from an EMF of 0.6325 V
     assert tt.pin_dbm(np.sqrt(0.4)) == pytest.approx(0.0, abs=1e-9)
     assert tt.pin_dbm(0.2) == pytest.approx(IIP3, abs=1e-9)
 
@@ -63,7 +60,7 @@ def test_known_cubic_gives_its_products(pin):
     assert r.im3_lo == pytest.approx(im3, rel=2e-3)
     assert r.im3_hi == pytest.approx(im3, rel=2e-3)
     assert r.iip3_dbm == pytest.approx(iip3, abs=0.02)
-    # gain from half the EMF, small-signal a1 = 10 (20 dB), less the compression
+    # Check gain from half the EMF
     assert r.gain_db == pytest.approx(20 * np.log10(fund / (emf_of(pin) / 2)), abs=0.01)
     assert r.margin_db > 40
     assert r.idd == pytest.approx(1.2e-3)
@@ -71,8 +68,7 @@ def test_known_cubic_gives_its_products(pin):
 
 @pytest.mark.parametrize("side", ["lo", "hi"])
 def test_the_worse_side_is_picked_in_both_orders(side):
-    # An extra product on one side only, three times the cubic's (so at least twice it
-    # whatever the phase): that side's IM3 is higher, its intercept lower.
+    # Add three times the cubic's product on one side, so that side is worse at any phase
     t = grid()
     vout, vemf = cubic(t, -35.0)
     _, im3, _ = expected(-35.0)
@@ -109,7 +105,7 @@ def test_fit_gives_the_slopes_and_the_iip3():
 
 
 def test_a_product_off_slope_3_is_a_problem():
-    # a fifth-order term that dominates: the products rise 5 dB a dB, not 3
+    # Make the 912 MHz product rise 5 dB a dB
     levels = levels_of([-45, -41, -37, -33])
     for k, lv in enumerate(levels):
         lv["im3_lo_dbv"] += 2 * 4 * k
@@ -176,7 +172,7 @@ def test_post_script_fails(write_raw, run_rf, tmp_path, case, match):
     vout, vemf = cubic(t, -35.0)
     idd = 1.15e-3 + 0 * t
     if case == "unsettled":
-        # the gain still moving by 2 % over the window, as a bias not yet settled
+        # Drift the gain by 2% like an unsettled bias
         vout = (vout - 0.9) * (1 + 0.02 * np.exp(-(t - t[0]) / 0.5e-6)) + 0.9
     elif case == "no_emf":
         vemf = 0 * t
@@ -202,7 +198,7 @@ def test_post_script_fails(write_raw, run_rf, tmp_path, case, match):
     assert match in err
 
 
-# ---- what the sign-off tool printed, and the record --------------------------------------
+# Signoff output and record
 
 FIGS = ("pin_dbm={pin}, gain_db=19.9, fund_lo_dbv={f}, fund_hi_dbv={f}, im3_lo_dbv={i}, "
         "im3_hi_dbv={i}, floor_dbv=-160, margin_db=60, iip3_dbm={ip}, idd_ma=1.156")
@@ -312,7 +308,7 @@ def test_a_corner_with_no_run_is_failed():
 
 
 def test_supply_current_taken_to_no_tone():
-    # 1.156 mA with no tone, rising by 1.4 % at -40 dBm in proportion to the power
+    # Raise 1.156 mA by 1.4% at -40 dBm, in proportion to power
     levels = [{"pin_dbm": p, "idd_ma": 1.156 * (1 + 0.014 * 10 ** ((p + 40) / 10))}
               for p in (-31.0, -40.0, -36.0)]
     assert tt.idd_without_tones(levels) == pytest.approx(1.156, abs=1e-9)

@@ -1,0 +1,230 @@
+saulna design review
+====================
+
+Each finding of "saulna plan: design review" has a row below with the case that fails, its
+severity, the fix or the reason for none, and the test or run that covers it. S1 and S2 are the
+sign-off runs of ``signoff/saulna.toml`` and ``signoff/lna_core.toml`` (``make signoff``), with
+lna_core extracted and lna_bias and lna_load as schematics.
+
+The severity grades are these:
+
+- **high**: a locked row fails, or a check passes a circuit that fails it.
+- **medium**: a margin, a budget or a record is wrong, or a stretch row fails.
+- **low**: cosmetic.
+
+Plan and schematic
+------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 8 30 28
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR1
+     - Cex on the IREF wire detunes the input to 1.7 GHz (gain_915, s11_band_tt).
+     - high
+     - Cex is placed from M1's gate to SRC.
+     - LVS of the core against its schematic (S2). gain_915 and s11_band_tt (S1).
+   * - DR2
+     - The gate bias settles through Rbias into a large DC block, so t90 is 17 to 35 us.
+     - high
+     - Cdc is 4 pF, so Rbias (Cdc + Ct) is about 0.3 us.
+     - bias_startup (S1), 9.39 us at worst. Crossing ss_lo_rc_hot, 9.41 us
+       (``make crossings``).
+   * - DR3
+     - A reference stuck at zero current still gives a small t90.
+     - high
+     - rf.startup gives no figure when M1 settles under 0.5 mA or the start-up branch keeps
+       over 1% of IREF.
+     - Fault "start-up never fires", caught on function_tt (S1). ``tests/test_startup.py``.
+   * - DR4
+     - A 50-ohm port on OUT reads the gain 11 dB low and draws DC through Lload.
+     - high
+     - Open ports driven by AC currents, gain 2 Z21 / (Z11 + 50), a linear band sweep.
+     - ``tests/test_ac.py`` (an RC two-port open and loaded). S11 at both band edges.
+   * - DR5
+     - The gate-to-ground capacitance lowers Rin, so S11 passes -10 dB at the band edges.
+     - high
+     - The match is set by simulating the whole input.
+     - f_in_mhz at tt, 913.5 MHz (S1). ``doc/match.md``.
+   * - DR6
+     - A match set on the schematic resonates near 872 MHz once extracted.
+     - high
+     - One fixed set is chosen for the extracted core with the package.
+     - s11_band_tt and s11_band (S1), -10.45 dB at worst. ``doc/match.md``.
+   * - DR7
+     - A diode mirror runs M1 at 1.35 to 1.5 mA, following VDD by 15%.
+     - medium
+     - A replica stack (M4 on M3) sets VCAS, and Rc gives it headroom.
+     - M1 at 1.016 and 1.087 mA at 1.62 and 1.98 V (``signoff sim signoff/saulna.toml startup
+       --corner tt --at vdd=1.62,1.98``, extracted core).
+   * - DR8
+     - The noise budget leaves out the load, and Rg is never simulated.
+     - medium
+     - ``spice/saulna.spice`` carries Rg from M1's geometry.
+     - The noise testbench at tt (S1) lists F - 1 = 0.576 with Lg 0.222, Rdq 0.101, Rg 0.049
+       and Rbias about 0.02.
+   * - DR9
+     - IIP3 from a one-point cubic term reads near -19 dBm at the cold corners.
+     - medium
+     - gm, gm' and gm'' are fitted from a DC sweep at each corner, with gm' fed back.
+     - iip3_model (S1), -9.4 dBm at worst. ``tests/test_model_fit.py``. ``doc/two-tone.md``.
+   * - DR10
+     - Ls resonates with the SRC node below 6 GHz.
+     - high
+     - SRC is kept under 0.15 pF (about 57 fF extracted).
+     - k_min (S1), 7.07 at worst (ff_cold).
+   * - DR11
+     - The VDD bond wire rings with 3.3 pF of decoupling, so K is -0.60 at tt.
+     - high
+     - The package is in every testbench, and the core carries a damped decoupling.
+     - k_min, gain_915, s11_band and nf_915 (S1). ``doc/package.md``.
+   * - DR12
+     - Layout stress on a lone M3 finger runs M1 at 1.67 mA, unseen by simulation.
+     - medium
+     - M3 and M4 are fingers inside the rows of M1 and M2, so the ratio is the finger count.
+     - M1's current (S1), 1.053 mA at tt.
+   * - DR13
+     - One M3 finger gives 3 sigma of 1.65 dB on the gain, over the 1.5 dB budget.
+     - medium
+     - Three M3 fingers at 60 uA. The 0.3 dB sigma aimed at is not met, because more fingers
+       need more than the 0.1 mA bias budget.
+     - gain_915_mismatch (S1), 3 sigma 1.26 dB.
+   * - DR14
+     - One contact a finger end gives Rg of 9.5 ohms and 0.4 dB more noise figure.
+     - medium
+     - Every M1 finger is contacted at both ends, and Rg (3.0 ohms) is computed from the
+       drawing.
+     - nf_915 and nf_915_tt (S1) with that Rg.
+   * - DR15
+     - The kit's MIM generator clamps a plate at 30 um.
+     - high
+     - Larger capacitors are arrays of units. Ctank of lna_load is not drawn yet.
+     - LVS of the core (S2).
+   * - DR16
+     - M1 sits near its gm'' null, so IIP3 from gm and gm'' alone is unbounded.
+     - medium
+     - The model feeds gm' back, and a two-tone transient bounds it.
+     - The model testbench at ss_hot (S1), +4.5 dBm. ``doc/two-tone.md`` (ss_hot not run).
+
+Power-down and 433 MHz band
+---------------------------
+
+These findings are not built yet. Each stands open in ``signoff/pending`` as review-DR17 to
+review-DR21, beside the rows that will cover it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 8 30 28
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR17
+     - The 433 MHz tone moves M1's current by 15%, so wake_433 reads the end of the run.
+     - high
+     - Start the tone after the t90 window.
+     - Open. wake_433 and function_433.
+   * - DR18
+     - A wake that never happens passes wake_915 and idd_pd.
+     - high
+     - Give no figure unless M1 reaches 0.5 mA, both wakes agree within 2% and the start-up
+       branch is under 1% of IREF.
+     - Open. wake_915 and idd_pd, with fault-wake-never-starts and fault-wake-up.
+   * - DR19
+     - The supply current carries the board's 100 nF recharging after the power-down.
+     - high
+     - Read the IP's own current over the last 1 us of a power-down of at least 3 us.
+     - Open. idd_pd.
+   * - DR20
+     - The start-up's pull-up stays on in power-down, about 0.8 uA at ff_cold.
+     - high
+     - Switch the pull-up off with PD and hold su low.
+     - Open. idd_pd at every corner.
+   * - DR21
+     - t90 is 1.8 to 1.9 us against 2 us at the slow corners, and a larger Cdc fails wake_433.
+     - high
+     - Add a self-releasing fast-charge path, or cut Cdc to at most 2.5 pF. Rbias stays for its
+       noise.
+     - Open. wake_915 and wake_433, with nf_915, nf_433 and the S11 rows.
+
+Planted faults
+--------------
+
+Each fault is a patch that signoff's ``[[fault]]`` applies to a copy of the project, and the
+sign-off run passes only if the named check then fails.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Fault
+     - Patch in ``tests/faults/``
+     - Entry
+     - Caught by
+   * - Start-up device's gate tied to VSS
+     - ``startup_never_fires.patch``
+     - ``signoff/saulna.toml``
+     - function_tt (S1)
+   * - Bias output mirror with one copy instead of three
+     - ``bias_output_copies_left_out.patch``
+     - ``signoff/saulna.toml``
+     - nf_915 (S1), 4.74 dB at ss_hot
+   * - M1B's drain vias shifted one strip
+     - ``m1b_drain_vias_shifted.patch``
+     - ``signoff/lna_core.toml``
+     - LVS (S2)
+   * - Start-up fault against wake_915, and a wake-up fault
+     - not built
+     - pending
+     - pending
+
+The second fault moves the model. Each cell below gives the model testbench's figure on the
+project and then on the patched copy (``signoff sim signoff/saulna.toml model`` at every corner,
+extracted core). The gain error stays under 0.32 dB, so the transistors' rows catch the fault
+rather than the model's agreement.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - M1, mA
+     - gm, mS
+     - Model gain, dB
+     - Model IIP3, dBm
+     - Gain error, dB
+   * - tt
+     - 1.054, 0.363
+     - 12.95, 5.57
+     - 20.27, 14.93
+     - -2.0, -14.4
+     - 0.12, 0.28
+   * - ss_cold
+     - 0.754, 0.259
+     - 11.23, 4.67
+     - 19.58, 13.45
+     - -9.4, -16.9
+     - 0.11, 0.27
+   * - ss_hot
+     - 1.056, 0.367
+     - 11.06, 4.70
+     - 19.24, 13.29
+     - 4.5, -5.6
+     - 0.13, 0.31
+   * - ff_cold
+     - 1.126, 0.388
+     - 15.48, 6.71
+     - 20.20, 15.31
+     - -3.7, -16.7
+     - 0.11, 0.23
+   * - ff_hot
+     - 1.534, 0.532
+     - 14.78, 6.32
+     - 20.02, 14.97
+     - 0.5, -13.2
+     - 0.13, 0.29

@@ -1,14 +1,17 @@
-# saulna: the input match, set once
+# saulna input match
 
-Made by `sweeps/match.py` (`python3 sweeps/match.py --lg 55n,56n,57n,58n --ls 1.9n,2.1n,2.4n,2.7n -j 6`) on 2026-12-24 01:23 UTC, from `signoff sim signoff/saulna.toml ac --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 0 --at lg=55n,56n,57n,58n --at ls=1.9n,2.1n,2.4n,2.7n --at cdc=4p -j 6 --out build/match`.
-signoff said: Not a sign-off. Schematic of lna_bias, lna_load; runs in build/match/spec (a leaf that it does not name as a schematic is its extracted layout).
+Generated file, written by `python3 sweeps/match.py --lg 55n,56n,57n,58n --ls 1.9n,2.1n,2.4n,2.7n -j 3` on 2026-12-24 06:37 UTC. To change it, run the command again.
 
-Each set of the grid at the five locked corners, sorted by its worst in-band S11 (902 to 928 MHz); the ac bench with the package. Lg and Ls carry the loss of Q = 30.
+The match (Cdc, Lg and Ls) is one fixed set at every corner. Each set of the grid below was run through the ac testbench with the package at the five locked corners, and the sets are sorted by their worst S11 from 902 to 928 MHz over the corners. Lg and Ls carry the loss of Q = 30. The set marked * is the one in `spice/board.spice`.
+
+Source: lna_bias and lna_load as schematics, every other leaf extracted, from the run below.
+
+    signoff sim signoff/saulna.toml ac --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 0 --at lg=55n,56n,57n,58n --at ls=1.9n,2.1n,2.4n,2.7n --at cdc=4p -j 3 --out build/match
 
 | set | worst S11 dB (corner) | S11 tt dB | f_in tt MHz | gain tt dB | gain min dB | K min |
 |---|---|---|---|---|---|---|
 | cdc=4p lg=56n ls=2.7n | -10.48 (ff_cold) | -17.99 | 913.7 | 19.74 | 18.75 | 7.69 |
-| cdc=4p lg=56n ls=2.4n | -10.45 (ss_cold) | -19.55 | 913.5 | 20.15 | 19.10 | 7.07 |
+| cdc=4p lg=56n ls=2.4n * | -10.45 (ss_cold) | -19.55 | 913.5 | 20.15 | 19.10 | 7.07 |
 | cdc=4p lg=56n ls=2.1n | -9.95 (ss_cold) | -19.89 | 913.5 | 20.58 | 19.47 | 6.43 |
 | cdc=4p lg=55n ls=2.1n | -9.90 (ff_cold) | -17.31 | 921.8 | 20.59 | 19.58 | 6.41 |
 | cdc=4p lg=55n ls=1.9n | -9.82 (ff_cold) | -16.72 | 921.9 | 20.88 | 19.84 | 5.98 |

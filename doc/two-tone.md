@@ -1,34 +1,30 @@
-# saulna: the two-tone record
+# saulna two-tone record
 
-Generated file: written by `rf/two_tone.py` from the runs of `make two-tone` on 2026-12-24 03:45 UTC; do not edit it by hand, run the command again.
+Generated file, written by `rf/two_tone.py` from the runs of `make two-tone` on 2026-12-24 06:39 UTC. To change it, run the command again.
 
-A transient two-tone test of the whole amplifier: two equal tones at 914 and 916 MHz from the 50-ohm source (EMF in series with 50 ohm) through the board and the package, into the mixer's 0.3 pF, trim at mid code, from the operating point (no supply ramp). The deck is `benches/two_tone.sp`, run through the configuration `sweeps/two_tone.toml` (kept out of CI); `rf/two_tone.py` reads each run and fits the levels. The input level is the available power of each tone from 50 ohms; the output is the mixer gate's voltage against the chip's VSS, in dBV of amplitude.
+This record bounds the model's IIP3 (row iip3_model) with a transient of the transistors. Two equal tones at 914 and 916 MHz come from the 50-ohm source through the board and the package into the mixer's 0.3 pF, with the trim at mid code and no supply ramp. The input level is the available power of each tone, and the output is the amplitude at the mixer gate against the chip's VSS, in dBV. No locked row reads this testbench (`benches/two_tone.sp`, run through `sweeps/two_tone.toml` outside CI).
 
-**Source: extracted.** lna_core is its extracted layout (the `layout` key of the configuration); lna_bias and lna_load are schematics. No figure here is from the model except the column that says so.
+**Source: extracted.** lna_core is its extracted layout, and lna_bias and lna_load are schematics. Only the model column comes from the model.
 
-Each corner's levels are one run of the sign-off tool, one level after another:
+## IIP3
 
-    signoff sim sweeps/two_tone.toml two_tone --corner tt --at pin=-46,-43,-40,-37,-34 --at tmax=25p --samples 0 -j 1 --out build/two-tone/tt
-    signoff sim sweeps/two_tone.toml two_tone --corner ss_cold --at pin=-46,-43,-40,-37,-34 --at tmax=25p --samples 0 -j 1 --out build/two-tone/ss_cold
-    signoff sim sweeps/two_tone.toml two_tone --corner ff_hot --at pin=-46,-43,-40,-37,-34 --at tmax=25p --samples 0 -j 1 --out build/two-tone/ff_hot
-
-Window: each run settles for 2 us from the operating point (the input network's Q of about 3 and the load's of about 2 settle in tens of ns; what the tones' start leaves on the gate's bias network decays with about 0.4 us, and in a 4.5 us trial at tt, -40 dBm the products read over 2 to 3 us were within 0.01 dB of those over 3.5 to 4.5 us), then the last 1 us, two whole periods of the 2 MHz pattern, is read at 914, 916, 912 and 918 MHz. What the odd-MHz frequencies 911 to 919 MHz hold is what changed between the two periods: the record's floor; each run needs its products 20 dB over it. Largest time step 25p. The runs took 1518 s, 3 at once.
-
-Levels: -46, -43, -40, -37, -34 dBm a tone. There the products rise 3 dB a dB at every corner; above -34 dBm the tones' rectification raises M1's current (the supply current +20 % at -28 dBm at tt) and the products leave slope 3: from -34 to -28 dBm they rose 1.7 dB a dB at tt, and at ss_cold they fell from -28 to -25 dBm (extracted core, 50 ps step, from a trial `signoff sim sweeps/two_tone.toml two_tone --corner C --at pin=-46,-40,-34,-28,-25 --at tmax=50p`). No locked row reads the two_tone bench: the sign-off tool prints its figures and judges none of them.
-
-## IIP3 per corner
-
-| corner | IIP3, dBm (extracted, two-tone) | 912 MHz side | 918 MHz side | crossing of the free fits (912 / 918) | slopes, fundamental (912 / 918 side) | slopes, IM3 (912 / 918) | IIP3 on the model, dBm | model less two-tone, dB | status |
+| corner | IIP3 dBm (two-tone) | 912 MHz side | 918 MHz side | free fits, 912 / 918 | fundamental slopes | IM3 slopes | IIP3 dBm (model) | model less two-tone, dB | status |
 |---|---|---|---|---|---|---|---|---|---|
 | tt | **-2.05** | -1.87 | -2.05 | -0.25 / -0.39 | 1.000 / 1.000 | 2.919 / 2.917 | -1.95 | +0.10 | ok |
 | ss_cold | **-8.47** | -8.35 | -8.47 | -6.29 / -6.44 | 1.005 / 1.005 | 2.883 / 2.884 | -9.39 | -0.93 | ok |
 | ff_hot | **-0.76** | -0.69 | -0.76 | -0.69 / -0.71 | 1.000 / 1.000 | 3.000 / 2.997 | 0.51 | +1.27 | ok |
 
-The IIP3 of a corner is the worse side's: lines of slope 1 and 3 through the points, i.e. the mean over the levels of pin + (fund - IM3) / 2. A corner whose fitted slopes leave 0.9 to 1.1 (fundamental) or 2.7 to 3.3 (IM3) is failed. The model's figure is the `iip3_dbm` that `signoff sim signoff/saulna.toml model --corner C` prints (the model bench); it is written only as that run printed it.
+The IIP3 of a corner is that of its worse side, from lines of slope 1 and 3 through the points (the mean over the levels of pin + (fund - IM3) / 2). A corner is failed when a fundamental's slope leaves 0.9 to 1.1 or a product's leaves 2.7 to 3.3. The model column is the `iip3_dbm` printed by `signoff sim signoff/saulna.toml model --corner C`.
 
-## Each level (extracted)
+## Method
 
-| corner | pin per tone, dBm | gain, dB | 914 MHz, dBV | 916 MHz, dBV | 912 MHz (IM3), dBV | 918 MHz (IM3), dBV | floor, dBV | margin, dB | IIP3 at this level, dBm | supply current, mA |
+Each run starts from the operating point, settles for 2 us and reads the last 1 us, two whole periods of the 2 MHz pattern, as the DFT at 914, 916, 912 and 918 MHz. A 4.5 us run at tt and -40 dBm read the same products over 2 to 3 us as over 3.5 to 4.5 us, within 0.01 dB. The odd-MHz frequencies from 911 to 919 MHz hold only what changed between the two periods, which is the floor of the record, and every product must stand 20 dB over it. The largest time step is 25 ps. The runs took 1072 s, 3 at once.
+
+The levels are -46, -43, -40, -37, -34 dBm a tone. There the products rise 3 dB a dB at every corner. Above -34 dBm the tones' rectification raises M1's current (the supply current by 20% at -28 dBm at tt), and the products leave slope 3. From -34 to -28 dBm they rose 1.7 dB a dB at tt, and at ss_cold they fell from -28 to -25 dBm (extracted core, 50 ps step, `signoff sim sweeps/two_tone.toml two_tone --corner C --at pin=-46,-40,-34,-28,-25 --at tmax=50p`).
+
+## Levels (extracted)
+
+| corner | pin per tone, dBm | gain, dB | 914 MHz, dBV | 916 MHz, dBV | 912 MHz, dBV | 918 MHz, dBV | floor, dBV | margin, dB | IIP3 at this level, dBm | supply, mA |
 |---|---|---|---|---|---|---|---|---|---|---|
 | tt | -46.00 | 20.15 | -35.85 | -35.86 | -123.74 | -123.37 | -199.1 | 75.3 | -2.25 | 1.1604 |
 | tt | -43.00 | 20.15 | -32.85 | -32.86 | -114.82 | -114.45 | -192.5 | 77.7 | -2.20 | 1.1644 |
@@ -48,19 +44,17 @@ The IIP3 of a corner is the worse side's: lines of slope 1 and 3 through the poi
 
 ## Checks
 
-**The bias is the settled one.** The deck starts from the operating point of a self-biased reference, with no supply ramp. The tones raise the supply current by rectification, in proportion to their power; the line through the two lowest levels, taken to no tone, must be within 1% of what the idd bench reads at the same corner after a 10 us supply ramp and 40 us of settling (same configuration, extracted core):
+The bias must be the settled one. The tones raise the supply current by rectification, in proportion to their power, so the line through the two lowest levels is taken to no tone. It must come within 1% of the idd testbench at the same corner, which reads the current after a 10 us supply ramp and 40 us of settling.
 
-| corner | two-tone runs, lowest level, mA | the same, taken to no tone, mA | idd bench, mA | difference | idd bench run |
-|---|---|---|---|---|---|
-| tt | 1.1604 | 1.1564 | 1.1563 | +0.01% | `signoff sim sweeps/two_tone.toml idd --corner tt --samples 0 -j 1 --out build/two-tone/idd-tt` |
-| ss_cold | 0.8327 | 0.8283 | 0.8283 | +0.00% | `signoff sim sweeps/two_tone.toml idd --corner ss_cold --samples 0 -j 1 --out build/two-tone/idd-ss_cold` |
-| ff_hot | 1.6861 | 1.6827 | 1.6826 | +0.00% | `signoff sim sweeps/two_tone.toml idd --corner ff_hot --samples 0 -j 1 --out build/two-tone/idd-ff_hot` |
+| corner | lowest level, mA | taken to no tone, mA | idd testbench, mA | difference |
+|---|---|---|---|---|
+| tt | 1.1604 | 1.1564 | 1.1563 | +0.01% |
+| ss_cold | 0.8327 | 0.8283 | 0.8283 | +0.00% |
+| ff_hot | 1.6861 | 1.6827 | 1.6826 | +0.00% |
 
-**The step.** The lowest level at tt again at half the largest step (12.5p against 25p); each tone must move by at most 0.3 dB:
+The step must be fine enough. The lowest level at tt is run again at half the largest step (12.5 ps against 25 ps), and each tone must move by at most 0.3 dB.
 
-    signoff sim sweeps/two_tone.toml two_tone --corner tt --at pin=-46 --at tmax=12.5p --samples 0 -j 1 --out build/two-tone/step-tt
-
-| figure | at 25p | at 12.5p | change, dB |
+| figure | at 25 ps | at 12.5 ps | change, dB |
 |---|---|---|---|
 | fund_lo_dbv | -35.852 | -35.850 | +0.002 |
 | fund_hi_dbv | -35.857 | -35.853 | +0.004 |
@@ -68,24 +62,26 @@ The IIP3 of a corner is the worse side's: lines of slope 1 and 3 through the poi
 | im3_hi_dbv | -123.370 | -123.500 | -0.130 |
 | floor_dbv | -199.080 | -199.090 | -0.010 |
 
-Step check: met.
+The step check was met.
 
-**The floor.** Every run's weaker product stands at least 20 dB over the odd-MHz floor (the margin column), or the run gives no figure and is listed as failed.
+Every product of every run stands at least 20 dB over the floor (the margin column), or the run gives no figure and is listed as failed.
 
 ## Runs
 
-| run | exit status | time, s | log |
-|---|---|---|---|
-| `signoff sim sweeps/two_tone.toml two_tone --corner tt --at pin=-46,-43,-40,-37,-34 --at tmax=25p --samples 0 -j 1 --out build/two-tone/tt` | 0 | 1136 | build/two-tone/tt.log |
-| `signoff sim sweeps/two_tone.toml two_tone --corner ss_cold --at pin=-46,-43,-40,-37,-34 --at tmax=25p --samples 0 -j 1 --out build/two-tone/ss_cold` | 0 | 1140 | build/two-tone/ss_cold.log |
-| `signoff sim sweeps/two_tone.toml two_tone --corner ff_hot --at pin=-46,-43,-40,-37,-34 --at tmax=25p --samples 0 -j 1 --out build/two-tone/ff_hot` | 0 | 1127 | build/two-tone/ff_hot.log |
-| `signoff sim sweeps/two_tone.toml two_tone --corner tt --at pin=-46 --at tmax=12.5p --samples 0 -j 1 --out build/two-tone/step-tt` | 0 | 391 | build/two-tone/step-tt.log |
-| `signoff sim sweeps/two_tone.toml idd --corner tt --samples 0 -j 1 --out build/two-tone/idd-tt` | 0 | 9 | build/two-tone/idd-tt.log |
-| `signoff sim sweeps/two_tone.toml idd --corner ss_cold --samples 0 -j 1 --out build/two-tone/idd-ss_cold` | 0 | 9 | build/two-tone/idd-ss_cold.log |
-| `signoff sim sweeps/two_tone.toml idd --corner ff_hot --samples 0 -j 1 --out build/two-tone/idd-ff_hot` | 0 | 8 | build/two-tone/idd-ff_hot.log |
-| `signoff sim signoff/saulna.toml model --corner tt --samples 0 -j 1 --out build/two-tone/model-tt` | 0 | 10 | build/two-tone/model-tt.log |
-| `signoff sim signoff/saulna.toml model --corner ss_cold --samples 0 -j 1 --out build/two-tone/model-ss_cold` | 0 | 10 | build/two-tone/model-ss_cold.log |
-| `signoff sim signoff/saulna.toml model --corner ff_hot --samples 0 -j 1 --out build/two-tone/model-ff_hot` | 0 | 9 | build/two-tone/model-ff_hot.log |
+Each run's log is in `build/two-tone/`.
+
+| run | exit status | time, s |
+|---|---|---|
+| `signoff sim sweeps/two_tone.toml two_tone --corner tt --at pin=-46,-43,-40,-37,-34 --at tmax=25p --samples 0 -j 1 --out build/two-tone/tt` | 0 | 756 |
+| `signoff sim sweeps/two_tone.toml two_tone --corner ss_cold --at pin=-46,-43,-40,-37,-34 --at tmax=25p --samples 0 -j 1 --out build/two-tone/ss_cold` | 0 | 783 |
+| `signoff sim sweeps/two_tone.toml two_tone --corner ff_hot --at pin=-46,-43,-40,-37,-34 --at tmax=25p --samples 0 -j 1 --out build/two-tone/ff_hot` | 0 | 766 |
+| `signoff sim sweeps/two_tone.toml two_tone --corner tt --at pin=-46 --at tmax=12.5p --samples 0 -j 1 --out build/two-tone/step-tt` | 0 | 316 |
+| `signoff sim sweeps/two_tone.toml idd --corner tt --samples 0 -j 1 --out build/two-tone/idd-tt` | 0 | 8 |
+| `signoff sim sweeps/two_tone.toml idd --corner ss_cold --samples 0 -j 1 --out build/two-tone/idd-ss_cold` | 0 | 7 |
+| `signoff sim sweeps/two_tone.toml idd --corner ff_hot --samples 0 -j 1 --out build/two-tone/idd-ff_hot` | 0 | 9 |
+| `signoff sim signoff/saulna.toml model --corner tt --samples 0 -j 1 --out build/two-tone/model-tt` | 0 | 9 |
+| `signoff sim signoff/saulna.toml model --corner ss_cold --samples 0 -j 1 --out build/two-tone/model-ss_cold` | 0 | 10 |
+| `signoff sim signoff/saulna.toml model --corner ff_hot --samples 0 -j 1 --out build/two-tone/model-ff_hot` | 0 | 9 |
 
 ## Failures
 
