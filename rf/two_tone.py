@@ -476,6 +476,19 @@ def fmt(v, nd=2):
     return "n/a" if v is None else f"{v:.{nd}f}"
 
 
+def generic(cmd: list, corner: str) -> list:
+    """A run's command with its corner written as C."""
+    if not corner:
+        return list(cmd)
+    out = []
+    for word in cmd:
+        for sep in ("/", "-"):
+            if word.endswith(sep + corner):
+                word = word[:-len(corner)] + "C"
+        out.append("C" if word == corner else word)
+    return out
+
+
 def ps(step: str) -> str:
     return step.replace("p", " ps")
 
@@ -547,8 +560,8 @@ def write_record(corners, levels, res, step, jobs, source, made_by, when, second
         "",
         "Each run starts from the operating point, settles for 2 us and reads the last 1 us, "
         "two whole periods of the 2 MHz pattern, as the DFT at 914, 916, 912 and 918 MHz. A "
-        "4.5 us run at tt and -40 dBm read the same products over 2 to 3 us as over 3.5 to "
-        "4.5 us, within 0.01 dB. The odd-MHz frequencies from 911 to 919 MHz hold only what "
+        "4.5 us run at tt and -40 dBm read the same products after 3.5 us, within 0.01 dB. "
+        "The odd-MHz frequencies from 911 to 919 MHz hold only what "
         "changed between the two periods, which is the floor of the record, and every product "
         f"must stand {MIN_MARGIN_DB:g} dB over it. The largest time step is {ps(TMAX)}."
         + (f" The runs took {seconds:.0f} s, {JOBS} at once." if seconds is not None else ""),
@@ -627,12 +640,18 @@ def write_record(corners, levels, res, step, jobs, source, made_by, when, second
               "floor (the margin column), or the run gives no figure and is listed as failed.",
               ""]
 
-    # Write the runs
+    # Write one command of each kind
     lines += ["## Runs", "",
-              f"Each run's log is in `{OUT}/`.", "",
-              "| run | exit status | time, s |", "|---|---|---|"]
+              f"The runs are these, with C the corner, and each run's log is in `{OUT}/`.", ""]
+    shown = set()
     for job in jobs.values():
-        lines.append(f"| `{cmd(job)}` | {job.rc} | {job.seconds:.0f} |")
+        kind, _, corner = job.key.partition(":")
+        if kind not in shown:
+            shown.add(kind)
+            lines.append("    " + " ".join(generic(job.cmd, corner)))
+    lines += ["", "| run | exit status | time, s |", "|---|---|---|"]
+    for job in jobs.values():
+        lines.append(f"| {job.key} | {job.rc} | {job.seconds:.0f} |")
     lines.append("")
 
     # Write the failures

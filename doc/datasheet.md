@@ -202,7 +202,7 @@ record below was run at tt only.
 | 6 | 110 | 68.4 | 1.176 | 1.291 | 20.58 | -18.98 | 914.4 | 8.41 |
 | 7 | 111 | 72.1 | 1.239 | 1.360 | 20.78 | -18.29 | 914.9 | 8.49 |
 
-The record is made by `make datasheet` through `rf/trim.py` and finished 2026-12-24 06:48 UTC with exit status 0. It runs at tt (1.8 V, 27 C) with lna_core extracted and lna_bias and lna_load as schematics. Each figure is printed by the testbench's own post script, and IREF is read from the note of rf.startup.
+The record is made by `make datasheet` through `rf/trim.py` and finished 2026-12-24 07:08 UTC with exit status 0. It runs at tt (1.8 V, 27 C) with lna_core extracted and lna_bias and lna_load as schematics. Each figure is printed by the testbench's own post script, and IREF is read from the note of rf.startup.
 
     signoff sim build/datasheet/trim/trim.toml ac idd startup --corner tt --samples 0 --at btrim2=0,1 --at btrim1=0,1 --at btrim0=0,1 -j 2 --out build/datasheet/trim/runs
 <!-- generated:trim end -->
@@ -210,7 +210,7 @@ The record is made by `make datasheet` through `rf/trim.py` and finished 2026-12
 ## Curves
 
 <!-- generated:curves begin, written by rf/datasheet.py -->
-The curves come from their own runs, made by `make datasheet` from the present inputs with lna_core extracted, lna_bias and lna_load as schematics and finished 2026-12-24 06:47 UTC. Each corner C is one run, two at once.
+The curves come from their own runs, made by `make datasheet` from the present inputs with lna_core extracted, lna_bias and lna_load as schematics and finished 2026-12-24 07:08 UTC. Each corner C is one run, two at once.
 
     signoff sim signoff/saulna.toml ac noise startup --corner C --samples 0 -j 1 --out build/datasheet/C
 
@@ -252,7 +252,7 @@ amplifier with tones at 914 and 916 MHz bounds it (`make two-tone`, recorded in
 <!-- generated:im3 begin, written by rf/datasheet.py -->
 ![IM3 against input level](curve_im3.png)
 
-*Fundamental and third-order products at the output against the available power of each tone, from `build/two-tone/results.json` of `make two-tone` (2026-12-24 06:39 UTC), extracted core. The IIP3 that run fitted on the worse side is -2.05 dBm at tt, -8.47 dBm at ss_cold and -0.76 dBm at ff_hot, from 5 levels a corner. The full record is `doc/two-tone.md`.*
+*Fundamental and third-order products at the output against the available power of each tone, from `build/two-tone/results.json` of `make two-tone` (2026-12-24 07:06 UTC), extracted core. The IIP3 that run fitted on the worse side is -2.05 dBm at tt, -8.47 dBm at ss_cold and -0.76 dBm at ff_hot, from 5 levels a corner. The full record is `doc/two-tone.md`.*
 <!-- generated:im3 end -->
 
 ## The model

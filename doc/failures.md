@@ -75,9 +75,8 @@ saves nothing before .noise.
 
 With the package in every testbench and 3.3 pF of MIM as the only decoupling, the ac testbench
 read K = -0.603 at 1716 MHz and a gain of 16.82 dB at tt, against 20.96 dB on ideal rails, and
-the tran testbench oscillated (schematic). The other corners read K of -0.42 to -0.67. The bond
-wire resonated with the 3.3 pF, and Ctank, Rdq and the cascode gate's decoupling returned
-through the bouncing rails. The fix is a damped decoupling, Rdd (metal 1, 2.5 ohms) in series
+the tran testbench oscillated (schematic). The bond wire resonated with the 3.3 pF, and Ctank,
+Rdq and the cascode gate's decoupling returned through the bouncing rails. The fix is a damped decoupling, Rdd (metal 1, 2.5 ohms) in series
 with Mdc under Cdm (10.9 pF). A first Mdc of 23 pF gave K of at least 6.45 and a gain within
 0.7 dB of the ideal rails at every corner. Mdc is now 72 fingers of 24 x 2 um (27.7 pF).
 
@@ -103,14 +102,13 @@ step was set to 50 ps, 22 points a cycle, which moved the gain by 0.07 dB (schem
 ## The match set for the schematic was off on the extracted core
 
 With the drawn core the input resonated at 879 MHz instead of 924 MHz, and S11 at tt read
--9.14 dB (ac testbench, extracted, Lg 60.5 nH, Ls 1.9 nH). The extraction adds about 60 fF at
-the gate, and the capacitor corners move the input by about 3.5% either way. Cdc, Lg and Ls were
-set once for the extracted core from a grid over the five corners (`doc/match.md`). The set
-Lg 56 nH and Ls 2.4 nH was taken because its worst S11 is within 0.03 dB of the lowest (Ls
-2.7 nH) with 0.4 dB more gain and less degeneration loss. A larger Cex
-did not narrow the spread, because the MIM and the gate capacitance move against each other at
-the locked corners. On the schematic, Cex of 8 to 16 um a side moved the input between ss_cold
-and ff_cold by 5.2 to 7.8%, so Cex stays 13 um.
+-9.14 dB (ac testbench, extracted, Lg 60.5 nH, Ls 1.9 nH), because the extraction adds about
+60 fF at the gate. Cdc, Lg and Ls were set once for the extracted core from a grid over the five
+corners (`doc/match.md`). Lg 56 nH and Ls 2.4 nH were taken because their worst S11 is within
+0.03 dB of the lowest (Ls 2.7 nH) with 0.4 dB more gain. A larger Cex did not narrow the spread
+over the corners, because the MIM and the gate capacitance move against each other there. On
+the schematic, Cex of 8 to 16 um a side moved the input between ss_cold and ff_cold by 5.2 to
+7.8%, so Cex stays 13 um.
 
 ## The gain's mismatch sigma misses its aim on the extracted core
 
@@ -118,10 +116,9 @@ gain_915_mismatch reads a sigma of 0.42 dB over 30 seeds at tt on the extracted 
 0.299 dB on the schematic before the package and an aim of 0.3 dB. Over 30 startup seeds M1's
 current varies by 10.7% and IREF by 2.1% (`signoff sim signoff/saulna.toml startup --corner tt
 --samples 30`, extracted), so the mirror ratio carries most of it. M3's three fingers give
-3.5 mV of threshold sigma, and M1's current moves 1.25% a mV (a scratch operating point). The
-seeds read more than these terms give, and that difference was not traced. It is not fixed,
-because halving M3's share needs twelve fingers and 240 uA of IREF, far over the 0.1 mA bias
-budget. It stands as a miss of the aim, not of a row.
+3.5 mV of threshold sigma, and M1's current moves 1.25% a mV (a scratch operating point), which
+accounts for less than the seeds show. The rest was not traced. It is not fixed, because halving
+M3's share needs twelve fingers and 240 uA of IREF, far over the 0.1 mA bias budget.
 
 ## The metal-1 resistor model ignores tref
 

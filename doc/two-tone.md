@@ -1,6 +1,6 @@
 # saulna two-tone record
 
-Generated file, written by `rf/two_tone.py` from the runs of `make two-tone` on 2026-12-24 06:39 UTC. To change it, run the command again.
+Generated file, written by `rf/two_tone.py` from the runs of `make two-tone` on 2026-12-24 07:06 UTC. To change it, run the command again.
 
 This record bounds the model's IIP3 (row iip3_model) with a transient of the transistors. Two equal tones at 914 and 916 MHz come from the 50-ohm source through the board and the package into the mixer's 0.3 pF, with the trim at mid code and no supply ramp. The input level is the available power of each tone, and the output is the amplitude at the mixer gate against the chip's VSS, in dBV. No locked row reads this testbench (`benches/two_tone.sp`, run through `sweeps/two_tone.toml` outside CI).
 
@@ -18,7 +18,7 @@ The IIP3 of a corner is that of its worse side, from lines of slope 1 and 3 thro
 
 ## Method
 
-Each run starts from the operating point, settles for 2 us and reads the last 1 us, two whole periods of the 2 MHz pattern, as the DFT at 914, 916, 912 and 918 MHz. A 4.5 us run at tt and -40 dBm read the same products over 2 to 3 us as over 3.5 to 4.5 us, within 0.01 dB. The odd-MHz frequencies from 911 to 919 MHz hold only what changed between the two periods, which is the floor of the record, and every product must stand 20 dB over it. The largest time step is 25 ps. The runs took 1072 s, 3 at once.
+Each run starts from the operating point, settles for 2 us and reads the last 1 us, two whole periods of the 2 MHz pattern, as the DFT at 914, 916, 912 and 918 MHz. A 4.5 us run at tt and -40 dBm read the same products after 3.5 us, within 0.01 dB. The odd-MHz frequencies from 911 to 919 MHz hold only what changed between the two periods, which is the floor of the record, and every product must stand 20 dB over it. The largest time step is 25 ps. The runs took 973 s, 3 at once.
 
 The levels are -46, -43, -40, -37, -34 dBm a tone. There the products rise 3 dB a dB at every corner. Above -34 dBm the tones' rectification raises M1's current (the supply current by 20% at -28 dBm at tt), and the products leave slope 3. From -34 to -28 dBm they rose 1.7 dB a dB at tt, and at ss_cold they fell from -28 to -25 dBm (extracted core, 50 ps step, `signoff sim sweeps/two_tone.toml two_tone --corner C --at pin=-46,-40,-34,-28,-25 --at tmax=50p`).
 
@@ -68,20 +68,25 @@ Every product of every run stands at least 20 dB over the floor (the margin colu
 
 ## Runs
 
-Each run's log is in `build/two-tone/`.
+The runs are these, with C the corner, and each run's log is in `build/two-tone/`.
+
+    signoff sim sweeps/two_tone.toml two_tone --corner C --at pin=-46,-43,-40,-37,-34 --at tmax=25p --samples 0 -j 1 --out build/two-tone/C
+    signoff sim sweeps/two_tone.toml two_tone --corner tt --at pin=-46 --at tmax=12.5p --samples 0 -j 1 --out build/two-tone/step-tt
+    signoff sim sweeps/two_tone.toml idd --corner C --samples 0 -j 1 --out build/two-tone/idd-C
+    signoff sim signoff/saulna.toml model --corner C --samples 0 -j 1 --out build/two-tone/model-C
 
 | run | exit status | time, s |
 |---|---|---|
-| `signoff sim sweeps/two_tone.toml two_tone --corner tt --at pin=-46,-43,-40,-37,-34 --at tmax=25p --samples 0 -j 1 --out build/two-tone/tt` | 0 | 756 |
-| `signoff sim sweeps/two_tone.toml two_tone --corner ss_cold --at pin=-46,-43,-40,-37,-34 --at tmax=25p --samples 0 -j 1 --out build/two-tone/ss_cold` | 0 | 783 |
-| `signoff sim sweeps/two_tone.toml two_tone --corner ff_hot --at pin=-46,-43,-40,-37,-34 --at tmax=25p --samples 0 -j 1 --out build/two-tone/ff_hot` | 0 | 766 |
-| `signoff sim sweeps/two_tone.toml two_tone --corner tt --at pin=-46 --at tmax=12.5p --samples 0 -j 1 --out build/two-tone/step-tt` | 0 | 316 |
-| `signoff sim sweeps/two_tone.toml idd --corner tt --samples 0 -j 1 --out build/two-tone/idd-tt` | 0 | 8 |
-| `signoff sim sweeps/two_tone.toml idd --corner ss_cold --samples 0 -j 1 --out build/two-tone/idd-ss_cold` | 0 | 7 |
-| `signoff sim sweeps/two_tone.toml idd --corner ff_hot --samples 0 -j 1 --out build/two-tone/idd-ff_hot` | 0 | 9 |
-| `signoff sim signoff/saulna.toml model --corner tt --samples 0 -j 1 --out build/two-tone/model-tt` | 0 | 9 |
-| `signoff sim signoff/saulna.toml model --corner ss_cold --samples 0 -j 1 --out build/two-tone/model-ss_cold` | 0 | 10 |
-| `signoff sim signoff/saulna.toml model --corner ff_hot --samples 0 -j 1 --out build/two-tone/model-ff_hot` | 0 | 9 |
+| two_tone:tt | 0 | 705 |
+| two_tone:ss_cold | 0 | 706 |
+| two_tone:ff_hot | 0 | 710 |
+| step | 0 | 269 |
+| idd:tt | 0 | 8 |
+| idd:ss_cold | 0 | 7 |
+| idd:ff_hot | 0 | 8 |
+| model:tt | 0 | 10 |
+| model:ss_cold | 0 | 7 |
+| model:ff_hot | 0 | 7 |
 
 ## Failures
 
