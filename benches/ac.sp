@@ -5,7 +5,7 @@
 * supply the board
 Vdd vsup 0 {vdd}
 
-* trim bits at mid code 100: BTRIM2 tied to the chip's VDD, the others to its VSS
+* tie trim to mid code 100
 xdut vddc vssc rfg src out vddc vssc vssc saulna
 xboard rfin rfg src out vddc vssc vsup board
 

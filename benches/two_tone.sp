@@ -10,7 +10,7 @@
 * Start from the operating point, so the record checks the supply current against the idd bench.
 Vsup vsup 0 dc {vdd}
 
-* trim bits at mid code 100: BTRIM2 tied to the chip's VDD, the others to its VSS
+* tie trim to mid code 100
 xdut vddc vssc rfg src out vddc vssc vssc saulna
 xboard rfin rfg src out vddc vssc vsup board
 
