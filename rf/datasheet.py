@@ -44,24 +44,22 @@ SCHEMATIC_NOTE = re.compile(r"^(.*): simulated from the SPICE netlist, with no l
 
 # Name rows for the table
 SHORT = {
-    "gain_915": "gain at 915 MHz, from half the source EMF to the mixer gate",
-    "gain_915_peak": "highest corner gain at 915 MHz, read by the spread goal (100 dB is no limit)",
+    "gain_915": "gain at 915 MHz, half the source EMF to the mixer gate",
     "gain_915_mismatch": "gain at 915 MHz, 30 mismatch seeds at tt",
-    "nf_915": "noise figure at 915 MHz, 50-ohm source at 290 K",
-    "s11_band_tt": "worst S11, 902 to 928 MHz, at tt",
-    "s11_band": "worst S11, 902 to 928 MHz",
+    "nf_915": "noise figure at 915 MHz, source at 290 K",
+    "s11_band_tt": "worst S11 from 902 to 928 MHz, tt",
+    "s11_band": "worst S11 from 902 to 928 MHz",
     "k_min": "smallest Rollett K, 10 MHz to 6 GHz",
-    "bias_startup": "bias start-up: M1 at 90% of its final current, from the ramp's start",
+    "bias_startup": "start-up time t90 of M1's current from the ramp's start",
     "idd_tt": "supply current at 1.8 V, 27 C",
-    "function_tt": "gain of a -50 dBm 915 MHz tone after the supply ramp, at tt",
-    "function": "gain of a -50 dBm 915 MHz tone after the supply ramp",
-    "model_gain_error": "model's gain at 915 MHz against the extracted transistors",
-    "nf_915_tt": "noise figure at 915 MHz at tt (stretch)",
-    "iip3_model": "input IIP3 from the input device's cubic term, on the model (stretch)",
-    "core_gain_915": ("gain at 915 MHz of the drawn core alone between the match and the load, "
-                      "fed 60 uA"),
+    "function_tt": "gain of a -50 dBm tone after the supply ramp, tt",
+    "function": "gain of a -50 dBm tone after the supply ramp",
+    "model_gain_error": "model's gain error against the extracted core",
+    "nf_915_tt": "noise figure at 915 MHz, tt (stretch)",
+    "iip3_model": "IIP3 from M1's cubic term (stretch)",
+    "core_gain_915": "gain of the drawn core alone between the match and the load, fed 60 uA",
 }
-GOALS = {"gain_spread_db": "gain spread over the corners (highest less lowest corner gain)"}
+GOALS = {"gain_spread_db": "gain spread, highest less lowest corner gain"}
 COLOURS = {"tt": "black", "ss_cold": "tab:blue", "ss_hot": "tab:red", "ff_cold": "tab:cyan",
            "ff_hot": "tab:orange"}
 # Draw hot corners dashed
@@ -335,27 +333,54 @@ def pending_keys() -> set[str]:
             if line.strip() and not line.startswith("#")}
 
 
+def helper_rows(lim: Limits) -> set[str]:
+    """Stretch rows that only feed a goal, such as the highest corner gain."""
+    read = {n for g in lim.goals for n in re.findall(r"spec\.(\w+)", str(g.get("value", "")))}
+    return {r["name"] for r in lim.rows if r.get("stretch") and r["name"] in read}
+
+
+def row_note(key: str, source: str, verdict: str, usual: tuple[str, str]) -> str:
+    """The run, source or verdict in which a row differs from the usual one."""
+    parts = [x for x, u in zip((key, source), usual) if x != u]
+    if not verdict.startswith("met"):
+        parts.append(verdict)
+    return ", ".join(parts)
+
+
 def section_rows(runs: list[tuple[str, SignoffRun]]) -> str:
     corners = [c["name"] for c in runs[0][1].limits.corners]
-    head = ("| row | limit | " + " | ".join(corners) + " | signoff's verdict | source | run |")
-    lines = [head, "|" + "---|" * (len(corners) + 5)]
+    first_key, first = runs[0]
+    usual = (first_key, source_of(first, {"figure": "ac.gain_db"}))
+    lines = [f"Each row without a note comes from {first_key} on the {usual[1]} and was met."]
+    if first.schematic:
+        lines[-1] += (" `signoff` words its verdict \"met on the schematic\", because "
+                      f"{' and '.join(first.schematic)} are still schematics.")
+    lines += ["", "| row | limit | " + " | ".join(corners) + " | note |",
+              "|" + "---|" * (len(corners) + 3)]
     pending = pending_keys()
-    unbuilt = []
+    unbuilt, helpers = [], []
     for key, run in runs:
         used: set = set()
+        skip = helper_rows(run.limits)
         for row in run.limits.rows:
             label = SHORT.get(row["name"], row.get("about", row["name"]))
+            if row.get("stretch") and "stretch" not in label:
+                label += " (stretch)"
             cells = row_cells(run, row, corners)
             v = verdict_of(run, row, used)
 
-            # List unbuilt rows apart
+            # Skip helpers and unbuilt rows
+            if row["name"] in skip:
+                helpers.append(f"`{row['name']}`")
+                continue
             if not run.values.get(row["name"]) and (
                     f"{run.name}:spec:{row['name']}" in pending
                     or v == "not in the run's table"):
                 unbuilt.append(f"`{row['name']}` ({limit_text(row)})")
                 continue
+            note = row_note(key, source_of(run, row), v, usual)
             lines.append(f"| `{row['name']}`: {md(label)} | {md(limit_text(row))} | "
-                         + " | ".join(cells) + f" | {md(v)} | {source_of(run, row)} | {key} |")
+                         + " | ".join(cells) + f" | {md(note)} |")
         for g in run.limits.goals:
             fig = g["figure"]
             val = run.report.get("figures", {}).get(fig)
@@ -371,12 +396,14 @@ def section_rows(runs: list[tuple[str, SignoffRun]]) -> str:
                 if gi else "no verdict"
             cells = [f"{fmtu(val, 'dB')} over all corners" if val is not None else "no figure"] + \
                 ["" for _ in corners[1:]]
+            note = row_note(key, source_of(run, {"figure": "ac.gain_db"}), st, usual)
             lines.append(f"| goal `{fig}`: {md(GOALS.get(fig, g.get('value', fig)))} | "
-                         f"{bound}{unit} | " + " | ".join(cells)
-                         + f" | {st} | {source_of(run, {'figure': 'ac.gain_db'})} | {key} |")
+                         f"{bound}{unit} | " + " | ".join(cells) + f" | {md(note)} |")
+    if helpers:
+        lines += ["", f"{' and '.join(helpers)} are left out, because they only feed the "
+                  "spread goals."]
     if unbuilt:
-        lines += ["", "These rows are locked but not built yet, so the sign-off run gives them "
-                  "neither a figure nor a verdict, and `signoff/pending` holds the binding ones: "
+        lines += ["", "These locked rows are not built yet, so they have no figure: "
                   + ", ".join(unbuilt) + "."]
     return "\n".join(lines)
 
@@ -404,15 +431,14 @@ def section_runs(runs: list[tuple[str, SignoffRun]]) -> str:
         for name in run.stale:
             stale.setdefault(name, []).append(key)
     day = runs[0][1].date.split()[0]
-    lines += ["", f"The sign-off figures of this datasheet are those of the sign-off run of "
-              f"{day} (`make signoff`)."]
+    lines += ["", f"The figures are those of the sign-off run of {day} (`make signoff`)."]
     if stale:
-        lines[-1] += (" These inputs have changed since that run, so the figures are the run's "
-                      "and `make signoff` followed by `make datasheet` brings them up to date: "
+        lines[-1] += (" These inputs changed after it, and `make signoff` followed by "
+                      "`make datasheet` brings the figures up to date: "
                       + ", ".join(f"`{name}` ({', '.join(keys)})"
                                   for name, keys in stale.items()) + ".")
     else:
-        lines[-1] += " Every input of both runs is unchanged since."
+        lines[-1] += " No input of either run has changed since."
     return "\n".join(lines)
 
 
@@ -500,38 +526,27 @@ def section_crossings(runs: Path = CROSSINGS) -> str:
     cfg = xing.read_config(ROOT / XCONFIG)
     if not runs.is_dir():
         raise DatasheetError(f"no crossings' runs in {rel(runs)} (make crossings)")
-    lines = ["| crossing | process, supply, temperature, passives | gain dB | worst S11 dB "
-             "| K min | NF dB | t90 us | binding rows |", "|---|---|---|---|---|---|---|---|"]
+
+    # Count misses over every corner
     bad_total = 0
     for c in cfg.corners:
-
-        # Read every corner, show crossings only
         run = xing.read_run(runs, c.name, cfg.benches)
         if run.log is None:
             raise DatasheetError(f"{rel(runs)}: no log of corner {c.name}")
-        cells = {(x.bench, x.figure): x for x in xing.cells_of(cfg, run)}
-        vals = []
-        for b, f, u in (("ac", "gain_db", "dB"), ("ac", "s11_max_db", "dB"), ("ac", "k_min", ""),
-                        ("noise", "nf_db", "dB"), ("startup", "t90_us", "us")):
-            x = cells.get((b, f))
-            vals.append(fmtu(float(x.value), u) if x is not None and x.value is not None
-                        else "no figure")
-        bad = sum(xing.is_bad(r, v) for x in cells.values() for r, v in x.judged)
-        bad += sum(x.value is None for x in cells.values())
-        bad_total += bad
-        verdict = "all met" if bad == 0 else f"{bad} not met"
-        if not c.locked:
-            lines.append(f"| {c.name} | {xing.fmt_corner(c)} | " + " | ".join(vals)
-                         + f" | {verdict} |")
+        cells = xing.cells_of(cfg, run)
+        bad_total += sum(xing.is_bad(r, v) for x in cells for r, v in x.judged)
+        bad_total += sum(x.value is None for x in cells)
     when = utc(max((runs / f"{c.name}.log").stat().st_mtime for c in cfg.corners))
-    lines += ["", f"lna_core is {cfg.source} in these runs of `make crossings` (`{XCONFIG}`, "
-              f"one `signoff sim` a corner), which finished {when}. The figures and verdicts "
-              "are signoff's own. "
-              + ("Every binding row held at every corner, the locked ones included."
-                 if bad_total == 0 else
-                 f"{bad_total} figures are missing or binding rows not met, as listed in "
-                 "`doc/crossings.md`.")]
-    return "\n".join(lines)
+    crossings = sum(not c.locked for c in cfg.corners)
+    benches = ", ".join(cfg.benches[:-1]) + " and " + cfg.benches[-1] \
+        if len(cfg.benches) > 1 else cfg.benches[0]
+    return (f"The {crossings} crossings of `{XCONFIG}`, where process, supply, temperature and "
+            f"the passives pull against one another, ran the {benches} testbenches with "
+            f"lna_core {cfg.source} (`make crossings`, finished {when}). "
+            + ("Every binding row held at every crossing and at every locked corner."
+               if bad_total == 0 else
+               f"{bad_total} figures are missing or binding rows not met.")
+            + " `doc/crossings.md` gives the figures and the reason for each crossing.")
 
 
 # Curve runs
@@ -903,8 +918,7 @@ def layout_text(run: SignoffRun) -> str:
     checks = run.report["checks"]
     found = [f"{c.upper()} reports {checks[c]['items'][0]['text']}" for c in ("drc", "lvs")
              if checks.get(c, {}).get("items")]
-    return ("lna_core is drawn by `layout/lna_core.tcl` (`make layout`) and pictured by "
-            "`layout/png.py` (`make layout-png`). In S2 it covers "
+    return ("lna_core is drawn by `layout/lna_core.tcl`. In S2 it covers "
             f"{fmt(area, 5) if area else 'no figure of'} um2, "
             + (" and ".join(found) if found else "with no DRC or LVS result") + ".")
 
@@ -1079,29 +1093,29 @@ def curves_text(curves, cmd, when, src, pl, pk, ps, against="") -> str:
 
     # Write captions
     return "\n".join([
-        f"The curves come from their own runs, made by `make datasheet` from the present "
-        f"inputs with {src} and finished {when}. Each corner C is one run, two at once.", "",
+        f"The curves come from their own runs of `make datasheet` on the present inputs, with "
+        f"{src}, finished {when}. Each corner C is one run, two at once.", "",
         f"    {cmd}", "",
         img(pl[0], "gain against frequency"), "",
         f"*Gain from half the source EMF to the mixer gate, {span(first.f_ac)}, from the AC "
-        "sweep of the noise testbench. In the shaded band it agrees with the Z-matrix of the "
-        f"ac testbench within {GAIN_TOL_DB} dB. Extracted core.*", "",
+        "sweep of the noise testbench. In the shaded band it is within "
+        f"{GAIN_TOL_DB} dB of the ac testbench. Extracted core.*", "",
         img(pl[1], "S11 against frequency"), "",
-        "*S11 in 50 ohms with OUT loaded only by the mixer, from the same sweep, within "
-        f"{GAMMA_TOL} of the reflection of the ac testbench in the band. The bars are the "
-        "limits over the band. Extracted core.*", "",
+        "*S11 in 50 ohms with only the mixer on OUT, from the same sweep, within "
+        f"{GAMMA_TOL} of the ac testbench in the band. The bars are the limits. "
+        "Extracted core.*", "",
         img(pl[2], "noise figure against frequency"), "",
-        f"*Noise figure, {span(first.f_nf)}, from the swept .noise of the noise testbench, by "
-        "the same arithmetic as its 915 MHz figure. Extracted core.*", "",
+        f"*Noise figure, {span(first.f_nf)}, from the swept .noise of the noise testbench. "
+        "Extracted core.*", "",
         img(pk, "Rollett K"), "",
-        "*Rollett K from 10 MHz to 6 GHz, from the Z-matrix of the ac testbench (a log sweep "
-        "of 50 points a decade and the band). Extracted core.*", "",
+        "*Rollett K from 10 MHz to 6 GHz, from the ac testbench (50 points a decade and the "
+        "band). Extracted core.*", "",
         img(ps, "start-up"), "",
         "*M1's drain current, read in Ls, after a 10 us supply ramp from 0 V, from the startup "
-        "testbench, with t90 as rf.startup prints it. Extracted core.*", "",
+        "testbench. Extracted core.*", "",
     ] + ([against, ""] if against else []) + [
-        "S21 in 50 ohms from the same runs (extracted core) is the one in the Touchstone files, "
-        "far under the gain into the mixer gate.", ""] + table)
+        "S21 in 50 ohms, as in the Touchstone files, is far under the gain into the mixer "
+        "gate (same runs, extracted core).", ""] + table)
 
 
 def trim_text(rows: list[dict], cmd: list[str], rc) -> str:
@@ -1126,12 +1140,11 @@ def trim_text(rows: list[dict], cmd: list[str], rc) -> str:
     log = RUNS / "trim" / "signoff.log"
     if log.is_file():
         when = utc(log.stat().st_mtime)
-    lines += ["", "The record is made by `make datasheet` through `rf/trim.py`"
-              + (f" and finished {when}" if when else "")
+    lines += ["", "`make datasheet` runs this record through `rf/trim.py` at tt (1.8 V, 27 C), "
+              "with lna_core extracted and lna_bias and lna_load as schematics"
+              + (f", and it finished {when}" if when else "")
               + (f" with exit status {rc}" if rc is not None else "")
-              + ". It runs at tt (1.8 V, 27 C) with lna_core extracted and lna_bias and "
-              "lna_load as schematics. Each figure is printed by the testbench's own post "
-              "script, and IREF is read from the note of rf.startup.", "",
+              + ". IREF is read from the note of rf.startup.", "",
               f"    {' '.join(cmd)}"]
     return "\n".join(lines)
 
@@ -1161,9 +1174,9 @@ def im3_text(tt: dict, p: Path) -> str:
     return "\n".join([
         f"![IM3 against input level]({p.name})", "",
         "*Fundamental and third-order products at the output against the available power of "
-        f"each tone, from `{rel(TWO_TONE)}` of `{meta.get('made_by', 'make two-tone')}` "
-        f"({meta.get('date', 'no date')}), {meta.get('source', 'unstated')} core. The IIP3 "
-        f"that run fitted on the worse side is {said}, from "
+        f"each tone, from `{meta.get('made_by', 'make two-tone')}` "
+        f"({meta.get('date', 'no date')}, `{rel(TWO_TONE)}`), "
+        f"{meta.get('source', 'unstated')} core. Its IIP3 on the worse side is {said}, from "
         f"{' or '.join(str(n) for n in levels)} levels a corner. "
         + (f"The run failed at {', '.join(failed)}. " if failed else "")
         + "The full record is `doc/two-tone.md`.*"])
@@ -1175,16 +1188,22 @@ def open_text() -> str:
         if path.is_file() else []
     if not rows:
         return "`signoff/pending` lists nothing open."
-    # Group items by their reason
+
+    # Group items by kind and state
     groups: dict[str, list[str]] = {}
     for line in rows:
         key, _, why = line.partition(" ")
-        groups.setdefault(why.strip(), []).append(f"`{key}`")
-    out = ["`signoff/pending` lists what is not met or not built yet.", "",
-           "| items | state |", "|---|---|"]
-    for why, keys in groups.items():
-        out.append(f"| {', '.join(keys)} | {md(why)} |")
-    return "\n".join(out)
+        state = why.strip().split(":")[0]
+        if ":" in key:
+            kind = {"spec": "rows", "goals": "goals"}.get(key.split(":")[1], "items")
+            name = key.split(":")[-1]
+        else:
+            kind = ("planted faults" if key.startswith("fault-") else
+                    "review findings" if key.startswith("review-") else "cells")
+            name = key
+        groups.setdefault(f"{kind} {state}", []).append(f"`{name}`")
+    return "\n".join(["`signoff/pending` lists what is open, each item with its reason.", ""]
+                     + [f"- {head}: {', '.join(keys)}" for head, keys in groups.items()])
 
 
 if __name__ == "__main__":

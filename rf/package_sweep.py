@@ -103,15 +103,13 @@ def page(rows, lim, cmd, date, netlists, rc) -> str:
         f"Generated file, written by `rf/package_sweep.py` (`make package-sweep`) on {date}. "
         "To change it, run the command again.",
         "",
-        "The table gives Rollett K and the gain at tt for bond wires other than the 2 nH VDD "
-        "bond wire and 0.5 nH VSS downbond of every other figure (marked *). K min "
-        "is the smallest Rollett K from 10 MHz to 6 GHz between the 50-ohm source and the mixer "
-        "gate, and the gain is taken at 915 MHz from half the source EMF to the mixer gate. "
-        f"Each pair is judged against the specification's limits (K above {lim['k_min']:g}, "
-        f"gain at least {lim['gain_db']:g} dB), which hold at every corner, although this sweep "
-        "is run at tt only.",
+        "The table gives Rollett K (the smallest from 10 MHz to 6 GHz) and the gain at 915 MHz "
+        "for other bond wires than the 2 nH on VDD and 0.5 nH on VSS of every other figure "
+        "(marked *). Each pair is judged against the specification's limits (K above "
+        f"{lim['k_min']:g}, gain at least {lim['gain_db']:g} dB), which hold at every corner, "
+        "although this sweep runs at tt only.",
         "",
-        f"Source: {source_words(netlists)}. The ac testbench runs at tt (1.8 V, 27 C) with the "
+        f"Source: {source_words(netlists)}, with the ac testbench at tt (1.8 V, 27 C) and the "
         "package of `spice/board.spice`, whose VDD bond wire has 0.05 ohm a nH.",
         "",
         "    " + " ".join(cmd),
@@ -129,7 +127,7 @@ def page(rows, lim, cmd, date, netlists, rc) -> str:
                         f"{r['gain_db']:.2f} | {verdict(r, lim)} |")
     failed = sum(verdict(r, lim) != "met" for _, _, r in rows)
     text += ["", f"Of {len(rows)} pairs, {len(rows) - failed} met the limits and {failed} "
-             f"failed. The sign-off tool exited with status {rc}."]
+             f"failed, and the sign-off tool exited with status {rc}."]
     return "\n".join(text) + "\n"
 
 

@@ -506,10 +506,10 @@ def write_record(corners, levels, res, step, jobs, source, made_by, when, second
         "",
         "This record bounds the model's IIP3 (row iip3_model) with a transient of the "
         "transistors. Two equal tones at 914 and 916 MHz come from the 50-ohm source through "
-        "the board and the package into the mixer's 0.3 pF, with the trim at mid code and no "
-        "supply ramp. The input level is the available power of each tone, and the output is "
-        "the amplitude at the mixer gate against the chip's VSS, in dBV. No locked row reads "
-        f"this testbench (`benches/two_tone.sp`, run through `{CONFIG}` outside CI).",
+        "the board and the package, with the trim at mid code and no supply ramp. The input "
+        "level is the available power of each tone, and the output is the amplitude at the "
+        "mixer gate against the chip's VSS. No locked row reads this testbench "
+        f"(`benches/two_tone.sp`, run through `{CONFIG}` outside CI).",
         "",
     ]
     if source == "extracted":
@@ -546,11 +546,11 @@ def write_record(corners, levels, res, step, jobs, source, made_by, when, second
         lines.append(f"| {c} | " + " | ".join(row) + f" | {model} | {diff} | {status} |")
     lines += [
         "",
-        "The IIP3 of a corner is that of its worse side, from lines of slope 1 and 3 through "
-        "the points (the mean over the levels of pin + (fund - IM3) / 2). A corner is failed "
-        f"when a fundamental's slope leaves {SLOPE_FUND[0]:g} to {SLOPE_FUND[1]:g} or a "
-        f"product's leaves {SLOPE_IM3[0]:g} to {SLOPE_IM3[1]:g}. The model column is the "
-        f"`iip3_dbm` printed by `signoff sim {MODEL_CONFIG} model --corner C`.",
+        "The IIP3 of a corner is that of its worse side, the mean over the levels of "
+        "pin + (fund - IM3) / 2. A corner fails when a fundamental's slope leaves "
+        f"{SLOPE_FUND[0]:g} to {SLOPE_FUND[1]:g} or a product's leaves {SLOPE_IM3[0]:g} to "
+        f"{SLOPE_IM3[1]:g}. The model column is the `iip3_dbm` of "
+        f"`signoff sim {MODEL_CONFIG} model --corner C`.",
         "",
     ]
 
@@ -558,20 +558,20 @@ def write_record(corners, levels, res, step, jobs, source, made_by, when, second
     lines += [
         "## Method",
         "",
-        "Each run starts from the operating point, settles for 2 us and reads the last 1 us, "
-        "two whole periods of the 2 MHz pattern, as the DFT at 914, 916, 912 and 918 MHz. A "
-        "4.5 us run at tt and -40 dBm read the same products after 3.5 us, within 0.01 dB. "
-        "The odd-MHz frequencies from 911 to 919 MHz hold only what "
-        "changed between the two periods, which is the floor of the record, and every product "
-        f"must stand {MIN_MARGIN_DB:g} dB over it. The largest time step is {ps(TMAX)}."
+        "Each run starts from the operating point, settles for 2 us and reads the last 1 us "
+        "(two periods of the 2 MHz pattern) as the DFT at 914, 916, 912 and 918 MHz. A 4.5 us "
+        "run at tt and -40 dBm read the same products after 3.5 us within 0.01 dB. The odd-MHz "
+        "bins from 911 to 919 MHz hold only what changed between the two periods, the floor of "
+        f"the record, and every product must stand {MIN_MARGIN_DB:g} dB over it. The largest "
+        f"time step is {ps(TMAX)}."
         + (f" The runs took {seconds:.0f} s, {JOBS} at once." if seconds is not None else ""),
         "",
-        "The levels are " + ", ".join(f"{x:g}" for x in levels) + " dBm a tone."
-        + ("" if tuple(levels) != LEVELS else
-           " There the products rise 3 dB a dB at every corner. Above -34 dBm the tones' "
-           "rectification raises M1's current (the supply current by 20% at -28 dBm at tt), "
-           "and the products leave slope 3. From -34 to -28 dBm they rose 1.7 dB a dB at tt, "
-           "and at ss_cold they fell from -28 to -25 dBm (extracted core, 50 ps step, "
+        "The levels are " + ", ".join(f"{x:g}" for x in levels) + " dBm a tone"
+        + ("." if tuple(levels) != LEVELS else
+           ", where the products rise 3 dB a dB at every corner. Above -34 dBm rectification "
+           "raises M1's current (the supply current by 20% at -28 dBm at tt) and the products "
+           "leave slope 3. They rose 1.7 dB a dB from -34 to -28 dBm at tt and fell from -28 "
+           "to -25 dBm at ss_cold (extracted core, 50 ps step, "
            "`signoff sim sweeps/two_tone.toml two_tone --corner C --at "
            "pin=-46,-40,-34,-28,-25 --at tmax=50p`)."),
         "",
@@ -599,11 +599,10 @@ def write_record(corners, levels, res, step, jobs, source, made_by, when, second
     lines += [
         "## Checks",
         "",
-        "The bias must be the settled one. The tones raise the supply current by "
-        "rectification, in proportion to their power, so the line through the two lowest "
-        f"levels is taken to no tone. It must come within {IDD_TOL:.0%} of the idd testbench "
-        "at the same corner, which reads the current after a 10 us supply ramp and 40 us of "
-        "settling.",
+        "The bias must be the settled one. Rectification raises the supply current in "
+        "proportion to the tones' power, so the line through the two lowest levels is taken "
+        f"to no tone, and it must come within {IDD_TOL:.0%} of the idd testbench at the same "
+        "corner (a 10 us supply ramp and 40 us of settling).",
         "",
         "| corner | lowest level, mA | taken to no tone, mA | idd testbench, mA | difference |",
         "|---|---|---|---|---|",
@@ -621,9 +620,9 @@ def write_record(corners, levels, res, step, jobs, source, made_by, when, second
 
     # Write the step check
     lines += [
-        f"The step must be fine enough. The lowest level at {STEP_CORNER} is run again at "
-        f"half the largest step ({ps(HALF_TMAX)} against {ps(TMAX)}), and each tone must move "
-        f"by at most {STEP_TOL_DB:g} dB.",
+        f"The lowest level at {STEP_CORNER} is run again at half the largest step "
+        f"({ps(HALF_TMAX)} against {ps(TMAX)}), and each tone must move by at most "
+        f"{STEP_TOL_DB:g} dB.",
         "",
     ]
     if "full" in step:
@@ -636,13 +635,10 @@ def write_record(corners, levels, res, step, jobs, source, made_by, when, second
         lines.append("")
     lines += [("The step check was met." if not step["problems"] else
                "The step check FAILED: " + "; ".join(step["problems"])), ""]
-    lines += [f"Every product of every run stands at least {MIN_MARGIN_DB:g} dB over the "
-              "floor (the margin column), or the run gives no figure and is listed as failed.",
-              ""]
 
     # Write one command of each kind
     lines += ["## Runs", "",
-              f"The runs are these, with C the corner, and each run's log is in `{OUT}/`.", ""]
+              f"C is the corner, and each run's log is in `{OUT}/`.", ""]
     shown = set()
     for job in jobs.values():
         kind, _, corner = job.key.partition(":")

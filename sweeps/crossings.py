@@ -331,8 +331,8 @@ def write_doc(cfg: Config, runs: Path, made_by: str, when: str, seconds: float |
                                        f"exit status {run.rc}"))
     cells = {c.name: cells_of(cfg, runs_by[c.name]) for c in cfg.corners}
 
-    # Collect problems
-    problems = []
+    # Collect problems and stretch misses
+    problems, stretch = [], []
     for c in cfg.corners:
         for cell in cells[c.name]:
             if cell.value is None:
@@ -340,6 +340,8 @@ def write_doc(cfg: Config, runs: Path, made_by: str, when: str, seconds: float |
             for row, verdict in cell.judged:
                 if is_bad(row, verdict):
                     problems.append((c, cell, row, verdict_text(row, verdict)))
+                elif row.get("stretch") and (verdict is None or verdict.kind != "met"):
+                    stretch.append((c, cell, row, verdict_text(row, verdict)))
 
     # Write the opening
     drawn = [cell["name"] for cell in cfg.cells if cell.get("name") != CORE and cell.get("layout")]
@@ -356,13 +358,11 @@ def write_doc(cfg: Config, runs: Path, made_by: str, when: str, seconds: float |
         f"{when}. To change it, run the command again.",
         "",
         f"The crossings add {sum(not c.locked for c in cfg.corners)} corners to the "
-        f"{sum(c.locked for c in cfg.corners)} locked ones "
-        "where process, supply, temperature and the passives pull against one another. Each "
-        "block's shortest testbench ("
+        f"{sum(c.locked for c in cfg.corners)} locked ones, where process, supply, temperature "
+        "and the passives pull against one another. Each corner runs the testbenches "
         + ", ".join(f"`{b}`" for b in cfg.benches)
-        + ") is run once at every corner, outside CI, with one `signoff sim` a corner so that "
-        f"each row is judged at that corner alone. The configuration `{rel(cfg.path)}` "
-        "includes the locked limits, and every verdict below is the one signoff printed.",
+        + " in its own `signoff sim` outside CI, so that every row is judged at that corner "
+        f"alone. `{rel(cfg.path)}` includes the locked limits, and every verdict is signoff's own.",
         "",
     ]
     if source == "extracted":
@@ -372,10 +372,10 @@ def write_doc(cfg: Config, runs: Path, made_by: str, when: str, seconds: float |
         lines.append("**Source: schematic.** lna_core has no `layout` key in the configuration, "
                      "so every leaf is simulated as its schematic. No figure here comes from the "
                      "model or an extracted layout.")
-    lines += ["", "You can repeat one corner with the command below.", "",
+    lines += ["", "You can repeat one corner with the command below."
+              + (f" The runs of all corners took {seconds:.0f} s, two simulations at once."
+                 if seconds is not None else ""), "",
               "    " + command(cfg, "NAME", rel(runs)), ""]
-    if seconds is not None:
-        lines += [f"The runs of all corners took {seconds:.0f} s, two simulations at once.", ""]
 
     # Write the corners
     lines += ["## Corners", "",
@@ -390,8 +390,23 @@ def write_doc(cfg: Config, runs: Path, made_by: str, when: str, seconds: float |
                      f"| {status} | {source} | {md(why)} |")
     lines.append("")
 
-    # Write the figures
+    # Write the judging rows
     columns = [(b, f) for b, figures in FIGURES.items() for f in figures]
+    lines += ["## Rows", "",
+              "These locked rows judge the figures, at every corner unless a row names its own.",
+              "", "| figure | rows and limits |", "|---|---|"]
+    for b, f in columns:
+        judging = []
+        for row in cfg.rows:
+            if row.get("figure") != f"{b}.{f}" or row.get("samples"):
+                continue
+            tag = " (stretch)" if row.get("stretch") else ""
+            only = f", at {' and '.join(row['corners'])} only" if "corners" in row else ""
+            judging.append(f"{row['name']}{tag}, {limit_text(row)}{only}")
+        lines.append(f"| {f} ({b}) | {md('<br>'.join(judging)) or 'for the record'} |")
+    lines.append("")
+
+    # Write the figures
     lines += [f"## Figures ({source})", "",
               "A figure that misses a binding row is marked **missed**, and one that no run gave "
               "is marked **no figure**.", "",
@@ -406,18 +421,6 @@ def write_doc(cfg: Config, runs: Path, made_by: str, when: str, seconds: float |
             bad = [row["name"] for row, verdict in cell.judged if is_bad(row, verdict)]
             out.append(cell.value + (f" **missed** ({', '.join(bad)})" if bad else ""))
         lines.append(f"| {c.name} | " + " | ".join(out) + " |")
-    lines.append("")
-
-    # Write each verdict
-    lines += ["## Verdicts", "",
-              "| corner | bench | figure | value | row, limit and verdict |",
-              "|---|---|---|---|---|"]
-    for c in cfg.corners:
-        for cell in cells[c.name]:
-            value = cell.value if cell.value is not None else f"no figure: {cell.reason}"
-            judged = "<br>".join(verdict_text(r, v) for r, v in cell.judged) or "for the record"
-            lines.append(f"| {c.name} | {cell.bench} | {cell.figure} | {md(value)} | "
-                         f"{md(judged)} |")
     lines.append("")
 
     # Write the problems
@@ -436,12 +439,19 @@ def write_doc(cfg: Config, runs: Path, made_by: str, when: str, seconds: float |
                     value = cell.value if cell.value is not None else "none"
                     lines.append(f"- {c.name}, {cell.bench}.{cell.figure} = {value}: {md(text)}")
             lines.append("")
+    if stretch:
+        lines += ["Stretch rows missed, which do not bind:", ""]
+        lines += [f"- {c.name}, {cell.bench}.{cell.figure} = {cell.value}: {md(text)}"
+                  for c, cell, row, text in stretch]
+        lines.append("")
 
     # Write the rows not run
     lines += ["## Not run here", ""]
+    reasons: dict[str, list[str]] = {}
     for row, why in rows_not_run(cfg):
-        stretch = ", stretch" if row.get("stretch") else ""
-        lines.append(f"- {row['name']} ({row.get('figure')}{stretch}): {why}.")
+        stretch_tag = ", stretch" if row.get("stretch") else ""
+        reasons.setdefault(why, []).append(f"{row['name']} ({row.get('figure')}{stretch_tag})")
+    lines += [f"- {', '.join(names)}: {why}." for why, names in reasons.items()]
     lines += ["- The gain spread goal is judged by the sign-off run only.", ""]
     return "\n".join(lines), len(problems)
 
@@ -470,7 +480,10 @@ def main(argv=None) -> int:
                 print(f"{c.name} {command(cfg, c.name, args.runs)}")
             progress(f"planned {len(cfg.corners)} corners")
             return 0
-        when = datetime.now(timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
+        # Date the record by its run logs, because writing it again must not move that date
+        logs = [args.runs / f"{c.name}.log" for c in cfg.corners]
+        stamp = max((log.stat().st_mtime for log in logs if log.is_file()), default=time.time())
+        when = datetime.fromtimestamp(stamp, timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
         text, count = write_doc(cfg, args.runs, args.made_by, when, args.seconds)
     except CrossingsError as e:
         print(f"crossings: {e}", file=sys.stderr)

@@ -102,12 +102,12 @@ def main(argv=None) -> int:
         f"{dt.datetime.now(dt.timezone.utc):%Y-%m-%d %H:%M} UTC. To change it, run the "
         "command again.",
         "",
-        "The match (Cdc, Lg and Ls) is one fixed set at every corner. Each set of the grid "
-        "below was run through the ac testbench with the package at the five locked corners, "
-        "and the sets are sorted by their worst S11 from 902 to 928 MHz over the corners. Lg "
-        "and Ls carry the loss of Q = 30. The set marked * is the one in `spice/board.spice`.",
+        "Each set of Cdc, Lg and Ls (Lg and Ls with Q = 30) ran through the ac testbench with "
+        "the package at the five locked corners, and the sets are sorted by their worst S11 "
+        "from 902 to 928 MHz over the corners. The set marked * is the one in "
+        "`spice/board.spice`, used at every corner.",
         "",
-        f"Source: {leaves(closing)}, from the run below.",
+        f"Source: {leaves(closing)}, from this run.",
         "",
         "    " + " ".join(cmd),
         "",

@@ -175,7 +175,7 @@ def test_source_follows_the_cores_layout_key(tmp_path, layout, source):
     text, _ = xing.write_doc(cfg, write_runs(tmp_path, {}), "make crossings", "today", None,
                              root=tmp_path)
     assert f"**Source: {source}.**" in text
-    assert f"| tt | ac | gain_db |" in text and f"| {source} |" in text
+    assert f"- tt, ac.gain_db = none: no figure" in text and f"| {source} |" in text
 
 
 def test_no_core_cell_fails(tmp_path):
@@ -254,7 +254,7 @@ def test_all_met_gives_no_problem(tmp_path):
     for c in cfg.corners:
         for bench, figs in xing.FIGURES.items():
             for f in figs:
-                assert f"| {c.name} | {bench} | {f} |" in text
+                assert f"| {c.name} | 16.8 | -19.4 | 3.1 | 915.9 | 2.0 | 8.2 | 1.04 |" in text
     # Check rows held at tt only
     assert text.count("s11_band_tt,") == 1 and text.count("nf_915_tt (stretch),") == 1
     # Check rows not run
@@ -299,10 +299,10 @@ def test_failed_and_absent_runs_are_recorded(tmp_path):
     # Count two figures and one row at ss_cold, and seven figures and five binding rows
     # without a log at ss_lo_rc_hot
     assert n == 2 + 1 + 7 + 5
-    assert "| ss_cold | startup | t90_us | no figure: post: the bias did not start |" in text
+    assert "- ss_cold, startup.t90_us = none: no figure: post: the bias did not start" in text
     assert "bias_startup, at most 12 us: not measured" in text
     assert "| ss_lo_rc_hot | crossing | ss, 1.62 V, 125 C, passives low | no run |" in text
-    assert "| ss_lo_rc_hot | ac | gain_db | no figure: no run log" in text
+    assert "- ss_lo_rc_hot, ac.gain_db = none: no figure: no run log" in text
     assert "gain_915, at least 12 dB: no verdict printed" in text
     assert "| ss_cold | locked | ss, 1.62 V, -40 C, passives high | exit 1 |" in text
 
@@ -314,8 +314,8 @@ def test_a_bench_with_no_line_is_a_missing_figure(tmp_path):
     text, n = xing.write_doc(cfg, write_runs(tmp_path, logs, {"tt": 1}), "m", "d", None,
                              root=tmp_path)
     assert n == 1
-    assert "| tt | noise | nf_db | no figure: signoff printed no line for noise at tt " \
-           "(exit status 1) |" in text
+    assert "- tt, noise.nf_db = none: no figure: signoff printed no line for noise at tt " \
+           "(exit status 1)" in text
 
 
 def test_main_writes_the_record_and_fails_on_a_problem(tmp_path, capsys):

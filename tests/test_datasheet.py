@@ -191,7 +191,7 @@ def test_mismatch_from_the_run(tmp_path):
     assert "| no figure | no figure | 19.50 | no figure | no figure |" in line
     assert "not in the run's table" in line
     mm = next(ln for ln in rows.splitlines() if ln.startswith("| `gain_915_mismatch`:"))
-    assert "19.00 to 21.00 (30 seeds) | - | - | - | - | met on the schematic" in mm
+    assert "19.00 to 21.00 (30 seeds) | - | - | - | - |" in mm
 
 
 def test_mismatch_with_a_seed_missing_fails(tmp_path):

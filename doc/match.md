@@ -1,10 +1,10 @@
 # saulna input match
 
-Generated file, written by `python3 sweeps/match.py --lg 55n,56n,57n,58n --ls 1.9n,2.1n,2.4n,2.7n -j 3` on 2026-12-24 06:37 UTC. To change it, run the command again.
+Generated file, written by `python3 sweeps/match.py --lg 55n,56n,57n,58n --ls 1.9n,2.1n,2.4n,2.7n -j 3` on 2026-12-24 07:28 UTC. To change it, run the command again.
 
-The match (Cdc, Lg and Ls) is one fixed set at every corner. Each set of the grid below was run through the ac testbench with the package at the five locked corners, and the sets are sorted by their worst S11 from 902 to 928 MHz over the corners. Lg and Ls carry the loss of Q = 30. The set marked * is the one in `spice/board.spice`.
+Each set of Cdc, Lg and Ls (Lg and Ls with Q = 30) ran through the ac testbench with the package at the five locked corners, and the sets are sorted by their worst S11 from 902 to 928 MHz over the corners. The set marked * is the one in `spice/board.spice`, used at every corner.
 
-Source: lna_bias and lna_load as schematics, every other leaf extracted, from the run below.
+Source: lna_bias and lna_load as schematics, every other leaf extracted, from this run.
 
     signoff sim signoff/saulna.toml ac --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 0 --at lg=55n,56n,57n,58n --at ls=1.9n,2.1n,2.4n,2.7n --at cdc=4p -j 3 --out build/match
 

@@ -2,9 +2,9 @@
 
 Generated file, written by `rf/package_sweep.py` (`make package-sweep`) on 2026-12-24. To change it, run the command again.
 
-The table gives Rollett K and the gain at tt for bond wires other than the 2 nH VDD bond wire and 0.5 nH VSS downbond of every other figure (marked *). K min is the smallest Rollett K from 10 MHz to 6 GHz between the 50-ohm source and the mixer gate, and the gain is taken at 915 MHz from half the source EMF to the mixer gate. Each pair is judged against the specification's limits (K above 1, gain at least 12 dB), which hold at every corner, although this sweep is run at tt only.
+The table gives Rollett K (the smallest from 10 MHz to 6 GHz) and the gain at 915 MHz for other bond wires than the 2 nH on VDD and 0.5 nH on VSS of every other figure (marked *). Each pair is judged against the specification's limits (K above 1, gain at least 12 dB), which hold at every corner, although this sweep runs at tt only.
 
-Source: lna_core extracted, lna_bias and lna_load as schematics. The ac testbench runs at tt (1.8 V, 27 C) with the package of `spice/board.spice`, whose VDD bond wire has 0.05 ohm a nH.
+Source: lna_core extracted, lna_bias and lna_load as schematics, with the ac testbench at tt (1.8 V, 27 C) and the package of `spice/board.spice`, whose VDD bond wire has 0.05 ohm a nH.
 
     signoff sim signoff/saulna.toml ac --corner tt --samples 0 --at lbw_vdd=1n,2n,3n --at lbw_vss=0.2n,0.5n,1n --out build/package-sweep -j 2
 
@@ -20,4 +20,4 @@ Source: lna_core extracted, lna_bias and lna_load as schematics. The ac testbenc
 | 3 nH | 0.5 nH | 9.276 | 427.2 | 20.22 | met |
 | 3 nH | 1 nH | 3.940 | 371.8 | 20.43 | met |
 
-Of 9 pairs, 9 met the limits and 0 failed. The sign-off tool exited with status 0.
+Of 9 pairs, 9 met the limits and 0 failed, and the sign-off tool exited with status 0.

@@ -2,7 +2,7 @@
 
 Generated file, written by `rf/two_tone.py` from the runs of `make two-tone` on 2026-12-24 07:06 UTC. To change it, run the command again.
 
-This record bounds the model's IIP3 (row iip3_model) with a transient of the transistors. Two equal tones at 914 and 916 MHz come from the 50-ohm source through the board and the package into the mixer's 0.3 pF, with the trim at mid code and no supply ramp. The input level is the available power of each tone, and the output is the amplitude at the mixer gate against the chip's VSS, in dBV. No locked row reads this testbench (`benches/two_tone.sp`, run through `sweeps/two_tone.toml` outside CI).
+This record bounds the model's IIP3 (row iip3_model) with a transient of the transistors. Two equal tones at 914 and 916 MHz come from the 50-ohm source through the board and the package, with the trim at mid code and no supply ramp. The input level is the available power of each tone, and the output is the amplitude at the mixer gate against the chip's VSS. No locked row reads this testbench (`benches/two_tone.sp`, run through `sweeps/two_tone.toml` outside CI).
 
 **Source: extracted.** lna_core is its extracted layout, and lna_bias and lna_load are schematics. Only the model column comes from the model.
 
@@ -14,13 +14,13 @@ This record bounds the model's IIP3 (row iip3_model) with a transient of the tra
 | ss_cold | **-8.47** | -8.35 | -8.47 | -6.29 / -6.44 | 1.005 / 1.005 | 2.883 / 2.884 | -9.39 | -0.93 | ok |
 | ff_hot | **-0.76** | -0.69 | -0.76 | -0.69 / -0.71 | 1.000 / 1.000 | 3.000 / 2.997 | 0.51 | +1.27 | ok |
 
-The IIP3 of a corner is that of its worse side, from lines of slope 1 and 3 through the points (the mean over the levels of pin + (fund - IM3) / 2). A corner is failed when a fundamental's slope leaves 0.9 to 1.1 or a product's leaves 2.7 to 3.3. The model column is the `iip3_dbm` printed by `signoff sim signoff/saulna.toml model --corner C`.
+The IIP3 of a corner is that of its worse side, the mean over the levels of pin + (fund - IM3) / 2. A corner fails when a fundamental's slope leaves 0.9 to 1.1 or a product's leaves 2.7 to 3.3. The model column is the `iip3_dbm` of `signoff sim signoff/saulna.toml model --corner C`.
 
 ## Method
 
-Each run starts from the operating point, settles for 2 us and reads the last 1 us, two whole periods of the 2 MHz pattern, as the DFT at 914, 916, 912 and 918 MHz. A 4.5 us run at tt and -40 dBm read the same products after 3.5 us, within 0.01 dB. The odd-MHz frequencies from 911 to 919 MHz hold only what changed between the two periods, which is the floor of the record, and every product must stand 20 dB over it. The largest time step is 25 ps. The runs took 973 s, 3 at once.
+Each run starts from the operating point, settles for 2 us and reads the last 1 us (two periods of the 2 MHz pattern) as the DFT at 914, 916, 912 and 918 MHz. A 4.5 us run at tt and -40 dBm read the same products after 3.5 us within 0.01 dB. The odd-MHz bins from 911 to 919 MHz hold only what changed between the two periods, the floor of the record, and every product must stand 20 dB over it. The largest time step is 25 ps. The runs took 973 s, 3 at once.
 
-The levels are -46, -43, -40, -37, -34 dBm a tone. There the products rise 3 dB a dB at every corner. Above -34 dBm the tones' rectification raises M1's current (the supply current by 20% at -28 dBm at tt), and the products leave slope 3. From -34 to -28 dBm they rose 1.7 dB a dB at tt, and at ss_cold they fell from -28 to -25 dBm (extracted core, 50 ps step, `signoff sim sweeps/two_tone.toml two_tone --corner C --at pin=-46,-40,-34,-28,-25 --at tmax=50p`).
+The levels are -46, -43, -40, -37, -34 dBm a tone, where the products rise 3 dB a dB at every corner. Above -34 dBm rectification raises M1's current (the supply current by 20% at -28 dBm at tt) and the products leave slope 3. They rose 1.7 dB a dB from -34 to -28 dBm at tt and fell from -28 to -25 dBm at ss_cold (extracted core, 50 ps step, `signoff sim sweeps/two_tone.toml two_tone --corner C --at pin=-46,-40,-34,-28,-25 --at tmax=50p`).
 
 ## Levels (extracted)
 
@@ -44,7 +44,7 @@ The levels are -46, -43, -40, -37, -34 dBm a tone. There the products rise 3 dB 
 
 ## Checks
 
-The bias must be the settled one. The tones raise the supply current by rectification, in proportion to their power, so the line through the two lowest levels is taken to no tone. It must come within 1% of the idd testbench at the same corner, which reads the current after a 10 us supply ramp and 40 us of settling.
+The bias must be the settled one. Rectification raises the supply current in proportion to the tones' power, so the line through the two lowest levels is taken to no tone, and it must come within 1% of the idd testbench at the same corner (a 10 us supply ramp and 40 us of settling).
 
 | corner | lowest level, mA | taken to no tone, mA | idd testbench, mA | difference |
 |---|---|---|---|---|
@@ -52,7 +52,7 @@ The bias must be the settled one. The tones raise the supply current by rectific
 | ss_cold | 0.8327 | 0.8283 | 0.8283 | +0.00% |
 | ff_hot | 1.6861 | 1.6827 | 1.6826 | +0.00% |
 
-The step must be fine enough. The lowest level at tt is run again at half the largest step (12.5 ps against 25 ps), and each tone must move by at most 0.3 dB.
+The lowest level at tt is run again at half the largest step (12.5 ps against 25 ps), and each tone must move by at most 0.3 dB.
 
 | figure | at 25 ps | at 12.5 ps | change, dB |
 |---|---|---|---|
@@ -64,11 +64,9 @@ The step must be fine enough. The lowest level at tt is run again at half the la
 
 The step check was met.
 
-Every product of every run stands at least 20 dB over the floor (the margin column), or the run gives no figure and is listed as failed.
-
 ## Runs
 
-The runs are these, with C the corner, and each run's log is in `build/two-tone/`.
+C is the corner, and each run's log is in `build/two-tone/`.
 
     signoff sim sweeps/two_tone.toml two_tone --corner C --at pin=-46,-43,-40,-37,-34 --at tmax=25p --samples 0 -j 1 --out build/two-tone/C
     signoff sim sweeps/two_tone.toml two_tone --corner tt --at pin=-46 --at tmax=12.5p --samples 0 -j 1 --out build/two-tone/step-tt
