@@ -91,10 +91,10 @@ rows run the Verilog-A model of the core in the model testbench.
 <!-- generated:runs begin, written by rf/datasheet.py -->
 | run | command | finished | verdict | netlists | layout checks |
 |---|---|---|---|---|---|
-| S1 | `signoff run signoff/saulna.toml` | 2026-12-24 06:16 UTC | SIGNOFF PASS | lna_core extracted, lna_bias and lna_load as schematics | - |
-| S2 | `signoff run signoff/lna_core.toml` | 2026-12-24 06:07 UTC | SIGNOFF PASS | lna_core extracted | DRC pass (no violation), LVS pass (21 devices and 6 ports match), PEX pass (1326 fF and 0 resistors of wiring in build/signoff/lna_core/netlists/lna_core.spice) |
+| S1 | `signoff run signoff/saulna.toml` | 2026-12-24 07:28 UTC | SIGNOFF OPEN | lna_core extracted, lna_bias and lna_load as schematics | - |
+| S2 | `signoff run signoff/lna_core.toml` | 2026-12-24 07:20 UTC | SIGNOFF PASS | lna_core extracted | DRC pass (no violation), LVS pass (21 devices and 6 ports match), PEX pass (1326 fF and 0 resistors of wiring in build/signoff/lna_core/netlists/lna_core.spice) |
 
-The figures are those of the sign-off run of 2026-12-24 (`make signoff`). These inputs changed after it, and `make signoff` followed by `make datasheet` brings the figures up to date: `benches/ac.sp` (S1), `benches/idd.sp` (S1), `benches/noise.sp` (S1), `benches/startup.sp` (S1), `benches/tran.sp` (S1), `benches/zmatrix.inc` (S1, S2), `spice/board.spice` (S1, S2), `spice/saulna.spice` (S1, S2), `tests/faults/bias_output_copies_left_out.patch` (S1), `tests/faults/startup_never_fires.patch` (S1), `benches/core_ac.sp` (S2), `tests/faults/m1b_drain_vias_shifted.patch` (S2).
+The figures are those of the sign-off run of 2026-12-24 (`make signoff`). No input of either run has changed since.
 <!-- generated:runs end -->
 
 <!-- generated:rows begin, written by rf/datasheet.py -->
