@@ -138,9 +138,11 @@ from what the testbenches in `benches/` write, and `tests/` covers them.
 ## CI
 
 `.ci/run` installs what the project uses, runs `make test` and prints `signoff/pending`. On this
-8-core machine a run on a clean clone of main with an empty HOME took 1039 s (2026-12-24), under
-the 30 minutes that CI aims at. In that run 189 tests passed, lna_core ended SIGNOFF PASS (DRC,
-LVS, core_ac and the layout fault caught) and saulna ended SIGNOFF PASS (every row met at the
-five corners and both circuit faults caught), with `signoff/pending` empty. Most of the time goes
-to the tran testbench on the extracted core (about 6.5 minutes a corner, five corners at once)
-and its rerun under the start-up fault, and the model testbench takes about 6 s a corner.
+8-core machine a run on a clean clone of main with an empty HOME took 580 s (2026-12-24), under
+the 30 minutes that CI aims at. In that run 194 tests passed and lna_core ended SIGNOFF PASS
+(DRC, LVS, core_ac and the layout fault caught). saulna ended SIGNOFF OPEN. Every built row was
+met at the five corners and both circuit faults were caught. The rows that are open are the
+locked power-down and 433 MHz rows, which have no testbench yet, and each of them stands in
+`signoff/pending`. Most of the time goes to the tran testbench on the extracted core, five
+corners at once, and to its rerun under the start-up fault. The model testbench takes about 5 s
+a corner.
