@@ -99,7 +99,7 @@ The last line of a sign-off run is its verdict, and only SIGNOFF PASS is signed 
 OPEN means that everything that failed stands in `signoff/pending`. The locked limits now also
 hold rows not built yet, the power-down rows wake_915 and idd_pd and the rows of the 433 MHz
 band. These stand in `signoff/pending` with the cells lna_bias and lna_load, which are not
-drawn yet, so the next sign-off of saulna will end SIGNOFF OPEN and list them.
+drawn yet, so the sign-off of saulna ends SIGNOFF OPEN and lists them.
 `doc/design_review.rst` lists each finding of the design review and each planted fault with
 the test or run that covers it.
 
