@@ -5,7 +5,6 @@ from __future__ import annotations
 import math
 import os
 import re
-import shutil
 import subprocess
 import sys
 import time
@@ -34,8 +33,6 @@ STEP = 1e-3
 PORTS = ("vg", "vs", "vo", "vdd", "vir")
 CHECK_TOL = 1e-3
 TIMEOUT = 900
-# mark a step's end
-MARK = "model-bench done"
 ERROR = re.compile(r"^\s*(error|fatal)|\berror\b.*:|singular matrix|timestep too small|"
                    r"doAnalyses:|no such vector|cannot|unknown (model|subckt|device)",
                    re.IGNORECASE)
@@ -92,12 +89,9 @@ write core_op.raw id0 iir0 vd10
 dc vg {vg_lo} {vg_hi} {step}
 let id = -i(vo)
 write dc.raw id
-echo {mark} gate sweep
 {ac_runs}
-echo {mark} Y-matrices
 noise v(nsen) vg lin 1 {f0} {f0} 1
 write core_noise.raw onoise_spectrum
-echo {mark} noise
 .endc
 .end
 """
@@ -196,55 +190,25 @@ class Progress:
         self.last = now
 
 
-def run(deck: str, name: str, folder: Path, progress: Progress | None = None) -> None:
-    """Write and run one ngspice deck; fail on a non-zero exit or an error in its log.
-
-    Each line that the deck echoes after MARK ends a step of progress."""
+def run(deck: str, name: str, folder: Path) -> None:
+    """Write and run one ngspice deck; fail on a non-zero exit or an error in its log."""
     path = folder / f"{name}.sp"
     path.write_text(f"* {name}: written by model/bench.py\n" + deck)
     log = folder / f"{name}.log"
-    seen = 0
-
-    def report():
-        nonlocal seen
-        lines = log.read_text(errors="replace").split("\n")[:-1]
-        for line in lines[seen:]:
-            if progress and line.startswith(MARK + " "):
-                progress.done(line[len(MARK) + 1:].strip())
-        seen = len(lines)
-
-    if shutil.which("ngspice") is None:
-        raise MeasureError("ngspice is not on the PATH")
-
-    # Line-buffer ngspice's output where stdbuf exists, or the marks reach the log late.
-    command = ["ngspice", "-b", str(path)]
-    if shutil.which("stdbuf"):
-        command = ["stdbuf", "-oL"] + command
-
-    # run ngspice, watching its log
-    with open(log, "w") as out:
-        process = subprocess.Popen(command, cwd=folder, stdout=out, stderr=subprocess.STDOUT)
-        deadline = time.monotonic() + TIMEOUT
-        try:
-            while True:
-                try:
-                    returncode = process.wait(timeout=0.05)
-                    break
-                except subprocess.TimeoutExpired:
-                    report()
-                if time.monotonic() > deadline:
-                    raise MeasureError(f"{path.name}: ngspice took over {TIMEOUT} s")
-        finally:
-            if process.poll() is None:
-                process.kill()
-                process.wait()
-    report()
+    try:
+        with open(log, "w") as out:
+            res = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, stdout=out,
+                                 stderr=subprocess.STDOUT, timeout=TIMEOUT)
+    except FileNotFoundError:
+        raise MeasureError("ngspice is not on the PATH") from None
+    except subprocess.TimeoutExpired:
+        raise MeasureError(f"{path.name}: ngspice took over {TIMEOUT} s") from None
 
     # reject a failed run
     text = log.read_text(errors="replace")
     bad = [ln for ln in text.splitlines() if ERROR.search(ln)]
-    if returncode != 0 or bad:
-        raise MeasureError(f"{path.name}: ngspice failed (exit {returncode}"
+    if res.returncode != 0 or bad:
+        raise MeasureError(f"{path.name}: ngspice failed (exit {res.returncode}"
                            + (f"; {bad[0].strip()}" if bad else "") + f"); see {log}")
 
 
@@ -310,9 +274,10 @@ def measure(folder: Path) -> cli.Result:
     # run the core alone
     run(CORE.format(**base, **op, vg_lo=f"{op['vg0'] - SWEEP:.9g}",
                     vg_hi=f"{op['vg0'] + SWEEP:.9g}", step=f"{STEP:g}",
-                    ac_runs=ac_runs("core"), mark=MARK), "core", folder, progress)
+                    ac_runs=ac_runs("core")), "core", folder)
     for n in ("id0", "iir0", "vd10"):
         op[n] = scalar(folder / "core_op.raw", n).real
+    progress.done("core sweep, Y-matrices and noise")
 
     # fit M1's polynomial
     vg, v = raw.vectors(folder / "dc.raw", ["id"], real=True)
