@@ -22,6 +22,7 @@ import numpy as np
 from . import ac, board, noise, raw, trim
 from .cli import MeasureError
 from .raw import RawError
+from .touchstone import leaves_text
 from .touchstone import blocks
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -406,15 +407,6 @@ def section_rows(runs: list[tuple[str, SignoffRun]]) -> str:
         lines += ["", "These locked rows are not built yet, so they have no figure: "
                   + ", ".join(unbuilt) + "."]
     return "\n".join(lines)
-
-
-def leaves_text(extracted: list[str], schematic: list[str]) -> str:
-    parts = []
-    if extracted:
-        parts.append(" and ".join(extracted) + " extracted")
-    if schematic:
-        parts.append(" and ".join(schematic) + " as schematics")
-    return ", ".join(parts)
 
 
 def section_runs(runs: list[tuple[str, SignoffRun]]) -> str:

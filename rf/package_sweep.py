@@ -12,7 +12,7 @@ import tomllib
 from pathlib import Path
 
 from .cli import MeasureError
-from .touchstone import blocks
+from .touchstone import blocks, leaves_text
 
 ROOT = Path(__file__).resolve().parents[1]
 CONFIG = "signoff/saulna.toml"
@@ -88,12 +88,7 @@ def source_words(said: str) -> str:
         extracted, schematic = blocks(said)
     except MeasureError:
         return f"as the sign-off tool said ({said})"
-    parts = []
-    if extracted:
-        parts.append(" and ".join(extracted) + " extracted")
-    if schematic:
-        parts.append(" and ".join(schematic) + " as schematics")
-    return ", ".join(parts)
+    return leaves_text(extracted, schematic)
 
 
 def page(rows, lim, cmd, date, netlists, rc) -> str:

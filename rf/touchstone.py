@@ -119,6 +119,16 @@ def blocks(said: str, config=ROOT / CONFIG) -> tuple[list[str], list[str]]:
     return ext, sch
 
 
+def leaves_text(extracted: list[str], schematic: list[str]) -> str:
+    """The leaves in words, extracted ones first."""
+    parts = []
+    if extracted:
+        parts.append(" and ".join(extracted) + " extracted")
+    if schematic:
+        parts.append(" and ".join(schematic) + " as schematics")
+    return ", ".join(parts)
+
+
 def source_text(said: str) -> str:
     ext, sch = blocks(said)
     parts = []
