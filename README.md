@@ -138,7 +138,7 @@ from what the testbenches in `benches/` write, and `tests/` covers them.
 ## CI
 
 `.ci/run` installs what the project uses, runs `make test` and prints `signoff/pending`. On this
-8-core machine a run on a clean clone of main with an empty HOME took 580 s (2026-12-24), under
+8-core machine a run on a clean clone of main with an empty HOME took 499 s (2026-12-24), under
 the 30 minutes that CI aims at. In that run 194 tests passed and lna_core ended SIGNOFF PASS
 (DRC, LVS, core_ac and the layout fault caught). saulna ended SIGNOFF OPEN. Every built row was
 met at the five corners and both circuit faults were caught. The rows that are open are the
