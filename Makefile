@@ -7,8 +7,8 @@ CELLS    := lna_core lna_bias lna_load
 NETLISTS := $(CELLS:%=build/netlists/%.spice)
 BENCHES  := ac noise startup idd tran model
 # Check each leaf's ports, because xschem takes their order from the symbol.
-PORTS_lna_core := VDD VSS RFG SRC OUT IREF
-PORTS_lna_bias := VDD VSS IREF BTRIM2 BTRIM1 BTRIM0
+PORTS_lna_core := VDD VSS RFG SRC OUT IREF CHARGE
+PORTS_lna_bias := VDD VSS IREF BTRIM2 BTRIM1 BTRIM0 PD CHARGE
 PORTS_lna_load := OUT VDD VSS
 CONFIG   := signoff/saulna.toml
 

@@ -5,8 +5,8 @@
 * supply the board
 Vdd vsup 0 {vdd}
 
-* tie trim to mid code 100
-xdut vddc vssc rfg src out vddc vssc vssc saulna
+* tie trim to mid code 100 and PD low
+xdut vddc vssc rfg src out vddc vssc vssc vssc saulna
 xboard rfin rfg src out vddc vssc vsup board
 
 * load OUT with mixer gate

@@ -7,7 +7,7 @@
 Vdd vsup 0 {vdd}
 
 * place core, load and pads
-xcore vddc vssc gate src out iref lna_core
+xcore vddc vssc gate src out iref vssc lna_core
 xload out vddc vssc lna_load
 xpads vssc rfg gate src out saulna_pads
 

@@ -5,8 +5,8 @@
 * ramp supply over 10 us
 Vsup vsup 0 pwl(0 0 10u {vdd})
 
-* tie trim to mid code 100
-xdut vddc vssc rfg src out vddc vssc vssc saulna
+* tie trim to mid code 100 and PD low
+xdut vddc vssc rfg src out vddc vssc vssc vssc saulna
 xboard rfin rfg src out vddc vssc vsup board
 
 * load OUT with mixer gate
@@ -21,9 +21,13 @@ set num_threads=1
 set filetype=ascii
 save v(out) v(vssc) v(emf)
 
-* Limit the step to 50 ps, which read the gain 0.07 dB above 20 ps (schematic, tt) in 2.5 times
-* less time.
-tran 20p 15.1u 15.03u 50p
+* Let truncation error set the step, at a tight tolerance, so that it grows away from the tone.
+* This read 20.1483 dB in 25 s, against 20.1475 dB in 539 s with a 20 ps largest step (extracted
+* core, tt). Write no PWL tone, since the simulator cuts to backward Euler at each of its corners
+* and reads about 1.6 dB over the points a cycle low. Give the largest step, since by default it
+* is a fiftieth of the saved span.
+option trtol=0.005
+tran 10n 15.1u 15.03u 100n
 
 * write output and source
 let vout = v(out) - v(vssc)

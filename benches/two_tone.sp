@@ -10,8 +10,8 @@
 * Start from the operating point, so the record checks the supply current against the idd bench.
 Vsup vsup 0 dc {vdd}
 
-* tie trim to mid code 100
-xdut vddc vssc rfg src out vddc vssc vssc saulna
+* tie trim to mid code 100 and PD low
+xdut vddc vssc rfg src out vddc vssc vssc vssc saulna
 xboard rfin rfg src out vddc vssc vsup board
 
 * load OUT with mixer gate

@@ -6,7 +6,7 @@ from pathlib import Path
 # List pins in the order that spice/saulna.spice instantiates each cell, because xschem takes
 # the netlist's port order from the symbol.
 CELLS = {
-    "lna_core": (["VDD", "VSS", "RFG", "SRC"], ["OUT", "IREF"]),
+    "lna_core": (["VDD", "VSS", "RFG", "SRC"], ["OUT", "IREF", "CHARGE"]),
     "lna_load": (["OUT", "VDD"], ["VSS"]),
 }
 

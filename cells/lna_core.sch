@@ -18,6 +18,7 @@ C {devices/iopin.sym} 200 -1240 0 0 {name=p3 lab=RFG}
 C {devices/iopin.sym} 200 -1210 0 0 {name=p4 lab=SRC}
 C {devices/iopin.sym} 340 -1240 0 0 {name=p5 lab=OUT}
 C {devices/iopin.sym} 340 -1210 0 0 {name=p6 lab=IREF}
+C {devices/iopin.sym} 480 -1240 0 0 {name=p7 lab=CHARGE}
 C {sky130_fd_pr/nfet_01v8.sym} 1800 -400 0 0 {name=DA1
 L=0.15
 W=2
@@ -324,3 +325,22 @@ C {devices/lab_pin.sym} 1220 -960 0 1 {name=l72 lab=VSS}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1440 -960 0 0 {name=Cdm model=cap_mim_m3_1 W=30 L=30 MF=6 spiceprefix=X}
 C {devices/lab_pin.sym} 1440 -990 0 1 {name=l73 lab=DEC}
 C {devices/lab_pin.sym} 1440 -930 0 1 {name=l74 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 420 -180 0 0 {name=Mcharge
+L=0.15
+W=2
+nf=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0.29 sb=0.29 sd=0
+mult=1
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 440 -210 0 1 {name=l75 lab=GY}
+C {devices/lab_pin.sym} 400 -180 0 0 {name=l76 lab=CHARGE}
+C {devices/lab_pin.sym} 440 -150 0 1 {name=l77 lab=RFG}
+C {devices/lab_pin.sym} 440 -180 0 1 {name=l78 lab=VSS}
+T {Mcharge, fast-charge switch across Rbias, 2 x 0.15 um, one finger with 0.29 um ends in its own guard ring below Rbias.
+The bias cell holds CHARGE high for about 1 us after PD falls, so Cdc and the gate charge from GY in tens of ns
+rather than in five Rbias time constants. Off, it adds about 2.5 fF to the gate with its wiring.} 240 -300 0 0 0.15 0.15 {}

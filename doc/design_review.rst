@@ -114,8 +114,8 @@ Plan and schematic
 Power-down and 433 MHz band
 ---------------------------
 
-These findings are not built yet. Each stands open in ``signoff/pending`` as review-DR17 to
-review-DR21, beside the rows that will cover it.
+DR18 to DR21 are built with the power-down. DR17 waits for the 433 MHz band and stands open in
+``signoff/pending`` as review-DR17.
 
 .. list-table::
    :header-rows: 1
@@ -134,25 +134,34 @@ review-DR21, beside the rows that will cover it.
    * - DR18
      - A wake that never happens passes wake_915 and idd_pd.
      - high
-     - Give no figure unless M1 reaches 0.5 mA, both wakes agree within 2% and the start-up
-       branch is under 1% of IREF.
-     - Open. wake_915 and idd_pd, with fault-wake-never-starts and fault-wake-up.
+     - The wake testbench reads M1's settled current 3.4 to 3.9 us after each of three falls.
+       A wake under 0.5 mA is timed as its whole 4 us run, over the limit, because signoff
+       takes a missing figure as a crash and not a catch. ``rf.wake`` gives no figure when the
+       wakes differ by over 2%, the start-up branch carries over 1% of IREF or CHARGE has not
+       fallen.
+     - wake_915 (S1). The start-up fault against wake_915, and the timer fault, both caught.
+       ``tests/test_wake.py``.
    * - DR19
      - The supply current carries the board's 100 nF recharging after the power-down.
      - high
-     - Read the IP's own current over the last 1 us of a power-down of at least 3 us.
-     - Open. idd_pd.
+     - The wake testbench reads the VDD bond wire's and Lload's currents over the last 1 us of a
+       4 us power-down entered from running, and over the state held from the start.
+     - idd_pd (S1). The long power-down reads 8 to 12 uA in its first 1 us and a few nA from
+       0.5 us on (schematic probe at the five corners).
    * - DR20
      - The start-up's pull-up stays on in power-down, about 0.8 uA at ff_cold.
      - high
-     - Switch the pull-up off with PD and hold su low.
-     - Open. idd_pd at every corner.
+     - MSP1 to MSP3 take their gates from PD, and MXS holds su low in power-down. The logic's
+       PMOS devices have L = 0.35, because at L = 0.15 their leakage gave 0.45 uA at ff_hot.
+     - idd_pd at every corner (S1).
    * - DR21
      - t90 is 1.8 to 1.9 us against 2 us at the slow corners, and a larger Cdc fails wake_433.
      - high
-     - Add a self-releasing fast-charge path, or cut Cdc to at most 2.5 pF. Rbias stays for its
-       noise.
-     - Open. wake_915 and wake_433, with nf_915, nf_433 and the S11 rows.
+     - Mcharge in lna_core shorts Rbias while CHARGE is high, 0.8 to 1.2 us after PD's fall,
+       timed by an RC of res_high_po and MOS capacitance in lna_bias. The match and Rbias are
+       unchanged.
+     - wake_915 (S1), with nf_915 and the S11 rows. The core_ac gain moves by at most
+       0.022 dB with Mcharge drawn (S2).
 
 Planted faults
 --------------
@@ -179,10 +188,14 @@ sign-off run passes only if the named check then fails.
      - ``m1b_drain_vias_shifted.patch``
      - ``signoff/lna_core.toml``
      - LVS (S2)
-   * - Start-up fault against wake_915, and a wake-up fault
-     - not built
-     - pending
-     - pending
+   * - Start-up device's gate tied to VSS, against the wake
+     - ``startup_never_fires.patch``
+     - ``signoff/saulna.toml``
+     - wake_915 (S1)
+   * - su held low by the timer node instead of PD
+     - ``startup_held_by_timer.patch``
+     - ``signoff/saulna.toml``
+     - wake_915 (S1), 2.2 to 3.0 us
 
 The second fault moves the model. Each cell below gives the model testbench's figure on the
 project and then on the patched copy (``signoff sim signoff/saulna.toml model`` at every corner,

@@ -142,6 +142,7 @@ set rb  [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_0p35 l [expr 
 set rc  [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_0p69 l $Lrc]
 set mdc [magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8 w $Wdc l 2 nf 12 guard 1 topc 1 botc 1]   ;# L 2 lets every finger be contacted at both ends
 set rdd [magic::gencell_makecell sky130::sky130_fd_pr__res_generic_m1 w 3 l $Lrdd]
+set mcharge [magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8 w 2 l 0.15 nf 1 guard 1 topc 0 botc 1]   ;# one gate contact, away from Rbias
 
 # start from an empty cell
 file delete -force build/layout
@@ -323,6 +324,25 @@ c via2 [expr {$xd - 0.18}] [expr {$yr - $pb - 0.55}] [expr {$xd + 0.18}] [expr {
 c via3 [expr {$xd - 0.18}] [expr {$yr - $pb - 0.55}] [expr {$xd + 0.18}] [expr {$yr - $pb + 0.05}]
 r met4 [expr {$xd - 0.25}] [expr {$yr - $pb - 0.65}] [expr {($xa + $ea - $Wcex) / 2.0 + 1.0}] [expr {$yr - $pb + 0.15}]
 
+# place Mcharge below Rbias
+set xch [expr {$xd - 0.22}] ; set ych [expr {$yr - $pb - 3.875}]   ;# source strip under RFG's drop, guard rings 0.43 apart
+place $mcharge Mcharge $xch $ych
+r li [expr {$xch + 0.60}] [expr {$ych + 1.60}] [expr {$xch + 0.86}] [expr {$yr - $pb - 1.66}]   ;# ring reaches VSS through Rbias's ring
+
+# wire Mcharge across Rbias
+r met1 [expr {$xch + 0.105}] [expr {$ych + 1.0}] [expr {$xch + 0.335}] [expr {$yr - $pb - 0.50}]
+set yj [expr {$yr - $pb - 1.78}]   ;# GY jog 0.43 under the middle segments' pads
+r met1 [expr {$xrb - 1.40}] $yj [expr {$xrb - 1.10}] $ygy
+r met1 [expr {$xrb - 1.40}] $yj [expr {$xch - 0.105}] [expr {$yj + 0.30}]
+r met1 [expr {$xch - 0.335}] [expr {$ych + 1.0}] [expr {$xch - 0.105}] [expr {$yj + 0.30}]
+
+# bring the gate out to CHARGE
+set ycg [expr {$ych - 3.0}]
+r met1 [expr {$xch - 0.145}] [expr {$ycg + 0.20}] [expr {$xch + 0.145}] [expr {$ych - 1.10}]
+r met1 [expr {$xch - 0.25}] [expr {$ycg - 0.25}] [expr {$xch + 0.25}] [expr {$ycg + 0.25}]
+r met2 [expr {$xch - 0.50}] [expr {$ycg - 0.25}] [expr {$xch + 0.50}] [expr {$ycg + 0.25}]
+c via1 [expr {$xch - 0.20}] [expr {$ycg - 0.20}] [expr {$xch + 0.20}] [expr {$ycg + 0.20}]
+
 # route IREF to Cv
 set yi1 [expr {$yb + $Wb + 0.30}] ; set yi2 [expr {$yb + $Wb + 0.90}]
 c via1 [expr {$xbl + 0.10}] [expr {$yi1 + 0.05}] [expr {$xbl + 0.46}] [expr {$yi2 - 0.05}]
@@ -425,6 +445,7 @@ pin SRC met3 [expr {[cx $xa 0]}] [expr {($ys1 + $ys2) / 2.0}]
 pin OUT met2 [expr {[cx $xb 10]}] [expr {$yb + 2.2}]
 pin VDD met1 [expr {$xm + 1.5}] [expr {$yg + $Lrdd + 0.7}]
 pin IREF met2 [expr {$xbl - 1.0}] [expr {($yi1 + $yi2) / 2.0}]
+pin CHARGE met2 $xch $ycg
 
 # write the views and GDS
 catch {cellname delete (UNNAMED)}

@@ -44,8 +44,8 @@ HEAD = """.include {header}
 AMP = HEAD + """.include {root}/spice/saulna.spice
 .include {root}/spice/board.spice
 Vdd vsup 0 {{vdd}}
-* tie the trim to mid code
-xdut vddc vssc rfg src out vddc vssc vssc saulna
+* tie the trim to mid code and PD low
+xdut vddc vssc rfg src out vddc vssc vssc vssc saulna
 xboard rfin rfg src out vddc vssc vsup board
 Cmix out vssc 0.3p
 Vemf emf 0 dc 0 ac 1
@@ -77,7 +77,7 @@ Vo o 0 {vo0} ac 0
 * copy OUT's current onto 1 ohm
 Fsen 0 nsen Vo 1
 Rsen nsen 0 1 noisy=0
-xcore vdd 0 g s o iref lna_core
+xcore vdd 0 g s o iref 0 lna_core
 .control
 set num_threads=1
 set filetype=ascii
@@ -126,7 +126,7 @@ pre_osdi {osdi}
 Vdd vsup 0 {{vdd}}
 * put the model in the core's place
 N1 vddc vssc gate src out iref core_fit
-xring vddc vssc rfg gate src out iref vddc vssc vssc saulna_ring
+xring vddc vssc rfg gate src out iref vddc vssc vssc vssc charge saulna_ring
 xboard rfin rfg src out vddc vssc vsup board
 Cmix out vssc 0.3p
 Vemf emf 0 dc 0 ac 1

@@ -15,13 +15,13 @@ BITS = ("btrim2", "btrim1", "btrim0")
 CORNER = "tt"
 MID = 4
 
-TIE = "xdut vddc vssc rfg src out vddc vssc vssc saulna\n"
+TIE = "xdut vddc vssc rfg src out vddc vssc vssc vssc saulna\n"
 SWEPT = ("* set each trim pin to VDD times its bit\n"
          ".param btrim2=1 btrim1=0 btrim0=0\n"
          "Ebt2 bt2 vssc vddc vssc {btrim2}\n"
          "Ebt1 bt1 vssc vddc vssc {btrim1}\n"
          "Ebt0 bt0 vssc vddc vssc {btrim0}\n"
-         "xdut vddc vssc rfg src out bt2 bt1 bt0 saulna\n")
+         "xdut vddc vssc rfg src out bt2 bt1 bt0 vssc saulna\n")
 TIE_LINE = re.compile(r"^(?:\*[^\n]*\n)?" + re.escape(TIE), re.M)
 FIGURE = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*) = (\S+)$")
 

@@ -1,15 +1,16 @@
 * saulna top level
-.subckt saulna VDD VSS RFG SRC OUT BTRIM2 BTRIM1 BTRIM0
-xcore VDD VSS GATE SRC OUT IREF lna_core
-xring VDD VSS RFG GATE SRC OUT IREF BTRIM2 BTRIM1 BTRIM0 saulna_ring
+.subckt saulna VDD VSS RFG SRC OUT BTRIM2 BTRIM1 BTRIM0 PD
+xcore VDD VSS GATE SRC OUT IREF CHARGE lna_core
+xring VDD VSS RFG GATE SRC OUT IREF BTRIM2 BTRIM1 BTRIM0 PD CHARGE saulna_ring
 .ends saulna
 
 * Keep the ring apart, because the model bench puts the Verilog-A core into it.
-.subckt saulna_ring VDD VSS RFG GATE SRC OUT IREF BTRIM2 BTRIM1 BTRIM0
-xbias VDD VSS IREF BTRIM2 BTRIM1 BTRIM0 lna_bias
+.subckt saulna_ring VDD VSS RFG GATE SRC OUT IREF BTRIM2 BTRIM1 BTRIM0 PD CHARGE
+xbias VDD VSS IREF BTRIM2 BTRIM1 BTRIM0 PD CHARGE lna_bias
 xload OUT VDD VSS lna_load
 xpads VSS RFG GATE SRC OUT saulna_pads
 Cw_iref IREF VSS 5f $ wire estimate, about 50 um
+Cw_charge CHARGE VSS 5f $ wire estimate, about 50 um
 .ends saulna_ring
 
 * Keep the pads apart, because the core_ac bench puts them around the drawn core.

@@ -51,8 +51,7 @@ def test_every_row_is_whole_and_graded():
 
 def test_open_findings_are_marked_open():
     rows = finding_rows(doctree())
-    for k in range(17, 22):
-        assert rows[f"DR{k}"][0][4].startswith("Open."), f"DR{k}"
+    assert rows["DR17"][0][4].startswith("Open."), "DR17"
 
 
 def test_a_broken_table_fails():

@@ -1,12 +1,12 @@
 # saulna at the crossings of its ranges
 
-Generated file, written by `sweeps/crossings.py` from the runs of `make crossings` on 2026-12-24 06:37 UTC. To change it, run the command again.
+Generated file, written by `sweeps/crossings.py` from the runs of `make crossings` on 2026-12-24 15:29 UTC. To change it, run the command again.
 
 The crossings add 4 corners to the 5 locked ones, where process, supply, temperature and the passives pull against one another. Each corner runs the testbenches `ac`, `noise`, `startup` in its own `signoff sim` outside CI, so that every row is judged at that corner alone. `sweeps/crossings.toml` includes the locked limits, and every verdict is signoff's own.
 
 **Source: extracted.** lna_core is simulated from its layout (`build/layout/lna_core.gds`), and lna_bias and lna_load as schematics.
 
-You can repeat one corner with the command below. The runs of all corners took 80 s, two simulations at once.
+You can repeat one corner with the command below. The runs of all corners took 67 s, two simulations at once.
 
     signoff sim sweeps/crossings.toml ac noise startup --corner NAME --samples 0 -j 2 --out build/crossings/NAME
 
@@ -44,15 +44,15 @@ A figure that misses a binding row is marked **missed**, and one that no run gav
 
 | corner | gain_db (ac) | s11_max_db (ac) | k_min (ac) | f_in_mhz (ac) | nf_db (noise) | t90_us (startup) | id1_ma (startup) |
 |---|---|---|---|---|---|---|---|
-| tt | 20.149 | -19.547 | 10.3 | 913.54 | 1.9742 | 8.31 | 1.0535 |
-| ss_cold | 19.469 | -10.449 | 11.219 | 884.57 | 1.8238 | 9.3875 | 0.75408 |
-| ss_hot | 19.102 | -10.575 | 14.33 | 884.85 | 2.8355 | 9.2028 | 1.0563 |
-| ff_cold | 20.095 | -10.938 | 7.0664 | 944.85 | 1.4912 | 8.1068 | 1.1261 |
-| ff_hot | 19.892 | -11.362 | 9.7927 | 942.59 | 2.3366 | 7.9142 | 1.5343 |
-| ss_cold_hi_vdd | 19.873 | -10.858 | 10.735 | 885.71 | 1.7702 | 8.4194 | 0.81572 |
-| ff_hot_lo_vdd | 19.638 | -11.64 | 10.336 | 941.31 | 2.3782 | 9.0926 | 1.4386 |
-| ss_lo_rc_hot | 19.417 | -11.354 | 10.607 | 942.98 | 2.4683 | 9.4072 | 1.4535 |
-| ff_hi_rc_hot | 19.414 | -10.504 | 13.807 | 883.95 | 2.6974 | 7.8462 | 1.1051 |
+| tt | 20.146 | -19.011 | 10.116 | 912.27 | 1.9776 | 8.3147 | 1.0535 |
+| ss_cold | 19.449 | -10.219 | 11.015 | 883.41 | 1.8323 | 9.3979 | 0.75408 |
+| ss_hot | 19.081 | -10.337 | 14.049 | 883.65 | 2.8481 | 9.2043 | 1.0563 |
+| ff_cold | 20.107 | -11.166 | 6.9522 | 943.51 | 1.4902 | 8.1109 | 1.1261 |
+| ff_hot | 19.902 | -11.611 | 9.6193 | 941.22 | 2.3348 | 7.9145 | 1.5343 |
+| ss_cold_hi_vdd | 19.855 | -10.623 | 10.543 | 884.55 | 1.7782 | 8.4257 | 0.81572 |
+| ff_hot_lo_vdd | 19.647 | -11.906 | 10.146 | 939.94 | 2.3764 | 9.0927 | 1.4386 |
+| ss_lo_rc_hot | 19.428 | -11.642 | 10.39 | 941.44 | 2.4658 | 9.4073 | 1.4535 |
+| ff_hi_rc_hot | 19.396 | -10.297 | 13.565 | 882.88 | 2.7077 | 7.849 | 1.1051 |
 
 ## Missed rows and missing figures
 
