@@ -501,6 +501,7 @@ def section_conditions(lim: Limits) -> str:
         f"| VSS downbond | {p['lbw_vss'] * 1e9:g} nH | chip's VSS to the board's ground |",
         "| trim | BTRIM = 100 (code 4 of 0 to 7) | BTRIM2 to the chip's VDD, BTRIM1 and BTRIM0 "
         "to its VSS |",
+        "| power-down | PD low | PD to the chip's VSS, driven only in the wake testbench |",
         "",
         f"The values are read from `spice/board.spice`. Every row is taken at the corners "
         f"below, from `{rel(lim.config)}` and its locked limits.",

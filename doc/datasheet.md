@@ -7,10 +7,11 @@ outside the chip (Cdc, Lg and Ls, Q = 30) turns the capacitive gate into passive
 and Ls gives the 50-ohm real part. A tuned load (the off-chip Lload, an on-chip MIM tank and a
 de-Q resistor) drives the mixer's gate. A constant-gm beta multiplier biases M1 through a mirror
 inside M1's row, and the gain holds over process and temperature while the current moves. The
-block works from 1.62 to 1.98 V and from -40 to 125 C, and three static pins trim the bias.
+block works from 1.62 to 1.98 V and from -40 to 125 C, three static pins trim the bias, and you
+power it down with PD.
 
 `make datasheet` (`rf/datasheet.py`) writes the parts between the `generated` markers and the
-curves from the runs each part names. Do not edit them by hand.
+curves from the runs each part names, so you never edit them by hand.
 
 ## Pins
 
@@ -20,15 +21,16 @@ The ports of `.subckt saulna` in `spice/saulna.spice` are, in order, `VDD` `VSS`
 
 | pin | type | description |
 |---|---|---|
-| `VDD` | supply | Supply of the bias cell, the tank and the damped decoupling (metal 1 in series with 27.7 pF of MOS and 10.9 pF of MIM). M1's current comes through Lload and OUT instead. |
+| `VDD` | supply | Supply of the bias cell, the tank and the damped decoupling. M1's current comes through Lload and OUT. |
 | `VSS` | ground | Chip ground, downbonded to the board. The bias current and the mixer's load return here. |
-| `RFG` | RF input | Gate of M1 behind Rg (3.0 ohms as drawn). Rbias sets its DC level, so it needs the series Cdc and no DC path outside. |
-| `SRC` | RF | Source of M1. Connect only Ls to the board's ground, and keep its capacitance to VSS under 0.15 pF to avoid a resonance with Ls below 6 GHz. |
-| `OUT` | RF output | Cascode drain and tank. Connect Lload to the board's VDD and drive only the mixer's gate, because a 50-ohm load takes much of the gain. |
-| `BTRIM2`, `BTRIM1`, `BTRIM0` | static inputs | Bias trim code, BTRIM2 the most significant bit. Tie each pin to VDD or VSS, never floating. They draw no DC current. |
+| `RFG` | RF input | Gate of M1 behind Rg (3.0 ohms). Rbias sets its DC level, so give it the series Cdc and no DC path. |
+| `SRC` | RF | Source of M1. Connect only Ls to the board's ground, with under 0.15 pF to VSS. |
+| `OUT` | RF output | Cascode drain and tank. Connect Lload to the board's VDD and drive only the mixer's gate. |
+| `BTRIM2`, `BTRIM1`, `BTRIM0` | static inputs | Bias trim code, BTRIM2 the most significant bit. Tie each pin to VDD or VSS. |
+| `PD` | CMOS input | High powers the amplifier down, low runs it. Drive it from 1.8 V logic on the chip's rails. It draws no DC current. |
 
-The pads are not drawn yet. The netlist carries estimates of 60 fF a pad, 10 to 15 fF of
-top-level wiring on RFG, SRC and OUT, 5 fF on the IREF wire, and no ESD protection.
+The pads are not drawn yet. The netlist carries estimates of 60 fF a pad, 5 to 15 fF of
+top-level wiring on RFG, SRC, OUT, IREF and CHARGE, and no ESD protection.
 
 ## Operating conditions
 
@@ -64,29 +66,22 @@ to 1 nH on VSS).
 
 ## Measurement
 
-The post script of each testbench (`rf/`) prints its figures, and `signoff` judges them. Every
-testbench places `saulna` on the chip's rails (vddc and vssc) and `board RFIN RFG SRC OUT VDDC
-VSSC VSUP` from `spice/board.spice`, whose parameters cdc, lg, ls, lbw_vdd and lbw_vss can be
-set with `signoff sim --at`. The output is the mixer gate's voltage against vssc.
+Every testbench places `saulna` on the chip's rails and the board of `spice/board.spice`, whose
+parameters you can set with `signoff sim --at`. The post scripts in `rf/` print the figures.
 
 | figure | testbench | method |
 |---|---|---|
-| gain at 915 MHz | ac | 2 Z21 / (Z11 + 50) from the open-circuit Z-matrix, with only the mixer on OUT. |
-| worst S11 | ac | Largest (Z11 - 50) / (Z11 + 50) from 902 to 928 MHz in 1 MHz steps. |
-| smallest Rollett K | ac | The two-port in 50 ohms, 10 MHz to 6 GHz and the band. |
-| noise figure | noise | .noise at the corner's temperature with a noiseless source resistor, plus the noise of 50 ohms at 290 K added by the post script. Each device's share of F - 1 is listed, and the shares must add up to the total within 1%. |
-| t90 | startup | Time from the start of a 10 us supply ramp until M1's current, read in Ls, last reaches 90% of its settled value, in a run of 40 us. No figure is given when that current is under 0.5 mA, the start-up branch still carries over 1% of IREF, or the current moves by over 1% in the last 20% of the run. |
-| supply current | idd | Mean over the last 10% of the same run, failed when it spreads by over 2%. |
-| gain of a tone | tran | A -50 dBm 915 MHz tone from 15 us after the ramp's start, fitted over the last 50 cycles, with no figure when the fit leaves over 20% of residual. |
-| core gain | core_ac | The drawn core alone between the match and lna_load, fed 60 uA with 1 MOhm in parallel in place of the bias cell. |
+| gain, worst S11, K | ac | 2 Z21 / (Z11 + 50) from the open-circuit Z-matrix with only the mixer on OUT, S11 from Z11 in 1 MHz steps over the band, K from 10 MHz to 6 GHz. |
+| noise figure | noise | .noise at the corner's temperature with a noiseless source, plus 50 ohms at 290 K. The listed shares of F - 1 must add up within 1%. |
+| t90, supply current | startup, idd | From the start of a 10 us supply ramp until M1's current in Ls last reaches 90% of its settled value. No figure when it settles under 0.5 mA or the start-up branch keeps over 1% of IREF. |
+| wake-up t90, power-down current | wake | PD through 1 kOhm, high at first, low at 1 us, high for 4 us from 5 us, high for 0.2 us from 13 us. t90 is the slowest of three wakes, each against M1's mean 3.4 to 3.9 us after its fall. A wake under 0.5 mA counts as its whole 4 us. The current is the VDD bond wire's and Lload's, the larger of the first state and the last 1 us of the long power-down. |
+| gain of a tone | tran | A -50 dBm 915 MHz tone after the ramp, fitted over the last 50 cycles. |
+| core gain | core_ac | The drawn core alone between the match and lna_load, fed 60 uA. |
 
 ## Performance
 
-The table holds every row of the locked limits of `signoff/saulna.toml` (the amplifier) and
-`signoff/lna_core.toml` (the drawn core alone) at the five corners, and "-" marks a corner at
-which a row does not hold. The extracted core is lna_core as drawn, with wiring capacitance
-only and Rg computed from the drawing, and the pads and top-level wires are estimates. The model
-rows run the Verilog-A model of the core in the model testbench.
+The table holds every locked row of the amplifier and of the drawn core at the five corners,
+and "-" marks a corner at which a row does not hold.
 
 <!-- generated:runs begin, written by rf/datasheet.py -->
 | run | command | finished | verdict | netlists | layout checks |
@@ -132,13 +127,27 @@ S1 also gives these figures, which no row judges.
 | M1's settled current, mA (design 1.0) | 1.053 | 0.754 | 1.056 | 1.126 | 1.534 |
 <!-- generated:record end -->
 
-The input resonance follows the MIM corner, because Cex is most of the gate's capacitance. High
-capacitors at ss pull it below the band and low ones at ff above it, which sets the worst S11.
+The input resonance follows the MIM corner, because Cex is most of the gate's capacitance, and
+that sets the worst S11.
+
+## Power-down and wake-up
+
+While PD is high the reference is held at zero current, its start-up is off and IREF is pulled
+to VSS, so M1's gate falls to VSS through Rbias and the IP draws only leakage. When PD falls, the
+start-up fires and CHARGE closes Mcharge across Rbias for the times below, so Cdc and the gate
+charge from M3's gate at once. A 0.2 us power-down rearms the timer. The rows `wake_915` and
+`idd_pd` above give the wake-up time and the power-down current at each corner. At ss_cold
+Mcharge has little overdrive, so you see the slowest wake there.
+
+| figure (wake testbench in S1, extracted core) | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| CHARGE high after PD's fall, us | 1.03 | 1.22 | 1.08 | 0.92 | 0.83 |
+| t90 after the 0.2 us power-down, us | 0.15 | 0.93 | 0.30 | 0.09 | 0.13 |
 
 ## Mismatch
 
-The gain is taken over a fixed-seed mismatch run of the whole amplifier at tt. Most of its
-spread comes from the ratio of the bias mirror (three M3 fingers against M1's fifty).
+Most of the gain's spread over mismatch comes from the mirror's ratio (three M3 fingers against
+M1's fifty).
 
 <!-- generated:mismatch begin, written by rf/datasheet.py -->
 Row `gain_915_mismatch` must be at least 12 dB at every seed. Over the 30 fixed seeds at tt of S1 (extracted core) it passed. Least 19.26 dB (seed 9), greatest 20.95 dB, mean 20.10 dB, sample standard deviation 0.42 dB (3 sigma 1.26 dB).
@@ -146,8 +155,7 @@ Row `gain_915_mismatch` must be at least 12 dB at every seed. Over the 30 fixed 
 The gain at each seed, in dB, is 19.90 19.70 20.95 20.24 20.27 19.55 20.79 19.95 19.26 20.81 20.52 20.78 20.14 20.01 19.81 19.95 19.98 19.72 19.77 19.79 20.59 20.56 20.45 20.19 19.92 19.60 19.94 20.12 20.01 19.73.
 <!-- generated:mismatch end -->
 
-Three sigma is inside the 1.5 dB budget, but the sigma of 0.3 dB aimed at is not met on the
-extracted core (`doc/failures.md`).
+Three sigma is inside the 1.5 dB budget, but the 0.3 dB sigma aimed at is not met.
 
 ## Crossings of the ranges
 
@@ -157,10 +165,8 @@ The 4 crossings of `sweeps/crossings.toml`, where process, supply, temperature a
 
 ## Trim
 
-BTRIM2..0 switch segments of the beta multiplier's reference resistor. They add 4, 2 and 1 units
-of conductance to the 16 of its fixed part, for 16 to 23 units and 20 at mid code. IREF (three copies of
-the reference current) rises with the code, and M1's current and the gain with it. Every other
-figure is at mid code, and this record is at tt only.
+BTRIM2..0 add 4, 2 and 1 units of conductance to the 16 of the reference resistor, so IREF, M1's
+current and the gain rise with the code. Every other figure is at mid code.
 
 <!-- generated:trim begin, written by rf/datasheet.py -->
 | code | BTRIM2..0 | IREF uA | M1 mA | supply mA | gain dB | worst S11 dB | f_in MHz | t90 us |
@@ -228,19 +234,11 @@ at 914 and 916 MHz (`make two-tone`) bounds it, and the plot below is drawn from
 
 ## The model
 
-`model/saulna.va` describes lna_core as equations about its bias point, for runs too long on
-the transistors. It holds the gate's admittance, M1's polynomial in its own gate-source voltage
-through the cascode, the noise of M1, Rbias and Rdd, the damped decoupling, and IREF as a
-conductance. The model testbench places it in `saulna_ring` of `spice/saulna.spice` with Rg,
-the pads, the load and the bias cell. Because the polynomial's variable is M1's own gate-source
-voltage, gm' is fed back through Ls and the cascode, which keeps the IIP3 bounded near the gm''
-null at ss_hot.
-
-The model testbench (`model/bench.py`) fits the model at each corner from the extracted core:
-gm, gm' and gm'' from a DC sweep of M1's gate (6th-order fit over +-50 mV), the admittances from
-the core's Y-matrix at 1 and 915 MHz, and the channel noise from the core's output noise. It
-stops when the model compiled by OpenVAF departs from the fit by over 1e-3. The model holds
-about the bias point of its corner, at mid code.
+`model/saulna.va` describes lna_core as equations about its bias point: the gate's admittance,
+M1's polynomial in its own gate-source voltage through the cascode (so gm' is fed back through
+Ls and the cascode), the noise of M1, Rbias and Rdd, and IREF as a conductance. The model
+testbench fits it at each corner from the extracted core, so you can use it only about the bias
+point of its corner, at mid code.
 
 | figure (model testbench in S1) | tt | ss_cold | ss_hot | ff_cold | ff_hot | source |
 |---|---|---|---|---|---|---|
@@ -258,17 +256,15 @@ lna_core is drawn by `layout/lna_core.tcl`. In S2 it covers 10288 um2, DRC repor
 <!-- generated:layout end -->
 
 Row A holds M1's 50 fingers with the mirror M3 (three of the same fingers) in its middle and
-dummies at the ends. Row B above it holds the cascode M2 (16 fingers of 3 um) with its replica
-M4 over M3. Every M1 finger is contacted at both ends. Cex is placed under row A, Rbias, Rc and
-Cv at the left, and the damped decoupling under everything. lna_bias and lna_load are not drawn
-yet.
+dummies at the ends, and row B the cascode M2 with its replica M4 over M3. Every M1 finger is
+contacted at both ends. Cex is under row A, Rbias, Mcharge, Rc and Cv at the left, and the damped
+decoupling under everything. lna_bias and lna_load are not drawn yet.
 
 ## S-parameters
 
 `make touchstone` writes the two-port of each corner to `build/touchstone/saulna_CORNER.s2p`
-(Touchstone 1.0, real and imaginary, 10 MHz to 6 GHz, 50 ohms) from the ac testbench. Port 1 is
-RFIN ahead of Cdc and port 2 is OUT against the chip's VSS, with the match, the package and the
-mixer inside. Each file's header names its corner, run and netlists.
+(10 MHz to 6 GHz, 50 ohms) from the ac testbench, with RFIN ahead of Cdc as port 1 and OUT
+against the chip's VSS as port 2. Each file's header names its corner, run and netlists.
 
 ## Open items
 

@@ -11,9 +11,6 @@ voltages and needed 1.75 V at ss_cold. You now find IREF running through Rc to M
 down M4 and M3, which needs about 1.24 V at tt. With Rc near 5 kOhm M3 sat in triode and M1 ran
 at 1.26 mA, so Rc is 22 kOhm.
 
-**The mirror ratio read 53 to 65.** Without `set ngbehavior=hsa` the kit binned M1 as one
-100 um device. Set it in the `.spiceinit` of any scratch deck (`signoff` sets it itself).
-
 **A lone mirror finger carried 38% less when drawn.** The kit's stress model moves a lone
 finger's current, and neither the schematic nor a Magic extraction shows it. M3 is three of
 M1's fingers inside M1's row and M4 one of M2's, with the drawn sa, sb and sd in the schematic.
@@ -21,9 +18,6 @@ M1's fingers inside M1's row and M4 one of M2's, with the drawn sa, sb and sd in
 **The start-up held the reference low, then never let go.** A start-up device from pbias to
 nbias made a second operating point at 0.7 uA, and a later one left 45 nA flowing at ff_cold.
 MSU now sinks from pbias to VSS, and the branch carries at most 13 pA once settled.
-
-**A long pull-up failed the kit's model check at ss.** A W 0.42, L 20 pfet stopped ngspice
-(Pclm negative), so you find three L 8 devices in series.
 
 **The gain's mismatch sigma misses its aim.** It reads 0.42 dB over 30 seeds at tt on the
 extracted core, against an aim of 0.3 dB. Halving M3's share would need twelve fingers and
@@ -60,9 +54,6 @@ analysis too, so the noise testbench saves nothing before it.
 testbench read 12.3 mA, because xschem takes a subcircuit's port order from its symbol. `make
 netlists` refuses a leaf whose ports differ from `spice/saulna.spice`.
 
-**The metal-1 resistor model ignores tref.** Rdd's tc1 counts from 27 C instead of 30 C, so
-Rdd reads about 1% low, well inside its spread. It is left as it is.
-
 **The tran testbench read a PWL tone 1.6 dB low and took 342 s a corner.** The simulator cuts to
 backward Euler at each PWL corner, which damps the tone. A 50 ps largest step over 15 us read
 ss_cold 0.16 dB off a 20 ps run. The tone stays a sine, and `option trtol=0.005` with a 100 ns
@@ -78,9 +69,6 @@ runs with reltol 1e-6, vntol 1e-9 and trtol 7000, which keep the step even at 25
 
 **The first drawn M1 had a gate resistance of 7.5 ohms.** Two contacts at each finger end,
 taller straps and ten via stacks give 3.0 ohms.
-
-**A gate strap shorted RFG to VSS.** Row A's top straps touched metal on row B's tap ring. The
-ring carries metal only above the straps.
 
 **The match set for the schematic was off on the extracted core.** The extraction adds about
 60 fF at the gate, and S11 at tt read -9.14 dB. The match was set again from a grid over the
