@@ -87,6 +87,21 @@ def write_raw():
     return _write_raw
 
 
+def _damage_raw(path: Path, case: str, line: int = -4) -> None:
+    """Remove a raw file ("missing") or put nan in place of one value ("nan")."""
+    if case == "missing":
+        path.unlink()
+    elif case == "nan":
+        lines = path.read_text().splitlines()
+        lines[line] = "\tnan"
+        path.write_text("\n".join(lines) + "\n")
+
+
+@pytest.fixture
+def damage_raw():
+    return _damage_raw
+
+
 def _run_rf(module: str, folder=None, *args, env=None):
     """python3 -m rf.<module> [--dir folder] args, from the project root, as the sign-off
     tool runs a bench's post script. Returns (returncode, figures dict, stdout, stderr)."""

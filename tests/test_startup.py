@@ -75,7 +75,7 @@ def test_design_current(write_raw, run_rf, tmp_path, args, env, ok):
     ("missing", "missing"),
     ("nan", "not finite"),
 ])
-def test_startup_fails(write_raw, run_rf, tmp_path, case, match):
+def test_startup_fails(write_raw, run_rf, damage_raw, tmp_path, case, match):
     t = grid()
 
     # damage the currents
@@ -90,13 +90,7 @@ def test_startup_fails(write_raw, run_rf, tmp_path, case, match):
     write_startup(write_raw, tmp_path, t, id1, istart, iref)
 
     # damage the file
-    p = tmp_path / "startup.raw"
-    if case == "missing":
-        p.unlink()
-    elif case == "nan":
-        lines = p.read_text().splitlines()
-        lines[-4] = "\tnan"
-        p.write_text("\n".join(lines) + "\n")
+    damage_raw(tmp_path / "startup.raw", case)
 
     rc, figs, out, err = run_rf("startup", tmp_path)
     assert rc != 0 and not figs

@@ -62,7 +62,7 @@ def test_divider_from_ngspice(ngspice, run_rf, tmp_path):
     ("missing", "missing"),
     ("nan", "not finite"),
 ])
-def test_tran_fails(write_raw, run_rf, tmp_path, case, match):
+def test_tran_fails(write_raw, run_rf, damage_raw, tmp_path, case, match):
     t = grid(40 if case == "short" else 60)
     w = 2 * np.pi * F0
     vemf = 2e-3 * np.sin(w * t)
@@ -80,13 +80,7 @@ def test_tran_fails(write_raw, run_rf, tmp_path, case, match):
     write_tran(write_raw, tmp_path, t, vout, vemf)
 
     # damage the file
-    p = tmp_path / "tran.raw"
-    if case == "missing":
-        p.unlink()
-    elif case == "nan":
-        lines = p.read_text().splitlines()
-        lines[-3] = "\tnan"
-        p.write_text("\n".join(lines) + "\n")
+    damage_raw(tmp_path / "tran.raw", case, line=-3)
 
     rc, figs, out, err = run_rf("tran", tmp_path)
     assert rc != 0 and not figs

@@ -154,7 +154,7 @@ def test_missing_wake_fails_the_row(write_raw, run_rf, tmp_path, finals, span):
     ("missing", "missing"),
     ("nan", "not finite"),
 ])
-def test_wake_fails(write_raw, run_rf, tmp_path, case, match):
+def test_wake_fails(write_raw, run_rf, damage_raw, tmp_path, case, match):
     t = grid()
     vecs = wake_case(t)
     drop = None
@@ -177,13 +177,7 @@ def test_wake_fails(write_raw, run_rf, tmp_path, case, match):
     write_wake(write_raw, tmp_path, t, vecs, drop=drop)
 
     # damage the file
-    p = tmp_path / "wake.raw"
-    if case == "missing":
-        p.unlink()
-    elif case == "nan":
-        lines = p.read_text().splitlines()
-        lines[-4] = "\tnan"
-        p.write_text("\n".join(lines) + "\n")
+    damage_raw(tmp_path / "wake.raw", case)
 
     rc, figs, out, err = run_rf("wake", tmp_path)
     assert rc != 0 and not figs
