@@ -33,7 +33,7 @@ Plan and schematic
      - The gate bias settles through Rbias into a large DC block, so t90 is 17 to 35 us.
      - high
      - Cdc is 4 pF, so Rbias (Cdc + Ct) is about 0.3 us.
-     - bias_startup (S1), 9.39 us at worst. Crossing ss_lo_rc_hot, 9.41 us
+     - bias_startup (S1), 9.40 us at worst. Crossing ss_lo_rc_hot, 9.41 us
        (``make crossings``).
    * - DR3
      - A reference stuck at zero current still gives a small t90.
@@ -50,12 +50,12 @@ Plan and schematic
      - The gate-to-ground capacitance lowers Rin, so S11 passes -10 dB at the band edges.
      - high
      - The match is set by simulating the whole input.
-     - f_in_mhz at tt, 913.5 MHz (S1). ``doc/match.md``.
+     - f_in_mhz at tt, 912.3 MHz (S1). ``doc/match.md``.
    * - DR6
      - A match set on the schematic resonates near 872 MHz once extracted.
      - high
      - One fixed set is chosen for the extracted core with the package.
-     - s11_band_tt and s11_band (S1), -10.45 dB at worst. ``doc/match.md``.
+     - s11_band_tt and s11_band (S1), -10.22 dB at worst. ``doc/match.md``.
    * - DR7
      - A diode mirror runs M1 at 1.35 to 1.5 mA, following VDD by 15%.
      - medium
@@ -66,7 +66,7 @@ Plan and schematic
      - The noise budget leaves out the load, and Rg is never simulated.
      - medium
      - ``spice/saulna.spice`` carries Rg from M1's geometry.
-     - The noise testbench at tt (S1) lists F - 1 = 0.576 with Lg 0.222, Rdq 0.101, Rg 0.049
+     - The noise testbench at tt (S1) lists F - 1 = 0.577 with Lg 0.222, Rdq 0.101, Rg 0.049
        and Rbias about 0.02.
    * - DR9
      - IIP3 from a one-point cubic term reads near -19 dBm at the cold corners.
@@ -77,7 +77,7 @@ Plan and schematic
      - Ls resonates with the SRC node below 6 GHz.
      - high
      - SRC is kept under 0.15 pF (about 57 fF extracted).
-     - k_min (S1), 7.07 at worst (ff_cold).
+     - k_min (S1), 6.95 at worst (ff_cold).
    * - DR11
      - The VDD bond wire rings with 3.3 pF of decoupling, so K is -0.60 at tt.
      - high
@@ -93,7 +93,7 @@ Plan and schematic
      - medium
      - Three M3 fingers at 60 uA. The 0.3 dB sigma aimed at is not met, because more fingers
        need more than the 0.1 mA bias budget.
-     - gain_915_mismatch (S1), 3 sigma 1.26 dB.
+     - gain_915_mismatch (S1), 3 sigma 1.25 dB.
    * - DR14
      - One contact a finger end gives Rg of 9.5 ohms and 0.4 dB more noise figure.
      - medium
@@ -109,7 +109,7 @@ Plan and schematic
      - M1 sits near its gm'' null, so IIP3 from gm and gm'' alone is unbounded.
      - medium
      - The model feeds gm' back, and a two-tone transient bounds it.
-     - The model testbench at ss_hot (S1), +4.5 dBm. ``doc/two-tone.md`` (ss_hot not run).
+     - The model testbench at ss_hot (S1), +4.3 dBm. ``doc/two-tone.md`` (ss_hot not run).
 
 Power-down and 433 MHz band
 ---------------------------
@@ -183,7 +183,7 @@ sign-off run passes only if the named check then fails.
    * - Bias output mirror with one copy instead of three
      - ``bias_output_copies_left_out.patch``
      - ``signoff/saulna.toml``
-     - nf_915 (S1), 4.74 dB at ss_hot
+     - nf_915 (S1), 4.77 dB at ss_hot
    * - M1B's drain vias shifted one strip
      - ``m1b_drain_vias_shifted.patch``
      - ``signoff/lna_core.toml``
@@ -213,31 +213,31 @@ rather than the model's agreement.
      - Gain error, dB
    * - tt
      - 1.054, 0.363
-     - 12.95, 5.57
-     - 20.27, 14.93
-     - -2.0, -14.4
+     - 12.95, 5.56
+     - 20.27, 14.90
+     - -2.0, -14.3
      - 0.12, 0.28
    * - ss_cold
      - 0.754, 0.259
      - 11.23, 4.67
-     - 19.58, 13.45
-     - -9.4, -16.9
+     - 19.56, 13.40
+     - -9.4, -16.8
      - 0.11, 0.27
    * - ss_hot
      - 1.056, 0.367
      - 11.06, 4.70
-     - 19.24, 13.29
-     - 4.5, -5.6
+     - 19.21, 13.25
+     - 4.3, -5.6
      - 0.13, 0.31
    * - ff_cold
      - 1.126, 0.388
      - 15.48, 6.71
-     - 20.20, 15.31
+     - 20.21, 15.31
      - -3.7, -16.7
      - 0.11, 0.23
    * - ff_hot
-     - 1.534, 0.532
+     - 1.534, 0.531
      - 14.78, 6.32
-     - 20.02, 14.97
+     - 20.03, 14.97
      - 0.5, -13.2
      - 0.13, 0.29

@@ -98,11 +98,11 @@ def page(rows, lim, cmd, date, netlists, rc) -> str:
         f"Generated file, written by `rf/package_sweep.py` (`make package-sweep`) on {date}. "
         "To change it, run the command again.",
         "",
-        "The table gives Rollett K (the smallest from 10 MHz to 6 GHz) and the gain at 915 MHz "
-        "for other bond wires than the 2 nH on VDD and 0.5 nH on VSS of every other figure "
-        "(marked *). Each pair is judged against the specification's limits (K above "
-        f"{lim['k_min']:g}, gain at least {lim['gain_db']:g} dB), which hold at every corner, "
-        "although this sweep runs at tt only.",
+        "If your package differs, the table gives you Rollett K (the smallest from 10 MHz to "
+        "6 GHz) and the gain at 915 MHz for other bond wires than the 2 nH on VDD and 0.5 nH on "
+        "VSS of every other figure (marked *). Each pair is judged against the specification's "
+        f"limits (K above {lim['k_min']:g}, gain at least {lim['gain_db']:g} dB), which hold at "
+        "every corner, although this sweep runs at tt only.",
         "",
         f"Source: {source_words(netlists)}, with the ac testbench at tt (1.8 V, 27 C) and the "
         "package of `spice/board.spice`, whose VDD bond wire has 0.05 ohm a nH.",

@@ -508,8 +508,8 @@ def write_record(corners, levels, res, step, jobs, source, made_by, when, second
         "transistors. Two equal tones at 914 and 916 MHz come from the 50-ohm source through "
         "the board and the package, with the trim at mid code and no supply ramp. The input "
         "level is the available power of each tone, and the output is the amplitude at the "
-        "mixer gate against the chip's VSS. No locked row reads this testbench "
-        f"(`benches/two_tone.sp`, run through `{CONFIG}` outside CI).",
+        "mixer gate against the chip's VSS. No locked row reads this testbench, so you run it "
+        f"outside CI (`benches/two_tone.sp`, through `{CONFIG}`).",
         "",
     ]
     if source == "extracted":

@@ -4,7 +4,7 @@
 .param lbw_vdd=2n lbw_vss=0.5n
 
 * Hold one match at every corner. From the grid of sweeps/match.py it has the second-lowest worst
-* S11 (-10.45 dB), 0.03 dB from the lowest (Ls 2.7 nH) with 0.4 dB more gain.
+* S11 (-10.22 dB), 0.35 dB from the lowest (Ls 2.7 nH) with 0.4 dB more gain.
 .param cdc=4p lg=56n ls=2.4n
 
 * set inductor Q to 30

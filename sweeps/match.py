@@ -105,7 +105,8 @@ def main(argv=None) -> int:
         "Each set of Cdc, Lg and Ls (Lg and Ls with Q = 30) ran through the ac testbench with "
         "the package at the five locked corners, and the sets are sorted by their worst S11 "
         "from 902 to 928 MHz over the corners. The set marked * is the one in "
-        "`spice/board.spice`, used at every corner.",
+        "`spice/board.spice`, used at every corner. If you change the core, run the grid "
+        "again and set the board anew.",
         "",
         f"Source: {leaves(closing)}, from this run.",
         "",

@@ -2,13 +2,10 @@
 
 saulna is a 902 to 928 MHz low-noise amplifier on SKY130 for the mixer of an industrial
 wireless sensor receiver. The input device M1 (nfet_01v8, 50 fingers of 2 um, L = 0.15 um) runs
-in moderate inversion near 1 mA under a cascode M2, sized for least noise. A high-Q match
-outside the chip (Cdc, Lg and Ls, Q = 30) turns the capacitive gate into passive voltage gain,
-and Ls gives the 50-ohm real part. A tuned load (the off-chip Lload, an on-chip MIM tank and a
-de-Q resistor) drives the mixer's gate. A constant-gm beta multiplier biases M1 through a mirror
-inside M1's row, and the gain holds over process and temperature while the current moves. The
-block works from 1.62 to 1.98 V and from -40 to 125 C, three static pins trim the bias, and you
-power it down with PD.
+near 1 mA under a cascode, sized for least noise. A high-Q match outside the chip turns the
+capacitive gate into passive voltage gain, and a tuned load drives the mixer's gate. A
+constant-gm bias keeps the gain over process and temperature. The block works from 1.62 to
+1.98 V and from -40 to 125 C, three static pins trim the bias, and you power it down with PD.
 
 `make datasheet` (`rf/datasheet.py`) writes the parts between the `generated` markers and the
 curves from the runs each part names, so you never edit them by hand.
@@ -16,7 +13,7 @@ curves from the runs each part names, so you never edit them by hand.
 ## Pins
 
 <!-- generated:pins begin, written by rf/datasheet.py -->
-The ports of `.subckt saulna` in `spice/saulna.spice` are, in order, `VDD` `VSS` `RFG` `SRC` `OUT` `BTRIM2` `BTRIM1` `BTRIM0`.
+The ports of `.subckt saulna` in `spice/saulna.spice` are, in order, `VDD` `VSS` `RFG` `SRC` `OUT` `BTRIM2` `BTRIM1` `BTRIM0` `PD`.
 <!-- generated:pins end -->
 
 | pin | type | description |
@@ -49,6 +46,7 @@ The match is one set, chosen for the extracted core.
 | VDD bond wire | 2 nH with 0.1 ohm | board's VDD to the chip's VDD |
 | VSS downbond | 0.5 nH | chip's VSS to the board's ground |
 | trim | BTRIM = 100 (code 4 of 0 to 7) | BTRIM2 to the chip's VDD, BTRIM1 and BTRIM0 to its VSS |
+| power-down | PD low | PD to the chip's VSS, driven only in the wake testbench |
 
 The values are read from `spice/board.spice`. Every row is taken at the corners below, from `signoff/saulna.toml` and its locked limits.
 
@@ -61,8 +59,7 @@ The values are read from `spice/board.spice`. Every row is taken at the corners 
 | ff_hot | ff, 1.98 V, 125 C, passives low |
 <!-- generated:conditions end -->
 
-`doc/package.md` gives Rollett K and the gain at tt for other bond wires (1 to 3 nH on VDD, 0.2
-to 1 nH on VSS).
+If your package differs, `doc/package.md` gives K and the gain for other bond wires.
 
 ## Measurement
 
@@ -86,8 +83,8 @@ and "-" marks a corner at which a row does not hold.
 <!-- generated:runs begin, written by rf/datasheet.py -->
 | run | command | finished | verdict | netlists | layout checks |
 |---|---|---|---|---|---|
-| S1 | `signoff run signoff/saulna.toml` | 2026-12-24 07:28 UTC | SIGNOFF OPEN | lna_core extracted, lna_bias and lna_load as schematics | - |
-| S2 | `signoff run signoff/lna_core.toml` | 2026-12-24 07:20 UTC | SIGNOFF PASS | lna_core extracted | DRC pass (no violation), LVS pass (21 devices and 6 ports match), PEX pass (1326 fF and 0 resistors of wiring in build/signoff/lna_core/netlists/lna_core.spice) |
+| S1 | `signoff run signoff/saulna.toml` | 2026-12-24 15:27 UTC | SIGNOFF OPEN | lna_core extracted, lna_bias and lna_load as schematics | - |
+| S2 | `signoff run signoff/lna_core.toml` | 2026-12-24 15:27 UTC | SIGNOFF PASS | lna_core extracted | DRC pass (no violation), LVS pass (22 devices and 7 ports match), PEX pass (1328 fF and 0 resistors of wiring in build/signoff/lna_core/netlists/lna_core.spice) |
 
 The figures are those of the sign-off run of 2026-12-24 (`make signoff`). No input of either run has changed since.
 <!-- generated:runs end -->
@@ -97,25 +94,27 @@ Each row without a note comes from S1 on the extracted core and was met. `signof
 
 | row | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | note |
 |---|---|---|---|---|---|---|---|
-| `gain_915`: gain at 915 MHz, half the source EMF to the mixer gate | at least 12 dB | 20.15 | 19.47 | 19.10 | 20.09 | 19.89 |  |
-| `gain_915_mismatch`: gain at 915 MHz, 30 mismatch seeds at tt | at least 12 dB | 19.26 to 20.95 (30 seeds) | - | - | - | - |  |
-| `nf_915`: noise figure at 915 MHz, source at 290 K | at most 4 dB | 1.97 | 1.82 | 2.84 | 1.49 | 2.34 |  |
-| `s11_band_tt`: worst S11 from 902 to 928 MHz, tt | at most -10 dB | -19.55 | - | - | - | - |  |
-| `s11_band`: worst S11 from 902 to 928 MHz | at most -6 dB | -19.55 | -10.45 | -10.58 | -10.94 | -11.36 |  |
-| `k_min`: smallest Rollett K, 10 MHz to 6 GHz | at least 1 | 10.3 | 11.2 | 14.3 | 7.07 | 9.79 |  |
-| `bias_startup`: start-up time t90 of M1's current from the ramp's start | at most 12 us | 8.31 | 9.39 | 9.20 | 8.11 | 7.91 |  |
+| `gain_915`: gain at 915 MHz, half the source EMF to the mixer gate | at least 12 dB | 20.15 | 19.45 | 19.08 | 20.11 | 19.90 |  |
+| `gain_915_mismatch`: gain at 915 MHz, 30 mismatch seeds at tt | at least 12 dB | 19.19 to 20.87 (30 seeds) | - | - | - | - |  |
+| `nf_915`: noise figure at 915 MHz, source at 290 K | at most 4 dB | 1.98 | 1.83 | 2.85 | 1.49 | 2.33 |  |
+| `s11_band_tt`: worst S11 from 902 to 928 MHz, tt | at most -10 dB | -19.01 | - | - | - | - |  |
+| `s11_band`: worst S11 from 902 to 928 MHz | at most -6 dB | -19.01 | -10.22 | -10.34 | -11.17 | -11.61 |  |
+| `k_min`: smallest Rollett K, 10 MHz to 6 GHz | at least 1 | 10.1 | 11 | 14 | 6.95 | 9.62 |  |
+| `bias_startup`: start-up time t90 of M1's current from the ramp's start | at most 12 us | 8.31 | 9.40 | 9.20 | 8.11 | 7.91 |  |
 | `idd_tt`: supply current at 1.8 V, 27 C | at most 3 mA | 1.156 | - | - | - | - |  |
-| `function_tt`: gain of a -50 dBm tone after the supply ramp, tt | at least 12 dB | 20.13 | - | - | - | - |  |
-| `function`: gain of a -50 dBm tone after the supply ramp | at least 12 dB | 20.13 | 19.28 | 18.92 | 20.17 | 19.97 |  |
+| `function_tt`: gain of a -50 dBm tone after the supply ramp, tt | at least 12 dB | 20.14 | - | - | - | - |  |
+| `function`: gain of a -50 dBm tone after the supply ramp | at least 12 dB | 20.14 | 19.44 | 19.07 | 20.11 | 19.91 |  |
+| `wake_915`: time from PD's falling edge until the input device's current last reaches 90% of its settled value, the slower of a wake from a long and a short power-down, 915 MHz board set | at most 2 us | 0.20 | 0.99 | 0.34 | 0.12 | 0.15 |  |
+| `idd_pd`: supply current in power-down, the larger of the state held from the start and the state entered from the running amplifier | at most 1 uA | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 |  |
 | `model_gain_error`: model's gain error against the extracted core | at most 1 dB | 0.12 | 0.11 | 0.13 | 0.11 | 0.13 | model |
-| `nf_915_tt`: noise figure at 915 MHz, tt (stretch) | at most 2.5 dB | 1.97 | - | - | - | - |  |
-| `iip3_model`: IIP3 from M1's cubic term (stretch) | at least -16 dBm | -1.95 | -9.39 | 4.50 | -3.71 | 0.51 | model |
-| goal `gain_spread_db`: gain spread, highest less lowest corner gain | at most 4 dB | 1.05 over all corners |  |  |  |  |  |
-| `core_gain_915`: gain of the drawn core alone between the match and the load, fed 60 uA | at least 12 dB | 20.10 | 20.83 | 18.94 | 19.92 | 18.38 | S2, extracted core alone |
+| `nf_915_tt`: noise figure at 915 MHz, tt (stretch) | at most 2.5 dB | 1.98 | - | - | - | - |  |
+| `iip3_model`: IIP3 from M1's cubic term (stretch) | at least -16 dBm | -1.99 | -9.40 | 4.30 | -3.75 | 0.46 | model |
+| goal `gain_spread_db`: gain spread, highest less lowest corner gain | at most 4 dB | 1.06 over all corners |  |  |  |  |  |
+| `core_gain_915`: gain of the drawn core alone between the match and the load, fed 60 uA | at least 12 dB | 20.10 | 20.81 | 18.91 | 19.93 | 18.39 | S2, extracted core alone |
 
 `gain_915_peak` and `gain_433_peak` are left out, because they only feed the spread goals.
 
-These locked rows are not built yet, so they have no figure: `wake_915` (at most 2 us), `idd_pd` (at most 1 uA), `wake_433` (at most 2 us), `gain_433` (at least 12 dB), `nf_433` (at most 4 dB), `s11_433_tt` (at most -10 dB), `s11_433` (at most -6 dB), `k_min_433` (at least 1), `function_433` (at least 12 dB), goal `gain_433_spread_db` (at most 4 dB).
+These locked rows are not built yet, so they have no figure: `wake_433` (at most 2 us), `gain_433` (at least 12 dB), `nf_433` (at most 4 dB), `s11_433_tt` (at most -10 dB), `s11_433` (at most -6 dB), `k_min_433` (at least 1), `function_433` (at least 12 dB), goal `gain_433_spread_db` (at most 4 dB).
 <!-- generated:rows end -->
 
 S1 also gives these figures, which no row judges.
@@ -123,7 +122,7 @@ S1 also gives these figures, which no row judges.
 <!-- generated:record begin, written by rf/datasheet.py -->
 | figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| input resonance (Im Zin = 0), MHz | 913.5 | 884.6 | 884.9 | 944.9 | 942.6 |
+| input resonance (Im Zin = 0), MHz | 912.3 | 883.4 | 883.6 | 943.5 | 941.2 |
 | M1's settled current, mA (design 1.0) | 1.053 | 0.754 | 1.056 | 1.126 | 1.534 |
 <!-- generated:record end -->
 
@@ -150,9 +149,9 @@ Most of the gain's spread over mismatch comes from the mirror's ratio (three M3 
 M1's fifty).
 
 <!-- generated:mismatch begin, written by rf/datasheet.py -->
-Row `gain_915_mismatch` must be at least 12 dB at every seed. Over the 30 fixed seeds at tt of S1 (extracted core) it passed. Least 19.26 dB (seed 9), greatest 20.95 dB, mean 20.10 dB, sample standard deviation 0.42 dB (3 sigma 1.26 dB).
+Row `gain_915_mismatch` must be at least 12 dB at every seed. Over the 30 fixed seeds at tt of S1 (extracted core) it passed. Least 19.19 dB (seed 11), greatest 20.87 dB, mean 20.09 dB, sample standard deviation 0.42 dB (3 sigma 1.25 dB).
 
-The gain at each seed, in dB, is 19.90 19.70 20.95 20.24 20.27 19.55 20.79 19.95 19.26 20.81 20.52 20.78 20.14 20.01 19.81 19.95 19.98 19.72 19.77 19.79 20.59 20.56 20.45 20.19 19.92 19.60 19.94 20.12 20.01 19.73.
+The gain at each seed, in dB, is 20.07 19.86 19.98 20.29 20.87 20.16 19.51 20.42 20.40 19.75 19.19 20.24 19.89 20.43 19.73 20.18 20.08 20.10 20.70 19.56 20.63 20.31 20.82 19.99 19.29 20.32 20.17 19.77 19.66 20.31.
 <!-- generated:mismatch end -->
 
 Three sigma is inside the 1.5 dB budget, but the 0.3 dB sigma aimed at is not met.
@@ -160,7 +159,7 @@ Three sigma is inside the 1.5 dB budget, but the 0.3 dB sigma aimed at is not me
 ## Crossings of the ranges
 
 <!-- generated:crossings begin, written by rf/datasheet.py -->
-The 4 crossings of `sweeps/crossings.toml`, where process, supply, temperature and the passives pull against one another, ran the ac, noise and startup testbenches with lna_core extracted (`make crossings`, finished 2026-12-24 06:37 UTC). Every binding row held at every crossing and at every locked corner. `doc/crossings.md` gives the figures and the reason for each crossing.
+The 4 crossings of `sweeps/crossings.toml`, where process, supply, temperature and the passives pull against one another, ran the ac, noise and startup testbenches with lna_core extracted (`make crossings`, finished 2026-12-24 15:29 UTC). Every binding row held at every crossing and at every locked corner. `doc/crossings.md` gives the figures and the reason for each crossing.
 <!-- generated:crossings end -->
 
 ## Trim
@@ -171,16 +170,16 @@ current and the gain rise with the code. Every other figure is at mid code.
 <!-- generated:trim begin, written by rf/datasheet.py -->
 | code | BTRIM2..0 | IREF uA | M1 mA | supply mA | gain dB | worst S11 dB | f_in MHz | t90 us |
 |---|---|---|---|---|---|---|---|---|
-| 0 | 000 | 47.6 | 0.823 | 0.903 | 19.09 | -18.71 | 911.8 | 8.23 |
-| 1 | 001 | 51.0 | 0.880 | 0.966 | 19.40 | -19.19 | 912.2 | 8.24 |
-| 2 | 010 | 54.4 | 0.938 | 1.030 | 19.67 | -19.50 | 912.7 | 8.26 |
-| 3 | 011 | 57.9 | 0.998 | 1.095 | 19.93 | -19.61 | 913.1 | 8.28 |
-| 4 (mid) | 100 | 61.2 | 1.053 | 1.156 | 20.15 | -19.55 | 913.5 | 8.31 |
-| 5 | 101 | 64.8 | 1.115 | 1.224 | 20.37 | -19.32 | 914.0 | 8.35 |
-| 6 | 110 | 68.4 | 1.176 | 1.291 | 20.58 | -18.98 | 914.4 | 8.41 |
-| 7 | 111 | 72.1 | 1.239 | 1.360 | 20.78 | -18.29 | 914.9 | 8.49 |
+| 0 | 000 | 47.6 | 0.823 | 0.903 | 19.09 | -18.02 | 910.5 | 8.24 |
+| 1 | 001 | 51.0 | 0.880 | 0.966 | 19.39 | -18.51 | 911.0 | 8.25 |
+| 2 | 010 | 54.4 | 0.938 | 1.030 | 19.66 | -18.84 | 911.4 | 8.26 |
+| 3 | 011 | 57.9 | 0.998 | 1.095 | 19.92 | -19.00 | 911.9 | 8.28 |
+| 4 (mid) | 100 | 61.2 | 1.053 | 1.156 | 20.15 | -19.01 | 912.3 | 8.31 |
+| 5 | 101 | 64.8 | 1.115 | 1.224 | 20.37 | -18.88 | 912.7 | 8.36 |
+| 6 | 110 | 68.4 | 1.176 | 1.291 | 20.58 | -18.63 | 913.2 | 8.42 |
+| 7 | 111 | 72.1 | 1.239 | 1.360 | 20.77 | -18.29 | 913.6 | 8.50 |
 
-`make datasheet` runs this record through `rf/trim.py` at tt (1.8 V, 27 C), with lna_core extracted and lna_bias and lna_load as schematics, and it finished 2026-12-24 07:08 UTC. IREF is read from the note of rf.startup.
+`make datasheet` runs this record through `rf/trim.py` at tt (1.8 V, 27 C), with lna_core extracted and lna_bias and lna_load as schematics, and it finished 2026-12-24 15:55 UTC. IREF is read from the note of rf.startup.
 
     signoff sim build/datasheet/trim/trim.toml ac idd startup --corner tt --samples 0 --at btrim2=0,1 --at btrim1=0,1 --at btrim0=0,1 -j 2 --out build/datasheet/trim/runs
 <!-- generated:trim end -->
@@ -188,7 +187,7 @@ current and the gain rise with the code. Every other figure is at mid code.
 ## Curves
 
 <!-- generated:curves begin, written by rf/datasheet.py -->
-The curves come from their own runs of `make datasheet` on the present inputs, with lna_core extracted, lna_bias and lna_load as schematics, finished 2026-12-24 07:08 UTC. Each corner C is one run, two at once.
+The curves come from their own runs of `make datasheet` on the present inputs, with lna_core extracted, lna_bias and lna_load as schematics, finished 2026-12-24 15:54 UTC. Each corner C is one run, two at once.
 
     signoff sim signoff/saulna.toml ac noise startup --corner C --samples 0 -j 1 --out build/datasheet/C
 
@@ -218,18 +217,17 @@ S21 in 50 ohms, as in the Touchstone files, is far under the gain into the mixer
 
 | corner | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| S21 in 50 ohms at 915 MHz, dB | 7.91 | 6.55 | 6.40 | 8.96 | 8.73 |
+| S21 in 50 ohms at 915 MHz, dB | 7.90 | 6.52 | 6.37 | 8.97 | 8.74 |
 <!-- generated:curves end -->
 
 ### Linearity
 
-Row `iip3_model` is judged on the model. A two-tone transient of the whole amplifier with tones
-at 914 and 916 MHz (`make two-tone`) bounds it, and the plot below is drawn from that run.
+A two-tone transient of the transistors (`make two-tone`) bounds the model's row `iip3_model`.
 
 <!-- generated:im3 begin, written by rf/datasheet.py -->
 ![IM3 against input level](curve_im3.png)
 
-*Fundamental and third-order products at the output against the available power of each tone, from `make two-tone` (2026-12-24 07:06 UTC, `build/two-tone/results.json`), extracted core. Its IIP3 on the worse side is -2.05 dBm at tt, -8.47 dBm at ss_cold and -0.76 dBm at ff_hot, from 5 levels a corner. The full record is `doc/two-tone.md`.*
+*Fundamental and third-order products at the output against the available power of each tone, from `make two-tone` (2026-12-24 15:49 UTC, `build/two-tone/results.json`), extracted core. Its IIP3 on the worse side is -2.16 dBm at tt, -8.49 dBm at ss_cold and -0.84 dBm at ff_hot, from 5 levels a corner. The full record is `doc/two-tone.md`.*
 <!-- generated:im3 end -->
 
 ## The model
@@ -238,26 +236,19 @@ at 914 and 916 MHz (`make two-tone`) bounds it, and the plot below is drawn from
 M1's polynomial in its own gate-source voltage through the cascode (so gm' is fed back through
 Ls and the cascode), the noise of M1, Rbias and Rdd, and IREF as a conductance. The model
 testbench fits it at each corner from the extracted core, so you can use it only about the bias
-point of its corner, at mid code.
-
-| figure (model testbench in S1) | tt | ss_cold | ss_hot | ff_cold | ff_hot | source |
-|---|---|---|---|---|---|---|
-| gain at 915 MHz, dB | 20.27 | 19.58 | 19.23 | 20.20 | 20.02 | model |
-| noise figure at 915 MHz, dB | 1.95 | 1.84 | 2.86 | 1.45 | 2.27 | model |
-| M1's gm from the DC sweep, mS | 12.95 | 11.23 | 11.06 | 15.48 | 14.78 | extracted core |
-| gm'' from the DC sweep, mS/V^2 | 101 | 390 | 19 | 218 | 77 | extracted core |
+point of its corner, at mid code. Its rows in the table above are `model_gain_error` and
+`iip3_model`.
 
 ## Layout
 
 ![lna_core as drawn](lna_core.png)
 
 <!-- generated:layout begin, written by rf/datasheet.py -->
-lna_core is drawn by `layout/lna_core.tcl`. In S2 it covers 10288 um2, DRC reports no violation and LVS reports 21 devices and 6 ports match.
+lna_core is drawn by `layout/lna_core.tcl`. In S2 it covers 10288 um2, DRC reports no violation and LVS reports 22 devices and 7 ports match.
 <!-- generated:layout end -->
 
-Row A holds M1's 50 fingers with the mirror M3 (three of the same fingers) in its middle and
-dummies at the ends, and row B the cascode M2 with its replica M4 over M3. Every M1 finger is
-contacted at both ends. Cex is under row A, Rbias, Mcharge, Rc and Cv at the left, and the damped
+Row A holds M1's 50 fingers with the mirror M3 in its middle, and row B the cascode M2 with
+its replica M4. Cex is under row A, Rbias, Mcharge, Rc and Cv at the left, and the damped
 decoupling under everything. lna_bias and lna_load are not drawn yet.
 
 ## S-parameters
@@ -271,9 +262,8 @@ against the chip's VSS as port 2. Each file's header names its corner, run and n
 <!-- generated:open begin, written by rf/datasheet.py -->
 `signoff/pending` lists what is open, each item with its reason.
 
-- rows not built: `wake_915`, `idd_pd`, `wake_433`, `gain_433`, `nf_433`, `s11_433_tt`, `s11_433`, `k_min_433`, `function_433`
+- rows not built: `wake_433`, `gain_433`, `nf_433`, `s11_433_tt`, `s11_433`, `k_min_433`, `function_433`
 - goals not built: `gain_433_spread_db`
 - cells not drawn: `lna_bias`, `lna_load`
-- planted faults not built: `fault-wake-never-starts`, `fault-wake-up`
-- review findings open: `review-DR17`, `review-DR18`, `review-DR19`, `review-DR20`, `review-DR21`
+- review findings open: `review-DR17`
 <!-- generated:open end -->
