@@ -83,8 +83,8 @@ and "-" marks a corner at which a row does not hold.
 <!-- generated:runs begin, written by rf/datasheet.py -->
 | run | command | finished | verdict | netlists | layout checks |
 |---|---|---|---|---|---|
-| S1 | `signoff run signoff/saulna.toml` | 2026-12-24 15:27 UTC | SIGNOFF OPEN | lna_core extracted, lna_bias and lna_load as schematics | - |
-| S2 | `signoff run signoff/lna_core.toml` | 2026-12-24 15:27 UTC | SIGNOFF PASS | lna_core extracted | DRC pass (no violation), LVS pass (22 devices and 7 ports match), PEX pass (1328 fF and 0 resistors of wiring in build/signoff/lna_core/netlists/lna_core.spice) |
+| S1 | `signoff run signoff/saulna.toml` | 2026-12-24 16:11 UTC | SIGNOFF OPEN | lna_core extracted, lna_bias and lna_load as schematics | - |
+| S2 | `signoff run signoff/lna_core.toml` | 2026-12-24 16:10 UTC | SIGNOFF PASS | lna_core extracted | DRC pass (no violation), LVS pass (22 devices and 7 ports match), PEX pass (1328 fF and 0 resistors of wiring in build/signoff/lna_core/netlists/lna_core.spice) |
 
 The figures are those of the sign-off run of 2026-12-24 (`make signoff`). No input of either run has changed since.
 <!-- generated:runs end -->
