@@ -22,13 +22,15 @@ LEVEL = 0.9
 WAKES = ("first", "long", "short")
 
 
-def edges(t, v):
-    """Times where v crosses half its peak, falling and rising (linear between points)."""
+def edges(t, v, half=None):
+    """Times where v crosses half (by default half its peak), falling and rising (linear
+    between points), and whether it starts above."""
     t = np.asarray(t, dtype=float)
     v = np.asarray(v, dtype=float)
-    half = 0.5 * float(np.max(v))
+    if half is None:
+        half = 0.5 * float(np.max(v))
     if half <= 0:
-        raise MeasureError("PD never rises above 0 V")
+        raise MeasureError("the signal never rises above 0 V")
     above = v >= half
     falls, rises = [], []
     for i in np.nonzero(above[:-1] != above[1:])[0]:
@@ -71,24 +73,14 @@ def sequence(t, vpd):
 
 def pulse(t, v, start, end):
     """How long v stays above half its peak after it first rises there within [start, end]."""
-    half = 0.5 * float(np.max(v))
     inside = (t >= start) & (t <= end)
-    tt, vv = t[inside], v[inside]
-    high = np.nonzero(vv >= half)[0]
-    if high.size == 0:
+    falls, rises, high0 = edges(t[inside], v[inside], 0.5 * float(np.max(v)))
+    if high0:
+        rises = [float(t[inside][0])] + rises
+    if not rises:
         return 0.0
-
-    # interpolate both crossings
-    def cross(i):
-        if i == 0:
-            return float(tt[0])
-        return float(tt[i - 1] + (half - vv[i - 1]) * (tt[i] - tt[i - 1]) / (vv[i] - vv[i - 1]))
-
-    k = int(high[0])
-    low = np.nonzero(vv[k:] < half)[0]
-    if low.size == 0:
-        return float(end) - cross(k)
-    return cross(k + int(low[0])) - cross(k)
+    after = [f for f in falls if f > rises[0]]
+    return (after[0] if after else float(end)) - rises[0]
 
 
 def measure(folder, args=None) -> cli.Result:
