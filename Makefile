@@ -5,7 +5,7 @@ PYTHON   ?= python3
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS    := lna_core lna_bias lna_load
 NETLISTS := $(CELLS:%=build/netlists/%.spice)
-BENCHES  := ac noise startup idd tran wake model
+BENCHES  := ac noise startup idd tran wake ac_433 noise_433 wake_433 model
 # Check each leaf's ports, because xschem takes their order from the symbol.
 PORTS_lna_core := VDD VSS RFG SRC OUT IREF CHARGE
 PORTS_lna_bias := VDD VSS IREF BTRIM2 BTRIM1 BTRIM0 PD CHARGE
@@ -114,3 +114,9 @@ touchstone: netlists layout
 two-tone: netlists layout
 	@rm -rf build/two-tone && mkdir -p build/two-tone
 	$(PYTHON) -m rf.two_tone record --made-by "make two-tone"
+
+# record the input compression
+.PHONY: compression
+compression: netlists layout
+	@rm -rf build/compression && mkdir -p build/compression
+	$(PYTHON) -m rf.compression record --made-by "make compression"

@@ -28,5 +28,7 @@ I2 vssc out dc 0 ac 0
 * Hold RFIN at DC through 1 TOhm, which loads the port by nothing measurable.
 Rdc rfin 0 1T
 
+* sweep band at 1 MHz
+.csparam band_low=902e6 band_high=928e6 band_points=27
 .include benches/zmatrix.inc
 .end

@@ -8,10 +8,10 @@ op
 * sweep band from each port
 alter i1 acmag=1
 alter i2 acmag=0
-ac lin 27 902e6 928e6
+ac lin $&band_points $&band_low $&band_high
 alter i1 acmag=0
 alter i2 acmag=1
-ac lin 27 902e6 928e6
+ac lin $&band_points $&band_low $&band_high
 
 * write the band matrix
 let z11 = ac1.v(rfin)

@@ -71,8 +71,9 @@ Plan and schematic
    * - DR9
      - IIP3 from a one-point cubic term reads near -19 dBm at the cold corners.
      - medium
-     - gm, gm' and gm'' are fitted from a DC sweep at each corner, with gm' fed back.
-     - iip3_model (S1), -9.4 dBm at worst. ``tests/test_model_fit.py``. ``doc/two-tone.md``.
+     - M1 and M2 carry third-order polynomials in their gate, drain and bulk voltages, fitted
+       from DC sweeps at each corner, and the IIP3 is a third-order analysis of the whole model.
+     - iip3_model (S1), -8.37 dBm at worst. ``tests/test_model_fit.py``. ``doc/two-tone.md``.
    * - DR10
      - Ls resonates with the SRC node below 6 GHz.
      - high
@@ -108,14 +109,15 @@ Plan and schematic
    * - DR16
      - M1 sits near its gm'' null, so IIP3 from gm and gm'' alone is unbounded.
      - medium
-     - The model feeds gm' back, and a two-tone transient bounds it.
-     - The model testbench at ss_hot (S1), +4.3 dBm. ``doc/two-tone.md`` (ss_hot not run).
+     - The model adds the cascode's, the drain's and the bulk's terms and the gate charge. A
+       two-tone transient of the extracted core stands beside it at four corners.
+     - iip3_model at ss_hot (S1), -1.52 dBm, against -1.05 dBm in ``doc/two-tone.md``. The
+       model is within 1 dB of the two-tone at tt, ss_cold, ss_hot and ff_hot.
 
 Power-down and 433 MHz band
 ---------------------------
 
-DR18 to DR21 are built with the power-down. DR17 waits for the 433 MHz band and stands open in
-``signoff/pending`` as review-DR17.
+DR18 to DR21 are built with the power-down, and DR17 with the 433 MHz band.
 
 .. list-table::
    :header-rows: 1
@@ -129,8 +131,9 @@ DR18 to DR21 are built with the power-down. DR17 waits for the 433 MHz band and 
    * - DR17
      - The 433 MHz tone moves M1's current by 15%, so wake_433 reads the end of the run.
      - high
-     - Start the tone after the t90 window.
-     - Open. wake_433 and function_433.
+     - The tone starts at 17.2 us, 4 us after PD's last fall. ``rf.wake`` gives no figure
+       when the tone reaches 1% of its amplitude before the last window closes.
+     - wake_433 and function_433 (S1). ``tests/test_wake.py``.
    * - DR18
      - A wake that never happens passes wake_915 and idd_pd.
      - high

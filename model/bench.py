@@ -25,10 +25,19 @@ VA = ROOT / "model" / "saulna.va"
 F0 = 915e6
 # Read the conductances at 1 MHz, where every capacitance carries under 1% of them.
 F_LOW = 1e6
-# Inject at the two tones' spacing (914 and 916 MHz).
-DF = 2e6
-SWEEP = 0.15
-STEP = 1e-3
+# take the record's tones, and two inside the 433 MHz band
+TONES = (914e6, 916e6)
+TONES_433 = (433.42e6, 434.42e6)
+# Sweep M1 over +-50 mV of Vgs, +-10 mV of its source and +-80 mV of IREF, which moves its
+# drain. Keep the source within 10 mV, because the kit's nfet bends at about 15 mV of forward
+# body bias and a polynomial through that bend misreads the body terms.
+GATE_SPAN, GATE_POINTS = 0.05, 21
+SOURCE_SPAN, SOURCE_STEP = 0.01, 0.0025
+IREF_SPAN = 0.08
+OUT_SPAN = 0.15
+SLICES = 7
+# hold the DC check inside the polynomials' clamp
+CHECK_SPAN = 0.03
 # keep fit.PORTS order
 PORTS = ("vg", "vs", "vo", "vdd", "vir")
 CHECK_TOL = 1e-3
@@ -86,12 +95,26 @@ let id0 = -i(vo)
 let iir0 = -i(vir)
 let vd10 = v(xcore.d1)
 write core_op.raw id0 iir0 vd10
-dc vg {vg_lo} {vg_hi} {step}
-let id = -i(vo)
-write dc.raw id
 {ac_runs}
 noise v(nsen) vg lin 1 {f0} {f0} 1
 write core_noise.raw onoise_spectrum
+{gate_runs}
+.endc
+.end
+"""
+
+SWEEP = HEAD + """.options reltol=1e-6 abstol=1e-15 vntol=1e-9
+* hold the gate against the source, so the source sweep leaves Vgs alone
+Vdd vdd 0 {vdd0}
+Vir iref 0 {vir0}
+Vs s 0 {vs0}
+Vgs g s {vgs0}
+Vo o 0 {vo0}
+xcore vdd 0 g s o iref 0 lna_core
+.control
+set num_threads=1
+set filetype=ascii
+{slices}
 .endc
 .end
 """
@@ -113,6 +136,9 @@ op
 let id0 = -i(vo)
 write check_op.raw id0
 {ac_runs}
+dc vg {vg_lo} {vg_hi} {vg_step}
+let id = -i(vo)
+write check_dc.raw id
 .endc
 .end
 """
@@ -131,34 +157,45 @@ xboard rfin rfg src out vddc vssc vsup board
 Cmix out vssc 0.3p
 Vemf emf 0 dc 0 ac 1
 Rs emf rfin 50 noisy=0
-* inject a current in M1's place
-Iinj out src dc 0 ac 0
 .control
 set num_threads=1
 set filetype=ascii
 op
 ac lin 1 {f0} {f0}
 let av = v(out) - v(vssc)
-let hv = v(gate) - v(src)
 let vin = v(rfin)
-write model_ac.raw av hv
+write model_ac.raw av
 write noise/av.raw av vin
 noise v(out,vssc) vemf lin 1 {f0} {f0} 1
 write noise/noise.raw all
-alter vemf acmag=0
-alter iinj acmag=1
-ac lin 1 {df} {df}
-let zv = v(gate) - v(src)
-write inj_low.raw zv
-ac lin 1 {f0} {f0}
-let zo = v(out) - v(vssc)
-write inj_f0.raw zo
-ac lin 1 {f2} {f2}
-let zv = v(gate) - v(src)
-write inj_2f.raw zv
 .endc
 .end
 """
+
+NETWORK = HEAD + """.include {root}/spice/saulna.spice
+.include {root}/spice/board.spice
+Vdd vsup 0 {{vdd}}
+* Hold the core's ports against its VSS, because the core itself floats on VSS.
+Vrfg gate vssc {vg0} ac 0
+Vsrc src vssc {vs0} ac 0
+Vout out vssc {vo0} ac 0
+Vvdd vddc vssc {vdd0} ac 0
+Viref iref vssc {vir0} ac 0
+xring vddc vssc rfg gate src out iref vddc vssc vssc vssc charge saulna_ring
+xboard rfin rfg src out vddc vssc vsup {board}
+Cmix out vssc 0.3p
+Vemf emf 0 dc 0 ac 0
+Rs emf rfin 50 noisy=0
+.control
+set num_threads=1
+set filetype=ascii
+op
+{runs}
+.endc
+.end
+"""
+
+HOLDS = ("vrfg", "vsrc", "vout", "vvdd", "viref")
 
 
 def ac_runs(tag: str) -> str:
@@ -174,6 +211,57 @@ def ac_runs(tag: str) -> str:
             lines.append(f"write {tag}_y_{p}_{fname}.raw "
                          + " ".join(f"i({q})" for q in PORTS) + probe)
         lines.append(f"alter {p} acmag=0")
+    return "\n".join(lines)
+
+
+def offsets(span: float, count: int) -> np.ndarray:
+    return np.linspace(-span, span, count)
+
+
+def gate_runs(vg0: float) -> str:
+    """The gate's admittance at F0 against gate offsets, d1 with it (files gate_K.raw)."""
+    lines = ["alter vg acmag=1"]
+    for k, dv in enumerate(offsets(GATE_SPAN, GATE_POINTS)):
+        lines += [f"alter @vg[dc] = {vg0 + dv:.9g}", f"ac lin 1 {F0:g} {F0:g}",
+                  f"write gate_{k}.raw i(vg) v(xcore.d1)"]
+    lines += [f"alter @vg[dc] = {vg0:.9g}", "alter vg acmag=0"]
+    return "\n".join(lines)
+
+
+def sweep_slices(op: dict) -> str:
+    """M1's slices over IREF (files m1_K.raw) and M2's over OUT (files m2_K.raw), each a DC
+    sweep of Vgs with the source (M1) or IREF (M2)."""
+    vgs0 = op["vg0"] - op["vs0"]
+    step = 2 * GATE_SPAN / (GATE_POINTS - 1)
+    gate = f"vgs {vgs0 - GATE_SPAN:.9g} {vgs0 + GATE_SPAN + step / 10:.9g} {step:.9g}"
+    keep = "let id = -i(vo)\nlet vd1 = v(xcore.d1)\nlet vgv = v(g)\nlet vsv = v(s)\n" \
+           "let virv = v(iref)\nlet vov = v(o)"
+    names = "id vd1 vgv vsv virv vov"
+    lines = []
+    for k, dv in enumerate(offsets(IREF_SPAN, SLICES)):
+        lines += [f"alter @vir[dc] = {op['vir0'] + dv:.9g}",
+                  f"dc {gate} vs {op['vs0'] - SOURCE_SPAN:.9g} "
+                  f"{op['vs0'] + SOURCE_SPAN + SOURCE_STEP / 10:.9g} {SOURCE_STEP:g}",
+                  keep, f"write m1_{k}.raw {names}"]
+    step = 2 * IREF_SPAN / (SLICES - 1)
+    lines.append(f"alter @vir[dc] = {op['vir0']:.9g}")
+    for k, dv in enumerate(offsets(OUT_SPAN, SLICES)):
+        lines += [f"alter @vo[dc] = {op['vo0'] + dv:.9g}",
+                  f"dc {gate} vir {op['vir0'] - IREF_SPAN:.9g} "
+                  f"{op['vir0'] + IREF_SPAN + step / 10:.9g} {step:.9g}",
+                  keep, f"write m2_{k}.raw {names}"]
+    return "\n".join(lines)
+
+
+def network_runs(tag: str, freqs) -> str:
+    """Each held port and the EMF driven in turn at each frequency, the holds' currents
+    written (files TAG_K_SOURCE.raw)."""
+    lines = []
+    for k, f in enumerate(freqs):
+        for src in HOLDS + ("vemf",):
+            lines += [f"alter {src} acmag=1", f"ac lin 1 {f:.9g} {f:.9g}",
+                      f"write {tag}_{k}_{src}.raw " + " ".join(f"i({h})" for h in HOLDS),
+                      f"alter {src} acmag=0"]
     return "\n".join(lines)
 
 
@@ -235,15 +323,61 @@ def y_matrix(folder: Path, tag: str, fname: str):
     return y, vd1
 
 
-def model_params(op: dict, poly, p: dict, k: float, gamma: float) -> dict:
-    """Every parameter of model/saulna.va: the bias point, the polynomial and the fit.
+def read_sweep(folder: Path, tag: str) -> dict:
+    cols = {n: [] for n in ("id", "vd1", "vgv", "vsv", "virv", "vov")}
+    for k in range(SLICES):
+        _, v = raw.vectors(folder / f"{tag}_{k}.raw", list(cols), real=True)
+        for n in cols:
+            cols[n].append(np.asarray(v[n], dtype=float))
+    return {n: np.concatenate(a) for n, a in cols.items()}
 
-    The gate sweep moves d1 with the current, which divides M1's own gm by
-    k = 1 + GDS1 / (G2 + GDS2 + GMB2) = GM / gm_dc, so the sweep's polynomial is scaled by k."""
-    _, _, gm1_dc, gm2_dc = poly
+
+def fit_devices(folder: Path, op: dict):
+    """M1's and M2's terms from their sweeps, with each fit's current and first derivatives."""
+    m1, m2 = read_sweep(folder, "m1"), read_sweep(folder, "m2")
+    c1 = np.column_stack([m1["vgv"] - m1["vsv"] - (op["vg0"] - op["vs0"]),
+                          m1["vd1"] - m1["vsv"] - (op["vd10"] - op["vs0"]),
+                          op["vs0"] - m1["vsv"]])
+    c2 = np.column_stack([m2["virv"] - m2["vd1"] - (op["vir0"] - op["vd10"]),
+                          m2["vov"] - m2["vd1"] - (op["vo0"] - op["vd10"]),
+                          op["vd10"] - m2["vd1"]])
+    out = {}
+    for name, c, i in (("M1", c1, m1["id"]), ("M2", c2, m2["id"])):
+        try:
+            out[name] = fit.device(c, i)
+        except FitError as e:
+            raise FitError(f"{name}: {e}") from None
+    return out
+
+
+def network(folder: Path, tag: str, freqs):
+    """The circuit around the core at each frequency, as fit.two_tone() reads it."""
+    names = [f"i({h})" for h in HOLDS]
+    table = {}
+    for k, f in enumerate(freqs):
+        cols = []
+        for src in HOLDS + ("vemf",):
+            _, v = raw.vectors(folder / f"{tag}_{k}_{src}.raw", names)
+            # Negate ngspice's i(V), which flows from the port into the hold.
+            cols.append([-complex(v[n][0]) for n in names])
+        cols = np.array(cols).T
+        table[f] = (cols[:, :5], cols[:, 5])
+
+    def at(f):
+        for g, value in table.items():
+            if abs(g - f) < 1.0:
+                return value
+        raise FitError(f"the network was not run at {f:g} Hz")
+    return at
+
+
+def model_params(op: dict, p: dict, devices: dict, charge, gamma: float) -> dict:
+    """Every parameter of model/saulna.va: the bias point, the fit and the devices' terms."""
     q = dict(p)
     q.update(VG0=op["vg0"], VS0=op["vs0"], VD10=op["vd10"], VO0=op["vo0"], VIR0=op["vir0"],
-             ID0=op["id0"], IIR0=op["iir0"], GM1=gm1_dc * k, GM2=gm2_dc * k, GAMMA=gamma)
+             ID0=op["id0"], IIR0=op["iir0"], QG2=charge[0], QG3=charge[1], GAMMA=gamma)
+    for name, (_, _, deriv) in devices.items():
+        q.update(fit.device_params(name, deriv))
     return q
 
 
@@ -272,17 +406,18 @@ def measure(folder: Path) -> cli.Result:
     progress.done("operating point")
 
     # run the core alone
-    run(CORE.format(**base, **op, vg_lo=f"{op['vg0'] - SWEEP:.9g}",
-                    vg_hi=f"{op['vg0'] + SWEEP:.9g}", step=f"{STEP:g}",
-                    ac_runs=ac_runs("core")), "core", folder)
+    run(CORE.format(**base, **op, ac_runs=ac_runs("core"), gate_runs=gate_runs(op["vg0"])),
+        "core", folder)
     for n in ("id0", "iir0", "vd10"):
         op[n] = scalar(folder / "core_op.raw", n).real
-    progress.done("core sweep, Y-matrices and noise")
+    progress.done("core Y-matrices, noise and gate sweep")
+    run(SWEEP.format(**base, **op, vgs0=f"{op['vg0'] - op['vs0']:.9g}",
+                     slices=sweep_slices(op)), "sweep", folder)
+    progress.done("core DC sweeps")
 
-    # fit M1's polynomial
-    vg, v = raw.vectors(folder / "dc.raw", ["id"], real=True)
-    poly = fit.polynomial(vg, v["id"], op["vg0"])
-    i0, gm_dc, gm1_dc, gm2_dc = poly
+    # fit M1's and M2's polynomials
+    devices = fit_devices(folder, op)
+    i0 = devices["M1"][0]
     if abs(i0 - op["id0"]) > 1e-3 * op["id0"]:
         raise FitError(f"the sweep's current at the bias ({i0:.6g} A) is not the operating "
                        f"point's ({op['id0']:.6g} A)")
@@ -291,16 +426,29 @@ def measure(folder: Path) -> cli.Result:
     y_low, vd1_low = y_matrix(folder, "core", "low")
     y_f0, vd1_f0 = y_matrix(folder, "core", "f0")
     fixed = fit.conductances(y_low, vd1_low)
+    for name, keys in (("M1", ("GM", "GDS1", "GMB")), ("M2", ("G2", "GDS2", "GMB2"))):
+        gm_sweep, gm_y = devices[name][1][0], fixed[keys[0]]
+        if abs(gm_sweep / gm_y - 1) > 0.02:
+            raise FitError(f"{name}'s gm from the DC sweep ({gm_sweep * 1e3:.4f} mS) is not "
+                           f"the low-frequency Y-matrix's ({gm_y * 1e3:.4f} mS)")
     fixed["RDEC"], fixed["CDEC"] = fit.decoupling(F0, y_f0[3, 3])
     p, misfit = fit.fit_core(F0, y_f0, vd1_f0, fixed)
 
+    # fit the gate charge
+    y_gg, a_d1 = [], []
+    for k in range(GATE_POINTS):
+        _, v = raw.vectors(folder / f"gate_{k}.raw", ["i(vg)", "v(xcore.d1)"])
+        y_gg.append(-complex(v["i(vg)"][0]))
+        a_d1.append(complex(v["v(xcore.d1)"][0]))
+    charge = fit.gate_charge(offsets(GATE_SPAN, GATE_POINTS), y_gg, a_d1, p["CGD"], F0)
+
     # Scale the noise current at OUT (A/sqrt(Hz) on the 1-ohm copy) by k, since M1's channel
-    # noise reaches OUT divided by k.
-    k = p["GM"] / gm_dc
+    # noise reaches OUT divided by k = 1 + GDS1 / (G2 + GDS2 + GMB2).
+    k = 1 + p["GDS1"] / (p["G2"] + p["GDS2"] + p["GMB2"])
     i_n = scalar(folder / "core_noise.raw", "onoise_spectrum").real
     temp = float(os.environ["SIGNOFF_TEMP"]) + 273.15
     gamma = i_n ** 2 * k ** 2 / (4 * rfnoise.K_BOLTZMANN * temp * p["GM"])
-    q = model_params(op, poly, p, k, gamma)
+    q = model_params(op, p, devices, charge, gamma)
     progress.done("fit")
 
     # compile the model
@@ -317,8 +465,11 @@ def measure(folder: Path) -> cli.Result:
     mdl = dict(base, osdi=osdi, params=params_line(q))
     progress.done("OpenVAF compile")
 
-    # check the compiled model
-    run(CHECK.format(**mdl, **op, ac_runs=ac_runs("check")), "check", folder)
+    # check the compiled model against the equations
+    run(CHECK.format(**mdl, **op, ac_runs=ac_runs("check"),
+                     vg_lo=f"{op['vg0'] - CHECK_SPAN:.9g}",
+                     vg_hi=f"{op['vg0'] + CHECK_SPAN + 1e-6:.9g}", vg_step="0.005"),
+        "check", folder)
     id_va = scalar(folder / "check_op.raw", "id0").real
     if abs(id_va - op["id0"]) > 1e-6 + 1e-3 * op["id0"]:
         raise FitError(f"the compiled model draws {id_va:.6g} A at the bias point, the core "
@@ -329,36 +480,59 @@ def measure(folder: Path) -> cli.Result:
     if dev > CHECK_TOL:
         raise FitError(f"the compiled model's Y-matrix departs from the fit's equations by "
                        f"{dev:.3g} (relative): model/saulna.va and model/fit.py disagree")
+    vg, v = raw.vectors(folder / "check_dc.raw", ["id"], real=True)
+    for g, i in zip(vg, v["id"]):
+        want = fit.held_current(q, g - op["vg0"])
+        if abs(i - want) > 1e-9 + CHECK_TOL * abs(want - op["id0"]):
+            raise FitError(f"the compiled model draws {i:.6g} A with the gate {g - op['vg0']:+.3f} "
+                           f"V off its bias, the fit's equations {want:.6g} A: "
+                           "model/saulna.va and model/fit.py disagree")
     progress.done("model check")
 
     # run the model in circuit
     (folder / "noise").mkdir(exist_ok=True)
-    run(MODEL.format(**mdl, df=f"{DF:g}", f2=f"{2 * F0:g}"), "model", folder)
+    run(MODEL.format(**mdl), "model", folder)
     av = scalar(folder / "model_ac.raw", "av")
-    hv = scalar(folder / "model_ac.raw", "hv")
     gain_model = 20 * math.log10(2 * abs(av))
-    zv_low = scalar(folder / "inj_low.raw", "zv")
-    zo = scalar(folder / "inj_f0.raw", "zo")
-    zv_2f = scalar(folder / "inj_2f.raw", "zv")
-    iip3 = fit.iip3_dbm(gm1_dc, gm2_dc, hv, av, zo, zv_low, zv_2f)
     nf = rfnoise.measure(folder / "noise").figures["nf_db"]
     progress.done("model in the amplifier")
 
+    # take two tones through each band's board
+    iip3 = {}
+    for band, board, tones in (("915", "board", TONES), ("433", "board_433", TONES_433)):
+        freqs = fit.tone_frequencies(*tones) + (F0,)
+        run(NETWORK.format(**base, **op, board=board, runs=network_runs(f"net{band}", freqs)),
+            f"network_{band}", folder)
+        around = network(folder, f"net{band}", freqs)
+        iip3[band] = fit.two_tone(q, around, *tones)
+        progress.done(f"two tones through {board}")
+
+        # Check the 915 MHz network against the model's own run, as both give the gain.
+        if band == "915":
+            av_net = fit.in_circuit(q, around, F0, drive=1.0)[2]
+            if abs(av_net / av - 1) > CHECK_TOL:
+                raise FitError(f"the model in the measured network gives {abs(av_net):.5g} "
+                               f"V/V at OUT, the model in circuit {abs(av):.5g} V/V: the "
+                               "network is not the circuit")
+
     # record figures and notes
     res.figure("gain_error_db", abs(gain_model - gain_tr))
-    res.figure("iip3_dbm", iip3)
+    res.figure("iip3_dbm", iip3["915"]["iip3_dbm"])
     res.figure("gain_model_db", gain_model)
     res.figure("gain_transistors_db", gain_tr)
     res.figure("nf_model_db", nf)
     res.figure("id1_ma", op["id0"] * 1e3)
-    res.figure("gm_ms", gm_dc * 1e3)
-    res.figure("gm1_ms_v", gm1_dc * 1e3)
-    res.figure("gm2_ms_v2", gm2_dc * 1e3)
-    res.figure("vip3_v", fit.vip3(gm_dc, gm2_dc))
+    res.figure("gm_ms", p["GM"] * 1e3)
+    res.figure("gm1_ms_v", q["GM1"] * 1e3)
+    res.figure("gm2_ms_v2", q["GM2"] * 1e3)
+    res.figure("vip3_v", fit.vip3(p["GM"], q["GM2"]))
+    res.figure("iip3_433_dbm", iip3["433"]["iip3_dbm"])
     res.note(f"model from the extracted core: Y-matrix misfit at 915 MHz {misfit:.3g} "
              f"(largest, relative or against {fit.FLOOR:g} S); compiled model against the "
-             f"equations {dev:.2g}; gamma {gamma:.3f}; M1's own gm {p['GM'] * 1e3:.3f} mS "
-             f"(k {k:.4f})")
+             f"equations {dev:.2g}; gamma {gamma:.3f}; M1's gm, gm' and gm'' at fixed drain "
+             f"and bulk")
+    shares = ", ".join(f"{name} {abs(x):.2f}" for name, x in iip3["915"]["parts"].items())
+    res.note(f"product at 912 MHz per branch, against the whole: {shares}")
     return res
 
 

@@ -2,65 +2,87 @@
 
 from __future__ import annotations
 
+import itertools
 import math
 
 import numpy as np
-from scipy.optimize import least_squares
+from scipy.optimize import brentq, least_squares
 
 
 class FitError(Exception):
     """A sweep or a matrix from which the model cannot be fitted."""
 
 
-HALF = 0.05
-# Fit degree 6 over +-50 mV, since gm'' moved under 0.1% against degrees 5 and 7 and
-# windows of +-30 to +-80 mV.
+# Fit degree 6 in three voltages, since every term up to the third moved under 0.5% against
+# degree 7 and against 7 slices in place of 11 (extracted core, tt and ff_hot).
 DEGREE = 6
 MAX_RESIDUAL = 1e-4
 
+# Name a device's terms by its gate, drain and bulk voltages, each against its source.
+CONTROLS = "GDB"
+TERMS = tuple(e for e in itertools.product(range(4), repeat=3) if 2 <= sum(e) <= 3)
+DEVICES = ("M1", "M2")
 
-def polynomial(vg, i, vg0, half=HALF, degree=DEGREE):
-    """ID0, gm, gm' and gm'' at vg0 from a DC sweep of drain current i against gate voltage vg.
 
-    The sweep must rise, be finite, hold vg0 with `half` volts of it on both sides, and carry
-    a smooth, rising current: a flat or garbled sweep raises FitError.
+def term_name(device: str, order) -> str:
+    """The model's parameter for the derivative of the given order (gate, drain, bulk)."""
+    if device == "M1" and tuple(order) == (2, 0, 0):
+        return "GM1"
+    if device == "M1" and tuple(order) == (3, 0, 0):
+        return "GM2"
+    return device + "_" + "".join(c * n for c, n in zip(CONTROLS, order))
+
+
+def device(controls, i, degree=DEGREE):
+    """A device's current about its bias point from a DC sweep.
+
+    controls is N x 3, each point's gate, drain and bulk voltages (against the source) less
+    the bias point's, and i the current. Returns the current at the bias point, the first
+    derivatives (gate, drain, bulk) and a dict of the derivatives of TERMS. A sweep that does
+    not hold the bias point, is not finite, is too coarse, or is not smooth raises FitError.
     """
-    vg = np.asarray(vg, dtype=float)
+    v = np.asarray(controls, dtype=float)
     i = np.asarray(i, dtype=float)
-    if vg.ndim != 1 or vg.shape != i.shape:
-        raise FitError("the sweep's gate voltages and currents differ in shape")
-    if not (np.all(np.isfinite(vg)) and np.all(np.isfinite(i))):
+    if v.ndim != 2 or v.shape[1] != 3 or v.shape[0] != i.size or i.ndim != 1:
+        raise FitError("the sweep's voltages and currents differ in shape")
+    if not (np.all(np.isfinite(v)) and np.all(np.isfinite(i))):
         raise FitError("the sweep holds a value that is not finite")
-    if len(vg) < 2 or np.any(np.diff(vg) <= 0):
-        raise FitError("the sweep's gate voltage does not rise")
-    if vg[0] > vg0 - half or vg[-1] < vg0 + half:
-        raise FitError(f"the sweep ({vg[0]:.4f} to {vg[-1]:.4f} V) does not hold "
-                       f"{vg0:.4f} V +- {half} V")
+    for k, name in enumerate(("gate", "drain", "bulk")):
+        lo, hi = v[:, k].min(), v[:, k].max()
+        if not (lo < 0 < hi):
+            raise FitError(f"the sweep's {name} voltage ({lo:+.4f} to {hi:+.4f} V about the "
+                           "bias point) does not hold the bias point")
 
-    # fit the window about vg0
-    x = vg - vg0
-    m = np.abs(x) <= half * (1 + 1e-9)
-    if np.count_nonzero(m) < 2 * degree + 1:
-        raise FitError(f"{np.count_nonzero(m)} points within +-{half} V: too few for "
-                       f"a polynomial of degree {degree}")
-    c = np.polynomial.polynomial.polyfit(x[m], i[m], degree)
+    # fit every term up to the degree
+    orders = [e for e in itertools.product(range(degree + 1), repeat=3) if sum(e) <= degree]
+    if i.size < 2 * len(orders):
+        raise FitError(f"{i.size} points: too few for a polynomial of degree {degree} in "
+                       "three voltages")
+    m = np.column_stack([np.prod(v ** np.array(e), axis=1) for e in orders])
+    scale = np.linalg.norm(m, axis=0)
+    c, *_ = np.linalg.lstsq(m / scale, i, rcond=None)
+    c = c / scale
 
     # reject flat or rough currents
-    swing = np.ptp(i[m])
+    swing = np.ptp(i)
     if not swing > 0:
-        raise FitError("the current is flat over the window")
-    misfit = np.sqrt(np.mean((np.polynomial.polynomial.polyval(x[m], c) - i[m]) ** 2))
+        raise FitError("the current is flat over the sweep")
+    misfit = np.sqrt(np.mean((m @ c - i) ** 2))
     if misfit > MAX_RESIDUAL * swing:
         raise FitError(f"the current is not smooth about the bias point: rms misfit "
                        f"{misfit:.3g} A against a swing of {swing:.3g} A")
 
-    # reject a barely rising current
-    i0, gm, gm1, gm2 = c[0], c[1], 2 * c[2], 6 * c[3]
-    if not gm > 0:
-        raise FitError(f"gm = {gm:.4g} S at the bias point: the current does not rise")
-    if gm * half < 1e-3 * abs(i0):
-        raise FitError(f"gm = {gm:.4g} S moves the current by under 0.1% over the window")
-    return i0, gm, gm1, gm2
+    # turn coefficients into derivatives
+    coef = dict(zip(orders, c))
+    deriv = {e: coef[e] * math.prod(math.factorial(n) for n in e) for e in TERMS}
+    first = tuple(coef[e] for e in ((1, 0, 0), (0, 1, 0), (0, 0, 1)))
+    if not first[0] > 0:
+        raise FitError(f"gm = {first[0]:.4g} S at the bias point: the current does not rise")
+    return coef[(0, 0, 0)], first, deriv
+
+
+def device_params(name: str, deriv: dict) -> dict:
+    return {term_name(name, e): deriv[e] for e in TERMS}
 
 
 def vip3(gm, gm2):
@@ -69,67 +91,65 @@ def vip3(gm, gm2):
 
 
 PORTS = ("RFG", "SRC", "OUT", "VDD", "IREF")
-_G, _S, _O, _D, _I, _D1, _DEC = range(7)
+NODES = PORTS + ("d1", "dec", "VSS")
+_G, _S, _O, _D, _I, _D1, _DEC, _V = range(8)
 
 # seed the fitted capacitances
 CAPS = (("CGS", 450e-15), ("CP", 50e-15), ("CGO", 1e-15), ("CGI", 20e-15), ("CS", 100e-15),
         ("CSI", 30e-15), ("CO", 30e-15), ("COI", 100e-15), ("CI", 2e-12), ("CM", 50e-15),
-        ("CGS2", 30e-15), ("CD1", 100e-15))
+        ("CGS2", 30e-15), ("CD1", 100e-15), ("CGD", 20e-15))
 
 # Match a Y entry under 0.1 mS to within 0.1 mS, not to a fraction of itself.
 FLOOR = 1e-4
 
 
-def small_signal(p: dict, f: float):
-    """The model's nodal admittance about its bias point at f (VSS the reference).
-
-    Returns the 5 x 5 port Y-matrix (ports as PORTS, current into the port per volt) and,
-    for each port driven alone, the voltage of d1 (a vector of 5). Same branches as
-    model/saulna.va; GM1 and GM2 do not enter at the bias point.
-    """
+def nodal(p: dict, f: float):
+    """The model's nodal admittance about its bias point at f, over NODES with VSS grounded
+    (7 x 7, current into each node per volt). Same branches as model/saulna.va."""
     w = 2j * math.pi * f
-    y = np.zeros((7, 7), dtype=complex)
+    y = np.zeros((8, 8), dtype=complex)
 
     def adm(a, b, g):
         y[a, a] += g
-        if b is not None:
-            y[b, b] += g
-            y[a, b] -= g
-            y[b, a] -= g
+        y[b, b] += g
+        y[a, b] -= g
+        y[b, a] -= g
 
     def vccs(p_, q, c, d, g):
         """Current g (V(c) - V(d)) through a branch from node p_ to node q."""
         for node, sign in ((p_, 1), (q, -1)):
-            if node is None:
-                continue
-            if c is not None:
-                y[node, c] += sign * g
-            if d is not None:
-                y[node, d] -= sign * g
+            y[node, c] += sign * g
+            y[node, d] -= sign * g
 
     vccs(_D1, _S, _G, _S, p["GM"] - w * p["CM"])
-    vccs(_D1, _S, None, _S, p["GMB"])
+    vccs(_D1, _S, _V, _S, p["GMB"])
     vccs(_D1, _S, _D1, _S, p["GDS1"])
     vccs(_O, _D1, _I, _D1, p["G2"])
     vccs(_O, _D1, _O, _D1, p["GDS2"])
-    vccs(_O, _D1, None, _D1, p["GMB2"])
+    vccs(_O, _D1, _V, _D1, p["GMB2"])
     adm(_I, _D1, w * p["CGS2"])
-    adm(_D1, None, w * p["CD1"])
-    adm(_G, None, 1 / p["RBIAS"])
-    vccs(_G, None, _I, None, -p["KGY"] / p["RBIAS"])
+    adm(_D1, _V, w * p["CD1"])
+    adm(_G, _D1, w * p["CGD"])
+    adm(_G, _V, 1 / p["RBIAS"])
+    vccs(_G, _V, _I, _V, -p["KGY"] / p["RBIAS"])
     adm(_G, _S, w * p["CGS"])
-    adm(_G, None, w * p["CP"])
+    adm(_G, _V, w * p["CP"])
     adm(_G, _O, w * p["CGO"])
     adm(_G, _I, w * p["CGI"])
-    adm(_S, None, w * p["CS"])
+    adm(_S, _V, w * p["CS"])
     adm(_S, _I, w * p["CSI"])
-    adm(_O, None, w * p["CO"])
+    adm(_O, _V, w * p["CO"])
     adm(_O, _I, w * p["COI"])
-    adm(_I, None, p["GI"] + w * p["CI"])
+    adm(_I, _V, p["GI"] + w * p["CI"])
     adm(_D, _DEC, 1 / p["RDEC"])
-    adm(_DEC, None, w * p["CDEC"])
+    adm(_DEC, _V, w * p["CDEC"])
+    return y[:_V, :_V]
 
-    # eliminate the inner nodes
+
+def small_signal(p: dict, f: float):
+    """The model's port Y-matrix about its bias point at f (ports as PORTS, VSS the reference,
+    current into the port per volt) and, for each port driven alone, the voltage of d1."""
+    y = nodal(p, f)
     ports, inner = slice(0, 5), slice(5, 7)
     a, b = y[ports, ports], y[ports, inner]
     c, d = y[inner, ports], y[inner, inner]
@@ -231,24 +251,178 @@ def fit_core(f, y, vd1, fixed: dict):
     return p, float(err.max())
 
 
+def gate_charge(dv, y_gg, vd1, cgd, f):
+    """QG2 and QG3 of M1's gate charge QG2 x^2 + QG3 x^3 (x the gate-source voltage less its
+    bias) from the gate's admittance y_gg at f against gate offsets dv, other ports held.
+
+    The model carries the gate's charge against d1 in CGD, so CGD (1 - vd1), with vd1 d1's
+    voltage per gate volt, is taken off each point's capacitance before the fit.
+    """
+    dv = np.asarray(dv, dtype=float)
+    y_gg = np.asarray(y_gg, dtype=complex)
+    vd1 = np.asarray(vd1, dtype=complex)
+    if dv.ndim != 1 or dv.shape != y_gg.shape or dv.shape != vd1.shape:
+        raise FitError("the gate sweep's offsets and admittances differ in shape")
+    if not (np.all(np.isfinite(dv)) and np.all(np.isfinite(y_gg)) and np.all(np.isfinite(vd1))):
+        raise FitError("the gate sweep holds a value that is not finite")
+    if dv.size < 9 or not (dv.min() < 0 < dv.max()):
+        raise FitError(f"the gate sweep ({dv.size} points) does not hold the bias point "
+                       "with enough points on both sides")
+    c = (y_gg / (2j * math.pi * f) - cgd * (1 - vd1)).real
+    if not np.all(c > 0):
+        raise FitError("the gate's own capacitance is not positive over the sweep")
+    coef = np.polynomial.polynomial.polyfit(dv, c, 4)
+    return coef[1] / 2, coef[2] / 3
+
+
 RS = 50.0
 
 
-def iip3_dbm(gm1, gm2, h, g, zo, zv_low, zv_2f, rs=RS):
-    """Input IIP3 (dBm, available power of each tone) from gm' and gm''.
+def tensors(deriv: dict):
+    """The second and third derivative tensors of one device from its TERMS."""
+    h = np.zeros((3, 3))
+    t = np.zeros((3, 3, 3))
+    for e, value in deriv.items():
+        index = [k for k, n in enumerate(e) for _ in range(n)]
+        for perm in set(itertools.permutations(index)):
+            if len(perm) == 2:
+                h[perm] = value
+            else:
+                t[perm] = value
+    return h, t
 
-    h and g are vgs and the output per volt of EMF; zo and zv are the output and vgs per
-    ampere injected in M1's place, zv at the tones' spacing (zv_low) and at twice the tone
-    (zv_2f). gm itself enters through h, g and zo.
+
+def branches(p: dict):
+    """The model's nonlinear branches: name, from node, to node, the controlling voltages
+    as (node, node) pairs (None for VSS), the derivative tensors, and whether it is a charge."""
+    out = []
+    for name, a, b, ref in (("M1", _D1, _S, _S), ("M2", _O, _D1, _D1)):
+        gate = _G if name == "M1" else _I
+        drain = _D1 if name == "M1" else _O
+        deriv = {e: p[term_name(name, e)] for e in TERMS}
+        h, t = tensors(deriv)
+        out.append((name, a, b, ((gate, ref), (drain, ref), (None, ref)), h, t, False))
+    h = np.array([[2 * p["QG2"]]])
+    t = np.array([[[6 * p["QG3"]]]])
+    out.append(("gate charge", _G, _S, ((_G, _S),), h, t, True))
+    return out
+
+
+def tone_frequencies(f1, f2):
+    """Every frequency of the third-order two-tone analysis."""
+    return (f1, f2, 2 * f1, 2 * f2, f2 - f1, 2 * f1 - f2, 2 * f2 - f1)
+
+
+def in_circuit(p: dict, network, f: float, inject=None, drive: float = 0.0):
+    """The node voltages (NODES but VSS, against VSS) of the model inside the circuit that
+    network(f) describes, for an EMF `drive` and currents `inject` into the nodes."""
+    y = nodal(p, f)
+    ye, ie = network(f)
+    y[:5, :5] += np.asarray(ye, dtype=complex)
+    rhs = np.zeros(7, dtype=complex)
+    rhs[:5] -= np.asarray(ie, dtype=complex) * drive
+    if inject is not None:
+        rhs += inject
+    return np.linalg.solve(y, rhs)
+
+
+def two_tone(p: dict, network, f1: float, f2: float, emf: float = 1e-3, rs: float = RS):
+    """Fundamentals and third-order products at OUT (against VSS) of two equal tones at f1
+    and f2 from a source of EMF amplitude emf each, to third order in a Volterra series.
+
+    network(f) gives the circuit around the core, as seen from its ports (PORTS, against
+    VSS): the admittance into it (5 x 5) and the current into it from each held port per volt
+    of EMF. The model's nonlinear branches are driven by the first-order voltages, and their
+    second-order currents at 2 f1, 2 f2 and f2 - f1 are fed back through the whole circuit
+    before the third order is taken. Returns amplitudes, each side's IIP3 (dBm, available
+    power of each tone) and, for the side at 2 f1 - f2, each branch's part of the product.
     """
-    a2, a3 = gm1 / 2, gm2 / 6
+    els = branches(p)
 
-    # Feed the second-order term back through zv (a Volterra series), as it moves the cubic
-    # term at the intercept.
-    a3_eff = a3 + (2 / 3) * a2 ** 2 * (2 * complex(zv_low) + complex(zv_2f))
-    if abs(a3_eff) == 0 or abs(h) == 0 or abs(zo) == 0:
-        raise FitError("IIP3 is unbounded: the effective cubic term or a transfer is zero")
+    def solve(f, inject=None, drive=0.0):
+        return in_circuit(p, network, f, inject, drive)
 
-    # find the intercept amplitude
-    amp2 = (4 / 3) * abs(g) / (abs(zo) * abs(h) ** 3 * abs(a3_eff))
-    return 10 * math.log10(amp2 / (8 * rs) / 1e-3)
+    def controls(v, pairs):
+        return np.array([(v[a] if a is not None else 0) - (v[b] if b is not None else 0)
+                         for a, b in pairs])
+
+    def inject(f, currents):
+        out = np.zeros(7, dtype=complex)
+        for (_, a, b, _, _, _, charge), i in zip(els, currents):
+            if charge:
+                i = i * 2j * math.pi * f
+            out[a] -= i
+            out[b] += i
+        return out
+
+    # solve the first order
+    v1, v2 = solve(f1, drive=emf), solve(f2, drive=emf)
+    c1 = [controls(v1, e[3]) for e in els]
+    c2 = [controls(v2, e[3]) for e in els]
+
+    # feed the second order back
+    sq1 = [0.25 * a @ e[4] @ a for a, e in zip(c1, els)]
+    sq2 = [0.25 * a @ e[4] @ a for a, e in zip(c2, els)]
+    dif = [0.5 * a @ e[4] @ np.conj(b) for a, b, e in zip(c2, c1, els)]
+    v_2f1 = solve(2 * f1, inject(2 * f1, sq1))
+    v_2f2 = solve(2 * f2, inject(2 * f2, sq2))
+    v_dif = solve(f2 - f1, inject(f2 - f1, dif))
+
+    # take each side's third order
+    def third(ca, cb, v_2fa, v_ab):
+        out = []
+        for k, e in enumerate(els):
+            h, t = e[4], e[5]
+            c_2fa, c_ab = controls(v_2fa, e[3]), controls(v_ab, e[3])
+            out.append(np.einsum("ijk,i,j,k", t, ca[k], ca[k], np.conj(cb[k])) / 8
+                       + 0.5 * c_2fa @ h @ np.conj(cb[k]) + 0.5 * c_ab @ h @ ca[k])
+        return out
+
+    lo = third(c1, c2, v_2f1, np.conj(v_dif))
+    hi = third(c2, c1, v_2f2, v_dif)
+    f_lo, f_hi = 2 * f1 - f2, 2 * f2 - f1
+
+    def out(v):
+        return v[_O]
+
+    fund_lo, fund_hi = out(v1), out(v2)
+    im3_lo = out(solve(f_lo, inject(f_lo, lo)))
+    im3_hi = out(solve(f_hi, inject(f_hi, hi)))
+    if min(abs(fund_lo), abs(fund_hi)) == 0:
+        raise FitError("the tones do not reach OUT")
+    if min(abs(im3_lo), abs(im3_hi)) == 0:
+        raise FitError("IIP3 is unbounded: no third-order product reaches OUT")
+
+    # share the product among the branches
+    parts = {}
+    for k, e in enumerate(els):
+        only = [x if j == k else 0 for j, x in enumerate(lo)]
+        parts[e[0]] = out(solve(f_lo, inject(f_lo, only))) / im3_lo
+
+    pin = 10 * math.log10(emf ** 2 / (8 * rs) / 1e-3)
+    side = {"lo": pin + 10 * math.log10(abs(fund_lo) / abs(im3_lo)),
+            "hi": pin + 10 * math.log10(abs(fund_hi) / abs(im3_hi))}
+    return {"fund_lo": fund_lo, "fund_hi": fund_hi, "im3_lo": im3_lo, "im3_hi": im3_hi,
+            "iip3_lo_dbm": side["lo"], "iip3_hi_dbm": side["hi"],
+            "iip3_dbm": min(side.values()), "parts": parts}
+
+
+def branch_current(p: dict, name: str, c):
+    """A device's current less its bias current for control offsets c (gate, drain, bulk)."""
+    first = {"M1": ("GM", "GDS1", "GMB"), "M2": ("G2", "GDS2", "GMB2")}[name]
+    c = np.asarray(c, dtype=float)
+    i = sum(p[k] * c[n] for n, k in enumerate(first))
+    for e in TERMS:
+        i += p[term_name(name, e)] / math.prod(math.factorial(n) for n in e) \
+            * math.prod(c[n] ** e[n] for n in range(3))
+    return i
+
+
+def held_current(p: dict, dv: float) -> float:
+    """The model's current into OUT at DC with every port held at its bias but the gate,
+    which is dv above it: d1 settles where M1's current meets M2's."""
+    def balance(y):
+        return branch_current(p, "M1", (dv, y, 0.0)) - branch_current(p, "M2", (-y, -y, -y))
+
+    y = brentq(balance, -0.1, 0.1, xtol=1e-15)
+    return p["ID0"] + branch_current(p, "M2", (-y, -y, -y))

@@ -13,6 +13,12 @@ F0 = 915e6
 BAND = (902e6, 928e6)
 K_SPAN = (10e6, 6e9)
 FIN_SPAN = (500e6, 2e9)
+
+# name each band's centre, edges and resonance span
+BANDS = {
+    "915": (915e6, (902e6, 928e6), (500e6, 2e9)),
+    "433": (433.92e6, (433.05e6, 434.79e6), (200e6, 1e9)),
+}
 TOL_HZ = 1.0
 NAMES = ("z11", "z21", "z12", "z22")
 
@@ -99,6 +105,7 @@ def merge(parts):
 
 
 def measure(folder, args=None) -> cli.Result:
+    f0, band, fin_span = BANDS[getattr(args, "band", None) or "915"]
     log_path = folder / "zlog.raw"
     band_path = folder / "zband.raw"
     flog, zlog = read_z(log_path)
@@ -106,9 +113,9 @@ def measure(folder, args=None) -> cli.Result:
     res = cli.Result()
 
     # find the named samples
-    i0 = index_at(fb, F0, "gain_db", band_path)
-    ilo = index_at(fb, BAND[0], "s11_max_db", band_path)
-    ihi = index_at(fb, BAND[1], "s11_max_db", band_path)
+    i0 = index_at(fb, f0, "gain_db", band_path)
+    ilo = index_at(fb, band[0], "s11_max_db", band_path)
+    ihi = index_at(fb, band[1], "s11_max_db", band_path)
 
     # reject a short log sweep
     if flog[0] > K_SPAN[0] + TOL_HZ or flog[-1] < K_SPAN[1] - TOL_HZ:
@@ -136,27 +143,31 @@ def measure(folder, args=None) -> cli.Result:
     delta = abs(s[0, 0] * s[1, 1] - s[0, 1] * s[1, 0])
 
     # find the input resonance
-    fin = f_in(fa, za[:, 0, 0])
+    fin = f_in(fa, za[:, 0, 0], f0, fin_span)
 
     # record figures and notes
     res.figure("gain_db", gain)
     res.figure("s11_max_db", s11_db[iw])
     res.figure("k_min", k[ik])
     res.figure("f_in_mhz", fin / 1e6)
-    for fx in (BAND[0], F0, BAND[1]):
+    for fx in (band[0], f0, band[1]):
         j = index_at(fb, fx, "S11", band_path)
         g = s11_in(zb[j, 0, 0])
-        res.note(f"S11 at {fx / 1e6:.0f} MHz {20 * np.log10(abs(g)):.2f} dB, "
+        res.note(f"S11 at {fx / 1e6:g} MHz {20 * np.log10(abs(g)):.2f} dB, "
                  f"angle {np.degrees(np.angle(g)):.1f} deg")
-    res.note(f"worst S11 in band at {fb[inband][iw] / 1e6:.0f} MHz")
+    res.note(f"worst S11 in band at {fb[inband][iw] / 1e6:g} MHz")
     res.note(f"k_min at {fk[ik] / 1e6:.2f} MHz, |delta| {delta:.3f}")
-    res.note(f"Z11 at 915 MHz {zb[i0, 0, 0].real:.2f} {zb[i0, 0, 0].imag:+.2f}j ohm")
+    res.note(f"Z11 at {f0 / 1e6:.2f} MHz {zb[i0, 0, 0].real:.2f} {zb[i0, 0, 0].imag:+.2f}j ohm")
     return res
 
 
 def main(argv=None) -> int:
     return cli.main("rf.ac", "AC figures from the open-circuit Z-matrix RFIN to OUT.",
-                    measure, argv=argv)
+                    measure, add_args=band_option, argv=argv)
+
+
+def band_option(p) -> None:
+    p.add_argument("--band", choices=sorted(BANDS), default="915", help="band in MHz")
 
 
 if __name__ == "__main__":

@@ -77,21 +77,28 @@ def _lines(text: str) -> list[str]:
     return out
 
 
-def values(path=BOARD, subckt: str = "board") -> dict[str, float]:
-    """Every R, L and C of the subcircuit by lower-case name, in SI units."""
+def parameters(path=BOARD) -> dict[str, float]:
+    """Every .param of the file by lower-case name, in SI units."""
     path = Path(path)
     if not path.is_file():
         raise BoardError(f"{path}: missing")
     params: dict[str, float] = {}
-    elems: dict[str, float] = {}
-    inside = found = False
     for line in _lines(path.read_text()):
-        low = line.lower()
-        if low.startswith(".param"):
+        if line.lower().startswith(".param"):
             body = line[len(".param"):]
             for m in re.finditer(r"([A-Za-z_][A-Za-z0-9_]*)\s*=\s*('[^']*'|\{[^}]*\}|\S+)", body):
                 params[m.group(1).lower()] = _value(m.group(2), params)
-        elif low.startswith(".subckt"):
+    return params
+
+
+def values(path=BOARD, subckt: str = "board") -> dict[str, float]:
+    """Every R, L and C of the subcircuit by lower-case name, in SI units."""
+    params = parameters(path)
+    elems: dict[str, float] = {}
+    inside = found = False
+    for line in _lines(Path(path).read_text()):
+        low = line.lower()
+        if low.startswith(".subckt"):
             inside = low.split()[1] == subckt
             found = found or inside
         elif low.startswith(".ends"):
@@ -106,16 +113,24 @@ def values(path=BOARD, subckt: str = "board") -> dict[str, float]:
     return elems
 
 
-def package(path=BOARD) -> dict[str, float]:
+NEED = ("Cdc", "Lg", "Rlg", "Ls", "Rls", "Lload", "Rll", "Rsup", "Cbrd", "Lbw_vdd", "Rbw_vdd",
+        "Lbw_vss")
+# Add the damped shunt capacitor and the input bond wire, which the 915 MHz set folds into Lg
+NEED_433 = NEED + ("Cp", "Rp", "Lbw_rfg")
+
+
+def package(path=BOARD, subckt: str = "board", need=NEED) -> dict[str, float]:
     """The conditions of every figure, in SI units, by the board's element names."""
-    v = values(path)
-    need = {"cdc": "Cdc", "lg": "Lg", "rlg": "Rlg", "ls": "Ls", "rls": "Rls", "lload": "Lload",
-            "rll": "Rll", "rsup": "Rsup", "cbrd": "Cbrd", "lbw_vdd": "Lbw_vdd",
-            "rbw_vdd": "Rbw_vdd", "lbw_vss": "Lbw_vss"}
-    missing = [n for k, n in need.items() if k not in v]
+    v = values(path, subckt)
+    missing = [n for n in need if n.lower() not in v]
     if missing:
-        raise BoardError(f"{path}: the board has no {', '.join(missing)}")
-    return {k: v[k] for k in need}
+        raise BoardError(f"{path}: .subckt {subckt} has no {', '.join(missing)}")
+    return {n.lower(): v[n.lower()] for n in need}
+
+
+def package_433(path=BOARD) -> dict[str, float]:
+    """The 433 MHz board set, in SI units, by its element names."""
+    return package(path, "board_433", NEED_433)
 
 
 def q_at(l_h: float, r_ohm: float, f_hz: float = 915e6) -> float:

@@ -3,7 +3,6 @@
 from __future__ import annotations
 
 import argparse
-import csv
 import datetime
 import hashlib
 import importlib.util
@@ -19,11 +18,10 @@ from pathlib import Path
 
 import numpy as np
 
-from . import ac, board, noise, raw, trim
+from . import ac, board, noise, raw, trim, values
 from .cli import MeasureError
 from .raw import RawError
 from .touchstone import leaves_text
-from .touchstone import blocks
 
 ROOT = Path(__file__).resolve().parents[1]
 DOC = ROOT / "doc" / "datasheet.md"
@@ -32,6 +30,7 @@ SIGNOFF = ROOT / "build" / "signoff"
 RUNS = ROOT / "build" / "datasheet"
 CROSSINGS = ROOT / "build" / "crossings"
 TWO_TONE = ROOT / "build" / "two-tone" / "results.json"
+COMPRESSION = ROOT / "build" / "compression" / "results.json"
 CONFIG = "signoff/saulna.toml"
 CORE_CONFIG = "signoff/lna_core.toml"
 XCONFIG = "sweeps/crossings.toml"
@@ -40,27 +39,36 @@ JOBS = 2
 
 MARK = re.compile(r"<!-- generated:([a-z0-9_]+) begin[^>]*-->\n(.*?)<!-- generated:\1 end -->",
                   re.S)
-FIGURE = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*) = (\S+)$")
 SCHEMATIC_NOTE = re.compile(r"^(.*): simulated from the SPICE netlist, with no layout extracted$")
 
 # Name rows for the table
 SHORT = {
-    "gain_915": "gain at 915 MHz, half the source EMF to the mixer gate",
-    "gain_915_mismatch": "gain at 915 MHz, 30 mismatch seeds at tt",
-    "nf_915": "noise figure at 915 MHz, source at 290 K",
-    "s11_band_tt": "worst S11 from 902 to 928 MHz, tt",
-    "s11_band": "worst S11 from 902 to 928 MHz",
+    "gain_915": "gain at 915 MHz",
+    "gain_915_mismatch": "gain at 915 MHz, mismatch at tt",
+    "nf_915": "noise figure at 915 MHz",
+    "s11_band_tt": "worst S11 in the band, tt",
+    "s11_band": "worst S11 in the band",
     "k_min": "smallest Rollett K, 10 MHz to 6 GHz",
-    "bias_startup": "start-up time t90 of M1's current from the ramp's start",
-    "idd_tt": "supply current at 1.8 V, 27 C",
+    "bias_startup": "start-up t90 from the supply ramp's start",
+    "idd_tt": "supply current, tt",
     "function_tt": "gain of a -50 dBm tone after the supply ramp, tt",
     "function": "gain of a -50 dBm tone after the supply ramp",
+    "wake_915": "wake-up t90 after PD falls",
+    "idd_pd": "supply current in power-down",
+    "gain_433": "gain at 433.92 MHz",
+    "nf_433": "noise figure at 433.92 MHz",
+    "s11_433_tt": "worst S11 in the band, tt, 433 MHz set",
+    "s11_433": "worst S11 in the band, 433 MHz set",
+    "k_min_433": "smallest Rollett K, 433 MHz set",
+    "wake_433": "wake-up t90 after PD falls, 433 MHz set",
+    "function_433": "gain of a -50 dBm tone after PD falls, 433 MHz set",
     "model_gain_error": "model's gain error against the extracted core",
-    "nf_915_tt": "noise figure at 915 MHz, tt (stretch)",
-    "iip3_model": "IIP3 from M1's cubic term (stretch)",
-    "core_gain_915": "gain of the drawn core alone between the match and the load, fed 60 uA",
+    "nf_915_tt": "noise figure at 915 MHz, tt",
+    "iip3_model": "IIP3 of the whole model, third order",
+    "core_gain_915": "gain of the drawn core alone, fed 60 uA",
 }
-GOALS = {"gain_spread_db": "gain spread, highest less lowest corner gain"}
+GOALS = {"gain_spread_db": "gain spread at 915 MHz over the corners",
+         "gain_433_spread_db": "gain spread at 433.92 MHz over the corners"}
 COLOURS = {"tt": "black", "ss_cold": "tab:blue", "ss_hot": "tab:red", "ff_cold": "tab:cyan",
            "ff_hot": "tab:orange"}
 # Draw hot corners dashed
@@ -181,39 +189,17 @@ class SignoffRun:
 
 
 def read_table_md(path: Path) -> list[dict]:
-    lines = [ln for ln in path.read_text().splitlines() if ln.startswith("|")]
-    if len(lines) < 2:
-        raise DatasheetError(f"{rel(path)}: no table")
-    head = [h.strip() for h in lines[0].strip("|").split("|")]
-    need = ["Row", "Limit", "Worst", "Unit", "Where", "Least", "Greatest", "Status"]
-    if head != need:
-        raise DatasheetError(f"{rel(path)}: garbled header {head}")
-    out = []
-    for ln in lines[2:]:
-        cells = [c.strip() for c in re.split(r"(?<!\\)\|", ln.strip().strip("|"))]
-        if len(cells) != len(need):
-            raise DatasheetError(f"{rel(path)}: garbled line '{ln[:60]}'")
-        out.append(dict(zip(need, cells)))
-    return out
+    try:
+        return values.read_table(path)
+    except values.ValuesError as e:
+        raise DatasheetError(str(e)) from None
 
 
 def read_values(path: Path) -> dict:
-    out: dict = {}
-    with path.open(newline="") as fh:
-        rd = csv.DictReader(fh)
-        if rd.fieldnames != ["row", "where", "value", "unit", "netlist"]:
-            raise DatasheetError(f"{rel(path)}: garbled header {rd.fieldnames}")
-        for r in rd:
-            try:
-                v = float(r["value"])
-            except (TypeError, ValueError):
-                raise DatasheetError(f"{rel(path)}: value '{r['value']}' of {r['row']} at "
-                                     f"{r['where']} is not a number") from None
-            if not math.isfinite(v):
-                raise DatasheetError(f"{rel(path)}: value of {r['row']} at {r['where']} is "
-                                     "not finite")
-            out.setdefault(r["row"], {})[r["where"]] = v
-    return out
+    try:
+        return values.read_values(path).rows
+    except values.ValuesError as e:
+        raise DatasheetError(str(e)) from None
 
 
 def sha256(path: Path) -> str | None:
@@ -253,16 +239,11 @@ def read_signoff(name: str, config: str, base: Path = SIGNOFF) -> SignoffRun:
 
 def post_figures(path: Path) -> dict:
     """Figures (name = number) and notes of one post.log."""
-    if not path.is_file():
-        raise DatasheetError(f"{rel(path)} is missing")
-    figs, notes = {}, []
-    for ln in path.read_text(errors="replace").splitlines():
-        m = FIGURE.match(ln)
-        if m:
-            figs[m.group(1)] = float(m.group(2))
-        elif ln.startswith("# "):
-            notes.append(ln[2:])
-    return {"figures": figs, "notes": notes}
+    try:
+        post = values.read_post(path)
+    except values.ValuesError as e:
+        raise DatasheetError(str(e)) from None
+    return {"figures": post.figures, "notes": post.notes}
 
 
 # Row table
@@ -352,12 +333,10 @@ def section_rows(runs: list[tuple[str, SignoffRun]]) -> str:
     corners = [c["name"] for c in runs[0][1].limits.corners]
     first_key, first = runs[0]
     usual = (first_key, source_of(first, {"figure": "ac.gain_db"}))
-    lines = [f"Each row without a note comes from {first_key} on the {usual[1]} and was met."]
-    if first.schematic:
-        lines[-1] += (" `signoff` words its verdict \"met on the schematic\", because "
-                      f"{' and '.join(first.schematic)} are still schematics.")
-    lines += ["", "| row | limit | " + " | ".join(corners) + " | note |",
-              "|" + "---|" * (len(corners) + 3)]
+    lines = [f"Each row comes from {first_key} on the {usual[1]} and was met, unless brackets "
+             "say otherwise."]
+    lines += ["", "| row | limit | " + " | ".join(corners) + " |",
+              "|" + "---|" * (len(corners) + 2)]
     pending = pending_keys()
     unbuilt, helpers = [], []
     for key, run in runs:
@@ -365,8 +344,7 @@ def section_rows(runs: list[tuple[str, SignoffRun]]) -> str:
         skip = helper_rows(run.limits)
         for row in run.limits.rows:
             label = SHORT.get(row["name"], row.get("about", row["name"]))
-            if row.get("stretch") and "stretch" not in label:
-                label += " (stretch)"
+            stretch = row.get("stretch") and "stretch" not in label
             cells = row_cells(run, row, corners)
             v = verdict_of(run, row, used)
 
@@ -379,9 +357,11 @@ def section_rows(runs: list[tuple[str, SignoffRun]]) -> str:
                     or v == "not in the run's table"):
                 unbuilt.append(f"`{row['name']}` ({limit_text(row)})")
                 continue
-            note = row_note(key, source_of(run, row), v, usual)
+            note = ", ".join(x for x in ("stretch" if stretch else "",
+                                         row_note(key, source_of(run, row), v, usual)) if x)
+            label += f" ({note})" if note else ""
             lines.append(f"| `{row['name']}`: {md(label)} | {md(limit_text(row))} | "
-                         + " | ".join(cells) + f" | {md(note)} |")
+                         + " | ".join(cells) + " |")
         for g in run.limits.goals:
             fig = g["figure"]
             val = run.report.get("figures", {}).get(fig)
@@ -398,8 +378,9 @@ def section_rows(runs: list[tuple[str, SignoffRun]]) -> str:
             cells = [f"{fmtu(val, 'dB')} over all corners" if val is not None else "no figure"] + \
                 ["" for _ in corners[1:]]
             note = row_note(key, source_of(run, {"figure": "ac.gain_db"}), st, usual)
-            lines.append(f"| goal `{fig}`: {md(GOALS.get(fig, g.get('value', fig)))} | "
-                         f"{bound}{unit} | " + " | ".join(cells) + f" | {md(note)} |")
+            label = GOALS.get(fig, g.get("value", fig)) + (f" ({note})" if note else "")
+            lines.append(f"| goal `{fig}`: {md(label)} | {bound}{unit} | "
+                         + " | ".join(cells) + " |")
     if helpers:
         lines += ["", f"{' and '.join(helpers)} are left out, because they only feed the "
                   "spread goals."]
@@ -415,7 +396,7 @@ def section_runs(runs: list[tuple[str, SignoffRun]]) -> str:
     stale: dict[str, list[str]] = {}
     for key, run in runs:
         checks = run.report["checks"]
-        layout = [f"{c.upper()} {checks[c]['status']} ({checks[c]['items'][0]['text']})"
+        layout = [f"{c.upper()} {checks[c]['status']}"
                   for c in ("drc", "lvs", "pex") if c in checks and checks[c].get("items")]
         lines.append(f"| {key} | `signoff run {run.config}` | {run.date} | SIGNOFF "
                      f"{run.report['verdict']} | {leaves_text(run.extracted, run.schematic)} | "
@@ -438,6 +419,7 @@ def section_record(run: SignoffRun) -> str:
     """Figures with no row, from the sign-off run's post-script output."""
     corners = [c["name"] for c in run.limits.corners]
     want = [("ac", "f_in_mhz", "input resonance (Im Zin = 0), MHz", "MHz"),
+            ("ac_433", "f_in_mhz", "input resonance, 433 MHz set, MHz", "MHz"),
             ("startup", "id1_ma", "M1's settled current, mA (design 1.0)", "mA")]
     lines = ["| figure | " + " | ".join(corners) + " |", "|" + "---|" * (len(corners) + 1)]
     for bench, fig, label, unit in want:
@@ -467,50 +449,146 @@ def section_mismatch(run: SignoffRun) -> str:
     it = run.item(row["name"]) or {}
     status = {"pass": "passed", "fail": "failed"}.get(it.get("status"), "has no verdict")
     return "\n".join([
-        f"Row `{row['name']}` must be {lim} at every seed. Over the {len(v)} fixed seeds at tt "
-        f"of S1 ({source_of(run, row)}) it {status}. Least {v.min():.2f} dB (seed "
-        f"{seeds[int(np.argmin(v))][0]}), greatest {v.max():.2f} dB, mean {v.mean():.2f} dB, "
-        f"sample standard deviation {sd:.2f} dB (3 sigma {3 * sd:.2f} dB).",
-        "",
-        "The gain at each seed, in dB, is " + " ".join(f"{s[1]:.2f}" for s in seeds) + ".",
+        f"Row `{row['name']}` ({lim} at every seed) {status} over {len(v)} fixed seeds at tt "
+        f"in S1, {source_of(run, row)}: mean {v.mean():.2f} dB, sample standard deviation "
+        f"{sd:.2f} dB (3 sigma {3 * sd:.2f} dB), least at seed {seeds[int(np.argmin(v))][0]}.",
     ])
 
 
 # Board conditions
 
 def section_conditions(lim: Limits) -> str:
-    p = board.package()
-    q = board.q_at
-    lines = [
-        "| part | value | where |",
-        "|---|---|---|",
-        f"| Cdc, DC block in the match | {p['cdc'] * 1e12:g} pF | board, RFIN to Lg |",
-        f"| Lg, series gate inductor | {p['lg'] * 1e9:g} nH with {p['rlg']:.2f} ohm "
-        f"(Q {q(p['lg'], p['rlg']):.0f} at 915 MHz) | board, Cdc to the RFG pad (takes in the "
-        "input's bond wire) |",
-        f"| Ls, source degeneration | {p['ls'] * 1e9:g} nH with {p['rls']:.2f} ohm "
-        f"(Q {q(p['ls'], p['rls']):.0f}) | SRC pad to the board's ground (the source's own bond "
-        "wire) |",
-        f"| Lload, load tank inductor and DC feed | {p['lload'] * 1e9:g} nH with "
-        f"{p['rll']:.2f} ohm (Q {q(p['lload'], p['rll']):.0f}) | OUT pad to the board's VDD |",
-        "| mixer | 0.3 pF | OUT to the chip's VSS |",
-        f"| supply source and board decoupling | {p['rsup']:g} ohm, {p['cbrd'] * 1e9:g} nF | "
-        "at the board's VDD |",
-        f"| VDD bond wire | {p['lbw_vdd'] * 1e9:g} nH with {p['rbw_vdd']:g} ohm | board's VDD "
-        "to the chip's VDD |",
-        f"| VSS downbond | {p['lbw_vss'] * 1e9:g} nH | chip's VSS to the board's ground |",
-        "| trim | BTRIM = 100 (code 4 of 0 to 7) | BTRIM2 to the chip's VDD, BTRIM1 and BTRIM0 "
-        "to its VSS |",
-        "| power-down | PD low | PD to the chip's VSS, driven only in the wake testbench |",
-        "",
-        f"The values are read from `spice/board.spice`. Every row is taken at the corners "
-        f"below, from `{rel(lim.config)}` and its locked limits.",
-        "",
-        "| corner | process, supply, temperature, passives |",
-        "|---|---|",
+    p, h = board.package(), board.package_433()
+
+    def same(a: str, b: str) -> str:
+        return "same" if a == b else b
+
+    def coil(v: dict, name: str) -> str:
+        loss = {"lg": "rlg", "ls": "rls", "lload": "rll"}[name]
+        return f"{v[name] * 1e9:g} nH, {v[loss]:.2f} ohm"
+
+    # Check the Q of every inductor at its band's centre
+    qs = {round(board.q_at(v[l], v[r], f)) for v, f in ((p, 915e6), (h, 433.92e6))
+          for l, r in (("lg", "rlg"), ("ls", "rls"), ("lload", "rll"))}
+    q = f"Q {qs.pop()}" if len(qs) == 1 else "Q " + ", ".join(str(x) for x in sorted(qs))
+    rows = [
+        ("Cdc, DC block", f"{p['cdc'] * 1e12:g} pF", f"{h['cdc'] * 1e12:g} pF", "RFIN to Lg"),
+        ("Lg, gate inductor", coil(p, "lg"), coil(h, "lg"), "Cdc to the RFG pin"),
+        ("Cp and Rp, damped shunt", "none", f"{h['cp'] * 1e12:g} pF, {h['rp']:g} ohm",
+         "RFG pin to ground"),
+        ("input bond wire", "in Lg", f"{h['lbw_rfg'] * 1e9:g} nH", "RFG pin to its pad"),
+        ("Ls, degeneration", coil(p, "ls"), coil(h, "ls"), "SRC pad to ground, bond wire in Ls"),
+        ("Lload, tank and DC feed", coil(p, "lload"), coil(h, "lload"),
+         "OUT pad to the board's VDD"),
+        ("mixer", "0.3 pF", "same", "OUT to the chip's VSS"),
+        ("supply and decoupling", f"{p['rsup']:g} ohm, {p['cbrd'] * 1e9:g} nF",
+         same(f"{p['rsup']:g} ohm, {p['cbrd'] * 1e9:g} nF",
+              f"{h['rsup']:g} ohm, {h['cbrd'] * 1e9:g} nF"), "board's VDD"),
+        ("VDD bond wire", f"{p['lbw_vdd'] * 1e9:g} nH, {p['rbw_vdd']:g} ohm",
+         same(f"{p['lbw_vdd'] * 1e9:g} nH, {p['rbw_vdd']:g} ohm",
+              f"{h['lbw_vdd'] * 1e9:g} nH, {h['rbw_vdd']:g} ohm"), "to the chip's VDD"),
+        ("VSS downbond", f"{p['lbw_vss'] * 1e9:g} nH",
+         same(f"{p['lbw_vss'] * 1e9:g} nH", f"{h['lbw_vss'] * 1e9:g} nH"),
+         "chip's VSS to ground"),
+        ("trim", "BTRIM = 100 (code 4)", "same", "BTRIM2 to VDD, the others to VSS"),
+        ("PD", "low", "same", "to the chip's VSS, driven only in the wake testbenches"),
     ]
-    lines += [f"| {c['name']} | {corner_text(c)} |" for c in lim.corners]
+    lines = ["| part | 915 MHz set | 433 MHz set | where |", "|---|---|---|---|"]
+    lines += [f"| {a} | {b} | {c} | {d} |" for a, b, c, d in rows]
+    lines += [
+        "",
+        f"Every inductor has {q} at its band's centre. The values are those of `.subckt board` "
+        "and `.subckt board_433` in `spice/board.spice`. Every row is taken at the corners of "
+        f"`{rel(lim.config)}`: "
+        + "; ".join(f"{c['name']} ({corner_text(c)})" for c in lim.corners) + ".",
+    ]
     return "\n".join(lines)
+
+
+# Isolation
+
+ISOLATION = (("915", "ac"), ("433", "ac_433"))
+
+
+def s_db(folder: Path, f0: float) -> tuple[float, float]:
+    """S21 and S12 in 50 ohms at both ports from a run's zband.raw, dB."""
+    path = folder / "zband.raw"
+    try:
+        f, z = ac.read_z(path)
+        s = ac.network(f, z).s[ac.index_at(f, f0, "S12", rel(path))]
+    except (MeasureError, RawError) as e:
+        raise DatasheetError(str(e)) from None
+    return float(20 * np.log10(abs(s[1, 0]))), float(20 * np.log10(abs(s[0, 1])))
+
+
+def section_isolation(run: SignoffRun) -> tuple[str, list[str]]:
+    """S21 and S12 at each band's centre and corner, from the ac benches of S1, and the
+    reason of each figure that is missing."""
+    corners = [c["name"] for c in run.limits.corners]
+    lines = ["| in 50 ohms, dB | " + " | ".join(corners) + " |",
+             "|" + "---|" * (len(corners) + 1)]
+    missing = []
+    for band, bench in ISOLATION:
+        f0 = ac.BANDS[band][0]
+        got = []
+        for c in corners:
+            try:
+                got.append(s_db(run.folder / "spec" / bench / c, f0))
+            except DatasheetError as e:
+                got.append((None, None))
+                missing.append(str(e))
+        for k, name in ((0, "S21"), (1, "S12")):
+            lines.append(f"| {name}, {f0 / 1e6:g} MHz | "
+                         + " | ".join(fmtu(g[k], "dB") for g in got) + " |")
+    src = source_of(run, {"figure": "ac.gain_db"})
+    return "\n".join(lines + ["", f"From the Z-matrix of the ac and ac_433 testbenches in S1, "
+                                   f"{src}. S21 in 50 ohms is far under the gain into the "
+                                   "mixer's gate."]), missing
+
+
+# Records outside CI
+
+def read_record(path: Path, target: str):
+    """The JSON that `make target` wrote."""
+    if not path.is_file():
+        raise DatasheetError(f"{rel(path)} is missing: the {target} run was not made "
+                             f"(make {target})")
+    try:
+        return json.loads(path.read_text())
+    except json.JSONDecodeError as e:
+        raise DatasheetError(f"{rel(path)}: garbled: {e}") from None
+
+
+def read_compression(path: Path = COMPRESSION) -> dict:
+    """Each band's input P1dB and the run that gave it."""
+    data = read_record(path, "compression")
+    bands = data.get("bands") if isinstance(data, dict) else None
+    if not isinstance(bands, dict) or set(bands) != {b for b, _ in ISOLATION}:
+        raise DatasheetError(f"{rel(path)}: no 'bands' object with 915 and 433")
+    for name, b in bands.items():
+        if not isinstance(b, dict):
+            raise DatasheetError(f"{rel(path)}: band {name} is no object")
+        v = b.get("p1db_dbm")
+        if b.get("status") != "ok" or not isinstance(v, (int, float)) or not math.isfinite(v):
+            raise DatasheetError(f"{rel(path)}: band {name} has no input P1dB: "
+                                 + "; ".join(b.get("problems") or ["no reason given"]))
+    for key in ("made_by", "date", "source", "corner"):
+        if not isinstance(data.get(key), str):
+            raise DatasheetError(f"{rel(path)}: no '{key}'")
+    return data
+
+
+def compression_text(data: dict) -> str:
+    bands = data["bands"]
+    lines = ["| board set | small-signal gain, dB | input P1dB, dBm |", "|---|---|---|"]
+    for name, b in bands.items():
+        lines.append(f"| {name} MHz | {b['small_signal_db']:.2f} | **{b['p1db_dbm']:.1f}** |")
+    return "\n".join(lines + ["", "The input P1dB is the available power at which the gain "
+                                   "falls 1 dB under the lowest level's, interpolated between "
+                                   "the two levels around it. From "
+                                   f"`{data['made_by']}` ({data['date']}, `{rel(COMPRESSION)}`), "
+                                   f"{data['source']} core at {data['corner']}, outside CI: no "
+                                   "locked row reads it."])
 
 
 # Crossings summary
@@ -523,23 +601,22 @@ def section_crossings(runs: Path = CROSSINGS) -> str:
     # Count misses over every corner
     bad_total = 0
     for c in cfg.corners:
-        run = xing.read_run(runs, c.name, cfg.benches)
-        if run.log is None:
-            raise DatasheetError(f"{rel(runs)}: no log of corner {c.name}")
+        run = xing.read_run(cfg, runs, c.name)
+        if not run.ran:
+            raise DatasheetError(f"{rel(runs)}: no run of corner {c.name}")
         cells = xing.cells_of(cfg, run)
         bad_total += sum(xing.is_bad(r, v) for x in cells for r, v in x.judged)
         bad_total += sum(x.value is None for x in cells)
-    when = utc(max((runs / f"{c.name}.log").stat().st_mtime for c in cfg.corners))
+    when = utc(max((runs / c.name / "spec" / "values.csv").stat().st_mtime for c in cfg.corners))
     crossings = sum(not c.locked for c in cfg.corners)
     benches = ", ".join(cfg.benches[:-1]) + " and " + cfg.benches[-1] \
         if len(cfg.benches) > 1 else cfg.benches[0]
-    return (f"The {crossings} crossings of `{XCONFIG}`, where process, supply, temperature and "
-            f"the passives pull against one another, ran the {benches} testbenches with "
+    return (f"The {crossings} crossings of `{XCONFIG}` ran the {benches} testbenches with "
             f"lna_core {cfg.source} (`make crossings`, finished {when}). "
-            + ("Every binding row held at every crossing and at every locked corner."
+            + ("Every binding row held at every crossing and locked corner."
                if bad_total == 0 else
                f"{bad_total} figures are missing or binding rows not met.")
-            + " `doc/crossings.md` gives the figures and the reason for each crossing.")
+            + " `doc/crossings.md` gives the figures and the reasons.")
 
 
 # Curve runs
@@ -591,23 +668,20 @@ class CornerCurves:
     t: np.ndarray = field(default=None)
     id1: np.ndarray = field(default=None)
     t90_us: float | None = None
-    s50: np.ndarray = field(default=None)
     s11_band_max: float | None = None
-    said: str = ""
+    leaves: tuple = ((), ())
 
 
 def bench_dir(corner: str, bench: str, out: Path = RUNS) -> Path:
     return out / corner / "spec" / bench / corner
 
 
-def said_of(corner: str, out: Path = RUNS) -> str:
-    log = out / f"{corner}.log"
-    if not log.is_file():
-        raise DatasheetError(f"{rel(log)} is missing: the curves' run at {corner} was not made")
-    for ln in log.read_text(errors="replace").splitlines():
-        if ln.startswith("Not a sign-off. "):
-            return ln[len("Not a sign-off. "):].split(";")[0].strip()
-    raise DatasheetError(f"{rel(log)}: the sign-off tool did not say which netlists it ran")
+def leaves_of(corner: str, out: Path = RUNS) -> tuple[list[str], list[str]]:
+    """The (extracted, schematic) leaves of the curves' run at a corner."""
+    try:
+        return values.Run(out / corner).leaves("ac", corner)
+    except values.ValuesError as e:
+        raise DatasheetError(f"the curves' run at {corner}: {e}") from None
 
 
 def band_reading(folder: Path):
@@ -647,14 +721,13 @@ def check_against_ac(corner: str, f, z11, z21, zb_f, zb):
 
 def read_curves(corner: str, out: Path = RUNS) -> CornerCurves:
     cc = CornerCurves(corner)
-    cc.said = said_of(corner, out)
+    cc.leaves = leaves_of(corner, out)
     try:
         ad, nd, sd = (bench_dir(corner, b, out) for b in BENCHES)
         flog, zlog = ac.read_z(ad / "zlog.raw")
         fb, zb = ac.read_z(ad / "zband.raw")
         fk, zk = ac.merge([(flog, zlog), (fb, zb)])
         cc.f_k, cc.k = fk, ac.rollett_k(fk, zk)
-        cc.s50 = ac.network(fb, zb).s[ac.index_at(fb, ac.F0, "S21", ad / "zband.raw")]
         cc.s11_band_max = float(np.max(20 * np.log10(np.abs(ac.s11_in(zb[:, 0, 0])))))
         f, z11, z21 = band_reading(nd)
         check_against_ac(corner, f, z11, z21, fb, zb)
@@ -794,13 +867,7 @@ TT_KEYS = ("pin_dbm", "fund_lo_dbv", "fund_hi_dbv", "im3_lo_dbv", "im3_hi_dbv")
 
 def read_two_tone(path: Path = TWO_TONE) -> dict:
     """Each corner's levels, IIP3 and status from the two-tone results, sorted by level."""
-    if not path.is_file():
-        raise DatasheetError(f"{rel(path)} is missing: the two-tone run was not made "
-                             "(make two-tone)")
-    try:
-        data = json.loads(path.read_text())
-    except json.JSONDecodeError as e:
-        raise DatasheetError(f"{rel(path)}: garbled: {e}") from None
+    data = read_record(path, "two-tone")
     corners = data.get("corners") if isinstance(data, dict) else None
     if not isinstance(corners, dict) or not corners:
         raise DatasheetError(f"{rel(path)}: no 'corners' object")
@@ -902,7 +969,7 @@ def check_pins(doc: str) -> str:
     if absent:
         raise DatasheetError(f"the pin table has no row for the port(s) {', '.join(absent)} "
                              "of .subckt saulna")
-    return ("The ports of `.subckt saulna` in `spice/saulna.spice` are, in order, "
+    return ("The ports of `.subckt saulna` (`spice/saulna.spice`), in order: "
             + " ".join(f"`{p}`" for p in ports) + ".")
 
 
@@ -969,10 +1036,21 @@ def main(argv=None) -> int:
         except DatasheetError as e:
             fail("mismatch", "the mismatch run", e)
         parts["layout"] = layout_text(runs[1][1])
+        parts["isolation"], missing = section_isolation(runs[0][1])
+        for why in missing:
+            problems.append(f"isolation: {why}")
+            print(f"rf.datasheet: error: isolation: {why}", file=sys.stderr)
     else:
-        for p in ("runs", "rows", "record", "mismatch", "layout"):
+        for p in ("runs", "rows", "record", "mismatch", "layout", "isolation"):
             parts[p] = not_made("the tables of the sign-off run", "; ".join(problems))
     done("signoff")
+
+    # Quote the compression
+    try:
+        parts["compression"] = compression_text(read_compression())
+    except DatasheetError as e:
+        fail("compression", "the input P1dB", e)
+    done("compression")
 
     # Summarise the crossings
     try:
@@ -988,19 +1066,19 @@ def main(argv=None) -> int:
             if rc != 0:
                 print(f"rf.datasheet: the run at {c} exited with status {rc} "
                       f"(see build/datasheet/{c}.log)", file=sys.stderr)
-        trim_cmd, trim_rc = trim.run(RUNS / "trim")
+        _, trim_rc = trim.run(RUNS / "trim")
     else:
-        trim_cmd = trim.command(RUNS / "trim" / "trim.toml", RUNS / "trim" / "runs")
         trim_rc = None
 
     # Draw the curves
-    curves, said = [], ""
+    curves = []
     try:
         for c in corners:
-            cc = read_curves(c)
-            curves.append(cc)
-            said = cc.said
-        extracted, schematic = blocks(said)
+            curves.append(read_curves(c))
+        extracted, schematic = curves[0].leaves
+        if any(cc.leaves != curves[0].leaves for cc in curves):
+            raise DatasheetError("the curves' runs simulated different netlists at different "
+                                 "corners")
         when = utc(max((RUNS / f"{c}.log").stat().st_mtime for c in corners))
         cmd = " ".join(curve_command("C"))
         made_by = f"{cmd} for C in {', '.join(corners)} ({when})"
@@ -1018,7 +1096,7 @@ def main(argv=None) -> int:
 
     # Tabulate the trim
     try:
-        parts["trim"] = trim_text(trim.read(RUNS / "trim" / "runs"), trim_cmd, trim_rc)
+        parts["trim"] = trim_text(trim.read(RUNS / "trim" / "runs"), trim_rc)
     except DatasheetError as e:
         fail("trim", "the trim record", e)
     done("trim")
@@ -1027,7 +1105,7 @@ def main(argv=None) -> int:
     try:
         two_tone = read_two_tone()
         p = plot_im3(two_tone, plots, f"from {rel(TWO_TONE)} (make two-tone)")
-        parts["im3"] = im3_text(two_tone, p)
+        parts["im3"] = im3_text(two_tone, p) + iip3_433_text()
     except DatasheetError as e:
         fail("im3", "the plot of IM3 against the input level", e)
     done("im3")
@@ -1066,18 +1144,13 @@ def against_signoff(corners: list[str], run: SignoffRun, out: Path = RUNS) -> st
             worst = d if worst is None else max(worst, d)
         parts.append(f"{worst:.2g}{' ' + unit if unit else ''} in {fig}")
     return (f"These runs differ from S1 by at most {', '.join(parts[:-1])} and "
-            f"{parts[-1]} over the {len(corners)} corners.")
+            f"{parts[-1]}.")
 
 
 def curves_text(curves, cmd, when, src, pl, pk, ps, against="") -> str:
     def img(p, alt):
         return f"![{alt}]({p.name})"
 
-    # Tabulate S21 at 915 MHz
-    table = ["| corner | " + " | ".join(cc.corner for cc in curves) + " |",
-             "|---|" + "---|" * len(curves),
-             "| S21 in 50 ohms at 915 MHz, dB | "
-             + " | ".join(f"{20 * np.log10(abs(cc.s50[1, 0])):.2f}" for cc in curves) + " |"]
     first = curves[0]
 
     def span(f):
@@ -1086,34 +1159,26 @@ def curves_text(curves, cmd, when, src, pl, pk, ps, against="") -> str:
 
     # Write captions
     return "\n".join([
-        f"The curves come from their own runs of `make datasheet` on the present inputs, with "
-        f"{src}, finished {when}. Each corner C is one run, two at once.", "",
+        f"From the runs of `make datasheet` with the 915 MHz set, {src}, finished {when}:", "",
         f"    {cmd}", "",
         img(pl[0], "gain against frequency"), "",
-        f"*Gain from half the source EMF to the mixer gate, {span(first.f_ac)}, from the AC "
-        "sweep of the noise testbench. In the shaded band it is within "
-        f"{GAIN_TOL_DB} dB of the ac testbench. Extracted core.*", "",
+        f"*Gain, {span(first.f_ac)}, from the AC sweep of the noise testbench, within "
+        f"{GAIN_TOL_DB} dB of the ac testbench in the shaded band.*", "",
         img(pl[1], "S11 against frequency"), "",
-        "*S11 in 50 ohms with only the mixer on OUT, from the same sweep, within "
-        f"{GAMMA_TOL} of the ac testbench in the band. The bars are the limits. "
-        "Extracted core.*", "",
+        f"*S11 from the same sweep, within {GAMMA_TOL} of the ac testbench in the band. The "
+        "bars are the limits.*", "",
         img(pl[2], "noise figure against frequency"), "",
-        f"*Noise figure, {span(first.f_nf)}, from the swept .noise of the noise testbench. "
-        "Extracted core.*", "",
+        f"*Noise figure, {span(first.f_nf)}, from the swept .noise.*", "",
         img(pk, "Rollett K"), "",
-        "*Rollett K from 10 MHz to 6 GHz, from the ac testbench (50 points a decade and the "
-        "band). Extracted core.*", "",
+        "*Rollett K from the ac testbench.*", "",
         img(ps, "start-up"), "",
-        "*M1's drain current, read in Ls, after a 10 us supply ramp from 0 V, from the startup "
-        "testbench. Extracted core.*", "",
-    ] + ([against, ""] if against else []) + [
-        "S21 in 50 ohms, as in the Touchstone files, is far under the gain into the mixer "
-        "gate (same runs, extracted core).", ""] + table)
+        "*M1's drain current after a 10 us supply ramp from 0 V, from the startup testbench.*",
+    ] + (["", against] if against else []))
 
 
-def trim_text(rows: list[dict], cmd: list[str], rc) -> str:
-    lines = ["| code | BTRIM2..0 | IREF uA | M1 mA | supply mA | gain dB | worst S11 dB | "
-             "f_in MHz | t90 us |", "|---|---|---|---|---|---|---|---|---|"]
+def trim_text(rows: list[dict], rc) -> str:
+    lines = ["| code | IREF uA | M1 mA | supply mA | gain dB | worst S11 dB | f_in MHz | "
+             "t90 us |", "|---|---|---|---|---|---|---|---|"]
     missing = []
     for r in rows:
         a, i, s = r["ac"], r["idd"], r["startup"]
@@ -1121,8 +1186,8 @@ def trim_text(rows: list[dict], cmd: list[str], rc) -> str:
             if "error" in d:
                 missing.append(f"code {r['code']}, {b}: {d['error']}")
         post = trim_iref(r)
-        cells = [str(r["code"]) + (" (mid)" if r["code"] == trim.MID else ""),
-                 format(r["code"], "03b"), fmtu(post, "uA"), fmtu(s.get("id1_ma"), "mA"),
+        cells = [format(r["code"], "03b") + (" (mid)" if r["code"] == trim.MID else ""),
+                 fmtu(post, "uA"), fmtu(s.get("id1_ma"), "mA"),
                  fmtu(i.get("idd_ma"), "mA"), fmtu(a.get("gain_db"), "dB"),
                  fmtu(a.get("s11_max_db"), "dB"), fmtu(a.get("f_in_mhz"), "MHz"),
                  fmtu(s.get("t90_us"), "us")]
@@ -1133,12 +1198,9 @@ def trim_text(rows: list[dict], cmd: list[str], rc) -> str:
     log = RUNS / "trim" / "signoff.log"
     if log.is_file():
         when = utc(log.stat().st_mtime)
-    lines += ["", "`make datasheet` runs this record through `rf/trim.py` at tt (1.8 V, 27 C), "
-              "with lna_core extracted and lna_bias and lna_load as schematics"
-              + (f", and it finished {when}" if when else "")
-              + (f" with exit status {rc}" if rc is not None else "")
-              + ". IREF is read from the note of rf.startup.", "",
-              f"    {' '.join(cmd)}"]
+    lines += ["", "From `rf/trim.py` in `make datasheet` at tt, 915 MHz set, lna_core extracted "
+              "and lna_bias and lna_load as schematics" + (f", finished {when}" if when else "")
+              + (f", exit status {rc}" if rc is not None else "") + "."]
     return "\n".join(lines)
 
 
@@ -1154,6 +1216,29 @@ def trim_iref(r: dict) -> float | None:
     return float(m.group(1)) if m else None
 
 
+def agreement_text(a) -> str:
+    """Which IIP3 stands, and how far the model's is from it."""
+    if not isinstance(a, dict) or "worst_model_less_two_tone_db" not in a:
+        return "The record holds no comparison with the model. "
+    within = "within" if a.get("met") else "not within"
+    return (f"The {a.get('stands', 'two-tone')} stands, and the model is {within} "
+            f"{a.get('tolerance_db', 1.0):g} dB of it at {', '.join(a.get('compared', []))} "
+            f"(worst {a['worst_model_less_two_tone_db']:+.2f} dB at {a.get('worst_corner')}). ")
+
+
+def iip3_433_text(base: Path = SIGNOFF) -> str:
+    """The model's IIP3 with the 433 MHz set at tt, from S1's model testbench."""
+    log = base / "saulna" / "spec" / "model" / "tt" / "command.log"
+    try:
+        figures = values.read_post(log, progress="model: ").figures
+    except values.ValuesError as e:
+        raise DatasheetError(str(e)) from None
+    if "iip3_433_dbm" not in figures:
+        raise DatasheetError(f"{rel(log)}: no iip3_433_dbm")
+    return (f"\n\nWith the 433 MHz set the model reads IIP3 {figures['iip3_433_dbm']:.2f} dBm "
+            "at tt (model testbench, S1), for the record. No two-tone transient stands beside it.")
+
+
 def im3_text(tt: dict, p: Path) -> str:
     meta = tt["meta"]
     fitted, failed = [], []
@@ -1166,13 +1251,14 @@ def im3_text(tt: dict, p: Path) -> str:
     said = (", ".join(fitted[:-1]) + " and " + fitted[-1]) if len(fitted) > 1 else fitted[0]
     return "\n".join([
         f"![IM3 against input level]({p.name})", "",
-        "*Fundamental and third-order products at the output against the available power of "
-        f"each tone, from `{meta.get('made_by', 'make two-tone')}` "
-        f"({meta.get('date', 'no date')}, `{rel(TWO_TONE)}`), "
-        f"{meta.get('source', 'unstated')} core. Its IIP3 on the worse side is {said}, from "
-        f"{' or '.join(str(n) for n in levels)} levels a corner. "
+        "*Fundamental and IM3 at the output against each tone's available power, from "
+        f"`{meta.get('made_by', 'make two-tone')}` ({meta.get('date', 'no date')}), "
+        f"{meta.get('source', 'unstated')} core, 915 MHz set, "
+        f"{' or '.join(str(n) for n in levels)} levels a corner. The worse side's IIP3, {said}, "
+        "bounds the model's row `iip3_model`. "
+        + agreement_text(meta.get("model_agreement"))
         + (f"The run failed at {', '.join(failed)}. " if failed else "")
-        + "The full record is `doc/two-tone.md`.*"])
+        + "The record is `doc/two-tone.md`.*"])
 
 
 def open_text() -> str:

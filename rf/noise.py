@@ -1,10 +1,10 @@
-"""Noise figure at 915 MHz from an ngspice .noise run."""
+"""Noise figure from an ngspice .noise run."""
 
 from __future__ import annotations
 
 import numpy as np
 
-from . import cli, raw
+from . import ac, cli, raw
 from .cli import MeasureError
 
 K_BOLTZMANN = 1.380649e-23
@@ -124,18 +124,19 @@ def nf_spectrum(folder) -> tuple[np.ndarray, np.ndarray]:
 
 
 def measure(folder, args=None) -> cli.Result:
+    f0 = ac.BANDS[getattr(args, "band", None) or "915"][0]
     npath = folder / "noise.raw"
     apath = folder / "av.raw"
     pl, devs = _noise_plot(npath)
 
-    # read the 915 MHz sample
-    i = _sample(pl.scale, F0, npath)
+    # read the centre sample
+    i = _sample(pl.scale, f0, npath)
     nout, pparts, unit = _at(pl, devs, i, npath)
 
     # add the 290 K source
     fa, v = raw.vectors(apath, ["av"])
-    av = complex(v["av"][_sample(fa, F0, apath)])
-    nsrc = _source(av, F0, apath)
+    av = complex(v["av"][_sample(fa, f0, apath)])
+    nsrc = _source(av, f0, apath)
     f = (nout + nsrc) / nsrc
 
     res = cli.Result()
@@ -156,7 +157,8 @@ def measure(folder, args=None) -> cli.Result:
 
 
 def main(argv=None) -> int:
-    return cli.main("rf.noise", "Noise figure at 915 MHz from a .noise run.", measure, argv=argv)
+    return cli.main("rf.noise", "Noise figure at the band's centre from a .noise run.", measure,
+                    add_args=ac.band_option, argv=argv)
 
 
 if __name__ == "__main__":

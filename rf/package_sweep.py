@@ -4,19 +4,16 @@ from __future__ import annotations
 
 import argparse
 import datetime
-import re
 import subprocess
 import sys
 import time
-import tomllib
 from pathlib import Path
 
-from .cli import MeasureError
-from .touchstone import blocks, leaves_text
+from . import values
+from .touchstone import leaves_text
 
 ROOT = Path(__file__).resolve().parents[1]
 CONFIG = "signoff/saulna.toml"
-LIMITS = ROOT / "signoff" / "saulna.limits.toml"
 OUT = "build/package-sweep"
 DOC = ROOT / "doc" / "package.md"
 LBW_VDD = ("1n", "2n", "3n")
@@ -24,51 +21,44 @@ LBW_VSS = ("0.2n", "0.5n", "1n")
 DEFAULT = ("2n", "0.5n")
 CORNER = "tt"
 JOBS = "2"
-
-FIGURE = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*) = (\S+)$")
-K_AT = re.compile(r"^# k_min at ([0-9.eE+-]+) MHz")
-NETLISTS = re.compile(r"^Not a sign-off\. (.*?);")
+# Name each band's bench and the rows that limit K and gain
+BANDS = (("915", "ac", "k_min", "gain_915"), ("433", "ac_433", "k_min_433", "gain_433"))
 
 
 def command() -> list[str]:
-    return ["signoff", "sim", CONFIG, "ac", "--corner", CORNER, "--samples", "0",
-            "--at", "lbw_vdd=" + ",".join(LBW_VDD), "--at", "lbw_vss=" + ",".join(LBW_VSS),
+    return ["signoff", "sim", CONFIG, *(b[1] for b in BANDS), "--corner", CORNER, "--samples",
+            "0", "--at", "lbw_vdd=" + ",".join(LBW_VDD), "--at", "lbw_vss=" + ",".join(LBW_VSS),
             "--out", OUT, "-j", JOBS]
 
 
-def limits() -> dict[str, float]:
-    rows = {r["name"]: r for r in tomllib.loads(LIMITS.read_text())["spec"]}
-    return {"k_min": float(rows["k_min"]["min"]), "gain_db": float(rows["gain_915"]["min"])}
+def limits(config: str = CONFIG) -> dict[str, dict[str, float]]:
+    """Each band's K and gain limits, from the rows of the configuration."""
+    rows = {r["name"]: r for r in values.config_rows(config)}
+    out = {}
+    for band, _, k_row, gain_row in BANDS:
+        try:
+            out[band] = {"k_min": float(rows[k_row]["min"]),
+                         "gain_db": float(rows[gain_row]["min"])}
+        except KeyError as e:
+            raise values.ValuesError(f"{config}: no row {k_row} or {gain_row} with a min "
+                                     f"({e})") from None
+    return out
 
 
-def run_folder(out: Path, vdd: str, vss: str) -> Path:
-    return out / "spec" / "ac" / f"{CORNER}_lbw_vdd_{vdd}_lbw_vss_{vss}"
+def point(vdd: str, vss: str) -> dict[str, str]:
+    return {"lbw_vdd": vdd, "lbw_vss": vss}
 
 
-def read_run(folder: Path) -> dict:
-    post = folder / "post.log"
-    if not folder.is_dir():
-        return {"error": f"no run folder {folder.relative_to(ROOT)}"}
-    if not post.is_file():
-        log = folder / "run.log"
-        tail = log.read_text(errors="replace").strip().splitlines()[-1:] if log.is_file() else []
-        return {"error": "the simulation gave no post-script output"
-                         + (f" (last line of run.log: {tail[0]})" if tail else "")}
-    figs, k_at, other = {}, None, []
-    for line in post.read_text(errors="replace").splitlines():
-        m = FIGURE.match(line)
-        if m:
-            figs[m.group(1)] = float(m.group(2))
-            continue
-        m = K_AT.match(line)
-        if m:
-            k_at = float(m.group(1))
-        elif not line.startswith("#") and line.strip():
-            other.append(line.strip())
-    if "k_min" not in figs or "gain_db" not in figs or k_at is None:
-        why = other[-1] if other else "post.log holds no k_min, gain_db or k_min frequency"
-        return {"error": why}
-    return {"k_min": figs["k_min"], "k_at_mhz": k_at, "gain_db": figs["gain_db"]}
+def read_pair(run: values.Run, bench: str, vdd: str, vss: str) -> dict:
+    """K min, its frequency and the gain of one pair, or the reason there is none."""
+    try:
+        where = values.point_words(CORNER, point(vdd, vss))
+        k_at = run.post(bench, where).note(r"k_min at (\S+) MHz").group(1)
+        return {"k_min": run.figure(bench, "k_min", CORNER, point(vdd, vss)),
+                "k_at_mhz": float(k_at),
+                "gain_db": run.figure(bench, "gain_db", CORNER, point(vdd, vss))}
+    except (values.ValuesError, ValueError) as e:
+        return {"error": str(e)}
 
 
 def verdict(r: dict, lim: dict) -> str:
@@ -82,16 +72,23 @@ def verdict(r: dict, lim: dict) -> str:
     return "FAILED: " + ", ".join(missed) if missed else "met"
 
 
-def source_words(said: str) -> str:
-    """The leaves as the sign-off tool named them, extracted ones first."""
-    try:
-        extracted, schematic = blocks(said)
-    except MeasureError:
-        return f"as the sign-off tool said ({said})"
-    return leaves_text(extracted, schematic)
+def pair_verdict(got: dict, lim: dict) -> str:
+    """Both bands' verdicts in one, each failure named by its band."""
+    bad = [f"{band} MHz {verdict(got[band], lim[band])}" for band, *_ in BANDS
+           if verdict(got[band], lim[band]) != "met"]
+    return "; ".join(bad) or "met"
 
 
-def page(rows, lim, cmd, date, netlists, rc) -> str:
+def limit_words(lim: dict) -> str:
+    words = {band: f"K above {v['k_min']:g}, gain at least {v['gain_db']:g} dB"
+             for band, v in lim.items()}
+    if len(set(words.values())) == 1:
+        return next(iter(words.values())) + " in each band"
+    return ", ".join(f"{w} at {band} MHz" for band, w in words.items())
+
+
+def page(rows, lim, cmd, date, leaves, rc) -> str:
+    wire = f"{float(DEFAULT[0][:-1]):g} nH on VDD and {float(DEFAULT[1][:-1]):g} nH on VSS"
     text = [
         "# Package sweep",
         "",
@@ -99,30 +96,32 @@ def page(rows, lim, cmd, date, netlists, rc) -> str:
         "To change it, run the command again.",
         "",
         "If your package differs, the table gives you Rollett K (the smallest from 10 MHz to "
-        "6 GHz) and the gain at 915 MHz for other bond wires than the 2 nH on VDD and 0.5 nH on "
-        "VSS of every other figure (marked *). Each pair is judged against the specification's "
-        f"limits (K above {lim['k_min']:g}, gain at least {lim['gain_db']:g} dB), which hold at "
-        "every corner, although this sweep runs at tt only.",
+        "6 GHz, and where) and the gain at the band's centre with each board set, for other "
+        f"bond wires than the {wire} of every other figure (marked *). Each pair is judged "
+        f"against the specification's limits ({limit_words(lim)}), which hold at every corner; "
+        "this sweep runs at tt only.",
         "",
-        f"Source: {source_words(netlists)}, with the ac testbench at tt (1.8 V, 27 C) and the "
-        "package of `spice/board.spice`, whose VDD bond wire has 0.05 ohm a nH.",
+        f"Source: {leaves}, with the ac and ac_433 testbenches at tt (1.8 V, 27 C). The VDD "
+        "bond wire has 0.05 ohm a nH.",
         "",
         "    " + " ".join(cmd),
         "",
-        "| VDD bond wire | VSS downbond | K min | K lowest at, MHz | gain at 915 MHz, dB | verdict |",
-        "|---|---|---|---|---|---|",
+        "| VDD bond wire | VSS downbond | 915 MHz: K min (at MHz) | gain dB | "
+        "433 MHz: K min (at MHz) | gain dB | verdict |",
+        "|---|---|---|---|---|---|---|",
     ]
-    for vdd, vss, r in rows:
+    for vdd, vss, got in rows:
         mark = " *" if (vdd, vss) == DEFAULT else ""
-        wires = f"| {vdd[:-1]} nH | {vss[:-1]} nH{mark} |"
-        if "error" in r:
-            text.append(f"{wires} - | - | - | {verdict(r, lim)} |")
-        else:
-            text.append(f"{wires} {r['k_min']:.3f} | {r['k_at_mhz']:.1f} | "
-                        f"{r['gain_db']:.2f} | {verdict(r, lim)} |")
-    failed = sum(verdict(r, lim) != "met" for _, _, r in rows)
-    text += ["", f"Of {len(rows)} pairs, {len(rows) - failed} met the limits and {failed} "
-             f"failed, and the sign-off tool exited with status {rc}."]
+        cells = []
+        for band, *_ in BANDS:
+            r = got[band]
+            cells += (["-", "-"] if "error" in r else
+                      [f"{r['k_min']:.3g} ({r['k_at_mhz']:.0f})", f"{r['gain_db']:.2f}"])
+        text.append(f"| {vdd[:-1]} nH | {vss[:-1]} nH{mark} | " + " | ".join(cells)
+                    + f" | {pair_verdict(got, lim)} |")
+    failed = sum(pair_verdict(got, lim) != "met" for _, _, got in rows)
+    text += ["", f"Of {len(rows)} pairs, {len(rows) - failed} met the limits in both bands and "
+             f"{failed} failed, and the sign-off tool exited with status {rc}."]
     return "\n".join(text) + "\n"
 
 
@@ -136,28 +135,32 @@ def main(argv=None) -> int:
 
     # Run the sweep
     start = time.time()
-    print(f"package-sweep: {len(LBW_VDD) * len(LBW_VSS)} pairs at {CORNER} started", flush=True)
+    print(f"package-sweep: {len(LBW_VDD) * len(LBW_VSS)} pairs at {CORNER} in "
+          f"{len(BANDS)} bands started", flush=True)
     print("$ " + " ".join(cmd), flush=True)
     proc = subprocess.run(cmd, cwd=ROOT, capture_output=True, text=True)
     sys.stdout.write(proc.stdout)
     sys.stderr.write(proc.stderr)
     print(f"package-sweep: runs done in {time.time() - start:.0f} s, exit status "
           f"{proc.returncode}", flush=True)
-    netlists = "not reported"
-    for line in proc.stdout.splitlines():
-        match = NETLISTS.match(line.strip())
-        if match:
-            netlists = match.group(1)
+
+    # Read every pair
+    try:
+        lim = limits()
+        run = values.Run(ROOT / OUT, values.config_rows(CONFIG))
+        leaves = leaves_text(*run.leaves("ac", values.point_words(CORNER, point(*DEFAULT))))
+    except values.ValuesError as e:
+        print(f"rf.package_sweep: error: {e}", file=sys.stderr)
+        return 1
+    rows = [(vdd, vss, {band: read_pair(run, bench, vdd, vss) for band, bench, *_ in BANDS})
+            for vdd in LBW_VDD for vss in LBW_VSS]
 
     # Write the page
-    lim = limits()
-    rows = [(vdd, vss, read_run(run_folder(ROOT / OUT, vdd, vss)))
-            for vdd in LBW_VDD for vss in LBW_VSS]
-    Path(args.doc).write_text(page(rows, lim, cmd, date, netlists, proc.returncode))
-    print(f"package-sweep: wrote {Path(args.doc).resolve().relative_to(ROOT)}")
-    for vdd, vss, r in rows:
-        print(f"lbw_vdd={vdd} lbw_vss={vss}: {verdict(r, lim)}")
-    bad = any(verdict(r, lim) != "met" for _, _, r in rows)
+    Path(args.doc).write_text(page(rows, lim, cmd, date, leaves, proc.returncode))
+    print(f"package-sweep: wrote {values.show(Path(args.doc))}")
+    for vdd, vss, got in rows:
+        print(f"lbw_vdd={vdd} lbw_vss={vss}: {pair_verdict(got, lim)}")
+    bad = any(pair_verdict(got, lim) != "met" for _, _, got in rows)
     return 1 if bad or proc.returncode != 0 else 0
 
 

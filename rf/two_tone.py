@@ -275,7 +275,7 @@ def model_figure(text: str, corner: str, rc: int) -> tuple[float | None, str]:
 ROOT = Path(__file__).resolve().parents[1]
 CONFIG = "sweeps/two_tone.toml"
 MODEL_CONFIG = "signoff/saulna.toml"
-CORNERS = ("tt", "ss_cold", "ff_hot")
+CORNERS = ("tt", "ss_cold", "ss_hot", "ff_hot")
 # Stay at or under -34 dBm, because rectification above it raises M1's current and the
 # products leave slope 3
 LEVELS = (-46, -43, -40, -37, -34)
@@ -287,7 +287,10 @@ IDD_TOL = 0.01
 OUT = "build/two-tone"
 DOC = "doc/two-tone.md"
 JSON = "build/two-tone/results.json"
-JOBS = 3
+# Run two at once, because each run is one ngspice and the machine is shared.
+JOBS = 2
+# hold the model within 1 dB of the transistors at every corner
+MODEL_TOL_DB = 1.0
 
 
 @dataclass
@@ -373,6 +376,18 @@ class CornerResult:
     model_iip3: float | None = None
     model_reason: str = ""
     problems: list = field(default_factory=list)
+
+    @property
+    def model_less_db(self) -> float | None:
+        """The model's IIP3 less the two-tone's, dB."""
+        if self.model_iip3 is None or not self.fit:
+            return None
+        return self.model_iip3 - self.fit["iip3_dbm"]
+
+    @property
+    def model_within(self) -> bool | None:
+        d = self.model_less_db
+        return None if d is None else abs(d) <= MODEL_TOL_DB
 
 
 def gather(corners, levels, jobs: dict) -> tuple[dict, dict]:
@@ -493,162 +508,141 @@ def ps(step: str) -> str:
     return step.replace("p", " ps")
 
 
-def write_record(corners, levels, res, step, jobs, source, made_by, when, seconds) -> str:
-    def cmd(job):
-        return " ".join(job.cmd)
-
+def write_record(corners, levels, res, step, jobs, source, made_by, when, seconds,
+                 at_once=JOBS) -> str:
     # Write the opening
     lines = [
         "# saulna two-tone record",
         "",
+        "This record measures the input third-order intercept (IIP3) of the amplifier on its "
+        "transistors and sets the model's figure (row iip3_model) beside it. Two equal tones "
+        "at 914 and 916 MHz come from the 50-ohm source through the 915 MHz board and the "
+        "package, with the trim at mid code. The input level is the available power of each "
+        "tone, and the output is the amplitude at the mixer gate against the chip's VSS. No "
+        "locked row reads this testbench, so you run it outside CI with `make two-tone` "
+        f"(`benches/two_tone.sp` through `{CONFIG}`).",
+        "",
         f"Generated file, written by `rf/two_tone.py` from the runs of `{made_by}` on {when}. "
         "To change it, run the command again.",
         "",
-        "This record bounds the model's IIP3 (row iip3_model) with a transient of the "
-        "transistors. Two equal tones at 914 and 916 MHz come from the 50-ohm source through "
-        "the board and the package, with the trim at mid code and no supply ramp. The input "
-        "level is the available power of each tone, and the output is the amplitude at the "
-        "mixer gate against the chip's VSS. No locked row reads this testbench, so you run it "
-        f"outside CI (`benches/two_tone.sp`, through `{CONFIG}`).",
+        ("**Source: extracted.** lna_core is its extracted layout, and lna_bias and lna_load "
+         "are schematics." if source == "extracted" else
+         "**Source: schematic.** lna_core has no `layout` key in the configuration, so every "
+         "leaf is its schematic.") + " Only the model column comes from the model.",
         "",
     ]
-    if source == "extracted":
-        lines.append("**Source: extracted.** lna_core is its extracted layout, and lna_bias and "
-                     "lna_load are schematics. Only the model column comes from the model.")
-    else:
-        lines.append("**Source: schematic.** lna_core has no `layout` key in the configuration, "
-                     "so every leaf is its schematic. Only the model column comes from the "
-                     "model.")
-    lines.append("")
 
     # Write the IIP3 table
     lines += ["## IIP3", "",
-              "| corner | IIP3 dBm (two-tone) | 912 MHz side | 918 MHz side | free fits, "
-              "912 / 918 | fundamental slopes | IM3 slopes | IIP3 dBm (model) | model less "
-              "two-tone, dB | status |",
-              "|---|---|---|---|---|---|---|---|---|---|"]
+              "| corner | IIP3, dBm | 912 / 918 MHz side, dBm | IM3 slopes | model, dBm | "
+              "model less two-tone, dB | run |",
+              "|---|---|---|---|---|---|---|"]
     for c in corners:
         r = res[c]
         if r.fit:
             f = r.fit
-            row = [f"**{f['iip3_dbm']:.2f}**", f"{f['lo']['iip3_dbm']:.2f}",
-                   f"{f['hi']['iip3_dbm']:.2f}",
-                   f"{f['lo']['iip3_free_dbm']:.2f} / {f['hi']['iip3_free_dbm']:.2f}",
-                   f"{f['lo']['slope_fund']:.3f} / {f['hi']['slope_fund']:.3f}",
-                   f"{f['lo']['slope_im3']:.3f} / {f['hi']['slope_im3']:.3f}"]
+            row = [f"**{f['iip3_dbm']:.2f}**",
+                   f"{f['lo']['iip3_dbm']:.2f} / {f['hi']['iip3_dbm']:.2f}",
+                   f"{f['lo']['slope_im3']:.2f} / {f['hi']['slope_im3']:.2f}"]
         else:
-            row = [f"no fit: {md(r.fit_error or 'no level gave figures')}"] + [""] * 5
+            row = [f"no fit: {md(r.fit_error or 'no level gave figures')}", "", ""]
         model = (f"{r.model_iip3:.2f}" if r.model_iip3 is not None
-                 else f"model figure: not available: {md(r.model_reason)}")
-        diff = (f"{r.model_iip3 - r.fit['iip3_dbm']:+.2f}"
-                if r.model_iip3 is not None and r.fit else "n/a")
+                 else f"not available: {md(r.model_reason)}")
+        diff = fmt(r.model_less_db) if r.model_less_db is None else f"{r.model_less_db:+.2f}"
         status = "FAILED" if r.problems else "ok"
         lines.append(f"| {c} | " + " | ".join(row) + f" | {model} | {diff} | {status} |")
+    agree = agreement(corners, res)
+    worst = agree["worst_corner"]
     lines += [
         "",
-        "The IIP3 of a corner is that of its worse side, the mean over the levels of "
-        "pin + (fund - IM3) / 2. A corner fails when a fundamental's slope leaves "
-        f"{SLOPE_FUND[0]:g} to {SLOPE_FUND[1]:g} or a product's leaves {SLOPE_IM3[0]:g} to "
-        f"{SLOPE_IM3[1]:g}. The model column is the `iip3_dbm` of "
+        "The IIP3 of a corner is its worse side, the mean over the levels of "
+        "pin + (fund - IM3) / 2. The model column is `iip3_dbm` of "
         f"`signoff sim {MODEL_CONFIG} model --corner C`.",
+        "",
+        f"The two-tone figure stands, and the model must stay within {MODEL_TOL_DB:g} dB of "
+        f"it. It is within at {len(agree['compared']) - len(agree['outside'])} of "
+        f"{len(corners)} corners"
+        + (f", at worst {agree['worst_model_less_two_tone_db']:+.2f} dB at {worst}"
+           if worst else "") + "."
+        + (f" At {', '.join(agree['outside'])} it is not, so quote the two-tone figure there."
+           if agree["outside"] else "")
+        + (f" No model figure came at {', '.join(agree['not_compared'])}."
+           if agree["not_compared"] else ""),
         "",
     ]
 
     # Write the method
     lines += [
-        "## Method",
-        "",
-        "Each run starts from the operating point, settles for 2 us and reads the last 1 us "
-        "(two periods of the 2 MHz pattern) as the DFT at 914, 916, 912 and 918 MHz. A 4.5 us "
-        "run at tt and -40 dBm read the same products after 3.5 us within 0.01 dB. The odd-MHz "
-        "bins from 911 to 919 MHz hold only what changed between the two periods, the floor of "
-        f"the record, and every product must stand {MIN_MARGIN_DB:g} dB over it. The largest "
-        f"time step is {ps(TMAX)}."
-        + (f" The runs took {seconds:.0f} s, {JOBS} at once." if seconds is not None else ""),
-        "",
-        "The levels are " + ", ".join(f"{x:g}" for x in levels) + " dBm a tone"
-        + ("." if tuple(levels) != LEVELS else
-           ", where the products rise 3 dB a dB at every corner. Above -34 dBm rectification "
-           "raises M1's current (the supply current by 20% at -28 dBm at tt) and the products "
-           "leave slope 3. They rose 1.7 dB a dB from -34 to -28 dBm at tt and fell from -28 "
-           "to -25 dBm at ss_cold (extracted core, 50 ps step, "
-           "`signoff sim sweeps/two_tone.toml two_tone --corner C --at "
-           "pin=-46,-40,-34,-28,-25 --at tmax=50p`)."),
+        "## Method", "",
+        "| item | value |", "|---|---|",
+        "| levels, dBm a tone | " + ", ".join(f"{x:g}" for x in levels) + " |",
+        "| run | 2 us of settling from the operating point, then the last 1 us read (two "
+        "periods of the 2 MHz pattern) |",
+        "| products | DFT at 914, 916, 912 and 918 MHz |",
+        f"| floor | odd-MHz bins from 911 to 919 MHz, every product at least "
+        f"{MIN_MARGIN_DB:g} dB over it |",
+        f"| largest step | {ps(TMAX)}, checked at {ps(HALF_TMAX)} |",
+        f"| slopes allowed | fundamental {SLOPE_FUND[0]:g} to {SLOPE_FUND[1]:g}, product "
+        f"{SLOPE_IM3[0]:g} to {SLOPE_IM3[1]:g} |",
         "",
     ]
+    if tuple(levels) == LEVELS:
+        lines += ["Keep the tones at or under -34 dBm, because above it rectification raises "
+                  "M1's current (the supply by 20% at -28 dBm at tt) and the products leave "
+                  "slope 3.", ""]
 
     # Write each level
-    lines += ["## Levels (extracted)", "",
-              "| corner | pin per tone, dBm | gain, dB | 914 MHz, dBV | 916 MHz, dBV | "
-              "912 MHz, dBV | 918 MHz, dBV | floor, dBV | margin, dB | IIP3 at this level, "
-              "dBm | supply, mA |",
-              "|---|---|---|---|---|---|---|---|---|---|---|"]
+    lines += ["## Levels", "",
+              "| corner | gain, dB | IIP3 at each level, dBm | smallest margin, dB |",
+              "|---|---|---|---|"]
     for c in corners:
         r = res[c]
-        for lv in r.levels:
-            lines.append(f"| {c} | {lv['pin_dbm']:.2f} | {lv['gain_db']:.2f} | "
-                         f"{lv['fund_lo_dbv']:.2f} | {lv['fund_hi_dbv']:.2f} | "
-                         f"{lv['im3_lo_dbv']:.2f} | {lv['im3_hi_dbv']:.2f} | "
-                         f"{lv['floor_dbv']:.1f} | {lv['margin_db']:.1f} | "
-                         f"{lv['iip3_dbm']:.2f} | {lv['idd_ma']:.4f} |")
+        if r.levels:
+            gain = np.mean([lv["gain_db"] for lv in r.levels])
+            each = " / ".join(f"{lv['iip3_dbm']:.2f}" for lv in r.levels)
+            margin = min(lv["margin_db"] for lv in r.levels)
+            lines.append(f"| {c} | {gain:.2f} | {each} | {margin:.1f} |")
         for level, why in r.failed:
-            lines.append(f"| {c} | {level} (set) | FAILED: {md(why)} | | | | | | | | |")
-    lines.append("")
+            lines.append(f"| {c} | FAILED at {level} dBm: {md(why)} | | |")
+    lines += ["", f"Each level's tones and products are in `{JSON}`.", ""]
 
-    # Write the bias check
+    # Write the checks
     lines += [
-        "## Checks",
+        "## Checks", "",
+        "The bias must be the settled one. The supply current of the two lowest levels, taken "
+        f"to no tone, must come within {IDD_TOL:.0%} of the idd testbench.",
         "",
-        "The bias must be the settled one. Rectification raises the supply current in "
-        "proportion to the tones' power, so the line through the two lowest levels is taken "
-        f"to no tone, and it must come within {IDD_TOL:.0%} of the idd testbench at the same "
-        "corner (a 10 us supply ramp and 40 us of settling).",
-        "",
-        "| corner | lowest level, mA | taken to no tone, mA | idd testbench, mA | difference |",
-        "|---|---|---|---|---|",
+        "| corner | taken to no tone, mA | idd testbench, mA | difference |",
+        "|---|---|---|---|",
     ]
     for c in corners:
         r = res[c]
-        low = r.levels[0]["idd_ma"] if r.levels else None
         if r.idd_bench_ma is not None and r.idd_zero_ma is not None:
             diff = f"{r.idd_zero_ma / r.idd_bench_ma - 1:+.2%}"
         else:
             diff = "not compared: " + md(r.idd_reason or "fewer than two levels")
-        lines.append(f"| {c} | {fmt(low, 4)} | {fmt(r.idd_zero_ma, 4)} | "
-                     f"{fmt(r.idd_bench_ma, 4)} | {diff} |")
-    lines.append("")
-
-    # Write the step check
-    lines += [
-        f"The lowest level at {STEP_CORNER} is run again at half the largest step "
-        f"({ps(HALF_TMAX)} against {ps(TMAX)}), and each tone must move by at most "
-        f"{STEP_TOL_DB:g} dB.",
-        "",
-    ]
-    if "full" in step:
-        lines += [f"| figure | at {ps(TMAX)} | at {ps(HALF_TMAX)} | change, dB |",
-                  "|---|---|---|---|"]
-        for k in KEYS[1:] + ("floor_dbv",):
-            a, b = step["full"].get(k), step["halfstep"].get(k)
-            change = f"{b - a:+.3f}" if a is not None and b is not None else "n/a"
-            lines.append(f"| {k} | {fmt(a, 3)} | {fmt(b, 3)} | {change} |")
-        lines.append("")
-    lines += [("The step check was met." if not step["problems"] else
-               "The step check FAILED: " + "; ".join(step["problems"])), ""]
+        lines.append(f"| {c} | {fmt(r.idd_zero_ma, 4)} | {fmt(r.idd_bench_ma, 4)} | {diff} |")
+    moves = [abs(step[k]) for k in step if k.startswith("delta_")]
+    lines += ["", f"The lowest level at {STEP_CORNER}, run again at {ps(HALF_TMAX)}, "
+              + (f"moved the tones by at most {max(moves):.3f} dB (limit {STEP_TOL_DB:g} dB)."
+                 if moves else "gave nothing to compare.")
+              + (" The step check was met." if not step["problems"] else
+                 " The step check FAILED: " + md("; ".join(step["problems"]))), ""]
 
     # Write one command of each kind
-    lines += ["## Runs", "",
-              f"C is the corner, and each run's log is in `{OUT}/`.", ""]
+    lines += ["## Runs", "", f"C is the corner, and each run's log is in `{OUT}/`.", ""]
     shown = set()
     for job in jobs.values():
         kind, _, corner = job.key.partition(":")
         if kind not in shown:
             shown.add(kind)
             lines.append("    " + " ".join(generic(job.cmd, corner)))
-    lines += ["", "| run | exit status | time, s |", "|---|---|---|"]
-    for job in jobs.values():
-        lines.append(f"| {job.key} | {job.rc} | {job.seconds:.0f} |")
-    lines.append("")
+    bad = [f"{job.key} (exit {job.rc})" for job in jobs.values() if job.rc != 0]
+    longest = max(jobs.values(), key=lambda j: j.seconds)
+    lines += ["", (f"The runs took {seconds:.0f} s, {at_once} at once; " if seconds is not None
+                   else "") + f"the longest, {longest.key}, took {longest.seconds:.0f} s. "
+              + ("Every run exited with status 0." if not bad else
+                 "Runs that exited with an error: " + ", ".join(bad) + "."), ""]
 
     # Write the failures
     lines += ["## Failures", ""]
@@ -666,10 +660,26 @@ def md(text: str) -> str:
     return str(text).replace("|", "\\|").replace("\n", " ")
 
 
+def agreement(corners, res) -> dict:
+    """The model against the two-tone at every corner: which figure stands and by how much
+    the model departs from it."""
+    compared = {c: res[c].model_less_db for c in corners if res[c].model_less_db is not None}
+    outside = [c for c, d in compared.items() if abs(d) > MODEL_TOL_DB]
+    worst = max(compared, key=lambda c: abs(compared[c])) if compared else None
+    return {"tolerance_db": MODEL_TOL_DB,
+            "stands": "two-tone on the transistors",
+            "compared": sorted(compared), "not_compared": [c for c in corners
+                                                           if c not in compared],
+            "outside": outside, "met": bool(compared) and not outside
+            and len(compared) == len(corners),
+            "worst_corner": worst,
+            "worst_model_less_two_tone_db": compared[worst] if worst else None}
+
+
 def results_json(corners, levels, res, step, source, made_by, when) -> dict:
     out = {"generated_by": "rf/two_tone.py", "made_by": made_by, "date": when,
            "source": source, "config": CONFIG, "tmax": TMAX, "levels_set_dbm": list(levels),
-           "step_check": step, "corners": {}}
+           "step_check": step, "model_agreement": agreement(corners, res), "corners": {}}
     for c in corners:
         r = res[c]
         out["corners"][c] = {
@@ -680,7 +690,9 @@ def results_json(corners, levels, res, step, source, made_by, when) -> dict:
             "idd_bench_ma": r.idd_bench_ma, "idd_no_tone_ma": r.idd_zero_ma,
             "model_iip3_dbm": r.model_iip3,
             "model": "available" if r.model_iip3 is not None
-            else f"not available: {r.model_reason}"}
+            else f"not available: {r.model_reason}",
+            "model_less_two_tone_db": r.model_less_db,
+            "model_within_tolerance": r.model_within}
     return out
 
 
@@ -719,7 +731,8 @@ def record_main(argv=None) -> int:
     # Write the record and results
     when = datetime.now(timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
     res, step = gather(corners, levels, by_key)
-    text = write_record(corners, levels, res, step, by_key, source, args.made_by, when, seconds)
+    text = write_record(corners, levels, res, step, by_key, source, args.made_by, when, seconds,
+                        args.jobs)
     (ROOT / args.doc).write_text(text + "\n")
     (ROOT / args.json).parent.mkdir(parents=True, exist_ok=True)
     (ROOT / args.json).write_text(json.dumps(
@@ -729,9 +742,13 @@ def record_main(argv=None) -> int:
     bad = [c for c in corners if res[c].problems] + (["step"] if step["problems"] else [])
     for c in corners:
         r = res[c]
-        print(f"{c}: IIP3 {fmt(r.fit['iip3_dbm'] if r.fit else None)} dBm (extracted), "
-              f"model {fmt(r.model_iip3)}"
+        print(f"{c}: IIP3 {fmt(r.fit['iip3_dbm'] if r.fit else None)} dBm ({source}), "
+              f"model {fmt(r.model_iip3)}, model less two-tone {fmt(r.model_less_db)} dB"
               + ("" if not r.problems else f"; FAILED: {'; '.join(r.problems)}"))
+    agree = agreement(corners, res)
+    print(f"two-tone: the model is within {MODEL_TOL_DB:g} dB at "
+          f"{len(agree['compared']) - len(agree['outside'])} of {len(corners)} corners"
+          + (f"; outside at {', '.join(agree['outside'])}" if agree["outside"] else ""))
     if step["problems"]:
         print("step check FAILED: " + "; ".join(step["problems"]))
     print(f"two-tone: wrote {args.doc} and {args.json}")

@@ -4,7 +4,7 @@ from __future__ import annotations
 
 import numpy as np
 
-from . import cli, raw
+from . import ac, cli, raw, tran
 from .cli import MeasureError
 from .startup import t_last_cross
 
@@ -20,6 +20,7 @@ MAX_SPREAD = 0.02
 MAX_ISTART = 0.01
 LEVEL = 0.9
 WAKES = ("first", "long", "short")
+QUIET = 0.01
 
 
 def edges(t, v, half=None):
@@ -83,9 +84,31 @@ def pulse(t, v, start, end):
     return (after[0] if after else float(end)) - rises[0]
 
 
+def tone_gain(t, vout, vemf, f0, quiet_until):
+    """Gain of the f0 tone from half the EMF to the output over the record's last whole cycles,
+    with the EMF checked quiet until quiet_until."""
+    aemf, remf = tran.tone(t, vemf, f0)
+    aout, rout = tran.tone(t, vout, f0)
+    if aemf < tran.MIN_EMF or remf > tran.MAX_RESIDUAL * aemf:
+        raise MeasureError(f"vemf holds no {f0 / 1e6:g} MHz tone at the end of the record")
+    if aout <= 0 or rout > tran.MAX_RESIDUAL * aout:
+        raise MeasureError(f"vout is not a settled {f0 / 1e6:g} MHz tone: fit residual "
+                           f"{rout:.3g} V against amplitude {aout:.3g} V (limit 20 %)")
+
+    # Reject a tone that starts inside a wake's window, since it moves the current timed there.
+    early = t <= quiet_until
+    loud = float(np.max(np.abs(vemf[early]))) if np.any(early) else 0.0
+    if loud > QUIET * aemf:
+        raise MeasureError(f"the tone reaches {loud * 1e3:.4g} mV before "
+                           f"{quiet_until / US:.3f} us, inside the last wake's window")
+    return 20 * np.log10(aout / (aemf / 2)), aout, aemf
+
+
 def measure(folder, args=None) -> cli.Result:
+    band = getattr(args, "band", None)
     path = folder / "wake.raw"
-    t, v = raw.vectors(path, ["vpd", "vcharge", "id1", "iip", "iref", "istart"], real=True)
+    names = ["vpd", "vcharge", "id1", "iip", "iref", "istart"]
+    t, v = raw.vectors(path, names + (["vout", "vemf"] if band else []), real=True)
     if t.size < 2 or np.any(np.diff(t) < 0):
         raise MeasureError(f"{path}: time does not rise over the record")
     falls, rises = sequence(t, v["vpd"])
@@ -154,12 +177,24 @@ def measure(folder, args=None) -> cli.Result:
     res.note("settled M1 " + ", ".join(f"{s * 1e3:.4f}" for s in settled) + " mA, "
              f"spread {spread:.3%}")
     res.note("CHARGE high for " + ", ".join(f"{w / US:.3f}" for w in widths) + " us after each fall")
+
+    # read the tone after the last window
+    if band:
+        f0 = ac.BANDS[band][0]
+        gain, aout, aemf = tone_gain(t, v["vout"], v["vemf"], f0, falls[-1] + SETTLE_TO)
+        res.figure("gain_db", gain)
+        res.note(f"tone at {f0 / 1e6:g} MHz, output {aout * 1e3:.4f} mV against EMF "
+                 f"{aemf * 1e3:.4f} mV over the last {tran.CYCLES} cycles")
     return res
 
 
 def main(argv=None) -> int:
     return cli.main("rf.wake", "Wake-up time and power-down current from a PD transient.",
-                    measure, argv=argv)
+                    measure, add_args=tone_option, argv=argv)
+
+
+def tone_option(p) -> None:
+    p.add_argument("--band", choices=sorted(ac.BANDS), help="read the tone of this band (MHz)")
 
 
 if __name__ == "__main__":

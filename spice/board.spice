@@ -34,3 +34,39 @@ Rbw_vdd nbw VDDC {5e7 * lbw_vdd} $ 0.05 ohm a nH
 * downbond the chip VSS
 Lbw_vss VSSC 0 {lbw_vss} $ taken as lossless
 .ends board
+
+* Hold one 433 MHz match at every corner, on a board of its own. From the grid of sweeps/match.py
+* it has the third-lowest worst S11 (-14.70 dB), 0.81 dB from the lowest (Lg 140 nH, Ls 10 nH,
+* Cp 0.68 pF) with 0.48 dB more gain.
+.param cdc_433=4p lg_433=150n ls_433=9.1n cp_433=0.56p rp_433=10 lload_433=47n lbw_rfg=1n
+
+* set inductor Q to 30 at 433.92 MHz
+.param q30_433 = '2 * 3.14159265 * 433.92e6 / 30'
+
+.subckt board_433 RFIN RFG SRC OUT VDDC VSSC VSUP
+
+* place the input match
+Cdc RFIN ncdc {cdc_433} $ as at 915 MHz, so the gate bias settles as fast
+Lg ncdc nlg {lg_433} $ tunes Cdc in series with Ct and Cp
+Rlg nlg npin {q30_433 * lg_433}
+Cp npin ncp {cp_433} $ fixed, so it dilutes the MIM corners' detuning and halves the input Q
+Rp ncp 0 {rp_433} $ damps the 10 GHz loop of Cp, the bond wire and M1, unstable at ff without it
+Lbw_rfg npin RFG {lbw_rfg} $ the input bond wire, apart from Lg since Cp sits at the board pin
+Ls SRC nls {ls_433} $ Rin near 50 ohms behind Cp, with the source bond wire
+Rls nls 0 {q30_433 * ls_433}
+
+* place the load inductor
+Lload OUT nll {lload_433} $ tunes the load tank's 3 pF near 424 MHz, where Rdq sets a Q of 2
+Rll nll vddb {q30_433 * lload_433}
+
+* supply the board
+Rsup VSUP vddb 0.5
+Cbrd vddb 0 100n
+
+* bond the chip VDD
+Lbw_vdd vddb nbw {lbw_vdd}
+Rbw_vdd nbw VDDC {5e7 * lbw_vdd} $ 0.05 ohm a nH
+
+* downbond the chip VSS
+Lbw_vss VSSC 0 {lbw_vss} $ taken as lossless
+.ends board_433

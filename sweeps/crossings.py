@@ -12,17 +12,23 @@ from datetime import datetime, timezone
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
+if str(ROOT) not in sys.path:
+    sys.path.insert(0, str(ROOT))
+
+from rf import values  # noqa: E402
 
 # List record columns by bench
 FIGURES = {
     "ac": ["gain_db", "s11_max_db", "k_min", "f_in_mhz"],
     "noise": ["nf_db"],
     "startup": ["t90_us", "id1_ma"],
+    "ac_433": ["gain_db", "s11_max_db", "k_min", "f_in_mhz"],
+    "noise_433": ["nf_db"],
 }
+# Group columns into one table a board set
+TABLES = (("915 MHz board set and start-up", ("ac", "noise", "startup")),
+          ("433 MHz board set", ("ac_433", "noise_433")))
 CORE = "lna_core"
-NUMBER = re.compile(r"^[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$")
-FIGURE = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*)=(\S+)$")
-ROW = re.compile(r"^row ([A-Za-z_][A-Za-z0-9_]*), ([^:]+): (.*)$")
 
 
 class CrossingsError(Exception):
@@ -55,6 +61,7 @@ class Config:
     rows: list[dict]
     cells: list[dict]
     includes: list[Path]
+    goals: list[dict] = field(default_factory=list)
 
     @property
     def source(self) -> str:
@@ -114,7 +121,7 @@ def read_config(path: Path, root: Path = ROOT) -> Config:
     data = _read_toml(path)
     include = data.get("include", [])
     include = [include] if isinstance(include, str) else list(include)
-    corners, rows, cells, benches, includes = [], [], [], [], []
+    corners, rows, cells, benches, includes, goals = [], [], [], [], [], []
 
     # Read included limits
     for name in include:
@@ -124,12 +131,14 @@ def read_config(path: Path, root: Path = ROOT) -> Config:
         corners += _corners(included, idata, locked=True)
         rows += idata.get("spec", [])
         cells += idata.get("cell", [])
+        goals += idata.get("goal", [])
         benches += [b["name"] for b in idata.get("bench", [])]
 
     # Add own corners and benches
     corners += _corners(path, data, locked=False)
     rows += data.get("spec", [])
     cells += data.get("cell", [])
+    goals += data.get("goal", [])
     benches += [b["name"] for b in data.get("bench", [])]
 
     # Check names
@@ -142,7 +151,7 @@ def read_config(path: Path, root: Path = ROOT) -> Config:
     if not benches:
         raise CrossingsError(f"{path}: no benches")
     return Config(path=path, corners=corners, benches=benches, rows=rows, cells=cells,
-                  includes=includes)
+                  includes=includes, goals=goals)
 
 
 def command(cfg: Config, corner: str, runs: Path) -> str:
@@ -155,7 +164,6 @@ def command(cfg: Config, corner: str, runs: Path) -> str:
 @dataclass
 class Verdict:
     status: str
-    text: str
 
     @property
     def kind(self) -> str:
@@ -170,50 +178,43 @@ class Verdict:
 class CornerRun:
     corner: str
     rc: int | None
-    log: str | None
+    ran: bool
     figures: dict = field(default_factory=dict)
-    bench_errors: dict = field(default_factory=dict)
+    reasons: dict = field(default_factory=dict)
     verdicts: dict = field(default_factory=dict)
-    summary: str = ""
 
 
-def parse_run(text: str, corner: str, benches: list[str]) -> CornerRun:
-    """Figures, bench failures and row verdicts of one corner's `signoff sim` output."""
-    run = CornerRun(corner=corner, rc=None, log=text)
-    for line in text.splitlines():
-        line = line.rstrip()
-        match = ROW.match(line)
-        if match:
-            run.verdicts[match.group(1)] = Verdict(match.group(2), match.group(3))
-            continue
-        for bench in benches:
-            head = f"{bench} {corner}: "
-            if line.startswith(head):
-                rest = line[len(head):]
-                pairs = [FIGURE.match(p.strip()) for p in rest.split(", ")]
-                if all(pairs) and all(NUMBER.match(p.group(2)) for p in pairs):
-                    run.figures[bench] = {p.group(1): p.group(2) for p in pairs}
-                else:
-                    run.bench_errors[bench] = rest
-                break
-        else:
-            if line.startswith(("Not a sign-off", "SIGNOFF")):
-                run.summary = line
-    return run
-
-
-def read_run(runs: Path, corner: str, benches: list[str]) -> CornerRun:
-    log = runs / f"{corner}.log"
+def read_run(cfg: Config, runs: Path, corner: str) -> CornerRun:
+    """Figures, the reason of each missing one, and row verdicts of one corner's run folder."""
     status = runs / f"{corner}.rc"
-    if not log.is_file():
-        run = CornerRun(corner=corner, rc=None, log=None)
-    else:
-        run = parse_run(log.read_text(errors="replace"), corner, benches)
+    rc = None
     if status.is_file():
         try:
-            run.rc = int(status.read_text().strip())
+            rc = int(status.read_text().strip())
         except ValueError:
-            run.rc = None
+            rc = None
+    folder = runs / corner
+    run = CornerRun(corner=corner, rc=rc, ran=(folder / "spec").is_dir())
+    if not run.ran:
+        return run
+    reader = values.Run(folder, cfg.rows)
+
+    # Read figures
+    for bench, figures in FIGURES.items():
+        if bench not in cfg.benches:
+            continue
+        for figure in figures:
+            try:
+                run.figures[(bench, figure)] = reader.figure(bench, figure, corner)
+            except values.ValuesError as e:
+                run.reasons[(bench, figure)] = str(e)
+
+    # Read verdicts
+    try:
+        run.verdicts = {name: Verdict(status.replace(" (stretch)", ""))
+                        for name, status in reader.statuses().items()}
+    except values.ValuesError as e:
+        run.reasons["table"] = str(e)
     return run
 
 
@@ -229,11 +230,19 @@ def limit_text(row: dict) -> str:
     return " and ".join(parts) or "no bound"
 
 
+def helper_rows(cfg: Config) -> list[str]:
+    """Stretch rows that only feed a goal, such as the highest corner gain."""
+    read = {n for g in cfg.goals for n in re.findall(r"spec\.(\w+)", str(g.get("value", "")))}
+    return [r["name"] for r in cfg.rows if r.get("stretch") and r["name"] in read]
+
+
 def rows_for(cfg: Config, bench: str, figure: str, corner: str) -> list[dict]:
-    """The locked rows, mismatch rows aside, that judge BENCH.FIGURE at this corner."""
+    """The locked rows, mismatch rows and goal helpers aside, that judge BENCH.FIGURE here."""
     out = []
+    helpers = helper_rows(cfg)
     for row in cfg.rows:
-        if row.get("figure") != f"{bench}.{figure}" or row.get("samples"):
+        if row.get("figure") != f"{bench}.{figure}" or row.get("samples") \
+                or row["name"] in helpers:
             continue
         if "corners" in row and corner not in row["corners"]:
             continue
@@ -246,9 +255,9 @@ def rows_not_run(cfg: Config) -> list[tuple[dict, str]]:
     for row in cfg.rows:
         bench = str(row.get("figure", "")).split(".")[0]
         if bench not in cfg.benches:
-            out.append((row, f"its bench {bench} is not one of the crossings' benches"))
+            out.append((row, "their benches are not the crossings'"))
         elif row.get("samples"):
-            out.append((row, f"a mismatch row of {row['samples']} samples at typical, which "
+            out.append((row, f"mismatch rows of {row['samples']} samples at typical, which "
                              "the crossings do not run"))
     return out
 
@@ -272,17 +281,13 @@ def cells_of(cfg: Config, run: CornerRun) -> list[Cell]:
             value, reason = None, ""
             if bench not in cfg.benches:
                 reason = f"the bench {bench} is not in the configuration"
-            elif run.log is None:
-                reason = "no run log, so the run did not take place"
-            elif bench in run.bench_errors:
-                reason = run.bench_errors[bench]
-            elif bench not in run.figures:
-                reason = (f"signoff printed no line for {bench} at {run.corner}"
+            elif not run.ran:
+                reason = ("no run folder, so the run did not take place"
                           + (f" (exit status {run.rc})" if run.rc is not None else ""))
-            elif figure not in run.figures[bench]:
-                reason = f"{bench} printed no {figure}"
+            elif (bench, figure) in run.figures:
+                value = f"{run.figures[(bench, figure)]:.5g}"
             else:
-                value = run.figures[bench][figure]
+                reason = run.reasons.get((bench, figure), f"{bench} gave no {figure}")
             judged = [(row, run.verdicts.get(row["name"]))
                       for row in rows_for(cfg, bench, figure, run.corner)]
             out.append(Cell(run.corner, bench, figure, value, reason, judged))
@@ -293,7 +298,7 @@ def verdict_text(row: dict, verdict: Verdict | None) -> str:
     tag = " (stretch)" if row.get("stretch") else ""
     name = f"{row['name']}{tag}, {limit_text(row)}"
     if verdict is None:
-        return f"{name}: no verdict printed"
+        return f"{name}: no verdict in the run's table"
     if verdict.kind == "not measured":
         return f"{name}: not measured"
     return f"{name}: {verdict.status}"
@@ -324,22 +329,25 @@ def write_doc(cfg: Config, runs: Path, made_by: str, when: str, seconds: float |
     source = cfg.source
     runs_by = {}
     for c in cfg.corners:
-        runs_by[c.name] = read_run(runs, c.name, cfg.benches)
+        runs_by[c.name] = read_run(cfg, runs, c.name)
         run = runs_by[c.name]
-        progress(f"read {c.name}, " + ("no run log" if run.log is None else
-                                       f"{sum(len(f) for f in run.figures.values())} figures, "
-                                       f"exit status {run.rc}"))
+        progress(f"read {c.name}, " + ("no run folder" if not run.ran else
+                                       f"{len(run.figures)} figures, exit status {run.rc}"))
     cells = {c.name: cells_of(cfg, runs_by[c.name]) for c in cfg.corners}
 
     # Collect problems and stretch misses
     problems, stretch = [], []
     for c in cfg.corners:
+        table = runs_by[c.name].reasons.get("table")
         for cell in cells[c.name]:
             if cell.value is None:
                 problems.append((c, cell, None, f"no figure: {cell.reason}"))
             for row, verdict in cell.judged:
                 if is_bad(row, verdict):
-                    problems.append((c, cell, row, verdict_text(row, verdict)))
+                    text = verdict_text(row, verdict)
+                    if verdict is None and table:
+                        text += f" ({table})"
+                    problems.append((c, cell, row, text))
                 elif row.get("stretch") and (verdict is None or verdict.kind != "met"):
                     stretch.append((c, cell, row, verdict_text(row, verdict)))
 
@@ -361,8 +369,8 @@ def write_doc(cfg: Config, runs: Path, made_by: str, when: str, seconds: float |
         f"{sum(c.locked for c in cfg.corners)} locked ones, where process, supply, temperature "
         "and the passives pull against one another. Each corner runs the testbenches "
         + ", ".join(f"`{b}`" for b in cfg.benches)
-        + " in its own `signoff sim` outside CI, so that every row is judged at that corner "
-        f"alone. `{rel(cfg.path)}` includes the locked limits, and every verdict is signoff's own.",
+        + " in its own `signoff sim` outside CI, against the locked limits that "
+        f"`{rel(cfg.path)}` includes, and every verdict is signoff's own.",
         "",
     ]
     if source == "extracted":
@@ -372,22 +380,22 @@ def write_doc(cfg: Config, runs: Path, made_by: str, when: str, seconds: float |
         lines.append("**Source: schematic.** lna_core has no `layout` key in the configuration, "
                      "so every leaf is simulated as its schematic. No figure here comes from the "
                      "model or an extracted layout.")
-    lines += ["", "You can repeat one corner with the command below."
-              + (f" The runs of all corners took {seconds:.0f} s, two simulations at once."
+    lines += ["", "You repeat one corner with the command below."
+              + (f" All corners took {seconds:.0f} s, two simulations at once."
                  if seconds is not None else ""), "",
               "    " + command(cfg, "NAME", rel(runs)), ""]
 
     # Write the corners
     lines += ["## Corners", "",
-              "| corner | set | process, supply, temperature, passives | run | source | why |",
-              "|---|---|---|---|---|---|"]
+              "| corner | set | process, supply, temperature, passives | run | why |",
+              "|---|---|---|---|---|"]
     for c in cfg.corners:
         run = runs_by[c.name]
-        status = ("no run" if run.log is None else
+        status = ("no run" if not run.ran else
                   f"exit {run.rc}" if run.rc is not None else "exit status not recorded")
-        why = c.why if not c.locked else "for comparison"
+        why = c.why if not c.locked else "-"
         lines.append(f"| {c.name} | {'locked' if c.locked else 'crossing'} | {fmt_corner(c)} "
-                     f"| {status} | {source} | {md(why)} |")
+                     f"| {status} | {md(why)} |")
     lines.append("")
 
     # Write the judging rows
@@ -398,7 +406,8 @@ def write_doc(cfg: Config, runs: Path, made_by: str, when: str, seconds: float |
     for b, f in columns:
         judging = []
         for row in cfg.rows:
-            if row.get("figure") != f"{b}.{f}" or row.get("samples"):
+            if row.get("figure") != f"{b}.{f}" or row.get("samples") \
+                    or row["name"] in helper_rows(cfg):
                 continue
             tag = " (stretch)" if row.get("stretch") else ""
             only = f", at {' and '.join(row['corners'])} only" if "corners" in row else ""
@@ -409,19 +418,24 @@ def write_doc(cfg: Config, runs: Path, made_by: str, when: str, seconds: float |
     # Write the figures
     lines += [f"## Figures ({source})", "",
               "A figure that misses a binding row is marked **missed**, and one that no run gave "
-              "is marked **no figure**.", "",
-              "| corner | " + " | ".join(f"{f} ({b})" for b, f in columns) + " |",
-              "|---|" + "---|" * len(columns)]
-    for c in cfg.corners:
-        out = []
-        for cell in cells[c.name]:
-            if cell.value is None:
-                out.append("**no figure**")
-                continue
-            bad = [row["name"] for row, verdict in cell.judged if is_bad(row, verdict)]
-            out.append(cell.value + (f" **missed** ({', '.join(bad)})" if bad else ""))
-        lines.append(f"| {c.name} | " + " | ".join(out) + " |")
-    lines.append("")
+              "is marked **no figure**.", ""]
+    for title, benches in TABLES:
+        shown = [(b, f) for b, f in columns if b in benches]
+        lines += [f"{title}:", "",
+                  "| corner | " + " | ".join(f"{f} ({b})" for b, f in shown) + " |",
+                  "|---|" + "---|" * len(shown)]
+        for c in cfg.corners:
+            out = []
+            for cell in cells[c.name]:
+                if cell.bench not in benches:
+                    continue
+                if cell.value is None:
+                    out.append("**no figure**")
+                    continue
+                bad = [row["name"] for row, verdict in cell.judged if is_bad(row, verdict)]
+                out.append(cell.value + (f" **missed** ({', '.join(bad)})" if bad else ""))
+            lines.append(f"| {c.name} | " + " | ".join(out) + " |")
+        lines.append("")
 
     # Write the problems
     lines += ["## Missed rows and missing figures", ""]
@@ -441,7 +455,7 @@ def write_doc(cfg: Config, runs: Path, made_by: str, when: str, seconds: float |
             lines.append("")
     if stretch:
         lines += ["Stretch rows missed, which do not bind:", ""]
-        lines += [f"- {c.name}, {cell.bench}.{cell.figure} = {cell.value}: {md(text)}"
+        lines += [f"- {c.name}, {cell.bench}.{cell.figure} = {cell.value or 'none'}: {md(text)}"
                   for c, cell, row, text in stretch]
         lines.append("")
 
@@ -452,7 +466,10 @@ def write_doc(cfg: Config, runs: Path, made_by: str, when: str, seconds: float |
         stretch_tag = ", stretch" if row.get("stretch") else ""
         reasons.setdefault(why, []).append(f"{row['name']} ({row.get('figure')}{stretch_tag})")
     lines += [f"- {', '.join(names)}: {why}." for why, names in reasons.items()]
-    lines += ["- The gain spread goal is judged by the sign-off run only.", ""]
+    helpers = helper_rows(cfg)
+    lines += [f"- {', '.join(helpers)} (stretch): only the goals read them, and the sign-off run "
+              "alone judges the goals." if helpers else
+              "- The goals are judged by the sign-off run only.", ""]
     return "\n".join(lines), len(problems)
 
 
@@ -480,9 +497,9 @@ def main(argv=None) -> int:
                 print(f"{c.name} {command(cfg, c.name, args.runs)}")
             progress(f"planned {len(cfg.corners)} corners")
             return 0
-        # Date the record by its run logs, because writing it again must not move that date
-        logs = [args.runs / f"{c.name}.log" for c in cfg.corners]
-        stamp = max((log.stat().st_mtime for log in logs if log.is_file()), default=time.time())
+        # Date the record by its runs, because writing it again must not move that date
+        files = [args.runs / c.name / "spec" / "values.csv" for c in cfg.corners]
+        stamp = max((f.stat().st_mtime for f in files if f.is_file()), default=time.time())
         when = datetime.fromtimestamp(stamp, timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
         text, count = write_doc(cfg, args.runs, args.made_by, when, args.seconds)
     except CrossingsError as e:

@@ -212,3 +212,22 @@ def test_no_run_folder(run_rf, write_raw, tmp_path):
     _good(write_raw, tmp_path)
     rc, figs, out, err = run_rf("ac", None, env={"SIGNOFF_DIR": str(tmp_path)})
     assert rc == 0 and set(figs) == {"gain_db", "s11_max_db", "k_min", "f_in_mhz"}
+
+
+def test_433_band(write_raw, run_rf, tmp_path):
+    """The 433 MHz band reads its own centre and edges, and fails on the 915 MHz sweep."""
+    f_band = np.linspace(433.05e6, 434.79e6, 59)
+    z = lc_z(f_band)
+    z[:, 1, 0] = np.linspace(30, 60, 59)
+    write_z(write_raw, tmp_path / "zband.raw", f_band, z)
+    write_z(write_raw, tmp_path / "zlog.raw", F_LOG, lc_z(F_LOG))
+
+    # measure at 433.92 MHz
+    rc, figs, out, err = run_rf("ac", tmp_path, "--band", "433")
+    assert rc == 0, err
+    assert figs["gain_db"] == pytest.approx(float(ac.gain_db(z[29, 0, 0], z[29, 1, 0])), abs=1e-4)
+    assert "S11 at 433.05 MHz" in out and "S11 at 434.79 MHz" in out
+
+    # measure the same sweep as 915 MHz
+    rc, figs, out, err = run_rf("ac", tmp_path)
+    assert rc != 0 and "no sample at 915 MHz" in err

@@ -1,7 +1,9 @@
 """Crossings record from small configurations and signoff logs."""
 
 import importlib.util
+import shutil
 import sys
+import tomllib
 from pathlib import Path
 
 import pytest
@@ -35,6 +37,18 @@ name = "gain_915"
 figure = "ac.gain_db"
 min = 12
 unit = "dB"
+
+[[spec]]
+name = "gain_915_peak"
+figure = "ac.gain_db"
+max = 100
+stretch = true
+unit = "dB"
+
+[[goal]]
+figure = "gain_spread_db"
+value = "spec.gain_915_peak - spec.gain_915"
+max = 4
 
 [[spec]]
 name = "gain_915_mismatch"
@@ -86,6 +100,29 @@ name = "idd_tt"
 figure = "idd.idd_ma"
 max = 3
 corners = ["tt"]
+
+[[spec]]
+name = "gain_433"
+figure = "ac_433.gain_db"
+min = 12
+unit = "dB"
+
+[[spec]]
+name = "s11_433"
+figure = "ac_433.s11_max_db"
+max = -6
+unit = "dB"
+
+[[spec]]
+name = "k_min_433"
+figure = "ac_433.k_min"
+min = 1
+
+[[spec]]
+name = "nf_433"
+figure = "noise_433.nf_db"
+max = 4.0
+unit = "dB"
 """
 
 CONFIG = """\
@@ -111,6 +148,14 @@ deck = "noise.sp"
 name = "startup"
 deck = "startup.sp"
 
+[[bench]]
+name = "ac_433"
+deck = "ac_433.sp"
+
+[[bench]]
+name = "noise_433"
+deck = "noise_433.sp"
+
 # Slow devices against low passives, hot: the worse end.
 [[corner]]
 name = "ss_lo_rc_hot"
@@ -129,28 +174,63 @@ def make_config(d: Path, layout: str | None = None) -> Path:
     return p
 
 
-def good_log(corner, gain="16.8", s11="-19.4", k="3.1", nf="2.0", t90="8.2",
-             verdicts=None):
-    v = {"gain_915": "met", "s11_band_tt": "met", "s11_band": "met", "k_min": "met",
-         "nf_915": "met", "nf_915_tt": "met", "bias_startup": "met"}
+# Rows of the test limits by bench and figure
+ROWS = {("ac", "gain_db"): ["gain_915"], ("ac", "s11_max_db"): ["s11_band_tt", "s11_band"],
+        ("ac", "k_min"): ["k_min"], ("noise", "nf_db"): ["nf_915", "nf_915_tt"],
+        ("startup", "t90_us"): ["bias_startup"], ("ac_433", "gain_db"): ["gain_433"],
+        ("ac_433", "s11_max_db"): ["s11_433"], ("ac_433", "k_min"): ["k_min_433"],
+        ("noise_433", "nf_db"): ["nf_433"]}
+WORDS = {"met": "met on the schematic", "missed": "missed on the schematic",
+         "nm": "not measured"}
+GOOD = {"gain_db": 16.8, "s11_max_db": -19.4, "k_min": 3.1, "f_in_mhz": 915.9, "nf_db": 2.0,
+        "t90_us": 8.2, "id1_ma": 1.04}
+
+
+def limit_words(name):
+    row = next(r for r in tomllib.loads(LIMITS)["spec"] if r["name"] == name)
+    return ", ".join(f"at {w} {row[k]:.7g}" for w, k in (("least", "min"), ("most", "max"))
+                     if k in row)
+
+
+def write_corner(runs, corner, figures=None, verdicts=None, failed=(), rc=0):
+    """One corner's run folder as signoff sim leaves it, and the Makefile's exit status.
+
+    figures: {(bench, figure): value} over GOOD; failed: benches whose post failed."""
+    (runs / f"{corner}.rc").write_text(f"{rc}\n")
+    (runs / f"{corner}.log").write_text("console output, not read\n")
+    figs = {(b, f): GOOD[f] for b, fs in xing.FIGURES.items() for f in fs}
+    figs.update(figures or {})
+    v = {name: "met" for names in ROWS.values() for name in names}
     v.update(verdicts or {})
-    lines = [f"ac {corner}: gain_db={gain}, s11_max_db={s11}, k_min={k}, f_in_mhz=915.9",
-             f"noise {corner}: nf_db={nf}",
-             f"startup {corner}: t90_us={t90}, id1_ma=1.04"]
-    for row, status in v.items():
-        word = {"met": "met on the schematic", "missed": "missed on the schematic",
-                "nm": "not measured"}[status]
-        lines.append(f"row {row}, {word}: 1.0 (limit) at {corner}")
-    lines.append(f"Not a sign-off. Schematic of lna_core, lna_bias; runs in x/{corner}/spec")
-    return "\n".join(lines) + "\n"
+    spec = runs / corner / "spec"
+    spec.mkdir(parents=True)
+    lines, table = ["row,where,value,unit,netlist"], [
+        "| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |",
+        "|---|---|---|---|---|---|---|---|"]
+    for (bench, figure), names in ROWS.items():
+        for name in names:
+            status = WORDS[v[name]] + (" (stretch)" if name == "nf_915_tt" else "")
+            if bench not in failed:
+                lines.append(f"{name},{corner},{figs[(bench, figure)]},dB,schematic")
+            table.append(f"| {name} | {limit_words(name)} | 1 | dB | {corner} | 1 | 1 | "
+                         f"{status if bench not in failed else 'not measured'} |")
+    (spec / "values.csv").write_text("\n".join(lines) + "\n")
+    (spec / "table.md").write_text("\n".join(table) + "\n")
+    for bench in xing.FIGURES:
+        folder = spec / bench / corner
+        folder.mkdir(parents=True)
+        if bench in failed:
+            (folder / "post.log").write_text(f"rf.{bench}: error: the bias did not start\n")
+            continue
+        (folder / "post.log").write_text("".join(
+            f"{f} = {figs[(bench, f)]}\n" for f in xing.FIGURES[bench]) + "# a note\n")
 
 
-def write_runs(d: Path, logs: dict, rcs: dict | None = None) -> Path:
+def write_runs(d: Path, corners, **kw) -> Path:
     runs = d / "runs"
     runs.mkdir(exist_ok=True)
-    for corner, text in logs.items():
-        (runs / f"{corner}.log").write_text(text)
-        (runs / f"{corner}.rc").write_text(f"{(rcs or {}).get(corner, 0)}\n")
+    for corner in corners:
+        write_corner(runs, corner, **kw)
     return runs
 
 
@@ -164,7 +244,7 @@ def test_corners_included_first_with_their_reasons(tmp_path):
     assert (own.process, own.vdd, own.temp, own.res, own.cap) == ("ss", 1.62, 125, "low", "low")
     assert own.why == "Slow devices against low passives, hot: the worse end."
     assert cfg.corner("tt").res == "typical"
-    assert cfg.benches == ["ac", "noise", "startup"]
+    assert cfg.benches == ["ac", "noise", "startup", "ac_433", "noise_433"]
 
 
 @pytest.mark.parametrize("layout, source", [(None, "schematic"), ("", "schematic"),
@@ -175,7 +255,7 @@ def test_source_follows_the_cores_layout_key(tmp_path, layout, source):
     text, _ = xing.write_doc(cfg, write_runs(tmp_path, {}), "make crossings", "today", None,
                              root=tmp_path)
     assert f"**Source: {source}.**" in text
-    assert f"- tt, ac.gain_db = none: no figure" in text and f"| {source} |" in text
+    assert f"- tt, ac.gain_db = none: no figure" in text and f"## Figures ({source})" in text
 
 
 def test_no_core_cell_fails(tmp_path):
@@ -210,65 +290,75 @@ def test_plan_runs_every_corner_with_every_bench(tmp_path, capsys):
     lines = capsys.readouterr().out.splitlines()
     assert [l.split(" ", 1)[0] for l in lines] == ["tt", "ss_cold", "ss_lo_rc_hot"]
     assert lines[1].split(" ", 1)[1] == (
-        f"signoff sim {p} ac noise startup --corner ss_cold --samples 0 -j 2 "
+        f"signoff sim {p} ac noise startup ac_433 noise_433 --corner ss_cold --samples 0 -j 2 "
         "--out build/crossings/ss_cold")
 
 
-# Signoff output
+# Run folders
 
-def test_parse_figures_failures_and_verdicts():
-    text = ("ac ss_cold: gain_db=14.548, s11_max_db=-9.7915, k_min=-0.54656, f_in_mhz=884.74\n"
-            "noise ss_cold: ngspice: Too few parameters for subcircuit type \"board\"; see x\n"
-            "row gain_915, met on the schematic: 14.5479 dB (at least 12) at ss_cold\n"
-            "row k_min, missed on the schematic: -0.546 (at least 1) at ss_cold\n"
-            "row nf_915, not measured: 1 of 1 runs gave no value: at ss_cold, ngspice\n")
-    run = xing.parse_run(text, "ss_cold", ["ac", "noise", "startup"])
-    assert run.figures == {"ac": {"gain_db": "14.548", "s11_max_db": "-9.7915",
-                                  "k_min": "-0.54656", "f_in_mhz": "884.74"}}
-    assert run.bench_errors["noise"].startswith("ngspice: Too few parameters")
-    assert {k: v.kind for k, v in run.verdicts.items()} == {
-        "gain_915": "met", "k_min": "missed", "nf_915": "not measured"}
-
-
-def test_a_line_of_another_corner_is_not_taken():
-    run = xing.parse_run("ac tt: gain_db=20.0\n", "ss_cold", ["ac"])
-    assert run.figures == {} and run.bench_errors == {}
+def test_figures_come_from_values_and_post_logs(tmp_path):
+    cfg = xing.read_config(make_config(tmp_path), root=tmp_path)
+    runs = write_runs(tmp_path, ["tt"], figures={("ac", "gain_db"): 20.5,
+                                                 ("ac", "f_in_mhz"): 912.3,
+                                                 ("ac_433", "f_in_mhz"): 432.1})
+    run = xing.read_run(cfg, runs, "tt")
+    assert run.ran and run.rc == 0
+    assert run.figures[("ac", "gain_db")] == 20.5
+    assert run.figures[("ac", "f_in_mhz")] == 912.3
+    assert run.figures[("ac_433", "f_in_mhz")] == 432.1
+    assert run.figures[("startup", "id1_ma")] == 1.04
+    assert {k: v.kind for k, v in run.verdicts.items()}["s11_band_tt"] == "met"
 
 
-def test_a_figure_that_is_not_a_number_is_a_failure():
-    run = xing.parse_run("ac tt: gain_db=nan, k_min=2\n", "tt", ["ac"])
-    assert "ac" not in run.figures and run.bench_errors["ac"] == "gain_db=nan, k_min=2"
+def test_a_failed_bench_gives_its_reason_and_no_verdict(tmp_path):
+    cfg = xing.read_config(make_config(tmp_path), root=tmp_path)
+    runs = write_runs(tmp_path, ["tt"], failed=("startup",), rc=1)
+    run = xing.read_run(cfg, runs, "tt")
+    assert ("startup", "t90_us") not in run.figures
+    assert run.reasons[("startup", "t90_us")].endswith("rf.startup: error: the bias did not "
+                                                       "start")
+    assert run.verdicts["bias_startup"].kind == "not measured"
+
+
+def test_a_garbled_values_file_is_a_plain_failure(tmp_path):
+    cfg = xing.read_config(make_config(tmp_path), root=tmp_path)
+    runs = write_runs(tmp_path, ["tt"])
+    path = runs / "tt" / "spec" / "values.csv"
+    path.write_text(path.read_text().replace("16.8", "nan", 1))
+    run = xing.read_run(cfg, runs, "tt")
+    assert "is not a number" in run.reasons[("ac", "gain_db")]
 
 
 # Record
 
 def test_all_met_gives_no_problem(tmp_path):
     cfg = xing.read_config(make_config(tmp_path), root=tmp_path)
-    runs = write_runs(tmp_path, {c.name: good_log(c.name) for c in cfg.corners})
+    runs = write_runs(tmp_path, [c.name for c in cfg.corners])
     text, n = xing.write_doc(cfg, runs, "make crossings", "2026-12-23", 24.0, root=tmp_path)
     assert n == 0
     assert "None: every figure was given and every binding row was met" in text
     assert "took 24 s" in text and "`make crossings` on 2026-12-23" in text
     assert "Generated file" in text
-    # Check every corner and figure
+    # Check every corner in both tables
     for c in cfg.corners:
-        for bench, figs in xing.FIGURES.items():
-            for f in figs:
-                assert f"| {c.name} | 16.8 | -19.4 | 3.1 | 915.9 | 2.0 | 8.2 | 1.04 |" in text
+        assert f"| {c.name} | 16.8 | -19.4 | 3.1 | 915.9 | 2 | 8.2 | 1.04 |" in text
+        assert f"| {c.name} | 16.8 | -19.4 | 3.1 | 915.9 | 2 |\n" in text
+    assert "| corner | gain_db (ac_433) | s11_max_db (ac_433) | k_min (ac_433) |" in text
     # Check rows held at tt only
     assert text.count("s11_band_tt,") == 1 and text.count("nf_915_tt (stretch),") == 1
     # Check rows not run
-    assert "- gain_915_mismatch (ac.gain_db): a mismatch row" in text
-    assert "- idd_tt (idd.idd_ma): its bench idd is not one" in text
+    assert "- gain_915_mismatch (ac.gain_db): mismatch rows" in text
+    assert "- gain_915_peak (stretch): only the goals read them" in text
+    assert "gain_915_peak (stretch), at most" not in text
+    assert "- idd_tt (idd.idd_ma): their benches are not the crossings'" in text
 
 
 def test_a_miss_at_a_crossing_is_listed_there(tmp_path):
     cfg = xing.read_config(make_config(tmp_path), root=tmp_path)
-    logs = {c.name: good_log(c.name) for c in cfg.corners}
-    logs["ss_lo_rc_hot"] = good_log("ss_lo_rc_hot", s11="-5.1",
-                                    verdicts={"s11_band": "missed", "s11_band_tt": "missed"})
-    text, n = xing.write_doc(cfg, write_runs(tmp_path, logs), "make crossings", "d", None,
-                             root=tmp_path)
+    runs = write_runs(tmp_path, ["tt", "ss_cold"])
+    write_corner(runs, "ss_lo_rc_hot", figures={("ac", "s11_max_db"): -5.1},
+                 verdicts={"s11_band": "missed", "s11_band_tt": "missed"})
+    text, n = xing.write_doc(cfg, runs, "make crossings", "d", None, root=tmp_path)
     # Count s11_band only, because s11_band_tt does not hold at a crossing
     assert n == 1
     cross = text.split("At the crossings:")[1].split("At the locked corners:")
@@ -278,44 +368,52 @@ def test_a_miss_at_a_crossing_is_listed_there(tmp_path):
     assert "| ss_lo_rc_hot | 16.8 | -5.1 **missed** (s11_band) |" in text
 
 
+def test_a_miss_at_433_mhz_is_listed(tmp_path):
+    cfg = xing.read_config(make_config(tmp_path), root=tmp_path)
+    runs = write_runs(tmp_path, ["tt", "ss_cold"])
+    write_corner(runs, "ss_lo_rc_hot", figures={("noise_433", "nf_db"): 4.2},
+                 verdicts={"nf_433": "missed"})
+    text, n = xing.write_doc(cfg, runs, "make crossings", "d", None, root=tmp_path)
+    assert n == 1
+    assert "- ss_lo_rc_hot, noise_433.nf_db = 4.2: nf_433, at most 4 dB: missed" in text
+    assert "| 4.2 **missed** (nf_433) |" in text
+
+
 def test_a_missed_stretch_row_is_no_problem(tmp_path):
     cfg = xing.read_config(make_config(tmp_path), root=tmp_path)
-    logs = {c.name: good_log(c.name) for c in cfg.corners}
-    logs["tt"] = good_log("tt", nf="2.9", verdicts={"nf_915_tt": "missed"})
-    text, n = xing.write_doc(cfg, write_runs(tmp_path, logs), "m", "d", None, root=tmp_path)
+    runs = write_runs(tmp_path, ["ss_cold", "ss_lo_rc_hot"])
+    write_corner(runs, "tt", figures={("noise", "nf_db"): 2.9}, verdicts={"nf_915_tt": "missed"})
+    text, n = xing.write_doc(cfg, runs, "m", "d", None, root=tmp_path)
     assert n == 0
     assert "nf_915_tt (stretch), at most 2.5 dB: missed on the schematic" in text
 
 
 def test_failed_and_absent_runs_are_recorded(tmp_path):
     cfg = xing.read_config(make_config(tmp_path), root=tmp_path)
-    logs = {"tt": good_log("tt"),
-            "ss_cold": good_log("ss_cold").replace(
-                "startup ss_cold: t90_us=8.2, id1_ma=1.04",
-                "startup ss_cold: post: the bias did not start").replace(
-                "row bias_startup, met on the schematic", "row bias_startup, not measured")}
-    text, n = xing.write_doc(cfg, write_runs(tmp_path, logs, {"ss_cold": 1}), "m", "d", None,
-                             root=tmp_path)
-    # Count two figures and one row at ss_cold, and seven figures and five binding rows
-    # without a log at ss_lo_rc_hot
-    assert n == 2 + 1 + 7 + 5
-    assert "- ss_cold, startup.t90_us = none: no figure: post: the bias did not start" in text
+    runs = write_runs(tmp_path, ["tt"])
+    write_corner(runs, "ss_cold", failed=("startup",), rc=1)
+    text, n = xing.write_doc(cfg, runs, "m", "d", None, root=tmp_path)
+    # Count two figures and one row at ss_cold, and twelve figures and nine binding rows
+    # without a run at ss_lo_rc_hot
+    assert n == 2 + 1 + 12 + 9
+    assert ("- ss_cold, startup.t90_us = none: no figure: runs/ss_cold/spec/values.csv: no value "
+            "of bias_startup (startup.t90_us) at ss_cold: rf.startup: error: the bias did not "
+            "start") in text.replace(str(tmp_path) + "/", "")
     assert "bias_startup, at most 12 us: not measured" in text
     assert "| ss_lo_rc_hot | crossing | ss, 1.62 V, 125 C, passives low | no run |" in text
-    assert "- ss_lo_rc_hot, ac.gain_db = none: no figure: no run log" in text
-    assert "gain_915, at least 12 dB: no verdict printed" in text
+    assert "- ss_lo_rc_hot, ac.gain_db = none: no figure: no run folder" in text
+    assert "gain_915, at least 12 dB: no verdict in the run's table" in text
     assert "| ss_cold | locked | ss, 1.62 V, -40 C, passives high | exit 1 |" in text
 
 
-def test_a_bench_with_no_line_is_a_missing_figure(tmp_path):
+def test_a_figure_missing_from_the_post_log_is_a_missing_figure(tmp_path):
     cfg = xing.read_config(make_config(tmp_path), root=tmp_path)
-    logs = {c.name: good_log(c.name) for c in cfg.corners}
-    logs["tt"] = "\n".join(l for l in logs["tt"].splitlines() if not l.startswith("noise "))
-    text, n = xing.write_doc(cfg, write_runs(tmp_path, logs, {"tt": 1}), "m", "d", None,
-                             root=tmp_path)
+    runs = write_runs(tmp_path, [c.name for c in cfg.corners])
+    post = runs / "tt" / "spec" / "ac" / "tt" / "post.log"
+    post.write_text(post.read_text().replace("f_in_mhz = 915.9\n", ""))
+    text, n = xing.write_doc(cfg, runs, "m", "d", None, root=tmp_path)
     assert n == 1
-    assert "- tt, noise.nf_db = none: no figure: signoff printed no line for noise at tt " \
-           "(exit status 1)" in text
+    assert "- tt, ac.f_in_mhz = none: no figure: " in text and "post.log holds no f_in_mhz" in text
 
 
 def test_main_writes_the_record_and_fails_on_a_problem(tmp_path, capsys):
@@ -323,13 +421,12 @@ def test_main_writes_the_record_and_fails_on_a_problem(tmp_path, capsys):
     p = make_config(tmp_path)
     p.write_text(p.read_text().replace('include = "lim.toml"', f'include = "{lim}"'))
     cfg = xing.read_config(p, root=tmp_path)
-    logs = {c.name: good_log(c.name) for c in cfg.corners}
     out = tmp_path / "crossings.md"
-    runs = write_runs(tmp_path, logs)
+    runs = write_runs(tmp_path, [c.name for c in cfg.corners])
     assert xing.main(["doc", str(p), "--runs", str(runs), "--out", str(out)]) == 0
     assert out.read_text().startswith("# saulna at the crossings of its ranges")
-    (runs / "tt.log").unlink()
+    shutil.rmtree(runs / "tt")
     assert xing.main(["doc", str(p), "--runs", str(runs), "--out", str(out)]) == 1
-    assert "no figure: no run log" in out.read_text()
+    assert "no figure: no run folder" in out.read_text()
     assert xing.main(["doc", str(tmp_path / "none.toml"), "--runs", str(runs),
                       "--out", str(out)]) == 2

@@ -183,8 +183,8 @@ def test_mismatch_from_the_run(tmp_path):
     run = datasheet.read_signoff("saulna", datasheet.CONFIG, signoff_folder(tmp_path, vals))
     assert run.schematic == ["lna_bias", "lna_load"] and run.extracted == ["lna_core"]
     text = datasheet.section_mismatch(run)
-    assert "Least 19.00 dB (seed 2), greatest 21.00 dB, mean 20.00 dB" in text
-    assert "sample standard deviation 1.02 dB (3 sigma 3.05 dB)" in text
+    assert "mean 20.00 dB, sample standard deviation 1.02 dB (3 sigma 3.05 dB), least at " \
+        "seed 2." in text
     rows = datasheet.section_rows([("S1", run)])
     line = next(ln for ln in rows.splitlines() if ln.startswith("| `gain_915`:"))
     # Mark missing corners
@@ -297,3 +297,33 @@ def test_fill_fails_on_a_part_without_its_place(parts, match):
 def test_fill_fails_on_a_part_marked_twice():
     with pytest.raises(DatasheetError, match="more than once: a"):
         datasheet.fill(DOC + DOC, {"a": "x", "b2": "y"})
+
+
+# Isolation
+
+def test_isolation_from_the_z_matrix(write_raw, tmp_path):
+    # Read S21 of 0.5 (-6.02 dB) and S12 of 0.25 (-12.04 dB) from Z of a known S in 50 ohms
+    s = np.array([[0.0, 0.25], [0.5, 0.0]])
+    z = 50 * (np.eye(2) + s) @ np.linalg.inv(np.eye(2) - s)
+    for band, bench, f0 in (("915", "ac", 915e6), ("433", "ac_433", 433.92e6)):
+        f = np.array([f0 - 1e6, f0, f0 + 1e6])
+        d = tmp_path / "saulna" / "spec" / bench / "tt"
+        d.mkdir(parents=True)
+        write_z(write_raw, d / "zband.raw", f, np.repeat(z[None].astype(complex), 3, 0))
+    assert datasheet.s_db(tmp_path / "saulna" / "spec" / "ac" / "tt", 915e6) == \
+        pytest.approx((-6.0206, -12.0412), abs=1e-3)
+    with pytest.raises(DatasheetError, match="no sample at 433.92 MHz"):
+        datasheet.s_db(tmp_path / "saulna" / "spec" / "ac" / "tt", 433.92e6)
+    with pytest.raises(DatasheetError, match="missing"):
+        datasheet.s_db(tmp_path / "saulna" / "spec" / "ac" / "ss_cold", 915e6)
+
+
+def test_rows_of_the_433_band_come_with_their_run(tmp_path):
+    vals = [(r, c, 19.5) for r in ("gain_915", "gain_433") for c in
+            ("tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot")]
+    run = datasheet.read_signoff("saulna", datasheet.CONFIG, signoff_folder(tmp_path, vals))
+    rows = datasheet.section_rows([("S1", run)])
+    line = next(ln for ln in rows.splitlines() if ln.startswith("| `gain_433`:"))
+    assert line.startswith("| `gain_433`: gain at 433.92 MHz (not in the run's table) | "
+                           "at least 12 dB | 19.50 | 19.50 |")
+    assert "Each row comes from S1 on the extracted core" in rows

@@ -49,9 +49,13 @@ def test_every_row_is_whole_and_graded():
         assert cells[2] in GRADES, name
 
 
-def test_open_findings_are_marked_open():
+def test_open_findings_match_the_pending_list():
     rows = finding_rows(doctree())
-    assert rows["DR17"][0][4].startswith("Open."), "DR17"
+    pending = (ROOT / "signoff" / "pending").read_text()
+    listed = set(re.findall(r"^review-(DR\d+)\s", pending, re.M))
+    marked = {name for name, [cells] in rows.items() if cells[4].startswith("Open.")}
+    print(f"open in the table {sorted(marked)}, in signoff/pending {sorted(listed)}")
+    assert marked == listed
 
 
 def test_a_broken_table_fails():

@@ -168,3 +168,15 @@ def test_swept_ac_must_hold_every_noise_point(ngspice, tmp_path):
             edits=[SWEEP_NOISE, ("ac lin 1 915e6 915e6", "ac lin 11 865e6 965e6")])
     with pytest.raises(noise.MeasureError, match="no sample at 890 MHz"):
         noise.nf_spectrum(tmp_path)
+
+
+def test_433_band_reads_its_centre(ngspice, run_rf, tmp_path):
+    """The pad swept round 433.92 MHz reads its loss there, and has no 915 MHz sample."""
+    ngspice("pad_noise.sp", tmp_path, edits=[
+        ("noise v(out) vsrc lin 1 915e6 915e6 1", "noise v(out) vsrc lin 3 383.92e6 483.92e6 1"),
+        ("ac lin 1 915e6 915e6", "ac lin 3 383.92e6 483.92e6")])
+    rc, figs, out, err = run_rf("noise", tmp_path, "--band", "433")
+    assert rc == 0, err
+    assert figs["nf_db"] == pytest.approx(LOSS_DB, abs=0.05)
+    rc, figs, out, err = run_rf("noise", tmp_path)
+    assert rc != 0 and "no sample at 915 MHz" in err

@@ -319,3 +319,61 @@ def test_a_bias_off_the_settled_one_is_a_problem():
     res, _ = tt.gather(["tt"], PINS, jobs)
     assert res["tt"].idd_zero_ma == pytest.approx(1.156)
     assert any("not the settled one" in p and "+15.60%" in p for p in res["tt"].problems)
+
+
+@pytest.mark.parametrize("outside", ["tt", "ff_hot"])
+def test_model_outside_the_tolerance_is_named_in_both_orders(outside):
+    # Put the model 2 dB over the two-tone's -10 dBm at one corner, 0.5 dB under at the other
+    corners = ["tt", "ff_hot"]
+    jobs = fake_jobs(corners, PINS)
+    for c in corners:
+        value = -8.0 if c == outside else -10.5
+        jobs[f"model:{c}"].text = f"model {c}: gain_error_db=0.2, iip3_dbm={value}\n"
+    res, step = tt.gather(corners, PINS, jobs)
+    js = tt.results_json(corners, PINS, res, step, "extracted", "make two-tone", "today")
+    inside = [c for c in corners if c != outside][0]
+    agree = js["model_agreement"]
+    assert agree["outside"] == [outside] and agree["met"] is False
+    assert agree["worst_corner"] == outside
+    assert agree["worst_model_less_two_tone_db"] == pytest.approx(2.0, abs=0.1)
+    assert js["corners"][outside]["model_less_two_tone_db"] == pytest.approx(2.0, abs=0.1)
+    assert js["corners"][outside]["model_within_tolerance"] is False
+    assert js["corners"][inside]["model_less_two_tone_db"] == pytest.approx(-0.5, abs=0.1)
+    assert js["corners"][inside]["model_within_tolerance"] is True
+    assert js["corners"][outside]["iip3_dbm"] == pytest.approx(IIP3, abs=0.1)
+    text = tt.write_record(corners, PINS, res, step, jobs, "extracted", "make two-tone",
+                           "today", None)
+    assert f"At {outside} it is not, so quote the two-tone figure there." in text
+
+
+def test_model_within_the_tolerance_everywhere_is_met():
+    corners = ["tt", "ff_hot"]
+    jobs = fake_jobs(corners, PINS, model="model {c}: gain_error_db=0.2, iip3_dbm=-10.4\n")
+    res, step = tt.gather(corners, PINS, jobs)
+    agree = tt.agreement(corners, res)
+    assert agree["met"] is True and agree["outside"] == [] and agree["not_compared"] == []
+    assert "It is within at 2 of 2 corners" in tt.write_record(
+        corners, PINS, res, step, jobs, "extracted", "make two-tone", "today", None)
+
+
+def test_a_corner_without_a_model_figure_is_not_compared():
+    corners = ["tt", "ff_hot"]
+    jobs = fake_jobs(corners, PINS, model="model {c}: gain_error_db=0.2, iip3_dbm=-10.4\n")
+    jobs["model:ff_hot"].text = "model ff_hot: the command of bench model exited with 1\n"
+    res, step = tt.gather(corners, PINS, jobs)
+    agree = tt.agreement(corners, res)
+    assert agree["not_compared"] == ["ff_hot"] and agree["met"] is False
+    assert res["ff_hot"].model_less_db is None and res["ff_hot"].model_within is None
+
+
+def test_record_of_every_corner_stays_within_the_word_budget():
+    """The project's documents hold at most 900 words; the record of four corners and five
+    levels must fit."""
+    corners = list(tt.CORNERS)
+    pins = [float(x) for x in tt.LEVELS]
+    jobs = fake_jobs(corners, pins)
+    res, step = tt.gather(corners, pins, jobs)
+    text = tt.write_record(corners, pins, res, step, jobs, "extracted", "make two-tone",
+                           "2026-12-24 15:49 UTC", 2300.0)
+    assert "ss_hot" in text
+    assert len(text.split()) <= 900

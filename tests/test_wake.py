@@ -182,3 +182,56 @@ def test_wake_fails(write_raw, run_rf, damage_raw, tmp_path, case, match):
     rc, figs, out, err = run_rf("wake", tmp_path)
     assert rc != 0 and not figs
     assert match in err
+
+
+# The 433 MHz tone after the last wake
+
+F_TONE = 433.92e6
+TONE_END = 17.35 * US
+
+
+def tone_case(start=17.2 * US, gain=5.0, seed=3):
+    """The wake case with a 2 mV EMF tone from start and the output at gain times half of
+    it, on 20 ps steps once the tone runs."""
+    t = grid(seed)
+    fine = np.arange(min(start, 17.2 * US), TONE_END, 20e-12)
+    t = np.unique(np.concatenate([t[t < fine[0]], fine, [TONE_END]]))
+    vecs = wake_case(t)
+    on = t >= start
+    phase = 2 * np.pi * F_TONE * (t - start)
+    vecs["vemf"] = np.where(on, 2e-3 * np.sin(phase), 0.0)
+    vecs["vout"] = np.where(on, gain * 1e-3 * np.sin(phase + 0.7), 0.0) + 1.2
+    return t, vecs
+
+
+def write_tone(write_raw, d, t, vecs):
+    names = ["vpd", "vcharge", "id1", "iip", "iref", "istart", "vout", "vemf"]
+    write_raw(d / "wake.raw", [dict(plotname="Transient Analysis", vectors=[
+        ("time", "time", t)] + [(n, "notype", vecs[n]) for n in names if n in vecs])])
+
+
+def test_tone_gain_after_the_wakes(write_raw, run_rf, tmp_path):
+    t, vecs = tone_case()
+    write_tone(write_raw, tmp_path, t, vecs)
+    rc, figs, out, err = run_rf("wake", tmp_path, "--band", "433")
+    assert rc == 0, err
+    assert figs["gain_db"] == pytest.approx(20 * np.log10(5.0), abs=0.01)
+    assert figs["t90_us"] == pytest.approx(0.4 * np.log(10), abs=0.005)
+    assert "tone at 433.92 MHz" in out
+
+
+@pytest.mark.parametrize("case,match", [
+    ("early", "inside the last wake's window"),
+    ("no_tone", "holds no 433.92 MHz tone"),
+    ("no_vout", "no vector"),
+])
+def test_tone_fails(write_raw, run_rf, tmp_path, case, match):
+    t, vecs = tone_case(start=16.9 * US if case == "early" else 17.2 * US)
+    if case == "no_tone":
+        vecs["vemf"] = np.zeros_like(t)
+    elif case == "no_vout":
+        del vecs["vout"]
+    write_tone(write_raw, tmp_path, t, vecs)
+    rc, figs, out, err = run_rf("wake", tmp_path, "--band", "433")
+    assert rc != 0 and not figs
+    assert match in err

@@ -1,0 +1,38 @@
+* saulna 433 MHz noise bench
+.include spice/saulna.spice
+.include spice/board.spice
+
+* supply the board
+Vdd vsup 0 {vdd}
+
+* tie trim to mid code 100 and PD low
+xdut vddc vssc rfg src out vddc vssc vssc vssc saulna
+xboard rfin rfg src out vddc vssc vsup board_433
+
+* load OUT with mixer gate
+Cmix out vssc 0.3p
+
+* Make Rs noiseless and let rf.noise add its noise at 290 K, because ngspice did not take an
+* instance temp= on a resistor as absolute.
+Vs emf 0 dc 0 ac 1
+Rs emf rfin 50 noisy=0
+
+.control
+set num_threads=1
+set filetype=ascii
+
+* sweep noise 250 MHz each side
+noise v(out,vssc) vs lin 21 183.92e6 683.92e6 1
+setplot noise1
+write noise.raw all
+
+* Save nodes only after the noise run, because a save before .noise stops it in ngspice 45.
+save v(out) v(vssc) v(rfin)
+
+* sweep gain and input
+ac lin 501 183.92e6 683.92e6
+let av = v(out) - v(vssc)
+let vin = v(rfin)
+write av.raw av vin
+.endc
+.end

@@ -70,6 +70,15 @@ capacitance holds CHARGE high for 0.8 to 1.2 us, and Mcharge shorts Rbias meanwh
 the gate charge in tens of ns rather than in five Rbias time constants. Mcharge then opens by
 itself. The timer rearms within 50 ns, so a short power-down wakes as fast as a long one.
 
+## The 433 MHz band
+
+The same chip serves 433.05 to 434.79 MHz on a board set of its own (`board_433` in
+`spice/board.spice`): Cdc 4 pF, Lg 150 nH, 0.56 pF with 10 ohms in series from the input pin to
+ground, Ls 9.1 nH and Lload 47 nH, each inductor at Q = 30. The input's Q is twice the 915 MHz
+one, so the on-chip MIM's corners would detune it to -8 dB. The board capacitor does not move
+with them, and it halves the Q for about 5 dB of gain. Its 10 ohms damp a 10 GHz loop with the
+bond wire and M1 that oscillates at the ff corners without them. No pin selects the band.
+
 ## Results
 
 The table comes from the sign-off run of 2026-12-24 (`make signoff`) at the five locked corners,
@@ -88,14 +97,18 @@ fits the Verilog-A core at each corner. Every other row comes from the extracted
 | gain of a -50 dBm tone, dB (at least 12) | 20.14 | 19.44 | 19.07 | 20.11 | 19.91 | tran |
 | wake-up t90 from PD's fall, us (at most 2) | 0.20 | 0.99 | 0.34 | 0.12 | 0.15 | wake |
 | current in power-down, nA (at most 1000) | 0.25 | 0.05 | 2.7 | 0.14 | 6.8 | wake |
-| model's gain error, dB (at most 1) | 0.12 | 0.11 | 0.13 | 0.11 | 0.13 | model |
+| gain at 433.92 MHz, dB (at least 12) | 19.58 | 18.83 | 19.54 | 19.38 | 19.87 | ac_433 |
+| noise figure at 433.92 MHz, dB (at most 4.0) | 2.16 | 1.92 | 2.87 | 1.68 | 2.54 | noise_433 |
+| worst S11 from 433.05 to 434.79 MHz, dB (-10 at tt, -6) | -20.56 | -14.70 | -14.80 | -15.56 | -16.51 | ac_433 |
+| smallest Rollett K to 6 GHz, 433 MHz set (above 1) | 45.0 | 45.1 | 66.0 | 28.2 | 47.7 | ac_433 |
+| wake-up t90, 433 MHz set, us (at most 2) | 0.21 | 1.08 | 0.36 | 0.13 | 0.15 | wake_433 |
+| gain of a 433.92 MHz tone after the wake, dB (at least 12) | 19.57 | 18.80 | 19.51 | 19.37 | 19.87 | wake_433 |
+| model's gain error, dB (at most 1) | 0.08 | 0.07 | 0.08 | 0.06 | 0.07 | model |
 
-The gain spreads by 1.06 dB over the corners, and over 30 mismatch seeds at tt it reads 19.19 to
-20.87 dB. The datasheet gives every row, with the model's IIP3 and the drawn core's own gain.
+The gain spreads by 1.06 dB over the corners at 915 MHz and by 1.05 dB at 433.92 MHz, and over
+30 mismatch seeds at tt it reads 19.19 to 20.87 dB. The datasheet gives every row, with the model's IIP3 and the drawn core's own gain.
 
-Mcharge adds about 2.4 fF to the gate and lowers the input's resonance by 1.3 MHz. Against the
-sign-off run before it, the noise figure moves by at most 0.02 dB and the worst S11 by at most
-0.54 dB (tt). The drawn core passes DRC, LVS and its own row in the same sign-off.
+The drawn core passes DRC, LVS and its own row in the same sign-off.
 
 ## Sign-off
 
@@ -103,8 +116,7 @@ The project needs `signoff`, the sign-off tool on this machine (`signoff help`).
 testbenches at every corner of the locked limits (`signoff/*.limits.toml`, never edited),
 checks and extracts the drawn core, and plants four circuit slips and one layout slip. The last
 line of a run is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that all
-that failed stands in `signoff/pending`, here the 433 MHz rows and the undrawn lna_bias and
-lna_load. `doc/design_review.rst` gives each review finding and planted fault with what covers
+that failed stands in `signoff/pending`. That list names the undrawn lna_bias and lna_load. `doc/design_review.rst` gives each review finding and planted fault with what covers
 it.
 
 ## Commands
@@ -118,12 +130,12 @@ On a fresh machine with the tools below, you set up and check everything with tw
 |---|---|---|
 | `make netlists`, `make layout` | Builds the leaf netlists and the drawn core into `build/` | yes |
 | `make pytest`, `make signoff` | Runs `tests/`, or the sign-off alone | yes |
-| `make crossings`, `make package-sweep`, `make two-tone` | Writes the records in `doc/` | no |
+| `make crossings`, `make package-sweep`, `make two-tone`, `make compression` | Writes the records in `doc/` and `build/` | no |
 | `make datasheet`, `make layout-png` | Fills `doc/datasheet.md`, its curves and the layout picture | no |
 | `make touchstone` | Writes `build/touchstone/*.s2p` | no |
 
-`python3 sweeps/match.py --lg 55n,56n,57n,58n --ls 1.9n,2.1n,2.4n,2.7n -j 3` writes
-`doc/match.md`.
+`python3 sweeps/match.py --band 915` or `--band 433`, with the parts' values as grid axes,
+writes `doc/match.md`, which gives the commands.
 
 ## Tools
 

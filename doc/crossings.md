@@ -1,28 +1,28 @@
 # saulna at the crossings of its ranges
 
-Generated file, written by `sweeps/crossings.py` from the runs of `make crossings` on 2026-12-24 15:29 UTC. To change it, run the command again.
+Generated file, written by `sweeps/crossings.py` from the runs of `make crossings` on 2026-12-24 18:58 UTC. To change it, run the command again.
 
-The crossings add 4 corners to the 5 locked ones, where process, supply, temperature and the passives pull against one another. Each corner runs the testbenches `ac`, `noise`, `startup` in its own `signoff sim` outside CI, so that every row is judged at that corner alone. `sweeps/crossings.toml` includes the locked limits, and every verdict is signoff's own.
+The crossings add 4 corners to the 5 locked ones, where process, supply, temperature and the passives pull against one another. Each corner runs the testbenches `ac`, `noise`, `startup`, `ac_433`, `noise_433` in its own `signoff sim` outside CI, against the locked limits that `sweeps/crossings.toml` includes, and every verdict is signoff's own.
 
 **Source: extracted.** lna_core is simulated from its layout (`build/layout/lna_core.gds`), and lna_bias and lna_load as schematics.
 
-You can repeat one corner with the command below. The runs of all corners took 67 s, two simulations at once.
+You repeat one corner with the command below. All corners took 77 s, two simulations at once.
 
-    signoff sim sweeps/crossings.toml ac noise startup --corner NAME --samples 0 -j 2 --out build/crossings/NAME
+    signoff sim sweeps/crossings.toml ac noise startup ac_433 noise_433 --corner NAME --samples 0 -j 2 --out build/crossings/NAME
 
 ## Corners
 
-| corner | set | process, supply, temperature, passives | run | source | why |
-|---|---|---|---|---|---|
-| tt | locked | tt, 1.80 V, 27 C, passives typical | exit 0 | extracted | for comparison |
-| ss_cold | locked | ss, 1.62 V, -40 C, passives high | exit 0 | extracted | for comparison |
-| ss_hot | locked | ss, 1.62 V, 125 C, passives high | exit 0 | extracted | for comparison |
-| ff_cold | locked | ff, 1.98 V, -40 C, passives low | exit 0 | extracted | for comparison |
-| ff_hot | locked | ff, 1.98 V, 125 C, passives low | exit 0 | extracted | for comparison |
-| ss_cold_hi_vdd | crossing | ss, 1.98 V, -40 C, passives high | exit 0 | extracted | Slowest devices at their highest threshold, with the most supply across them. |
-| ff_hot_lo_vdd | crossing | ff, 1.62 V, 125 C, passives low | exit 0 | extracted | Fast devices at their hottest, with the least supply. |
-| ss_lo_rc_hot | crossing | ss, 1.62 V, 125 C, passives low | exit 0 | extracted | Slow devices against low passives, run hot because a probe of both ends (schematic) found S11, noise figure and start-up worse at 125 C and only Rollett K worse at -40 C. |
-| ff_hi_rc_hot | crossing | ff, 1.98 V, 125 C, passives high | exit 0 | extracted | Fast devices against high passives, run hot because the noise figure, the row nearest its limit there, is highest hot. |
+| corner | set | process, supply, temperature, passives | run | why |
+|---|---|---|---|---|
+| tt | locked | tt, 1.80 V, 27 C, passives typical | exit 0 | - |
+| ss_cold | locked | ss, 1.62 V, -40 C, passives high | exit 0 | - |
+| ss_hot | locked | ss, 1.62 V, 125 C, passives high | exit 0 | - |
+| ff_cold | locked | ff, 1.98 V, -40 C, passives low | exit 0 | - |
+| ff_hot | locked | ff, 1.98 V, 125 C, passives low | exit 0 | - |
+| ss_cold_hi_vdd | crossing | ss, 1.98 V, -40 C, passives high | exit 0 | Slowest devices at their highest threshold, with the most supply. |
+| ff_hot_lo_vdd | crossing | ff, 1.62 V, 125 C, passives low | exit 0 | Fast devices at their hottest, with the least supply. |
+| ss_lo_rc_hot | crossing | ss, 1.62 V, 125 C, passives low | exit 0 | Slow devices against low passives, hot, where a schematic probe found S11, noise and start-up worst. |
+| ff_hi_rc_hot | crossing | ff, 1.98 V, 125 C, passives high | exit 0 | Fast devices against high passives, hot, where the noise figure is highest. |
 
 ## Rows
 
@@ -30,17 +30,24 @@ These locked rows judge the figures, at every corner unless a row names its own.
 
 | figure | rows and limits |
 |---|---|
-| gain_db (ac) | gain_915, at least 12 dB<br>gain_915_peak (stretch), at most 100 dB |
+| gain_db (ac) | gain_915, at least 12 dB |
 | s11_max_db (ac) | s11_band_tt, at most -10 dB, at tt only<br>s11_band, at most -6 dB |
 | k_min (ac) | k_min, at least 1 |
 | f_in_mhz (ac) | for the record |
 | nf_db (noise) | nf_915, at most 4 dB<br>nf_915_tt (stretch), at most 2.5 dB, at tt only |
 | t90_us (startup) | bias_startup, at most 12 us |
 | id1_ma (startup) | for the record |
+| gain_db (ac_433) | gain_433, at least 12 dB |
+| s11_max_db (ac_433) | s11_433_tt, at most -10 dB, at tt only<br>s11_433, at most -6 dB |
+| k_min (ac_433) | k_min_433, at least 1 |
+| f_in_mhz (ac_433) | for the record |
+| nf_db (noise_433) | nf_433, at most 4 dB |
 
 ## Figures (extracted)
 
 A figure that misses a binding row is marked **missed**, and one that no run gave is marked **no figure**.
+
+915 MHz board set and start-up:
 
 | corner | gain_db (ac) | s11_max_db (ac) | k_min (ac) | f_in_mhz (ac) | nf_db (noise) | t90_us (startup) | id1_ma (startup) |
 |---|---|---|---|---|---|---|---|
@@ -54,18 +61,26 @@ A figure that misses a binding row is marked **missed**, and one that no run gav
 | ss_lo_rc_hot | 19.428 | -11.642 | 10.39 | 941.44 | 2.4658 | 9.4073 | 1.4535 |
 | ff_hi_rc_hot | 19.396 | -10.297 | 13.565 | 882.88 | 2.7077 | 7.849 | 1.1051 |
 
+433 MHz board set:
+
+| corner | gain_db (ac_433) | s11_max_db (ac_433) | k_min (ac_433) | f_in_mhz (ac_433) | nf_db (noise_433) |
+|---|---|---|---|---|---|
+| tt | 19.579 | -20.561 | 45.02 | 431.95 | 2.1556 |
+| ss_cold | 18.826 | -14.704 | 45.098 | 424.48 | 1.9191 |
+| ss_hot | 19.537 | -14.804 | 65.956 | 424.61 | 2.8654 |
+| ff_cold | 19.378 | -15.559 | 28.244 | 440.06 | 1.6831 |
+| ff_hot | 19.871 | -16.509 | 47.699 | 439.28 | 2.5415 |
+| ss_cold_hi_vdd | 19.187 | -15.047 | 42.66 | 425.04 | 1.8778 |
+| ff_hot_lo_vdd | 19.621 | -17.508 | 51.941 | 438.65 | 2.5744 |
+| ss_lo_rc_hot | 19.42 | -17.469 | 50.672 | 438.99 | 2.6419 |
+| ff_hi_rc_hot | 19.844 | -14.688 | 65.518 | 424.48 | 2.7602 |
+
 ## Missed rows and missing figures
 
 None: every figure was given and every binding row was met at every corner (extracted).
 
 ## Not run here
 
-- gain_915_mismatch (ac.gain_db): a mismatch row of 30 samples at typical, which the crossings do not run.
-- idd_tt (idd.idd_ma): its bench idd is not one of the crossings' benches.
-- function_tt (tran.gain_db), function (tran.gain_db): its bench tran is not one of the crossings' benches.
-- wake_915 (wake.t90_us), idd_pd (wake.idd_pd_ua): its bench wake is not one of the crossings' benches.
-- wake_433 (wake_433.t90_us), function_433 (wake_433.gain_db): its bench wake_433 is not one of the crossings' benches.
-- gain_433 (ac_433.gain_db), gain_433_peak (ac_433.gain_db, stretch), s11_433_tt (ac_433.s11_max_db), s11_433 (ac_433.s11_max_db), k_min_433 (ac_433.k_min): its bench ac_433 is not one of the crossings' benches.
-- nf_433 (noise_433.nf_db): its bench noise_433 is not one of the crossings' benches.
-- model_gain_error (model.gain_error_db), iip3_model (model.iip3_dbm, stretch): its bench model is not one of the crossings' benches.
-- The gain spread goal is judged by the sign-off run only.
+- gain_915_mismatch (ac.gain_db): mismatch rows of 30 samples at typical, which the crossings do not run.
+- idd_tt (idd.idd_ma), function_tt (tran.gain_db), function (tran.gain_db), wake_915 (wake.t90_us), idd_pd (wake.idd_pd_ua), wake_433 (wake_433.t90_us), function_433 (wake_433.gain_db), model_gain_error (model.gain_error_db), iip3_model (model.iip3_dbm, stretch): their benches are not the crossings'.
+- gain_915_peak, gain_433_peak (stretch): only the goals read them, and the sign-off run alone judges the goals.

@@ -74,6 +74,30 @@ taller straps and ten via stacks give 3.0 ohms.
 60 fF at the gate, and S11 at tt read -9.14 dB. The match was set again from a grid over the
 five corners (`doc/match.md`), Lg 56 nH and Ls 2.4 nH.
 
+## 433 MHz band
+
+**The 915 MHz technique left S11 at -8.1 dB at the 433 MHz corners.** With Cdc 4 pF, Lg 242 nH
+and Ls 1.8 nH the input's Q is about 7, and the MIM corners detune it to -8.1 dB at ff_hot and
+-9.9 dB at ss_cold (-17.5 dB at tt). A fixed 0.56 pF on the board at the input pin, with Lg
+150 nH and Ls 9.1 nH, gives -14.95 dB at worst for about 5 dB of gain.
+
+**The 433 MHz board oscillated at 10 GHz at ff.** Cp, the lossless 1 nH input bond wire and
+M1's gate formed a loop that read -1106 ohms at the RFG pin at ff_hot, and wake_433 never
+finished once CHARGE fell. K stops at 6 GHz and sees only the two ports. 10 ohms in series with
+Cp leave the pin's real part positive to 30 GHz at every corner, for 0.2 dB of noise figure.
+
+**The wake_433 tone read 1.05 dB low at the default tolerance.** The wakes need a 5 ns largest
+step, and the default trtol then lets the step grow to a few points a cycle of the tone.
+`option trtol=0.05` reads 0.006 dB from a 20 ps run in a twentieth of its time.
+
+**A tolerance set between stop and resume changed nothing.** ngspice takes trtol when the
+analysis starts, so tightening it only for the tone, at a `stop when` point, read the default's
+gain.
+
+**Scratch runs without hsa read another bias point.** signoff's decks run under `set
+ngbehavior=hsa`. Without it, IREF read 60.0 uA in place of 61.2 uA and the gain 0.08 dB lower,
+so compare runs only under the same mode.
+
 ## Model
 
 **OpenVAF compiled some capacitances wrongly.** A `ddt()` a branch flipped one sign and dropped
@@ -82,6 +106,11 @@ compiled model against its equations.
 
 **The model needed the cascode node d1.** An ideal cascode left 8 to 13% on the source and drain
 entries, because d1 moves almost a volt per volt of the gate. The model carries d1.
+
+**The model's IIP3 read 5.4 dB high at ss_hot.** It took M1's cubic in the gate voltage alone.
+The source's second-order voltage acts through M1's body effect, and the gate charge and the
+cascode add products of their own. With both transistors in gate, drain and bulk voltage, the
+gate charge and CGD, the model is within 0.61 dB of the two-tone record at four corners.
 
 **A bias slip that doubles M1's current is not caught.** Every ac row stays met with M1 at
 2.02 mA, because the amplifier has margin for more current. The planted fault is the opposite

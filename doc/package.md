@@ -2,22 +2,22 @@
 
 Generated file, written by `rf/package_sweep.py` (`make package-sweep`) on 2026-12-24. To change it, run the command again.
 
-If your package differs, the table gives you Rollett K (the smallest from 10 MHz to 6 GHz) and the gain at 915 MHz for other bond wires than the 2 nH on VDD and 0.5 nH on VSS of every other figure (marked *). Each pair is judged against the specification's limits (K above 1, gain at least 12 dB), which hold at every corner, although this sweep runs at tt only.
+If your package differs, the table gives you Rollett K (the smallest from 10 MHz to 6 GHz, and where) and the gain at the band's centre with each board set, for other bond wires than the 2 nH on VDD and 0.5 nH on VSS of every other figure (marked *). Each pair is judged against the specification's limits (K above 1, gain at least 12 dB in each band), which hold at every corner; this sweep runs at tt only.
 
-Source: lna_core extracted, lna_bias and lna_load as schematics, with the ac testbench at tt (1.8 V, 27 C) and the package of `spice/board.spice`, whose VDD bond wire has 0.05 ohm a nH.
+Source: lna_core extracted, lna_bias and lna_load as schematics, with the ac and ac_433 testbenches at tt (1.8 V, 27 C). The VDD bond wire has 0.05 ohm a nH.
 
-    signoff sim signoff/saulna.toml ac --corner tt --samples 0 --at lbw_vdd=1n,2n,3n --at lbw_vss=0.2n,0.5n,1n --out build/package-sweep -j 2
+    signoff sim signoff/saulna.toml ac ac_433 --corner tt --samples 0 --at lbw_vdd=1n,2n,3n --at lbw_vss=0.2n,0.5n,1n --out build/package-sweep -j 2
 
-| VDD bond wire | VSS downbond | K min | K lowest at, MHz | gain at 915 MHz, dB | verdict |
-|---|---|---|---|---|---|
-| 1 nH | 0.2 nH | 36.405 | 745.1 | 19.05 | met |
-| 1 nH | 0.5 nH | 12.930 | 648.4 | 19.90 | met |
-| 1 nH | 1 nH | 4.476 | 491.0 | 20.28 | met |
-| 2 nH | 0.2 nH | 31.431 | 564.2 | 19.81 | met |
-| 2 nH | 0.5 nH * | 10.116 | 491.0 | 20.15 | met |
-| 2 nH | 1 nH | 4.059 | 427.2 | 20.39 | met |
-| 3 nH | 0.2 nH | 29.673 | 468.7 | 19.97 | met |
-| 3 nH | 0.5 nH | 9.109 | 427.2 | 20.21 | met |
-| 3 nH | 1 nH | 3.870 | 371.8 | 20.44 | met |
+| VDD bond wire | VSS downbond | 915 MHz: K min (at MHz) | gain dB | 433 MHz: K min (at MHz) | gain dB | verdict |
+|---|---|---|---|---|---|---|
+| 1 nH | 0.2 nH | 36.4 (745) | 19.05 | 98.8 (679) | 20.29 | met |
+| 1 nH | 0.5 nH | 12.9 (648) | 19.90 | 42.7 (648) | 20.27 | met |
+| 1 nH | 1 nH | 4.48 (491) | 20.28 | 23 (564) | 20.27 | met |
+| 2 nH | 0.2 nH | 31.4 (564) | 19.81 | 121 (491) | 19.53 | met |
+| 2 nH | 0.5 nH * | 10.1 (491) | 20.15 | 45 (514) | 19.58 | met |
+| 2 nH | 1 nH | 4.06 (427) | 20.39 | 21.6 (469) | 20.09 | met |
+| 3 nH | 0.2 nH | 29.7 (469) | 19.97 | 135 (389) | 19.77 | met |
+| 3 nH | 0.5 nH | 9.11 (427) | 20.21 | 44.7 (427) | 20.66 | met |
+| 3 nH | 1 nH | 3.87 (372) | 20.44 | 20.3 (408) | 21.81 | met |
 
-Of 9 pairs, 9 met the limits and 0 failed, and the sign-off tool exited with status 0.
+Of 9 pairs, 9 met the limits in both bands and 0 failed, and the sign-off tool exited with status 0.
