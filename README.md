@@ -146,6 +146,6 @@ and docutils.
 ## CI
 
 `.ci/run` installs what the project uses, runs `make test` and prints `signoff/pending`. On this
-8-core machine a run on a clean clone with an empty HOME took 93 s (2026-12-24), with
-214 tests passed, lna_core at SIGNOFF PASS and saulna at SIGNOFF OPEN. The tran testbench
-takes about 25 s a corner, against 8 s for the start-up testbench.
+8-core machine a run on a clean clone of the 433 MHz tree with an empty HOME took 178 s
+(2026-12-24), with 276 tests passed and lna_core and saulna at SIGNOFF PASS. wake_433 takes
+about 46 s at tt, against 10 s for the start-up testbench run just after it.
