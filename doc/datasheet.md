@@ -5,10 +5,10 @@ saulna is a low-noise amplifier on SKY130 for the mixer of an industrial sensor 
 device M1 (nfet_01v8, 50 fingers of 2 um, L = 0.15 um) runs near 1 mA under a cascode. A high-Q
 match outside the chip turns the capacitive gate into passive voltage gain, and a tuned load
 drives the mixer's gate. A constant-gm bias holds the gain over process and temperature. It works
-from 1.62 to 1.98 V and -40 to 125 C, three pins trim the bias, and PD powers it down.
+from 1.62 to 1.98 V and -40 to 125 C, three pins trim the bias, and you power it down with PD.
 
 `make datasheet` (`rf/datasheet.py`) writes the parts between the `generated` markers and the
-curves: never edit them by hand.
+curves, so you never edit them by hand.
 
 ## Pins
 
@@ -32,7 +32,8 @@ nets, and no ESD protection.
 ## Operating conditions
 
 A product is built for one band, with its board set: one fixed match for the extracted core
-(`doc/match.md`), held at every corner. For other bond wires, see `doc/package.md`.
+(`doc/match.md`), held at every corner. If your package differs, `doc/package.md` gives K and
+the gain for other bond wires.
 
 <!-- generated:conditions begin -->
 | part | 915 MHz set | 433 MHz set | where |
