@@ -81,24 +81,27 @@ crossings: netlists layout
 	$(PYTHON) sweeps/crossings.py doc $(XCONFIG) --runs $(XRUNS) --out doc/crossings.md \
 	  --made-by "make crossings" --seconds $$(( $$(date +%s) - start ))
 
-# draw the core
+# draw the leaves
 MAGICRC    := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON_EXE ?= /opt/eda/bin/python
+LAYOUTS    := $(wildcard $(CELLS:%=layout/%.tcl))
+GDS        := $(LAYOUTS:layout/%.tcl=build/layout/%.gds)
 
 .PHONY: layout layout-png
-layout: build/layout/lna_core.gds
+layout: $(GDS)
 
 # Read Magic's log and require a new GDS, because Magic exits 0 even when the script stops on
-# an error.
-build/layout/lna_core.gds: layout/lna_core.tcl
-	@rm -f $@ && mkdir -p build
-	magic -dnull -noconsole -rcfile $(MAGICRC) layout/lna_core.tcl < /dev/null > build/layout.log 2>&1
-	@if grep -q '^Error' build/layout.log || [ ! -s $@ ]; then tail -20 build/layout.log; rm -f $@; \
-	  echo "layout of lna_core not written: see build/layout.log"; exit 1; fi
+# an error. Each script works in build/layout/CELL/, so that the kit cells it generates stay apart.
+build/layout/%.gds: layout/%.tcl
+	@rm -f $@ && mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > build/layout/$*.log 2>&1
+	@if grep -q '^Error' build/layout/$*.log || [ ! -s $@ ]; then tail -20 build/layout/$*.log; rm -f $@; \
+	  echo "layout of $* not written: see build/layout/$*.log"; exit 1; fi
 
-# picture the layout
-layout-png: build/layout/lna_core.gds
-	$(PYTHON_EXE) layout/png.py build/layout/lna_core.gds doc/lna_core.png
+# picture the layouts
+layout-png: $(GDS)
+	@for g in $(GDS); do c=$$(basename $$g .gds); echo "picture of $$c"; \
+	  $(PYTHON_EXE) layout/png.py $$g doc/$$c.png || exit 1; done
 
 # write the datasheet
 .PHONY: datasheet touchstone

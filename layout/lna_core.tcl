@@ -145,9 +145,9 @@ set rdd [magic::gencell_makecell sky130::sky130_fd_pr__res_generic_m1 w 3 l $Lrd
 set mcharge [magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8 w 2 l 0.15 nf 1 guard 1 topc 0 botc 1]   ;# one gate contact, away from Rbias
 
 # start from an empty cell
-file delete -force build/layout
-file mkdir build/layout
-cd build/layout
+file delete -force build/layout/lna_core
+file mkdir build/layout/lna_core
+cd build/layout/lna_core
 load lna_core
 select top cell
 edit
@@ -451,5 +451,5 @@ pin CHARGE met2 $xch $ycg
 catch {cellname delete (UNNAMED)}
 select top cell
 writeall force
-gds write lna_core.gds
+gds write ../lna_core.gds
 quit -noprompt

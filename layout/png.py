@@ -1,4 +1,4 @@
-"""Draw the lna_core layout as a PNG."""
+"""Draw a leaf layout as a PNG."""
 import os
 import struct
 import sys
