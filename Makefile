@@ -45,7 +45,7 @@ pytest:
 	$(PYTHON) -m pytest -v -p no:cacheprovider tests
 
 # run every sign-off configuration
-CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+CONFIGS := $(filter-out %.limits.toml %.leaves.toml,$(wildcard signoff/*.toml))
 
 signoff: netlists layout
 	@rc=0; for c in $(CONFIGS); do \

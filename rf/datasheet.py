@@ -149,7 +149,11 @@ def read_limits(config: str) -> Limits:
         lim[k] += data.get(k, [])
     if not lim["corner"] or not lim["spec"]:
         raise DatasheetError(f"{config}: no corners or no rows in its limits")
-    return Limits(path, lim["corner"], lim["spec"], lim["goal"], data.get("cell", []))
+    try:
+        cells = values.config_cells(path, ROOT)
+    except values.ValuesError as e:
+        raise DatasheetError(str(e)) from None
+    return Limits(path, lim["corner"], lim["spec"], lim["goal"], cells)
 
 
 def limit_text(row: dict) -> str:

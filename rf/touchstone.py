@@ -13,7 +13,7 @@ from pathlib import Path
 import numpy as np
 import skrf
 
-from . import ac, board
+from . import ac, board, values
 from .cli import MeasureError
 from .raw import RawError
 
@@ -107,7 +107,10 @@ def netlists_of(stdout: str) -> str:
 
 def blocks(said: str, config=ROOT / CONFIG) -> tuple[list[str], list[str]]:
     """The (extracted, schematic) leaves of a run, from the sign-off tool's words."""
-    cells = tomllib.loads(Path(config).read_text()).get("cell", [])
+    try:
+        cells = values.config_cells(Path(config))
+    except values.ValuesError as e:
+        raise MeasureError(str(e)) from None
     named = set(said.replace("Schematic of", " ").replace(",", " ").split()) \
         if said.startswith("Schematic of") else set()
     sch = [c["name"] for c in cells if c["name"] in named]

@@ -9,7 +9,6 @@ import re
 import subprocess
 import sys
 import time
-import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from datetime import datetime, timezone
@@ -18,7 +17,7 @@ from pathlib import Path
 import numpy as np
 from scipy.interpolate import CubicSpline
 
-from . import cli, raw
+from . import cli, raw, values
 from .cli import MeasureError
 
 F1 = 914e6
@@ -352,7 +351,10 @@ def level_runs(job: Job, corner: str) -> list[Printed]:
 
 
 def source_of(config: Path) -> str:
-    cells = tomllib.loads(config.read_text()).get("cell", [])
+    try:
+        cells = values.config_cells(config)
+    except values.ValuesError as e:
+        raise FitError(str(e)) from None
     core = [c for c in cells if c.get("name") == "lna_core"]
     if not core:
         raise FitError(f"{config}: no [[cell]] named lna_core")

@@ -227,6 +227,16 @@ def read_post(path: Path, progress: str | None = None) -> Post:
 
 def config_rows(config: Path, root: Path | None = None) -> list[dict]:
     """The [[spec]] rows of a configuration, its included files' first."""
+    return config_tables(config, "spec", root)
+
+
+def config_cells(config: Path, root: Path | None = None) -> list[dict]:
+    """The [[cell]] entries of a configuration, its included files' first."""
+    return config_tables(config, "cell", root)
+
+
+def config_tables(config: Path, key: str, root: Path | None = None) -> list[dict]:
+    """One array of tables of a configuration, its included files' first."""
     config = Path(config)
     root = Path(root) if root else Path(__file__).resolve().parents[1]
 
@@ -240,10 +250,10 @@ def config_rows(config: Path, root: Path | None = None) -> list[dict]:
 
     data = load(config if config.is_absolute() else root / config)
     include = data.get("include", [])
-    rows = []
+    tables = []
     for name in [include] if isinstance(include, str) else include:
-        rows += load(root / name).get("spec", [])
-    return rows + data.get("spec", [])
+        tables += load(root / name).get(key, [])
+    return tables + data.get(key, [])
 
 
 # Run folder
