@@ -15,7 +15,7 @@ import numpy as np
 
 from . import ac, cli, raw, values
 from .cli import MeasureError
-from .touchstone import leaves_text
+from .touchstone import leaves_text, source_word
 from .tran import MAX_RESIDUAL, MIN_EMF, fit_tone, window
 
 R_SOURCE = 50.0
@@ -238,7 +238,7 @@ def record_main(argv=None) -> int:
         ext, sch = values.Run(ROOT / OUT / "915", rows).leaves(
             BANDS["915"][0], values.point_words(CORNER, {"pin": f"{BANDS['915'][1][0]:g}",
                                                          "tmax": BANDS["915"][2]}))
-        source = "extracted" if "lna_core" in ext else "schematic"
+        source = source_word(ext, sch)
         leaves = leaves_text(ext, sch)
     except values.ValuesError as e:
         source, leaves = "unknown", str(e)
@@ -259,7 +259,7 @@ def record_main(argv=None) -> int:
     for band, b in bands.items():
         if b["status"] == "ok":
             progress(f"{band} MHz set: input P1dB {b['p1db_dbm']:.2f} dBm, small-signal gain "
-                     f"{b['small_signal_db']:.2f} dB ({source} core, {CORNER})")
+                     f"{b['small_signal_db']:.2f} dB ({source}, {CORNER})")
         else:
             progress(f"{band} MHz set FAILED: " + "; ".join(b["problems"]))
     progress(f"wrote {JSON}")

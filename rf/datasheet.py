@@ -21,7 +21,7 @@ import numpy as np
 from . import ac, board, noise, raw, trim, values
 from .cli import MeasureError
 from .raw import RawError
-from .touchstone import leaves_text
+from .touchstone import leaves_text, source_word
 
 ROOT = Path(__file__).resolve().parents[1]
 DOC = ROOT / "doc" / "datasheet.md"
@@ -258,9 +258,9 @@ def source_of(run: SignoffRun, row: dict) -> str:
         return "model"
     if bench in ("lna_core",) or "area_um2" in str(row.get("figure")):
         return "extracted layout"
-    if "lna_core" in run.extracted:
-        return "extracted core" if run.schematic else "extracted core alone"
-    return "schematic"
+    if "lna_core" in run.extracted and not run.schematic and len(run.extracted) == 1:
+        return "extracted core alone"
+    return source_word(run.extracted, run.schematic)
 
 
 def verdict_of(run: SignoffRun, row: dict, used: set) -> str:
@@ -576,7 +576,7 @@ def read_compression(path: Path = COMPRESSION) -> dict:
         if b.get("status") != "ok" or not isinstance(v, (int, float)) or not math.isfinite(v):
             raise DatasheetError(f"{rel(path)}: band {name} has no input P1dB: "
                                  + "; ".join(b.get("problems") or ["no reason given"]))
-    for key in ("made_by", "date", "source", "corner"):
+    for key in ("made_by", "date", "source", "leaves", "corner"):
         if not isinstance(data.get(key), str):
             raise DatasheetError(f"{rel(path)}: no '{key}'")
     return data
@@ -591,7 +591,7 @@ def compression_text(data: dict) -> str:
                                    "falls 1 dB under the lowest level's, interpolated between "
                                    "the two levels around it. From "
                                    f"`{data['made_by']}` ({data['date']}, `{rel(COMPRESSION)}`), "
-                                   f"{data['source']} core at {data['corner']}, outside CI: no "
+                                   f"{data['leaves']}, at {data['corner']}, outside CI: no "
                                    "locked row reads it."])
 
 
@@ -790,12 +790,13 @@ def _band_finish(fig, axis, ylabel: str, title: str, loc: str, ncol: int, path: 
 def plot_band(curves: list[CornerCurves], lim: Limits, plots: Path, made_by: str) -> list[Path]:
     plt = _plt()
     rows = {r["name"]: r for r in lim.rows}
+    src = source_word(*curves[0].leaves)
     out = []
     # Plot gain
     fig, axis = _band_axis(plt, curves, lambda cc: cc.f_ac, lambda cc: cc.gain_db)
     axis.axhline(rows["gain_915"]["min"], color="grey", lw=0.8, ls=":", label="limit at 915 MHz")
     out.append(_band_finish(fig, axis, "gain, dB (half the source EMF to the mixer gate)",
-                            "Gain against frequency, five corners (extracted core)",
+                            f"Gain against frequency, five corners ({src})",
                             "lower center", 3, plots / "curve_gain.png", made_by))
     # Plot S11
     fig, axis = _band_axis(plt, curves, lambda cc: cc.f_ac, lambda cc: cc.s11_db)
@@ -805,7 +806,7 @@ def plot_band(curves: list[CornerCurves], lim: Limits, plots: Path, made_by: str
               f"at tt (black),\n{rows['s11_band']['max']:g} dB at the other corners (grey)",
               fontsize=8, transform=axis.transAxes)
     out.append(_band_finish(fig, axis, "S11, dB (50 ohms, OUT loaded by the mixer)",
-                            "Input reflection against frequency, five corners (extracted core)",
+                            f"Input reflection against frequency, five corners ({src})",
                             "lower right", 1, plots / "curve_s11.png", made_by))
     # Plot noise figure
     fig, axis = _band_axis(plt, curves, lambda cc: cc.f_nf, lambda cc: cc.nf_db, marker=".")
@@ -816,7 +817,7 @@ def plot_band(curves: list[CornerCurves], lim: Limits, plots: Path, made_by: str
     axis.plot([915], [rows["nf_915_tt"]["max"]], "v", color="black", mfc="none")
     axis.set_ylim(bottom=min(float(np.min(cc.nf_db)) for cc in curves) - 1.0)
     out.append(_band_finish(fig, axis, "noise figure, dB (source at 290 K)",
-                            "Noise figure against frequency, five corners (extracted core)",
+                            f"Noise figure against frequency, five corners ({src})",
                             "upper center", 5, plots / "curve_nf.png", made_by))
     return out
 
@@ -831,7 +832,7 @@ def plot_k(curves: list[CornerCurves], plots: Path, made_by: str) -> Path:
     axis.text(12, 1.1, "K = 1", color="grey", fontsize=8)
     axis.set_xlabel("frequency, MHz")
     axis.set_ylabel("Rollett K")
-    axis.set_title("Rollett K, 50-ohm source to the mixer gate (extracted core)")
+    axis.set_title(f"Rollett K, 50-ohm source to the mixer gate ({source_word(*curves[0].leaves)})")
     axis.grid(alpha=0.3, which="both")
     axis.legend(loc="upper right")
     p = plots / "curve_k.png"
@@ -856,7 +857,7 @@ def plot_startup(curves: list[CornerCurves], lim: Limits, plots: Path, made_by: 
     axis.set_xlim(0, 25)
     axis.set_xlabel("time from the start of the supply ramp, us")
     axis.set_ylabel("M1's drain current, mA")
-    axis.set_title("Bias start-up, five corners (extracted core)")
+    axis.set_title(f"Bias start-up, five corners ({source_word(*curves[0].leaves)})")
     axis.grid(alpha=0.3)
     axis.legend(loc="center right")
     p = plots / "curve_startup.png"
@@ -925,7 +926,7 @@ def plot_im3(tt: dict, plots: Path, made_by: str) -> Path:
             axis.plot([c["iip3"]], [c["iip3"] + a1], "x", color=col)
     axis.set_xlabel("available power of each tone, dBm (50-ohm source)")
     axis.set_ylabel("output amplitude, dBV (mixer gate)")
-    axis.set_title("Two tones at 914 and 916 MHz (extracted core)")
+    axis.set_title(f"Two tones at 914 and 916 MHz ({tt['meta'].get('source', 'source not recorded')})")
     axis.grid(alpha=0.3)
     axis.legend(loc="lower right", title="o fundamental (914 MHz)\n"
                 "s IM3 at 912 MHz, ^ at 918 MHz\nx IIP3 (thin lines: slopes 1 and 3)",
@@ -1257,7 +1258,7 @@ def im3_text(tt: dict, p: Path) -> str:
         f"![IM3 against input level]({p.name})", "",
         "*Fundamental and IM3 at the output against each tone's available power, from "
         f"`{meta.get('made_by', 'make two-tone')}` ({meta.get('date', 'no date')}), "
-        f"{meta.get('source', 'unstated')} core, 915 MHz set, "
+        f"{meta.get('source', 'source unstated')}, 915 MHz set, "
         f"{' or '.join(str(n) for n in levels)} levels a corner. The worse side's IIP3, {said}, "
         "bounds the model's row `iip3_model`. "
         + agreement_text(meta.get("model_agreement"))

@@ -122,14 +122,27 @@ def blocks(said: str, config=ROOT / CONFIG) -> tuple[list[str], list[str]]:
     return ext, sch
 
 
+def listed(names: list[str]) -> str:
+    """Names joined as in prose."""
+    names = list(names)
+    return names[0] if len(names) == 1 else ", ".join(names[:-1]) + " and " + names[-1]
+
+
 def leaves_text(extracted: list[str], schematic: list[str]) -> str:
     """The leaves in words, extracted ones first."""
     parts = []
     if extracted:
-        parts.append(" and ".join(extracted) + " extracted")
+        parts.append(("every leaf" if not schematic else listed(extracted)) + " extracted")
     if schematic:
-        parts.append(" and ".join(schematic) + " as schematics")
+        parts.append(listed(schematic) + " as schematics")
     return ", ".join(parts)
+
+
+def source_word(extracted: list[str], schematic: list[str]) -> str:
+    """A figure's source: extracted, extracted core, or schematic."""
+    if "lna_core" not in extracted:
+        return "schematic"
+    return "extracted core" if schematic else "extracted"
 
 
 def source_text(said: str) -> str:

@@ -355,10 +355,12 @@ def source_of(config: Path) -> str:
         cells = values.config_cells(config)
     except values.ValuesError as e:
         raise FitError(str(e)) from None
-    core = [c for c in cells if c.get("name") == "lna_core"]
-    if not core:
+    drawn = [c["name"] for c in cells if str(c.get("layout", "")).strip()]
+    if not any(c.get("name") == "lna_core" for c in cells):
         raise FitError(f"{config}: no [[cell]] named lna_core")
-    return "extracted" if str(core[0].get("layout", "")).strip() else "schematic"
+    if "lna_core" not in drawn:
+        return "schematic"
+    return "extracted" if len(drawn) == len(cells) else "extracted core"
 
 
 def at_pin(p: Printed) -> str:
@@ -527,10 +529,12 @@ def write_record(corners, levels, res, step, jobs, source, made_by, when, second
         f"Generated file, written by `rf/two_tone.py` from the runs of `{made_by}` on {when}. "
         "To change it, run the command again.",
         "",
-        ("**Source: extracted.** lna_core is its extracted layout, and lna_bias and lna_load "
-         "are schematics." if source == "extracted" else
-         "**Source: schematic.** lna_core has no `layout` key in the configuration, so every "
-         "leaf is its schematic.") + " Only the model column comes from the model.",
+        {"extracted": "**Source: extracted.** Every leaf is its extracted layout.",
+         "extracted core": "**Source: extracted core.** lna_core is its extracted layout, and "
+                           "lna_bias and lna_load are schematics.",
+         }.get(source, "**Source: schematic.** lna_core has no `layout` key in the "
+                       "configuration, so every leaf is its schematic.")
+        + " Only the model column comes from the model.",
         "",
     ]
 

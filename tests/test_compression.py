@@ -149,7 +149,8 @@ def test_a_missing_level_is_a_failure(tmp_path, monkeypatch):
 
 def results(path, bands):
     path.write_text(json.dumps({"made_by": "make compression", "date": "2026-12-24 18:00 UTC",
-                                "source": "extracted", "corner": "tt", "bands": bands}))
+                                "source": "extracted", "leaves": "every leaf extracted",
+                                "corner": "tt", "bands": bands}))
     return path
 
 
