@@ -1,0 +1,97 @@
+# lna_load layout
+
+# Change these sizes only together with cells/lna_load.sch, which holds the same values.
+set Wc     25.0   ;# Ctank unit side, two units, at most 30 a side
+set Lrdq   1.5    ;# Rdq, res_high_po W 5.73, one unit between two dummies
+
+# paint a box in um
+proc f {v} { return [format %.3f $v] }
+proc r {layer x1 y1 x2 y2} {
+    box [f $x1]um [f $y1]um [f $x2]um [f $y2]um
+    paint $layer
+}
+
+# queue contacts for last
+set ::cuts {}
+proc c {layer x1 y1 x2 y2} { lappend ::cuts [list $layer $x1 $y1 $x2 $y2] }
+
+# place a kit cell
+proc place {cell name x y {orient 0}} {
+    box position [f $x]um [f $y]um
+    getcell $cell $orient child 0 0
+    identify $name
+}
+
+# generate kit devices first
+set cap [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w $Wc l $Wc]
+set res [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_5p73 l $Lrdq nx 3]   ;# outer units are the dummies
+
+# start from an empty cell
+file delete -force build/layout/lna_load
+file mkdir build/layout/lna_load
+cd build/layout/lna_load
+load lna_load
+select top cell
+edit
+
+# Face the two top plates across a 1.2 um gap, so that OUT joins them there in met4 with no
+# wire of its own and the bottom-plate contact strips (VDD) sit on the outer edges.
+set xc [expr {$Wc / 2.0 + 1.33}]   ;# MIM 0.73 off the unit's centre, MIMs 1.2 apart (capm.2a 0.84)
+set hc [expr {$Wc / 2.0}]
+place $cap Ctank1 [expr {-$xc}] 0 180
+place $cap Ctank2 $xc 0
+
+# join the plates across the gap
+r met3 -0.45 [expr {-$hc - 0.2}] 0.45 [expr {$hc + 0.2}]       ;# bottom plates, VDD
+r met4 -0.80 [expr {-$hc + 0.195}] 0.80 [expr {$hc - 0.195}]   ;# top plates, OUT
+
+# Put Rdq right under the gap, so that its OUT end reaches the top plates in 8 um of met4 and
+# its VDD end the bottom plates in 4 um of met3. The dummies keep its edges etched like its middle.
+set yr [expr {-$hc - 0.2 - 0.8 - 3.48}]   ;# guard ring 0.8 under the bottom plates
+place $res Rdq 0 $yr
+
+# locate Rdq's head pads
+set ht [expr {$yr + 0.725}] ; set hu [expr {$yr + 2.77}]    ;# top head, VDD
+set bt [expr {$yr - 2.77}] ; set bu [expr {$yr - 0.725}]    ;# bottom head, OUT
+
+# Stack each end on its own half of the head, so that the OUT met4 and the VDD met3 never overlap.
+# lift the top head to the bottom plates
+r met2 -2.75 [expr {$ht + 0.06}] -0.25 [expr {$hu - 0.06}]
+r met3 -2.80 [expr {$ht + 0.03}] -0.20 [expr {-$hc - 0.1}]
+c via1 -2.60 [expr {$ht + 0.15}] -0.40 [expr {$hu - 0.15}]
+c via2 -2.60 [expr {$ht + 0.15}] -0.40 [expr {$hu - 0.15}]
+
+# lift the bottom head to the top plates
+r met2 0.25 [expr {$bt + 0.06}] 2.75 [expr {$bu - 0.06}]
+r met3 0.20 [expr {$bt + 0.03}] 2.80 [expr {$bu - 0.03}]   ;# 5 um off the MIMs (capm.11 1.34)
+r met4 0.20 [expr {$bt + 0.03}] 2.80 [expr {-$hc + 0.3}]
+c via1 0.40 [expr {$bt + 0.15}] 2.60 [expr {$bu - 0.15}]
+c via2 0.40 [expr {$bt + 0.15}] 2.60 [expr {$bu - 0.15}]
+c via3 0.40 [expr {$bt + 0.20}] 2.60 [expr {$bu - 0.20}]
+
+# short each dummy to the guard ring
+foreach s {-1 1} {
+    set xo [expr {$s * 9.80}] ; set xi [expr {$s * 3.365}]   ;# outer edge past the ring, inner pad edge
+    r met1 [expr {min($xo, $xi)}] $bt [expr {max($xo, $xi)}] $hu
+    c viali [expr {min($s * 9.725, $s * 9.555)}] [expr {$yr - 2.7}] [expr {max($s * 9.725, $s * 9.555)}] [expr {$yr + 2.7}]
+}
+
+# paint queued contacts
+foreach cut $::cuts { r {*}$cut }
+
+# label the ports
+proc pin {name layer x y} {
+    box [f $x]um [f $y]um [f $x]um [f $y]um
+    label $name c $layer
+    port make
+}
+pin OUT met4 1.5 [expr {$yr - 1.75}]
+pin VDD met3 -1.5 [expr {-$hc - 1.0}]
+pin VSS met1 -9.64 $yr
+
+# write the views and GDS
+catch {cellname delete (UNNAMED)}
+select top cell
+writeall force
+gds write ../lna_load.gds
+quit -noprompt
