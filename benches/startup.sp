@@ -1,6 +1,7 @@
 * saulna start-up bench
 .include spice/saulna.spice
 .include spice/board.spice
+.include benches/bias_sense.inc
 
 * ramp supply over 10 us
 Vsup vsup 0 pwl(0 0 10u {vdd})
@@ -8,6 +9,9 @@ Vsup vsup 0 pwl(0 0 10u {vdd})
 * tie trim to mid code 100 and PD low
 xdut vddc vssc rfg src out vddc vssc vssc vssc saulna
 xboard rfin rfg src out vddc vssc vsup board
+
+* copy the start-up branch's device
+xstart vssc xdut.xring.xbias.su xdut.xring.xbias.pbias start_sense
 
 * load OUT with mixer gate
 Cmix out vssc 0.3p
@@ -20,14 +24,14 @@ set num_threads=1
 set filetype=ascii
 
 * Read M1's current in Ls, its source's only DC path, and IREF and the start-up current in the
-* bias cell, because signoff renumbers the devices of an extracted core.
-save i(l.xboard.ls) @m.xdut.xring.xbias.xmpo.msky130_fd_pr__pfet_01v8[id] @m.xdut.xring.xbias.xmsu.msky130_fd_pr__nfet_01v8[id]
+* ring's 0 V source and the copy's source VCVS, because extraction renumbers the bias cell's devices.
+save i(l.xboard.ls) i(v.xdut.xring.viref) i(e.xstart.esource)
 tran 20n 40u
 
 * write the three currents
 let id1 = i(l.xboard.ls)
-let iref = @m.xdut.xring.xbias.xmpo.msky130_fd_pr__pfet_01v8[id]
-let istart = @m.xdut.xring.xbias.xmsu.msky130_fd_pr__nfet_01v8[id]
+let iref = i(v.xdut.xring.viref)
+let istart = i(e.xstart.esource)
 write startup.raw id1 iref istart
 .endc
 .end

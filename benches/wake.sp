@@ -1,6 +1,7 @@
 * saulna wake-up bench
 .include spice/saulna.spice
 .include spice/board.spice
+.include benches/bias_sense.inc
 
 * settle supply before the run
 Vsup vsup 0 dc {vdd}
@@ -8,6 +9,9 @@ Vsup vsup 0 dc {vdd}
 * tie trim to mid code 100
 xdut vddc vssc rfg src out vddc vssc vssc pd saulna
 xboard rfin rfg src out vddc vssc vsup board
+
+* copy the start-up branch's device
+xstart vssc xdut.xring.xbias.su xdut.xring.xbias.pbias start_sense
 
 * load OUT with mixer gate
 Cmix out vssc 0.3p
@@ -26,9 +30,10 @@ Rpd npd pd 1k
 set num_threads=1
 set filetype=ascii
 
-* Read M1's current in Ls, the IP's own supply in the VDD bond wire and Lload, and IREF and the
-* start-up current in the bias cell, because the supply source also recharges the board's 100 nF.
-save v(pd) v(vssc) v(xdut.charge) i(l.xboard.ls) i(l.xboard.lbw_vdd) i(l.xboard.lload) @m.xdut.xring.xbias.xmpo.msky130_fd_pr__pfet_01v8[id] @m.xdut.xring.xbias.xmsu.msky130_fd_pr__nfet_01v8[id]
+* Read M1's current in Ls, and the IP's own supply in the VDD bond wire and Lload, because the
+* supply source also recharges the board's 100 nF. Read IREF and the start-up current in the
+* ring's 0 V source and the copy's source VCVS, because extraction renumbers the bias cell's devices.
+save v(pd) v(vssc) v(xdut.charge) i(l.xboard.ls) i(l.xboard.lbw_vdd) i(l.xboard.lload) i(v.xdut.xring.viref) i(e.xstart.esource)
 tran 5n 17.2u
 
 * write PD, currents and supply
@@ -36,8 +41,8 @@ let vpd = v(pd) - v(vssc)
 let vcharge = v(xdut.charge) - v(vssc)
 let id1 = i(l.xboard.ls)
 let iip = i(l.xboard.lbw_vdd) - i(l.xboard.lload)
-let iref = @m.xdut.xring.xbias.xmpo.msky130_fd_pr__pfet_01v8[id]
-let istart = @m.xdut.xring.xbias.xmsu.msky130_fd_pr__nfet_01v8[id]
+let iref = i(v.xdut.xring.viref)
+let istart = i(e.xstart.esource)
 write wake.raw vpd vcharge id1 iip iref istart
 .endc
 .end

@@ -11,6 +11,7 @@ from .cli import MeasureError
 from .settle import tail, tail_mean
 
 ID_DESIGN = 1.0e-3
+IREF_DESIGN = 61e-6
 FINAL_FRAC = 0.05
 SETTLE_FRAC = 0.20
 SETTLE_TOL = 0.01
@@ -19,7 +20,7 @@ MAX_ISTART = 0.01
 LEVEL = 0.9
 
 
-def t_last_cross(t, v, level):
+def t_last_cross(t, v, level, name="id1"):
     """The time after which v stays at or above level (linear between points)."""
     t = np.asarray(t, dtype=float)
     v = np.asarray(v, dtype=float)
@@ -28,14 +29,17 @@ def t_last_cross(t, v, level):
         return float(t[0])
     i = int(below[-1])
     if i == len(v) - 1:
-        raise MeasureError("id1 ends below 90 % of its final value")
+        raise MeasureError(f"{name} ends below 90 % of its final value")
     return float(t[i] + (level - v[i]) * (t[i + 1] - t[i]) / (v[i + 1] - v[i]))
 
 
 def id_design(args) -> float:
-    text = getattr(args, "id_design", None) or os.environ.get("ID_DESIGN")
+    if getattr(args, "iref", False):
+        text, default = getattr(args, "iref_design", None), IREF_DESIGN
+    else:
+        text, default = getattr(args, "id_design", None) or os.environ.get("ID_DESIGN"), ID_DESIGN
     if text is None:
-        return ID_DESIGN
+        return default
     try:
         val = float(text)
     except ValueError:
@@ -48,18 +52,26 @@ def id_design(args) -> float:
 def measure(folder, args=None) -> cli.Result:
     idd = id_design(args)
     path = folder / "startup.raw"
-    t, v = raw.vectors(path, ["id1", "istart", "iref"], real=True)
-    id1 = v["id1"]
+
+    # Time IREF in place of M1's current for the bias cell alone, which drives no M1 of its own.
+    if getattr(args, "iref", False):
+        name, unit, scale = "iref", "uA", 1e6
+        t, v = raw.vectors(path, ["istart", "iref"], real=True)
+    else:
+        name, unit, scale = "id1", "mA", 1e3
+        t, v = raw.vectors(path, ["id1", "istart", "iref"], real=True)
+    timed = v[name]
 
     # average the final values
-    fin = tail_mean(t, id1, FINAL_FRAC)
+    fin = tail_mean(t, timed, FINAL_FRAC)
     fstart = tail_mean(t, v["istart"], FINAL_FRAC)
     fref = tail_mean(t, v["iref"], FINAL_FRAC)
 
     # reject a never-started bias
     if fin < MIN_START * idd:
-        raise MeasureError(f"{path}: the bias did not start: final id1 {fin * 1e3:.4g} mA, "
-                           f"under half the design current {idd * 1e3:.4g} mA")
+        raise MeasureError(f"{path}: the bias did not start: final {name} "
+                           f"{fin * scale:.4g} {unit}, under half the design current "
+                           f"{idd * scale:.4g} {unit}")
     if abs(fref) <= 0:
         raise MeasureError(f"{path}: iref is zero at the end of the record")
 
@@ -68,21 +80,22 @@ def measure(folder, args=None) -> cli.Result:
         raise MeasureError(f"{path}: the start-up branch still carries {abs(fstart) * 1e6:.4g} uA, "
                            f"{abs(fstart) / abs(fref):.1%} of iref (limit 1 %)")
 
-    # reject an unsettled id1
-    _, tail_id1 = tail(t, id1, SETTLE_FRAC)
-    dev = float(np.max(np.abs(tail_id1 - fin)))
+    # reject an unsettled current
+    _, tail_timed = tail(t, timed, SETTLE_FRAC)
+    dev = float(np.max(np.abs(tail_timed - fin)))
     if dev > SETTLE_TOL * fin:
-        raise MeasureError(f"{path}: id1 not settled: it strays {dev / fin:.2%} from its final "
+        raise MeasureError(f"{path}: {name} not settled: it strays {dev / fin:.2%} from its final "
                            "value over the last 20 % of the record (limit 1 %)")
 
     # find the last 90% crossing
-    t90 = t_last_cross(t, id1, LEVEL * fin)
+    t90 = t_last_cross(t, timed, LEVEL * fin, name)
 
     res = cli.Result()
     res.figure("t90_us", t90 * 1e6)
-    res.figure("id1_ma", fin * 1e3)
-    res.note(f"final id1 {fin * 1e3:.4f} mA (design {idd * 1e3:.4f} mA), "
-             f"iref {fref * 1e6:.3f} uA, istart {fstart * 1e6:.4f} uA")
+    res.figure(f"{name}_{unit.lower()}", fin * scale)
+    others = "" if name == "iref" else f"iref {fref * 1e6:.3f} uA, "
+    res.note(f"final {name} {fin * scale:.4f} {unit} (design {idd * scale:.4f} {unit}), "
+             f"{others}istart {fstart * 1e6:.4f} uA")
     res.note(f"record {t[0] * 1e6:.3f} to {t[-1] * 1e6:.3f} us")
     return res
 
@@ -90,6 +103,9 @@ def measure(folder, args=None) -> cli.Result:
 def add_args(p):
     p.add_argument("--id-design", help="the input device's design current in A "
                    "(default: $ID_DESIGN, else 1.0e-3)")
+    p.add_argument("--iref", action="store_true", help="time IREF in place of M1's current")
+    p.add_argument("--iref-design", help="IREF's design current in A with --iref "
+                   "(default: 61e-6, mid code at tt)")
 
 
 def main(argv=None) -> int:

@@ -6,7 +6,11 @@ xring VDD VSS RFG GATE SRC OUT IREF BTRIM2 BTRIM1 BTRIM0 PD CHARGE saulna_ring
 
 * Keep the ring apart, because the model bench puts the Verilog-A core into it.
 .subckt saulna_ring VDD VSS RFG GATE SRC OUT IREF BTRIM2 BTRIM1 BTRIM0 PD CHARGE
-xbias VDD VSS IREF BTRIM2 BTRIM1 BTRIM0 PD CHARGE lna_bias
+xbias VDD VSS IREF_BIAS BTRIM2 BTRIM1 BTRIM0 PD CHARGE lna_bias
+
+* Carry IREF through a 0 V source, a wire that the benches read, because extraction renumbers
+* the bias cell's devices.
+Viref IREF_BIAS IREF 0
 xload OUT VDD VSS lna_load
 xpads VSS RFG GATE SRC OUT saulna_pads
 Cw_iref IREF VSS 5f $ wire estimate, about 50 um

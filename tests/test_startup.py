@@ -95,3 +95,91 @@ def test_startup_fails(write_raw, run_rf, damage_raw, tmp_path, case, match):
     rc, figs, out, err = run_rf("startup", tmp_path)
     assert rc != 0 and not figs
     assert match in err
+
+
+# The bias cell alone, timed on IREF
+
+def write_alone(write_raw, d, t, istart, iref):
+    write_raw(d / "startup.raw", [dict(plotname="Transient Analysis", vectors=[
+        ("time", "time", t), ("iref", "notype", iref), ("istart", "notype", istart)])])
+
+
+def alone_case(t, i_final=61e-6, istart_final=0.0):
+    """IREF off until 2 us, then 61 uA (1 - exp(-(t - 2 us)/1 us)); t90 = 2 + ln 10 = 4.3026 us.
+    The start-up branch pulses 5 uA and lets go to istart_final."""
+    on = np.clip(t - 2 * US, 0, None)
+    iref = i_final * (1 - np.exp(-on / US))
+    istart = istart_final + (5e-6 - istart_final) * np.exp(-np.clip(t - US, 0, None) / (0.3 * US)) \
+        * (t > 0.5 * US)
+    return istart, iref
+
+
+def test_alone_times_iref(write_raw, run_rf, tmp_path):
+    """The record holds no id1, and t90 and the final value are IREF's."""
+    t = grid()
+    write_alone(write_raw, tmp_path, t, *alone_case(t))
+    rc, figs, out, err = run_rf("startup", tmp_path, "--iref")
+    assert rc == 0, err
+    assert figs["t90_us"] == pytest.approx(2 + np.log(10), abs=0.005)
+    assert figs["iref_ua"] == pytest.approx(61.0, rel=1e-4)
+    assert "id1_ma" not in figs
+    assert "final iref 61.0000 uA (design 61.0000 uA)" in out
+
+
+def test_alone_needs_iref_flag(write_raw, run_rf, tmp_path):
+    """Without --iref the same record is read for M1's current, which it lacks."""
+    t = grid()
+    write_alone(write_raw, tmp_path, t, *alone_case(t))
+    rc, figs, out, err = run_rf("startup", tmp_path)
+    assert rc != 0 and "id1" in err
+
+
+@pytest.mark.parametrize("args,ok", [
+    ((), True),
+    (("--iref-design", "130e-6"), False),
+    (("--iref-design", "100e-6"), True),
+    (("--id-design", "1e-9"), True),
+])
+def test_alone_design_current(write_raw, run_rf, tmp_path, args, ok):
+    """61 uA starts against 61 and 100 uA but not 130 uA, and --id-design leaves IREF alone."""
+    t = grid()
+    write_alone(write_raw, tmp_path, t, *alone_case(t))
+    rc, figs, out, err = run_rf("startup", tmp_path, "--iref", *args)
+    assert (rc == 0) == ok, err
+    if not ok:
+        assert "did not start: final iref 61 uA, under half the design current 130 uA" in err
+
+
+@pytest.mark.parametrize("case,match", [
+    ("never_starts", "the bias did not start: final iref"),
+    ("low", "the bias did not start"),
+    ("startup_on", "start-up branch still carries"),
+    ("not_settled", "iref not settled"),
+    ("ends_low", "not settled"),
+    ("missing", "missing"),
+    ("nan", "not finite"),
+])
+def test_alone_fails(write_raw, run_rf, damage_raw, tmp_path, case, match):
+    t = grid()
+
+    # damage the currents
+    if case == "never_starts":
+        istart, iref = 5e-6 * np.ones_like(t), 1e-9 * np.ones_like(t)
+    elif case == "low":
+        istart, iref = alone_case(t, i_final=30e-6)
+    elif case == "startup_on":
+        istart, iref = alone_case(t, istart_final=1e-6)
+    else:
+        istart, iref = alone_case(t)
+    if case == "not_settled":
+        iref = iref * (1 + 0.03 * np.sin(2 * np.pi * t / (0.7 * US)))
+    elif case == "ends_low":
+        iref = np.where(t > 19 * US, 0.5 * iref, iref)
+    write_alone(write_raw, tmp_path, t, istart, iref)
+
+    # damage the file at the last IREF
+    damage_raw(tmp_path / "startup.raw", case, line=-3)
+
+    rc, figs, out, err = run_rf("startup", tmp_path, "--iref")
+    assert rc != 0 and not figs
+    assert match in err
