@@ -38,8 +38,7 @@ MOS_AREAS = ("ad=\"'int((nf+1)/2) * W/nf * 0.29'\"\n"
              "pd=\"'2*int((nf+1)/2) * (W/nf + 0.29)'\"\n"
              "as=\"'int((nf+2)/2) * W/nf * 0.29'\"\n"
              "ps=\"'2*int((nf+2)/2) * (W/nf + 0.29)'\"\n"
-             "nrd=\"'0.29 / W'\" nrs=\"'0.29 / W'\"\n"
-             "sa=0 sb=0 sd=0")
+             "nrd=\"'0.29 / W'\" nrs=\"'0.29 / W'\"\n")
 
 lines = []
 nlab = [0]
@@ -73,11 +72,13 @@ def stub(px, py, dx, dy, lab, right):
     label(px + dx, py + dy, lab, right)
 
 
-def mos(kind, name, x, y, d, gate, s, b, w, l, nf, why):
+def mos(kind, name, x, y, d, gate, s, b, w, l, nf, why, stress=(0, 0, 0)):
     """Place a kit MOS and label its pins. The nfet symbol has its drain at (20, -30), the pfet its source."""
     model = f"{kind}_01v8"
+    sa, sb, sd = stress
     lines.append(f"C {{sky130_fd_pr/{model}.sym}} {g(x)} {g(y)} 0 0 {{name={name}\n"
-                 f"L={g(l)}\nW={g(w)}\nnf={nf}\n{MOS_AREAS}\nmult=1\nmodel={model}\nspiceprefix=X\n}}")
+                 f"L={g(l)}\nW={g(w)}\nnf={nf}\n{MOS_AREAS}sa={g(sa)} sb={g(sb)} sd={g(sd)}\n"
+                 f"mult=1\nmodel={model}\nspiceprefix=X\n}}")
     top, bot = (d, s) if kind == "nfet" else (s, d)
     stub(x + 20, y - 30, 0, -20, top, True)
     stub(x + 20, y + 30, 0, 20, bot, True)
@@ -112,9 +113,9 @@ text(-1000, -1715, "gm(MN1) x Rs is about constant, so the core's gm follows 1/R
 text(-1000, -1680, "PD high holds pbias at VDD and nbias, su and IREF at VSS, and turns the start-up's pull-up off, so no path carries current however power-down is entered."
      " On PD's fall the start-up fires from su as on a supply ramp, and CHARGE shorts the core's Rbias until the timer's RC runs out, about 1 us.", 0.25)
 
-# lay out five columns
-col = {"a": -1000, "b": 100, "c": 1200, "d": 2300, "e": 3400}
-row = {"a": -1300, "b": -1300, "c": -1300, "d": -1300, "e": -1300}
+# lay out six columns
+col = {"a": -1000, "b": 100, "c": 1200, "d": 2300, "e": 3400, "f": 4500}
+row = {c: -1300 for c in col}
 
 
 def place(c):
@@ -136,18 +137,85 @@ mos("nfet", "MSU", *place("a"), "pbias", "su", "VSS", "VSS", WSU, LSU, 1,
 for i in range(4):
     res(f"RF{i + 1}", *place("a"), "rs", "VSS",
         f"Rs, fixed unit {i + 1} of 4 in parallel, W={g(WU)} L={g(LU)}, about 14 kOhm, the load's resistor kind")
+for name in ("DR1", "DR2"):
+    res(name, *place("a"), "VSS", "VSS", "end dummy of the reference resistor row, both ends on VSS")
 
-# place the mirror and pair
-mos("pfet", "MP2", *place("b"), "pbias", "pbias", "VDD", "VDD", WP, LP, NFP,
-    "diode of the 1:1 PMOS mirror, L = 2 for output resistance, W/L = 40 for gm/ID about 12 at 20 uA and a low saturation voltage")
-mos("pfet", "MP1", *place("b"), "nbias", "pbias", "VDD", "VDD", WP, LP, NFP,
-    "copy of MP2, feeds the diode MN1")
-mos("pfet", "MPO", *place("b"), "IREF", "pbias", "VDD", "VDD", WP * KO, LP, NFP * KO,
-    "KO = 3 copies of MP2, sources IREF = 3 x 20 uA into the core's 3 mirror fingers at MP2's density and saturation voltage")
-mos("nfet", "MN1", *place("b"), "nbias", "nbias", "VSS", "VSS", WN, LN, NFN,
-    "unit device, gm/ID about 17 at 20 uA in weak to moderate inversion, L = 1 for output resistance")
-mos("nfet", "MN2", *place("b"), "pbias", "nbias", "rs", "VSS", WN * K, LN, NFN * K,
-    "K = 4 copies of MN1, IREF x Rs = VGS(MN1) - VGS(MN2), about 58 mV at tt")
+# order the mirror row
+# Units of two fingers share a drain and all sources sit on VDD, so the row needs no separators.
+# MP1 and MP2 each hold one unit at the second place from an end and one at the third, so both see
+# the same stress; in the mirrored order (MP2, MP1 on both sides) MP1 carried 1.4% under MP2 and
+# IREF fell by 2.4% (schematic, operating point at tt).
+PROW = [("DP1", 2), ("MPOA", 2), ("MP2A", 2), ("MP1A", 2), ("MPOB", 8),
+        ("MP2B", 2), ("MP1B", 2), ("MPOC", 2), ("DP2", 2)]
+# order the pair row
+# Separators part MN1's sources on VSS from MN2's on rs.
+NROW = [("DN1", 1), ("MN2A", 2), ("DN2", 1), ("MN1A", 2), ("DN3", 1), ("MN2B", 12),
+        ("DN4", 1), ("MN1B", 2), ("DN5", 1), ("MN2C", 2), ("DN6", 1)]
+# order the reference resistor row
+RROW = ["DR1", "RT0A", "RT0B", "RT1A", "RF1", "RF2", "RT2", "RF3", "RF4", "RT1B", "RT0C", "RT0D", "DR2"]
+# check the rows against the ratios
+assert sum(n for name, n in PROW if name.startswith("MPO")) == NFP * KO
+assert sum(n for name, n in NROW if name.startswith("MN2")) == NFN * K
+
+
+def stress(row, name, l):
+    """Give sa, sb and sd of a group as drawn: 0.29 of diffusion at each end and between fingers."""
+    total = sum(n for _, n in row)
+    k1 = sum(n for _, n in row[:[r[0] for r in row].index(name)])
+    k2 = k1 + dict(row)[name] - 1
+    pitch = l + 0.29
+    return round(0.29 + k1 * pitch, 2), round(0.29 + (total - 1 - k2) * pitch, 2), 0.29
+
+
+text(-1000, -1640, "The mirror row holds 24 fingers of 20 um at L = 2 on one diffusion, pitch 2.29 um, two fingers a unit around a shared drain, in the order "
+     + ", ".join(f"{n} ({k})" for n, k in PROW) + ". MPO's centroid sits at the row's centre and MP1's and MP2's half a unit either side,"
+     " and MP1 and MP2 see the same stress, so the ratio is the finger count, 12:4:4 (MPO 2.999 x MP2 at tt with the drawn sa, sb and sd).", 0.25)
+text(-1000, -1605, "The pair row holds 26 fingers of 5 um at L = 1 on one diffusion, pitch 1.29 um, in the order "
+     + ", ".join(f"{n} ({k})" for n, k in NROW) + ". MN1 and MN2 share the row's centre and, with MN2's units at the ends and the centre, its stress, so K = 4 is the finger count."
+     " Enter sa, sb and sd here as drawn, because the extraction leaves them out.", 0.25)
+text(-1000, -1570, "The reference resistor row holds 13 units of W 0.69 L 29 side by side, in the order " + ", ".join(RROW) + "."
+     " The fixed units and each trim bit have their centroid at the row's centre, so the trim steps track Rs.", 0.25)
+
+# place the mirror row
+pwhy = {
+    "MP2A": "diode of the 1:1 PMOS mirror, 2 of its 4 fingers, L = 2 for output resistance, W/L = 40 for gm/ID about 12 at 20 uA and a low saturation voltage",
+    "MP2B": "other 2 fingers of MP2",
+    "MP1A": "copy of MP2, feeds the diode MN1, 2 of its 4 fingers",
+    "MP1B": "other 2 fingers of MP1",
+    "MPOA": "MPO, KO = 3 copies of MP2 in 12 fingers, sources IREF = 3 x 20 uA into the core's 3 mirror fingers at MP2's density",
+    "MPOB": "8 fingers of MPO at the row's centre", "MPOC": "last 2 fingers of MPO",
+    "DP1": "two end dummies of the mirror row, every terminal on VDD", "DP2": "two end dummies of the mirror row, every terminal on VDD",
+}
+pdrain = {"MP2": "pbias", "MP1": "nbias", "MPO": "IREF"}
+for name, n in PROW:
+    if name.startswith("D"):
+        mos("pfet", name, *place("b"), "VDD", "VDD", "VDD", "VDD", WP / NFP * n, LP, n, pwhy[name], stress(PROW, name, LP))
+    else:
+        mos("pfet", name, *place("b"), pdrain[name[:-1]], "pbias", "VDD", "VDD", WP / NFP * n, LP, n, pwhy[name],
+            stress(PROW, name, LP))
+
+# place the pair row
+nwhy = {
+    "MN1A": "MN1, unit device, 2 of its 4 fingers, gm/ID about 17 at 20 uA in weak to moderate inversion, L = 1 for output resistance",
+    "MN1B": "other 2 fingers of MN1",
+    "MN2A": "MN2, K = 4 copies of MN1, IREF x Rs = VGS(MN1) - VGS(MN2), about 58 mV at tt, 2 of its 16 fingers",
+    "MN2B": "12 fingers of MN2 at the row's centre", "MN2C": "last 2 fingers of MN2",
+    "DN1": "end dummy of the pair row, off, both sides on rs", "DN6": "end dummy of the pair row, off, both sides on rs",
+    "DN2": "separator dummy between rs and VSS, off", "DN3": "separator dummy between VSS and rs, off",
+    "DN4": "separator dummy between rs and VSS, off", "DN5": "separator dummy between VSS and rs, off",
+}
+nsides = {"DN1": ("rs", "rs"), "DN2": ("rs", "VSS"), "DN3": ("rs", "VSS"), "DN4": ("rs", "VSS"), "DN5": ("rs", "VSS"),
+          "DN6": ("rs", "rs")}
+for name, n in NROW:
+    if name.startswith("D"):
+        d, s = nsides[name]
+        mos("nfet", name, *place("f"), d, "VSS", s, "VSS", WN / NFN, LN, 1, nwhy[name], stress(NROW, name, LN))
+    elif name.startswith("MN1"):
+        mos("nfet", name, *place("f"), "nbias", "nbias", "VSS", "VSS", WN / NFN * n, LN, n, nwhy[name],
+            stress(NROW, name, LN))
+    else:
+        mos("nfet", name, *place("f"), "pbias", "nbias", "rs", "VSS", WN / NFN * n, LN, n, nwhy[name],
+            stress(NROW, name, LN))
 
 # place Rs trim branches
 res("RT2", *place("c"), "rs", "tr2", "Rs trim bit 2, one resistor, 4 units of conductance")
