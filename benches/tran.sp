@@ -16,6 +16,12 @@ Cmix out vssc 0.3p
 Vs emf 0 dc 0 sin(0 2m 915e6 15u)
 Rs emf rfin 50
 
+* Mark the tone's start with a PWL corner on a node of its own, because the simulator steps onto
+* each corner but not onto a sine's delay. Without it a 47 ns step landed on a whole number of
+* cycles at tt with all three leaves extracted, and the record held two points.
+Vmark mark 0 pwl(0 0 14.999u 0 15u 1)
+Rmark mark 0 1k
+
 .control
 set num_threads=1
 set filetype=ascii

@@ -33,6 +33,9 @@ TWO_TONE = ROOT / "build" / "two-tone" / "results.json"
 COMPRESSION = ROOT / "build" / "compression" / "results.json"
 CONFIG = "signoff/saulna.toml"
 CORE_CONFIG = "signoff/lna_core.toml"
+BLOCKS = [("S2", "lna_core", CORE_CONFIG), ("S3", "lna_bias", "signoff/lna_bias.toml"),
+          ("S4", "lna_load", "signoff/lna_load.toml")]
+ALONE = {"lna_core": "core", "lna_bias": "bias cell", "lna_load": "load"}
 XCONFIG = "sweeps/crossings.toml"
 BENCHES = ("ac", "noise", "startup")
 JOBS = 2
@@ -258,8 +261,8 @@ def source_of(run: SignoffRun, row: dict) -> str:
         return "model"
     if bench in ("lna_core",) or "area_um2" in str(row.get("figure")):
         return "extracted layout"
-    if "lna_core" in run.extracted and not run.schematic and len(run.extracted) == 1:
-        return "extracted core alone"
+    if run.name in ALONE:
+        return f"extracted {ALONE[run.name]} alone" if run.name in run.extracted else "schematic"
     return source_word(run.extracted, run.schematic)
 
 
@@ -978,14 +981,16 @@ def check_pins(doc: str) -> str:
             + " ".join(f"`{p}`" for p in ports) + ".")
 
 
-def layout_text(run: SignoffRun) -> str:
-    area = run.report.get("figures", {}).get("lna_core.area_um2")
-    checks = run.report["checks"]
-    found = [f"{c.upper()} reports {checks[c]['items'][0]['text']}" for c in ("drc", "lvs")
-             if checks.get(c, {}).get("items")]
-    return ("lna_core is drawn by `layout/lna_core.tcl`. In S2 it covers "
-            f"{fmt(area, 5) if area else 'no figure of'} um2, "
-            + (" and ".join(found) if found else "with no DRC or LVS result") + ".")
+def layout_text(runs: list[tuple[str, SignoffRun]]) -> str:
+    lines = ["| leaf | drawn by | area, um2 | wiring, fF | DRC | LVS | run |", "|---|---|---|---|---|---|---|"]
+    for key, run in runs:
+        figures = run.report.get("figures", {})
+        area, wiring = figures.get(f"{run.name}.area_um2"), figures.get(f"{run.name}.wiring_fF")
+        checks = run.report["checks"]
+        found = [checks.get(c, {}).get("status", "not run").upper() for c in ("drc", "lvs")]
+        lines.append(f"| `{run.name}` | `layout/{run.name}.tcl` | {fmt(area, 5) if area else '-'} | "
+                     f"{fmt(wiring, 4) if wiring else '-'} | {found[0]} | {found[1]} | {key} |")
+    return "\n".join(lines)
 
 
 def main(argv=None) -> int:
@@ -1026,13 +1031,13 @@ def main(argv=None) -> int:
 
     # Read the sign-off run
     runs = []
-    for key, name, cfg in (("S1", "saulna", CONFIG), ("S2", "lna_core", CORE_CONFIG)):
+    for key, name, cfg in [("S1", "saulna", CONFIG)] + BLOCKS:
         try:
             runs.append((key, read_signoff(name, cfg)))
         except DatasheetError as e:
             problems.append(f"signoff: {e}")
             print(f"rf.datasheet: error: {e}", file=sys.stderr)
-    if len(runs) == 2:
+    if len(runs) == 1 + len(BLOCKS):
         parts["runs"] = section_runs(runs)
         parts["rows"] = section_rows(runs)
         parts["record"] = section_record(runs[0][1])
@@ -1040,7 +1045,7 @@ def main(argv=None) -> int:
             parts["mismatch"] = section_mismatch(runs[0][1])
         except DatasheetError as e:
             fail("mismatch", "the mismatch run", e)
-        parts["layout"] = layout_text(runs[1][1])
+        parts["layout"] = layout_text(runs[1:])
         parts["isolation"], missing = section_isolation(runs[0][1])
         for why in missing:
             problems.append(f"isolation: {why}")
@@ -1091,7 +1096,7 @@ def main(argv=None) -> int:
         k_plot = plot_k(curves, plots, made_by)
         startup_plot = plot_startup(curves, lim, plots, made_by)
         against = ""
-        if len(runs) == 2:
+        if len(runs) == 1 + len(BLOCKS):
             against = against_signoff(corners, runs[0][1])
         parts["curves"] = curves_text(curves, cmd, when, leaves_text(extracted, schematic),
                                       band, k_plot, startup_plot, against)

@@ -245,14 +245,26 @@ fitted at each corner to the extracted core.
 
 ## Layout
 
-![lna_core as drawn](lna_core.png)
+Every leaf is drawn in Magic Tcl, and its checks and extraction come from its own sign-off run.
 
 <!-- generated:layout begin -->
-lna_core is drawn by `layout/lna_core.tcl`. In S2 it covers 10288 um2, DRC reports no violation and LVS reports 22 devices and 7 ports match.
 <!-- generated:layout end -->
+
+![lna_core as drawn](lna_core.png)
 
 Row A holds M1's 50 fingers around the mirror M3, and row B the cascode M2 and its replica M4.
 Cex is under row A, Rbias, Mcharge, Rc and Cv at the left.
+
+![lna_bias as drawn](lna_bias.png)
+
+The mirror row (top) interleaves MP1, MP2 and MPO's 12 fingers between dummies, and the pair row
+below it holds MN1 and MN2 about one centre. The reference resistor's 13 units, fixed and trim
+between two dummies, stand at the lower left, the timer resistor at the right.
+
+![lna_load as drawn](lna_load.png)
+
+Ctank's two 25 um MIM units face each other, joined on OUT in met4 across their gap, with Rdq
+between two dummies under the gap.
 
 ## Open items
 
