@@ -1,12 +1,12 @@
 # saulna at the crossings of its ranges
 
-Generated file, written by `sweeps/crossings.py` from the runs of `make crossings` on 2026-12-24 18:58 UTC. To change it, run the command again.
+Generated file, written by `sweeps/crossings.py` from the runs of `make crossings` on 2026-12-24 21:53 UTC. To change it, run the command again.
 
 The crossings add 4 corners to the 5 locked ones, where process, supply, temperature and the passives pull against one another. Each corner runs the testbenches `ac`, `noise`, `startup`, `ac_433`, `noise_433` in its own `signoff sim` outside CI, against the locked limits that `sweeps/crossings.toml` includes, and every verdict is signoff's own.
 
-**Source: extracted.** lna_core is simulated from its layout (`build/layout/lna_core.gds`), and lna_bias and lna_load as schematics.
+**Source: extracted.** lna_core is simulated from its layout (`build/layout/lna_core.gds`), and lna_bias and lna_load from their layouts.
 
-You repeat one corner with the command below. All corners took 77 s, two simulations at once.
+You repeat one corner with the command below. All corners took 122 s, two simulations at once.
 
     signoff sim sweeps/crossings.toml ac noise startup ac_433 noise_433 --corner NAME --samples 0 -j 2 --out build/crossings/NAME
 
@@ -51,29 +51,29 @@ A figure that misses a binding row is marked **missed**, and one that no run gav
 
 | corner | gain_db (ac) | s11_max_db (ac) | k_min (ac) | f_in_mhz (ac) | nf_db (noise) | t90_us (startup) | id1_ma (startup) |
 |---|---|---|---|---|---|---|---|
-| tt | 20.146 | -19.011 | 10.116 | 912.27 | 1.9776 | 8.3147 | 1.0535 |
-| ss_cold | 19.449 | -10.219 | 11.015 | 883.41 | 1.8323 | 9.3979 | 0.75408 |
-| ss_hot | 19.081 | -10.337 | 14.049 | 883.65 | 2.8481 | 9.2043 | 1.0563 |
-| ff_cold | 20.107 | -11.166 | 6.9522 | 943.51 | 1.4902 | 8.1109 | 1.1261 |
-| ff_hot | 19.902 | -11.611 | 9.6193 | 941.22 | 2.3348 | 7.9145 | 1.5343 |
-| ss_cold_hi_vdd | 19.855 | -10.623 | 10.543 | 884.55 | 1.7782 | 8.4257 | 0.81572 |
-| ff_hot_lo_vdd | 19.647 | -11.906 | 10.146 | 939.94 | 2.3764 | 9.0927 | 1.4386 |
-| ss_lo_rc_hot | 19.428 | -11.642 | 10.39 | 941.44 | 2.4658 | 9.4073 | 1.4535 |
-| ff_hi_rc_hot | 19.396 | -10.297 | 13.565 | 882.88 | 2.7077 | 7.849 | 1.1051 |
+| tt | 20.221 | -19.172 | 10.177 | 912.55 | 1.9786 | 8.4365 | 1.0536 |
+| ss_cold | 19.269 | -10.134 | 11.06 | 883.52 | 1.8365 | 9.5634 | 0.75118 |
+| ss_hot | 18.895 | -10.278 | 14.105 | 883.83 | 2.8554 | 9.2334 | 1.0539 |
+| ff_cold | 20.33 | -11.09 | 7.0133 | 943.87 | 1.4885 | 8.1882 | 1.1303 |
+| ff_hot | 20.116 | -11.531 | 9.6897 | 941.62 | 2.3341 | 7.9218 | 1.5382 |
+| ss_cold_hi_vdd | 19.679 | -10.538 | 10.586 | 884.68 | 1.7819 | 8.545 | 0.81276 |
+| ff_hot_lo_vdd | 19.858 | -11.825 | 10.217 | 940.3 | 2.3757 | 9.1014 | 1.4421 |
+| ss_lo_rc_hot | 19.623 | -11.567 | 10.444 | 941.77 | 2.4678 | 9.4025 | 1.4509 |
+| ff_hi_rc_hot | 19.235 | -10.257 | 13.628 | 883.11 | 2.7101 | 7.907 | 1.108 |
 
 433 MHz board set:
 
 | corner | gain_db (ac_433) | s11_max_db (ac_433) | k_min (ac_433) | f_in_mhz (ac_433) | nf_db (noise_433) |
 |---|---|---|---|---|---|
-| tt | 19.579 | -20.561 | 45.02 | 431.95 | 2.1556 |
-| ss_cold | 18.826 | -14.704 | 45.098 | 424.48 | 1.9191 |
-| ss_hot | 19.537 | -14.804 | 65.956 | 424.61 | 2.8654 |
-| ff_cold | 19.378 | -15.559 | 28.244 | 440.06 | 1.6831 |
-| ff_hot | 19.871 | -16.509 | 47.699 | 439.28 | 2.5415 |
-| ss_cold_hi_vdd | 19.187 | -15.047 | 42.66 | 425.04 | 1.8778 |
-| ff_hot_lo_vdd | 19.621 | -17.508 | 51.941 | 438.65 | 2.5744 |
-| ss_lo_rc_hot | 19.42 | -17.469 | 50.672 | 438.99 | 2.6419 |
-| ff_hi_rc_hot | 19.844 | -14.688 | 65.518 | 424.48 | 2.7602 |
+| tt | 19.502 | -20.554 | 44.799 | 431.98 | 2.1594 |
+| ss_cold | 18.667 | -14.715 | 44.882 | 424.49 | 1.9261 |
+| ss_hot | 19.388 | -14.819 | 65.243 | 424.62 | 2.872 |
+| ff_cold | 19.348 | -15.488 | 28.258 | 440.12 | 1.6849 |
+| ff_hot | 19.853 | -16.448 | 47.451 | 439.32 | 2.5435 |
+| ss_cold_hi_vdd | 19.032 | -15.063 | 42.468 | 425.05 | 1.8842 |
+| ff_hot_lo_vdd | 19.601 | -17.442 | 51.495 | 438.69 | 2.5766 |
+| ss_lo_rc_hot | 19.386 | -17.462 | 50.237 | 439 | 2.6464 |
+| ff_hi_rc_hot | 19.716 | -14.72 | 64.747 | 424.53 | 2.7631 |
 
 ## Missed rows and missing figures
 
