@@ -35,7 +35,7 @@ typical: netlists layout
 	  signoff sim $(CONFIG) $$b --corner tt || rc=1; \
 	  echo "bench $$b at tt done in $$(( $$(date +%s) - start )) s"; \
 	done; \
-	echo; echo "Typical corner (tt, 1.8 V, 27 C), lna_core extracted, lna_bias and lna_load schematics; runs in build/signoff/saulna.sim.*"; \
+	echo; echo "Typical corner (tt, 1.8 V, 27 C), every leaf extracted; runs in build/signoff/saulna.sim.*"; \
 	first=1; for b in $(BENCHES); do t=build/signoff/saulna.sim.$$b/spec/table.md; \
 	  if [ $$first = 1 ]; then head -n 2 $$t; first=0; fi; tail -n +3 $$t; done; \
 	exit $$rc

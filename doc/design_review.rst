@@ -2,9 +2,9 @@ saulna design review
 ====================
 
 Each finding of "saulna plan: design review" has a row below with the case that fails, its
-severity, the fix or the reason for none, and the test or run that covers it. S1 and S2 are the
-sign-off runs of ``signoff/saulna.toml`` and ``signoff/lna_core.toml`` (``make signoff``), with
-lna_core extracted and lna_bias and lna_load as schematics.
+severity, the fix or the reason for none, and the test or run that covers it. S1 to S4 are the
+sign-off runs of ``signoff/saulna.toml``, ``signoff/lna_core.toml``, ``signoff/lna_bias.toml``
+and ``signoff/lna_load.toml`` (``make signoff``), with every leaf extracted.
 
 The severity grades are these:
 
@@ -33,7 +33,7 @@ Plan and schematic
      - The gate bias settles through Rbias into a large DC block, so t90 is 17 to 35 us.
      - high
      - Cdc is 4 pF, so Rbias (Cdc + Ct) is about 0.3 us.
-     - bias_startup (S1), 9.40 us at worst. Crossing ss_lo_rc_hot, 9.41 us
+     - bias_startup (S1), 9.56 us at worst. Crossing ss_lo_rc_hot, 9.40 us
        (``make crossings``).
    * - DR3
      - A reference stuck at zero current still gives a small t90.
@@ -50,12 +50,12 @@ Plan and schematic
      - The gate-to-ground capacitance lowers Rin, so S11 passes -10 dB at the band edges.
      - high
      - The match is set by simulating the whole input.
-     - f_in_mhz at tt, 912.3 MHz (S1). ``doc/match.md``.
+     - f_in_mhz at tt, 912.5 MHz (S1). ``doc/match.md``.
    * - DR6
      - A match set on the schematic resonates near 872 MHz once extracted.
      - high
      - One fixed set is chosen for the extracted core with the package.
-     - s11_band_tt and s11_band (S1), -10.22 dB at worst. ``doc/match.md``.
+     - s11_band_tt and s11_band (S1), -10.13 dB at worst. ``doc/match.md``.
    * - DR7
      - A diode mirror runs M1 at 1.35 to 1.5 mA, following VDD by 15%.
      - medium
@@ -73,12 +73,12 @@ Plan and schematic
      - medium
      - M1 and M2 carry third-order polynomials in their gate, drain and bulk voltages, fitted
        from DC sweeps at each corner, and the IIP3 is a third-order analysis of the whole model.
-     - iip3_model (S1), -8.37 dBm at worst. ``tests/test_model_fit.py``. ``doc/two-tone.md``.
+     - iip3_model (S1), -8.46 dBm at worst. ``tests/test_model_fit.py``. ``doc/two-tone.md``.
    * - DR10
      - Ls resonates with the SRC node below 6 GHz.
      - high
      - SRC is kept under 0.15 pF (about 57 fF extracted).
-     - k_min (S1), 6.95 at worst (ff_cold).
+     - k_min (S1), 7.01 at worst (ff_cold).
    * - DR11
      - The VDD bond wire rings with 3.3 pF of decoupling, so K is -0.60 at tt.
      - high
@@ -88,13 +88,18 @@ Plan and schematic
      - Layout stress on a lone M3 finger runs M1 at 1.67 mA, unseen by simulation.
      - medium
      - M3 and M4 are fingers inside the rows of M1 and M2, so the ratio is the finger count.
-     - M1's current (S1), 1.053 mA at tt.
+       In lna_bias MP1, MP2 and MPO share one row and MN1 and MN2 one common-centroid row,
+       with dummies, and the schematic carries each group's drawn sa, sb and sd. An order
+       with MP1 and MP2 mirrored about the centre gave MP1 1.4% less than MP2, so the row
+       gives both the same neighbours.
+     - M1's current (S1), 1.054 mA at tt. IREF 61.60 uA with the drawn stress and 61.59 uA
+       without it (schematic, tt, operating point). bias_alone_startup (S3).
    * - DR13
      - One M3 finger gives 3 sigma of 1.65 dB on the gain, over the 1.5 dB budget.
      - medium
      - Three M3 fingers at 60 uA. The 0.3 dB sigma aimed at is not met, because more fingers
        need more than the 0.1 mA bias budget.
-     - gain_915_mismatch (S1), 3 sigma 1.25 dB.
+     - gain_915_mismatch (S1), 3 sigma 1.20 dB.
    * - DR14
      - One contact a finger end gives Rg of 9.5 ohms and 0.4 dB more noise figure.
      - medium
@@ -104,8 +109,9 @@ Plan and schematic
    * - DR15
      - The kit's MIM generator clamps a plate at 30 um.
      - high
-     - Larger capacitors are arrays of units. Ctank of lna_load is not drawn yet.
-     - LVS of the core (S2).
+     - Larger capacitors are arrays of units. Ctank is two 25 um units, in the schematic
+       and the layout.
+     - LVS of the core (S2) and of the load (S4). load_gain_915 (S4).
    * - DR16
      - M1 sits near its gm'' null, so IIP3 from gm and gm'' alone is unbounded.
      - medium
@@ -170,7 +176,9 @@ Planted faults
 --------------
 
 Each fault is a patch that signoff's ``[[fault]]`` applies to a copy of the project, and the
-sign-off run passes only if the named check then fails.
+sign-off run passes only if the named check then fails. The three bias patches plant the same slip
+in the schematic, its generator and the layout, so LVS matches and the extracted slip is
+simulated.
 
 .. list-table::
    :header-rows: 1
@@ -186,7 +194,7 @@ sign-off run passes only if the named check then fails.
    * - Bias output mirror with one copy instead of three
      - ``bias_output_copies_left_out.patch``
      - ``signoff/saulna.toml``
-     - nf_915 (S1), 4.77 dB at ss_hot
+     - nf_915 (S1), 4.79 dB at ss_hot
    * - M1B's drain vias shifted one strip
      - ``m1b_drain_vias_shifted.patch``
      - ``signoff/lna_core.toml``
@@ -198,12 +206,18 @@ sign-off run passes only if the named check then fails.
    * - su held low by the timer node instead of PD
      - ``startup_held_by_timer.patch``
      - ``signoff/saulna.toml``
-     - wake_915 (S1), 2.2 to 3.0 us
+     - wake_915 (S1), 2.3 to 3.1 us
+   * - MP2B's drain strip taken to the IREF track
+     - ``mp2b_drain_on_iref.patch``
+     - ``signoff/lna_bias.toml``
+     - LVS (S3)
 
 The second fault moves the model. Each cell below gives the model testbench's figure on the
-project and then on the patched copy (``signoff sim signoff/saulna.toml model`` at every corner,
-extracted core). The gain error stays under 0.32 dB, so the transistors' rows catch the fault
-rather than the model's agreement.
+project and then on the patched copy (``signoff sim signoff/saulna.toml model --samples 0`` at
+every corner, every leaf extracted, 2026-12-24). At ss_cold and ff_cold the patched copy gives
+no figure, because M1's current at a third of its design is not smooth enough about the bias
+point for the fit, and the bench exits with an error. Where it fits, the gain error stays under
+0.12 dB, so the transistors' rows catch the fault rather than the model's agreement.
 
 .. list-table::
    :header-rows: 1
@@ -216,31 +230,31 @@ rather than the model's agreement.
      - Gain error, dB
    * - tt
      - 1.054, 0.363
-     - 12.95, 5.56
-     - 20.27, 14.90
-     - -2.0, -14.3
-     - 0.12, 0.28
+     - 13.86, 6.10
+     - 20.14, 14.58
+     - -2.5, -12.9
+     - 0.08, 0.10
    * - ss_cold
-     - 0.754, 0.259
-     - 11.23, 4.67
-     - 19.56, 13.40
-     - -9.4, -16.8
-     - 0.11, 0.27
+     - 0.751, none
+     - 11.95, none
+     - 19.20, none
+     - -8.5, none
+     - 0.07, none
    * - ss_hot
-     - 1.056, 0.367
-     - 11.06, 4.70
-     - 19.21, 13.25
-     - 4.3, -5.6
-     - 0.13, 0.31
+     - 1.054, 0.366
+     - 11.71, 5.13
+     - 18.81, 12.67
+     - -1.4, -7.5
+     - 0.08, 0.06
    * - ff_cold
-     - 1.126, 0.388
-     - 15.48, 6.71
-     - 20.21, 15.31
-     - -3.7, -16.7
-     - 0.11, 0.23
+     - 1.131, none
+     - 16.75, none
+     - 20.27, none
+     - -4.7, none
+     - 0.06, none
    * - ff_hot
-     - 1.534, 0.531
-     - 14.78, 6.32
-     - 20.03, 14.97
-     - 0.5, -13.2
-     - 0.13, 0.29
+     - 1.538, 0.533
+     - 15.92, 6.99
+     - 20.04, 14.78
+     - -1.5, -11.8
+     - 0.08, 0.11

@@ -7,8 +7,8 @@ match outside the chip (Q = 30) turns its almost purely capacitive input into pa
 gain, and a small source inductance gives the 50-ohm real part without loss. The amplifier
 works from 1.62 to 1.98 V and from -40 to 125 C, draws about 1.2 mA from 1.8 V and drives the
 mixer's 0.3 pF through a tuned load. You power it down with PD, and it draws a few nA until PD
-falls and wakes within 1 us. The core is drawn in Magic, and every figure is taken with the
-package (bond wires on the chip's VDD and VSS).
+falls and wakes within 1 us. Every leaf is drawn in Magic, and every figure is taken on the
+extracted layouts with the package (bond wires on the chip's VDD and VSS).
 
 ## Block diagram
 
@@ -32,18 +32,19 @@ package (bond wires on the chip's VDD and VSS).
  board GND ------0.5 nH-----------------+-- chip VSS
 ```
 
-| block | file | contents |
-|---|---|---|
-| `lna_core` | `cells/lna_core.sch`, drawn by `layout/lna_core.tcl` | M1 and its mirror M3, M2 and its replica M4, Rc, Rbias and Mcharge, Cex, Cv, the damped decoupling |
-| `lna_bias` | `cells/lna_bias.sch`, written by `cells/lna_bias_gen.py` | Beta-multiplier reference, start-up, trim, power-down and the CHARGE timer |
-| `lna_load` | `cells/lna_load.sch` | Ctank and Rdq from OUT to VDD |
-| `saulna` | `spice/saulna.spice` | The IP with its three leaves, Rg and the pad and wire estimates |
-| model | `model/saulna.va` | The core as equations about its bias point (Verilog-A) |
-| `board` | `spice/board.spice` | The match, Lload and the package |
+| block | schematic, layout | area, um2 | contents |
+|---|---|---|---|
+| `lna_core` | `cells/lna_core.sch`, `layout/lna_core.tcl` | 10,288 | M1 and its mirror M3, M2 and its replica M4, Rc, Rbias and Mcharge, Cex, Cv, the damped decoupling |
+| `lna_bias` | `cells/lna_bias.sch` (from `cells/lna_bias_gen.py`), `layout/lna_bias.tcl` | 4,636 | Beta-multiplier reference, start-up, trim, power-down and the CHARGE timer |
+| `lna_load` | `cells/lna_load.sch`, `layout/lna_load.tcl` | 1,815 | Ctank (two 25 um MIM units) and Rdq from OUT to VDD |
+| `saulna` | `spice/saulna.spice` | | The three leaves, Rg, IREF's 0 V sense source, and the pad and top-level wire estimates |
+| model | `model/saulna.va` | | The core as equations about its bias point (Verilog-A) |
+| `board` | `spice/board.spice` | | The match, Lload and the package |
 
-`cells/box_sym.py` writes the symbols of lna_core and lna_load.
+The areas come from each leaf's own sign-off run (`make signoff`, 2026-12-24). `cells/box_sym.py`
+writes the symbols of lna_core and lna_load. From left to right: lna_core, lna_bias, lna_load.
 
-![lna_core as drawn](doc/lna_core.png)
+<img src="doc/lna_core.png" width="40%"> <img src="doc/lna_bias.png" width="25%"> <img src="doc/lna_load.png" width="25%">
 
 ## Ports
 
@@ -62,62 +63,60 @@ The datasheet (`doc/datasheet.md`) gives each pin, the conditions and the method
 ## Power-down and wake-up
 
 When you drive PD high, lna_bias holds its reference at zero current, switches its start-up off
-and pulls IREF to VSS, which turns M2 off and takes M1's gate to VSS through Rbias. Only leakage
-flows, however the state is entered.
-
-When PD falls, the start-up fires as on a supply ramp. A timer of res_high_po and MOS
-capacitance holds CHARGE high for 0.8 to 1.2 us, and Mcharge shorts Rbias meanwhile, so Cdc and
-the gate charge in tens of ns rather than in five Rbias time constants. Mcharge then opens by
-itself. The timer rearms within 50 ns, so a short power-down wakes as fast as a long one.
+and pulls IREF to VSS, so M2 turns off and M1's gate goes to VSS through Rbias. Only leakage
+flows. When PD falls, the start-up fires as on a supply ramp, and a timer holds CHARGE high for
+0.8 to 1.2 us while Mcharge shorts Rbias, so the gate charges in tens of ns. The timer rearms
+within 50 ns, so a short power-down wakes as fast as a long one.
 
 ## The 433 MHz band
 
 The same chip serves 433.05 to 434.79 MHz on a board set of its own (`board_433` in
 `spice/board.spice`): Cdc 4 pF, Lg 150 nH, 0.56 pF with 10 ohms in series from the input pin to
-ground, Ls 9.1 nH and Lload 47 nH, each inductor at Q = 30. The input's Q is twice the 915 MHz
-one, so the on-chip MIM's corners would detune it to -8 dB. The board capacitor does not move
-with them, and it halves the Q for about 5 dB of gain. Its 10 ohms damp a 10 GHz loop with the
-bond wire and M1 that oscillates at the ff corners without them. No pin selects the band.
+ground, Ls 9.1 nH and Lload 47 nH, each inductor at Q = 30. The board capacitor halves the
+input's Q, so the on-chip MIM's corners detune it less, and its 10 ohms damp a 10 GHz loop with
+the bond wire and M1. No pin selects the band.
 
 ## Results
 
 The table comes from the sign-off run of 2026-12-24 (`make signoff`) at the five locked corners,
-with the package and mid trim. lna_core is extracted (capacitance only, Rg from the drawing),
-and lna_bias and lna_load are schematics. The model rows come from the model testbench, which
-fits the Verilog-A core at each corner. Every other row comes from the extracted core.
+with the package and mid trim, and every leaf extracted (capacitance only, Rg from the drawing).
+The model row comes from the model testbench, which fits the Verilog-A core at each corner, and
+the last two from the drawn bias cell and load, each judged alone in its own run.
 
 | row (limit) | tt | ss_cold | ss_hot | ff_cold | ff_hot | testbench |
 |---|---|---|---|---|---|---|
-| gain at 915 MHz, dB (at least 12) | 20.15 | 19.45 | 19.08 | 20.11 | 19.90 | ac |
-| noise figure at 915 MHz, dB (at most 4.0) | 1.98 | 1.83 | 2.85 | 1.49 | 2.33 | noise |
-| worst S11 from 902 to 928 MHz, dB (-10 at tt, -6) | -19.01 | -10.22 | -10.34 | -11.17 | -11.61 | ac |
-| smallest Rollett K to 6 GHz (above 1) | 10.1 | 11.0 | 14.0 | 6.95 | 9.62 | ac |
-| start-up t90 from the ramp's start, us (at most 12) | 8.31 | 9.40 | 9.20 | 8.11 | 7.91 | startup |
+| gain at 915 MHz, dB (at least 12) | 20.22 | 19.27 | 18.90 | 20.33 | 20.12 | ac |
+| noise figure at 915 MHz, dB (at most 4.0) | 1.98 | 1.84 | 2.86 | 1.49 | 2.33 | noise |
+| worst S11 from 902 to 928 MHz, dB (-10 at tt, -6) | -19.17 | -10.13 | -10.28 | -11.09 | -11.53 | ac |
+| smallest Rollett K to 6 GHz (above 1) | 10.2 | 11.1 | 14.1 | 7.01 | 9.69 | ac |
+| start-up t90 from the ramp's start, us (at most 12) | 8.44 | 9.56 | 9.23 | 8.19 | 7.92 | startup |
 | supply current at 1.8 V, mA (at most 3) | 1.156 | | | | | idd |
-| gain of a -50 dBm tone, dB (at least 12) | 20.14 | 19.44 | 19.07 | 20.11 | 19.91 | tran |
-| wake-up t90 from PD's fall, us (at most 2) | 0.20 | 0.99 | 0.34 | 0.12 | 0.15 | wake |
-| current in power-down, nA (at most 1000) | 0.25 | 0.05 | 2.7 | 0.14 | 6.8 | wake |
-| gain at 433.92 MHz, dB (at least 12) | 19.58 | 18.83 | 19.54 | 19.38 | 19.87 | ac_433 |
-| noise figure at 433.92 MHz, dB (at most 4.0) | 2.16 | 1.92 | 2.87 | 1.68 | 2.54 | noise_433 |
-| worst S11 from 433.05 to 434.79 MHz, dB (-10 at tt, -6) | -20.56 | -14.70 | -14.80 | -15.56 | -16.51 | ac_433 |
-| smallest Rollett K to 6 GHz, 433 MHz set (above 1) | 45.0 | 45.1 | 66.0 | 28.2 | 47.7 | ac_433 |
-| wake-up t90, 433 MHz set, us (at most 2) | 0.21 | 1.08 | 0.36 | 0.13 | 0.15 | wake_433 |
-| gain of a 433.92 MHz tone after the wake, dB (at least 12) | 19.57 | 18.80 | 19.51 | 19.37 | 19.87 | wake_433 |
-| model's gain error, dB (at most 1) | 0.08 | 0.07 | 0.08 | 0.06 | 0.07 | model |
+| gain of a -50 dBm tone, dB (at least 12) | 20.22 | 19.26 | 18.89 | 20.33 | 20.12 | tran |
+| wake-up t90 from PD's fall, us (at most 2) | 0.23 | 1.05 | 0.40 | 0.14 | 0.17 | wake |
+| current in power-down, nA (at most 1000) | 0.27 | 0.10 | 2.7 | 0.19 | 6.9 | wake |
+| gain at 433.92 MHz, dB (at least 12) | 19.50 | 18.67 | 19.39 | 19.35 | 19.85 | ac_433 |
+| noise figure at 433.92 MHz, dB (at most 4.0) | 2.16 | 1.93 | 2.87 | 1.68 | 2.54 | noise_433 |
+| worst S11 from 433.05 to 434.79 MHz, dB (-10 at tt, -6) | -20.55 | -14.71 | -14.82 | -15.49 | -16.45 | ac_433 |
+| smallest Rollett K to 6 GHz, 433 MHz set (above 1) | 44.8 | 44.9 | 65.2 | 28.3 | 47.5 | ac_433 |
+| wake-up t90, 433 MHz set, us (at most 2) | 0.24 | 1.15 | 0.42 | 0.15 | 0.18 | wake_433 |
+| gain of a 433.92 MHz tone after the wake, dB (at least 12) | 19.49 | 18.65 | 19.36 | 19.34 | 19.85 | wake_433 |
+| model's gain error, dB (at most 1) | 0.08 | 0.07 | 0.08 | 0.06 | 0.08 | model |
+| bias cell alone, IREF's start-up t90, us (at most 12) | 7.62 | 8.38 | 8.76 | 7.48 | 7.54 | bias_alone |
+| load alone behind the core's schematic, gain, dB (at least 12) | 20.20 | 21.23 | 19.47 | 19.54 | 18.00 | load_ac |
 
-The gain spreads by 1.06 dB over the corners at 915 MHz and by 1.05 dB at 433.92 MHz, and over
-30 mismatch seeds at tt it reads 19.19 to 20.87 dB. The datasheet gives every row, with the model's IIP3 and the drawn core's own gain.
-
-The drawn core passes DRC, LVS and its own row in the same sign-off.
+The gain spreads by 1.43 dB over the corners at 915 MHz and by 1.19 dB at 433.92 MHz, and over
+30 mismatch seeds at tt it reads 19.43 to 21.07 dB. The datasheet gives every row, with the
+model's IIP3 and the drawn core's own gain.
 
 ## Sign-off
 
 The project needs `signoff`, the sign-off tool on this machine (`signoff help`). It runs the
 testbenches at every corner of the locked limits (`signoff/*.limits.toml`, never edited),
-checks and extracts the drawn core, and plants four circuit slips and one layout slip. The last
-line of a run is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that all
-that failed stands in `signoff/pending`. That list names the undrawn lna_bias and lna_load. `doc/design_review.rst` gives each review finding and planted fault with what covers
-it.
+checks and extracts each drawn leaf, and plants four circuit slips (each drawn in schematic and
+layout alike) and two layout slips. The last line of a run is its verdict, and only SIGNOFF PASS
+is signed off. SIGNOFF OPEN means that all that failed stands in `signoff/pending`, which now
+lists nothing. `doc/design_review.rst` gives each review finding and planted fault with what
+covers it.
 
 ## Commands
 
@@ -128,10 +127,10 @@ On a fresh machine with the tools below, you set up and check everything with tw
 
 | target | what it does | in CI |
 |---|---|---|
-| `make netlists`, `make layout` | Builds the leaf netlists and the drawn core into `build/` | yes |
+| `make netlists`, `make layout` | Builds the leaf netlists and the three layouts into `build/` | yes |
 | `make pytest`, `make signoff` | Runs `tests/`, or the sign-off alone | yes |
 | `make crossings`, `make package-sweep`, `make two-tone`, `make compression` | Writes the records in `doc/` and `build/` | no |
-| `make datasheet`, `make layout-png` | Fills `doc/datasheet.md`, its curves and the layout picture | no |
+| `make datasheet`, `make layout-png` | Fills `doc/datasheet.md`, its curves and the layout pictures | no |
 | `make touchstone` | Writes `build/touchstone/*.s2p` | no |
 
 `python3 sweeps/match.py --band 915` or `--band 433`, with the parts' values as grid axes,
@@ -147,5 +146,4 @@ and docutils.
 
 `.ci/run` installs what the project uses, runs `make test` and prints `signoff/pending`. On this
 8-core machine a run on a clean clone of the 433 MHz tree with an empty HOME took 178 s
-(2026-12-24), with 276 tests passed and lna_core and saulna at SIGNOFF PASS. wake_433 takes
-about 46 s at tt, against 10 s for the start-up testbench run just after it.
+(2026-12-24), with 276 tests passed and lna_core and saulna at SIGNOFF PASS.

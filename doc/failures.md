@@ -6,41 +6,39 @@ otherwise.
 
 ## Bias and mirror
 
-**The replica stack had no headroom.** M4 as a diode on M3 as a diode stacked two gate-source
-voltages and needed 1.75 V at ss_cold. You now find IREF running through Rc to M3's gate and
-down M4 and M3, which needs about 1.24 V at tt. With Rc near 5 kOhm M3 sat in triode and M1 ran
-at 1.26 mA, so Rc is 22 kOhm.
+**The replica stack had no headroom.** M4 and M3 as two stacked diodes needed 1.75 V at ss_cold.
+IREF now runs through Rc to M3's gate, about 1.24 V at tt, and Rc is 22 kOhm, because near 5
+kOhm M3 sat in triode and M1 ran at 1.26 mA.
 
 **A lone mirror finger carried 38% less when drawn.** The kit's stress model moves a lone
-finger's current, and neither the schematic nor a Magic extraction shows it. M3 is three of
-M1's fingers inside M1's row and M4 one of M2's, with the drawn sa, sb and sd in the schematic.
+finger's current, and neither the schematic nor a Magic extraction shows it. M3 is three of M1's
+fingers inside M1's row and M4 one of M2's, with the drawn sa, sb and sd in the schematic.
 
-**The start-up held the reference low, then never let go.** A start-up device from pbias to
-nbias made a second operating point at 0.7 uA, and a later one left 45 nA flowing at ff_cold.
-MSU now sinks from pbias to VSS, and the branch carries at most 13 pA once settled.
+**The start-up held the reference low, then never let go.** A device from pbias to nbias made a
+second operating point at 0.7 uA. MSU now sinks from pbias to VSS and carries at most 13 pA once
+settled.
 
-**The gain's mismatch sigma misses its aim.** It reads 0.42 dB over 30 seeds at tt on the
-extracted core, against an aim of 0.3 dB. Halving M3's share would need twelve fingers and
-240 uA of IREF, far over the bias budget, so it is not fixed.
+**The gain's mismatch sigma misses its aim.** It reads 0.40 dB over 30 seeds at tt on the
+extracted IP, against an aim of 0.3 dB. Halving M3's share would need twelve fingers and 240 uA
+of IREF, far over the bias budget, so it is not fixed.
 
 ## Power-down
 
-**Off PMOS devices leaked 0.45 uA in power-down.** At ff and 125 C an off pfet_01v8 leaks
-270 nA a micron at L 0.15 and 15 pA at L 0.35. Every PMOS of the power-down logic has L 0.35,
-and the IP then draws under 7 nA in power-down at ff_hot.
+**Off PMOS devices leaked 0.45 uA in power-down.** At ff and 125 C an off pfet_01v8 leaks 270 nA
+a micron at L 0.15 and 15 pA at L 0.35. Every PMOS of the power-down logic has L 0.35, and the
+IP then draws under 7 nA in power-down at ff_hot.
 
 **CHARGE rose on a supply ramp with PD low.** While VDD was under 0.3 V the timer's inverter
 left CHARGE floating up to 0.85 VDD at ff_hot, which would close Mcharge. MBP is made stronger
 than MBN, so CHARGE stays under 62 mV on the ramp.
 
-**Mcharge barely conducts at ss_cold.** Both of its ends sit near 0.83 V, so 1.62 V on its gate
-leaves little overdrive at -40 C. The wake there takes about 1.0 us against 0.35 us at ss_hot.
-It meets the plan's 1.5 us, so the nfet_01v8 stays. A nfet_01v8_lvt of the same size gave
-0.48 us in a schematic trial.
+**Mcharge barely conducts at ss_cold.** Both its ends sit near 0.83 V, so the wake there takes
+about 1.0 us against 0.35 us at ss_hot. That meets the plan's 1.5 us, so the nfet_01v8 stays (an
+nfet_01v8_lvt gave 0.48 us in a schematic trial).
 
 **The wake was read on the next edge.** The first settled window of `rf.wake` ended exactly
-where PD rose again, so M1's current fell inside it. The window is now 3.4 to 3.9 us after
-each fall.
+where PD rose again, so M1's current fell inside it. The window is now 3.4 to 3.9 us after each
+fall.
 
 ## Simulation
 
@@ -55,9 +53,12 @@ testbench read 12.3 mA, because xschem takes a subcircuit's port order from its 
 netlists` refuses a leaf whose ports differ from `spice/saulna.spice`.
 
 **The tran testbench read a PWL tone 1.6 dB low and took 342 s a corner.** The simulator cuts to
-backward Euler at each PWL corner, which damps the tone. A 50 ps largest step over 15 us read
-ss_cold 0.16 dB off a 20 ps run. The tone stays a sine, and `option trtol=0.005` with a 100 ns
-largest step keeps the figure within 0.021 dB of the 20 ps run in about 25 s.
+backward Euler at each PWL corner, which damps the tone. The tone stays a sine, and `option
+trtol=0.005` with a 100 ns largest step reads within 0.021 dB of a 20 ps run in about 25 s.
+
+**The tran record held two points at tt.** With every leaf extracted, a 47 ns step and then a 53
+ns one, each a whole number of cycles, hid the tone from the truncation error. A PWL corner on a
+node of its own now marks the tone's start.
 
 **Two-tone products moved by up to 11 dB.** Uneven time steps moved them. `benches/two_tone.sp`
 runs with reltol 1e-6, vntol 1e-9 and trtol 7000, which keep the step even at 25 ps.
@@ -70,29 +71,35 @@ runs with reltol 1e-6, vntol 1e-9 and trtol 7000, which keep the step even at 25
 **The first drawn M1 had a gate resistance of 7.5 ohms.** Two contacts at each finger end,
 taller straps and ten via stacks give 3.0 ohms.
 
-**The match set for the schematic was off on the extracted core.** The extraction adds about
-60 fF at the gate, and S11 at tt read -9.14 dB. The match was set again from a grid over the
-five corners (`doc/match.md`), Lg 56 nH and Ls 2.4 nH.
+**The match set for the schematic was off on the extracted core.** Extraction adds about 60 fF
+at the gate, and S11 at tt read -9.14 dB. The match was set again over the five corners
+(`doc/match.md`).
+
+**A copy of MPO read IREF up to 24% off the extracted bias cell.** The copy carried the drawn
+sa, sb and sd, which extraction drops. IREF now flows through a 0 V source in
+`spice/saulna.spice`, and the start-up branch's copy of MSU carries no stress, as the extracted
+MSU.
+
+**A mirror row mirrored about its centre split MP1 from MP2.** The drawn stress gave MP1 1.4%
+less than MP2. In the drawn order both have the same neighbours.
+
+**The extracted load's tank sits 17 MHz low.** Magic counts met4 over met3 under the MIM's top
+plate, about 102 fF that the plate should screen. It costs under 0.2 dB at 915 MHz, and the
+layout is not bent to hide it.
 
 ## 433 MHz band
 
-**The 915 MHz technique left S11 at -8.1 dB at the 433 MHz corners.** With Cdc 4 pF, Lg 242 nH
-and Ls 1.8 nH the input's Q is about 7, and the MIM corners detune it to -8.1 dB at ff_hot and
--9.9 dB at ss_cold (-17.5 dB at tt). A fixed 0.56 pF on the board at the input pin, with Lg
-150 nH and Ls 9.1 nH, gives -14.95 dB at worst for about 5 dB of gain.
+**The 915 MHz technique left S11 at -8.1 dB at the 433 MHz corners.** With the input's Q about
+7, the MIM corners detune it. A fixed 0.56 pF on the board at the input pin, with Lg 150 nH and
+Ls 9.1 nH, gives -14.7 dB at worst for about 5 dB of gain.
 
-**The 433 MHz board oscillated at 10 GHz at ff.** Cp, the lossless 1 nH input bond wire and
-M1's gate formed a loop that read -1106 ohms at the RFG pin at ff_hot, and wake_433 never
-finished once CHARGE fell. K stops at 6 GHz and sees only the two ports. 10 ohms in series with
-Cp leave the pin's real part positive to 30 GHz at every corner, for 0.2 dB of noise figure.
+**The 433 MHz board oscillated at 10 GHz at ff.** Cp, the lossless input bond wire and M1's gate
+formed a loop that read -1106 ohms at the RFG pin at ff_hot, unseen by K. 10 ohms in series with
+Cp keep the pin's real part positive to 30 GHz, for 0.2 dB of noise figure.
 
-**The wake_433 tone read 1.05 dB low at the default tolerance.** The wakes need a 5 ns largest
-step, and the default trtol then lets the step grow to a few points a cycle of the tone.
-`option trtol=0.05` reads 0.006 dB from a 20 ps run in a twentieth of its time.
-
-**A tolerance set between stop and resume changed nothing.** ngspice takes trtol when the
-analysis starts, so tightening it only for the tone, at a `stop when` point, read the default's
-gain.
+**The wake_433 tone read 1.05 dB low at the default tolerance.** With a 5 ns largest step the
+default trtol lets the step grow to a few points a cycle. `option trtol=0.05` reads within 0.006
+dB of a 20 ps run.
 
 **Scratch runs without hsa read another bias point.** signoff's decks run under `set
 ngbehavior=hsa`. Without it, IREF read 60.0 uA in place of 61.2 uA and the gain 0.08 dB lower,
@@ -107,11 +114,11 @@ compiled model against its equations.
 **The model needed the cascode node d1.** An ideal cascode left 8 to 13% on the source and drain
 entries, because d1 moves almost a volt per volt of the gate. The model carries d1.
 
-**The model's IIP3 read 5.4 dB high at ss_hot.** It took M1's cubic in the gate voltage alone.
-The source's second-order voltage acts through M1's body effect, and the gate charge and the
-cascode add products of their own. With both transistors in gate, drain and bulk voltage, the
-gate charge and CGD, the model is within 0.61 dB of the two-tone record at four corners.
+**The model's IIP3 read 5.4 dB high at ss_hot.** It took M1's cubic in the gate voltage alone,
+but the source's second-order voltage acts through the body effect, and the gate charge and the
+cascode add products. With both transistors in gate, drain and bulk voltage, the model is within
+1 dB of the two-tone record.
 
-**A bias slip that doubles M1's current is not caught.** Every ac row stays met with M1 at
-2.02 mA, because the amplifier has margin for more current. The planted fault is the opposite
-slip, the copies left out.
+**A bias slip that doubles M1's current is not caught.** Every ac row stays met with M1 at 2.02
+mA, because the amplifier has margin for more current. The planted fault is the opposite slip,
+the copies left out.
