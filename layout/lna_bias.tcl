@@ -1,19 +1,10 @@
 # lna_bias layout
 
+source layout/draw.tcl
+
 # Change these sizes only together with cells/lna_bias_gen.py, which holds the same values.
 set Wp 20 ; set Lp 2   ;# mirror finger, MP2's
 set Wn 5 ; set Ln 1   ;# pair finger, MN1's
-
-# paint a box in um
-proc f {v} { return [format %.3f $v] }
-proc r {layer x1 y1 x2 y2} {
-    box [f [expr {min($x1, $x2)}]]um [f [expr {min($y1, $y2)}]]um [f [expr {max($x1, $x2)}]]um [f [expr {max($y1, $y2)}]]um
-    paint $layer
-}
-
-# queue contacts for last
-set ::cuts {}
-proc c {layer x1 y1 x2 y2} { lappend ::cuts [list $layer $x1 $y1 $x2 $y2] }
 
 # drop a via1 with its pads
 proc v1 {x y} {
@@ -39,13 +30,6 @@ proc mc {x y} {
 # run wires of a given width
 proc h {layer x1 x2 y w} { r $layer $x1 [expr {$y - $w / 2.0}] $x2 [expr {$y + $w / 2.0}] }
 proc v {layer x y1 y2 w} { r $layer [expr {$x - $w / 2.0}] $y1 [expr {$x + $w / 2.0}] $y2 }
-
-# place a kit cell
-proc place {cell name x y {orient 0}} {
-    box position [f $x]um [f $y]um
-    getcell $cell $orient child 0 0
-    identify $name
-}
 
 # Place a kit MOS by its centre and keep its geometry: strip and gate x, diffusion and gate pad y, ring.
 # Gate contacts sit on one side only (top 1 or 0), so the strips leave straight out of the other.
@@ -136,12 +120,7 @@ set rref [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_0p69 l 29 nx
 set rtim [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_0p35 l 65 nx 6]    ;# RTM1 to RTM6
 
 # start from an empty cell
-file delete -force build/layout/lna_bias
-file mkdir build/layout/lna_bias
-cd build/layout/lna_bias
-load lna_bias
-select top cell
-edit
+begin lna_bias
 
 # Draw the mirror row as one diffusion of 24 fingers in units of two around a shared drain, sources
 # on VDD: DP1 (2), MPOA, MP2A, MP1A, MPOB (8), MP2B, MP1B, MPOC, DP2 (2). MPO's centroid sits at the
@@ -492,14 +471,9 @@ v met3 $xvs $yvss $yS 0.3
 foreach y [list $yvss $yv $yS] { v2 $xvs $y }
 
 # paint queued contacts
-foreach cut $::cuts { r {*}$cut }
+cuts
 
 # label the ports
-proc pin {name layer x y {port 1}} {
-    box [f $x]um [f $y]um [f $x]um [f $y]um
-    label $name c $layer
-    if {$port} { port make }
-}
 pin VDD met2 0.3 $yV
 pin VSS met2 0.3 $yvss
 pin IREF met2 0.3 $tI
@@ -517,8 +491,4 @@ pin timer met2 [expr {$xtim + 0.5}] $mTim 0
 pin expired met2 [expr {$xexp - 0.5}] $mExp 0
 
 # write the views and GDS
-catch {cellname delete (UNNAMED)}
-select top cell
-writeall force
-gds write ../lna_bias.gds
-quit -noprompt
+finish lna_bias

@@ -1,5 +1,7 @@
 # lna_core layout
 
+source layout/draw.tcl
+
 # Change these sizes only together with cells/lna_core.sch, which holds the same values.
 set Lrc    15.5   ;# Rc, res_high_po W 0.69, IREF x Rc sets the replica stack's headroom
 set Lrb    65.0   ;# Rbias, res_high_po W 0.35, four series segments of Lrb/4
@@ -15,16 +17,7 @@ set Wdc    24.0   ;# Mdc finger width, fills the tile's height
 # set finger pitch
 set P 0.43        ;# L 0.15 and contacted diffusion 0.28 (licon.11)
 
-# paint a box in um
-proc f {v} { return [format %.3f $v] }
-proc r {layer x1 y1 x2 y2} {
-    box [f $x1]um [f $y1]um [f $x2]um [f $y2]um
-    paint $layer
-}
-
-# queue contacts for last
-set ::cuts {}
-proc c {layer x1 y1 x2 y2} { lappend ::cuts [list $layer $x1 $y1 $x2 $y2] }
+# locate gates and strips
 proc gl {x0 k} { return [expr {$x0 + 0.29 + $::P * $k}] }   ;# left edge of gate k, end diffusion 0.29 (licon.5a)
 proc cx {x0 s} { return [expr {$x0 + 0.15 + $::P * $s}] }   ;# centre of diffusion strip s
 
@@ -128,13 +121,6 @@ proc cols {x1 x2 y1 y2} {
 # list a range
 proc seq {a b step} { set l {}; for {set i $a} {$i <= $b} {incr i $step} { lappend l $i }; return $l }
 
-# place a kit cell
-proc place {cell name x y {orient 0}} {
-    box position [f $x]um [f $y]um
-    getcell $cell $orient child 0 0
-    identify $name
-}
-
 # generate kit devices first
 set cex [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w $Wcex l $Wcex]
 set cv  [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w $Wcv l $Wcv]
@@ -145,12 +131,7 @@ set rdd [magic::gencell_makecell sky130::sky130_fd_pr__res_generic_m1 w 3 l $Lrd
 set mcharge [magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8 w 2 l 0.15 nf 1 guard 1 topc 0 botc 1]   ;# one gate contact, away from Rbias
 
 # start from an empty cell
-file delete -force build/layout/lna_core
-file mkdir build/layout/lna_core
-cd build/layout/lna_core
-load lna_core
-select top cell
-edit
+begin lna_core
 
 # draw row A
 set xa 0.0 ; set ya 0.0 ; set Wa 2.0
@@ -431,14 +412,9 @@ r met1 $xm [expr {$yg - 1.6}] [expr {$x0 - 18.5}] $yg
 r met1 $xm [expr {$yg + $Lrdd}] [expr {$xm + 3.0}] [expr {$yg + $Lrdd + 1.0}]
 
 # paint queued contacts
-foreach cut $::cuts { r {*}$cut }
+cuts
 
 # label the ports
-proc pin {name layer x y} {
-    box [f $x]um [f $y]um [f $x]um [f $y]um
-    label $name c $layer
-    port make
-}
 pin VSS met2 [expr {$xa - 1.55}] [expr {($yv1 + $yv2) / 2.0}]
 pin RFG met4 [expr {$xl + 0.3}] [expr {$ya - 1.5}]
 pin SRC met3 [expr {[cx $xa 0]}] [expr {($ys1 + $ys2) / 2.0}]
@@ -448,8 +424,4 @@ pin IREF met2 [expr {$xbl - 1.0}] [expr {($yi1 + $yi2) / 2.0}]
 pin CHARGE met2 $xch $ycg
 
 # write the views and GDS
-catch {cellname delete (UNNAMED)}
-select top cell
-writeall force
-gds write ../lna_core.gds
-quit -noprompt
+finish lna_core

@@ -1,38 +1,17 @@
 # lna_load layout
 
+source layout/draw.tcl
+
 # Change these sizes only together with cells/lna_load.sch, which holds the same values.
 set Wc     25.0   ;# Ctank unit side, two units, at most 30 a side
 set Lrdq   1.5    ;# Rdq, res_high_po W 5.73, one unit between two dummies
-
-# paint a box in um
-proc f {v} { return [format %.3f $v] }
-proc r {layer x1 y1 x2 y2} {
-    box [f $x1]um [f $y1]um [f $x2]um [f $y2]um
-    paint $layer
-}
-
-# queue contacts for last
-set ::cuts {}
-proc c {layer x1 y1 x2 y2} { lappend ::cuts [list $layer $x1 $y1 $x2 $y2] }
-
-# place a kit cell
-proc place {cell name x y {orient 0}} {
-    box position [f $x]um [f $y]um
-    getcell $cell $orient child 0 0
-    identify $name
-}
 
 # generate kit devices first
 set cap [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w $Wc l $Wc]
 set res [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_5p73 l $Lrdq nx 3]   ;# outer units are the dummies
 
 # start from an empty cell
-file delete -force build/layout/lna_load
-file mkdir build/layout/lna_load
-cd build/layout/lna_load
-load lna_load
-select top cell
-edit
+begin lna_load
 
 # Face the two top plates across a 1.2 um gap, so that OUT joins them there in met4 with no
 # wire of its own and the bottom-plate contact strips (VDD) sit on the outer edges.
@@ -77,21 +56,12 @@ foreach s {-1 1} {
 }
 
 # paint queued contacts
-foreach cut $::cuts { r {*}$cut }
+cuts
 
 # label the ports
-proc pin {name layer x y} {
-    box [f $x]um [f $y]um [f $x]um [f $y]um
-    label $name c $layer
-    port make
-}
 pin OUT met4 1.5 [expr {$yr - 1.75}]
 pin VDD met3 -1.5 [expr {-$hc - 1.0}]
 pin VSS met1 -9.64 $yr
 
 # write the views and GDS
-catch {cellname delete (UNNAMED)}
-select top cell
-writeall force
-gds write ../lna_load.gds
-quit -noprompt
+finish lna_load
