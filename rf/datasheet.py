@@ -1208,8 +1208,11 @@ def trim_text(rows: list[dict], rc) -> str:
     log = RUNS / "trim" / "signoff.log"
     if log.is_file():
         when = utc(log.stat().st_mtime)
-    lines += ["", "From `rf/trim.py` in `make datasheet` at tt, 915 MHz set, lna_core extracted "
-              "and lna_bias and lna_load as schematics" + (f", finished {when}" if when else "")
+    cells = values.config_cells(ROOT / CONFIG, ROOT)
+    drawn = [c["name"] for c in cells if str(c.get("layout", "")).strip()]
+    plain = [c["name"] for c in cells if c["name"] not in drawn]
+    lines += ["", "From `rf/trim.py` in `make datasheet` at tt, 915 MHz set, "
+              + leaves_text(drawn, plain) + (f", finished {when}" if when else "")
               + (f", exit status {rc}" if rc is not None else "") + "."]
     return "\n".join(lines)
 

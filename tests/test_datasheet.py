@@ -58,11 +58,18 @@ def test_touchstone_fails_on_a_short_or_missing_sweep(write_raw, tmp_path):
         touchstone.two_port(tmp_path / "nob")
 
 
-def test_blocks_from_the_tools_words():
+def test_blocks_from_the_tools_words(tmp_path):
     ext, sch = touchstone.blocks("Schematic of lna_bias, lna_load")
     assert ext == ["lna_core"] and sch == ["lna_bias", "lna_load"]
+    ext, sch = touchstone.blocks("Configured netlists")
+    assert ext == ["lna_core", "lna_bias", "lna_load"] and sch == []
+
+    # Refuse a leaf that the tool did not name and that has no layout
+    cfg = tmp_path / "one.toml"
+    cfg.write_text('[[cell]]\nname = "lna_core"\nlayout = "a.gds"\n\n'
+                   '[[cell]]\nname = "lna_bias"\nschematic = "b.spice"\n')
     with pytest.raises(touchstone.MeasureError, match="neither"):
-        touchstone.blocks("Schematic of lna_core")
+        touchstone.blocks("Schematic of lna_core", config=cfg)
 
 
 # Board values
