@@ -133,7 +133,7 @@ set pdrain {3 IREF 5 pbias 7 nbias 9 IREF 11 IREF 13 IREF 15 IREF 17 pbias 19 nb
 
 # Draw the pair row as one common-centroid diffusion of 26 fingers: DN1, MN2A (2), DN2, MN1A (2),
 # DN3, MN2B (12), DN4, MN1B (2), DN5, MN2C (2), DN6. With MN2's units at both ends and the centre,
-# MN1 and MN2 see the same mean stress, so K = 4 is the finger count; DN2 to DN5 part MN1's
+# MN1 and MN2 see the same mean stress, so K = 4 is the finger count. DN2 to DN5 part MN1's
 # sources on VSS from MN2's on rs.
 set xN 17.6 ; set yN 42.585
 mos N nfet $Wn $Ln 26 $xN $yN 0
