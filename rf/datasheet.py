@@ -69,6 +69,8 @@ SHORT = {
     "nf_915_tt": "noise figure at 915 MHz, tt",
     "iip3_model": "IIP3 of the whole model, third order",
     "core_gain_915": "gain of the drawn core alone, fed 60 uA",
+    "bias_alone_startup": "IREF's start-up t90 from the drawn bias cell alone",
+    "load_gain_915": "gain with the drawn load alone, core as schematic, fed 60 uA",
 }
 GOALS = {"gain_spread_db": "gain spread at 915 MHz over the corners",
          "gain_433_spread_db": "gain spread at 433.92 MHz over the corners"}
