@@ -399,6 +399,13 @@ def section_rows(runs: list[tuple[str, SignoffRun]]) -> str:
     return "\n".join(lines)
 
 
+def leaves_of_run(run: SignoffRun) -> str:
+    """The leaves that a run simulated, in words."""
+    if run.name in ALONE:
+        return f"{run.name} extracted" if run.name in run.extracted else f"{run.name} as schematic"
+    return leaves_text(run.extracted, run.schematic)
+
+
 def section_runs(runs: list[tuple[str, SignoffRun]]) -> str:
     lines = ["| run | command | finished | verdict | netlists | layout checks |",
              "|---|---|---|---|---|---|"]
@@ -408,7 +415,7 @@ def section_runs(runs: list[tuple[str, SignoffRun]]) -> str:
         layout = [f"{c.upper()} {checks[c]['status']}"
                   for c in ("drc", "lvs", "pex") if c in checks and checks[c].get("items")]
         lines.append(f"| {key} | `signoff run {run.config}` | {run.date} | SIGNOFF "
-                     f"{run.report['verdict']} | {leaves_text(run.extracted, run.schematic)} | "
+                     f"{run.report['verdict']} | {leaves_of_run(run)} | "
                      f"{md(', '.join(layout)) or '-'} |")
         for name in run.stale:
             stale.setdefault(name, []).append(key)
@@ -420,7 +427,7 @@ def section_runs(runs: list[tuple[str, SignoffRun]]) -> str:
                       + ", ".join(f"`{name}` ({', '.join(keys)})"
                                   for name, keys in stale.items()) + ".")
     else:
-        lines[-1] += " No input of either run has changed since."
+        lines[-1] += " No input of any run has changed since."
     return "\n".join(lines)
 
 
@@ -621,7 +628,8 @@ def section_crossings(runs: Path = CROSSINGS) -> str:
     benches = ", ".join(cfg.benches[:-1]) + " and " + cfg.benches[-1] \
         if len(cfg.benches) > 1 else cfg.benches[0]
     return (f"The {crossings} crossings of `{XCONFIG}` ran the {benches} testbenches with "
-            f"lna_core {cfg.source} (`make crossings`, finished {when}). "
+            f"{'every leaf' if all(str(c.get('layout', '')).strip() for c in cfg.cells) else 'lna_core'} "
+            f"{cfg.source} (`make crossings`, finished {when}). "
             + ("Every binding row held at every crossing and locked corner."
                if bad_total == 0 else
                f"{bad_total} figures are missing or binding rows not met.")

@@ -142,7 +142,7 @@ def source_word(extracted: list[str], schematic: list[str]) -> str:
     """A figure's source: extracted, extracted core, or schematic."""
     if "lna_core" not in extracted:
         return "schematic"
-    return "extracted core" if schematic else "extracted"
+    return "extracted core" if schematic else "extracted IP"
 
 
 def source_text(said: str) -> str:
