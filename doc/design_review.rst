@@ -117,8 +117,9 @@ Plan and schematic
      - medium
      - The model adds the cascode's, the drain's and the bulk's terms and the gate charge. A
        two-tone transient of the extracted core stands beside it at four corners.
-     - iip3_model at ss_hot (S1), -1.52 dBm, against -1.05 dBm in ``doc/two-tone.md``. The
-       model is within 1 dB of the two-tone at tt, ss_cold, ss_hot and ff_hot.
+     - iip3_model at ss_hot (S1), -1.44 dBm, against -1.01 dBm in ``doc/two-tone.md``. The
+       model is within 1 dB of the two-tone at tt, ss_cold, ss_hot and ff_hot. At ff_hot one
+       of the five levels stopped at its initial timepoint, and four levels give the figure.
 
 Power-down and 433 MHz band
 ---------------------------
@@ -166,7 +167,7 @@ DR18 to DR21 are built with the power-down, and DR17 with the 433 MHz band.
    * - DR21
      - t90 is 1.8 to 1.9 us against 2 us at the slow corners, and a larger Cdc fails wake_433.
      - high
-     - Mcharge in lna_core shorts Rbias while CHARGE is high, 0.8 to 1.2 us after PD's fall,
+     - Mcharge in lna_core shorts Rbias while CHARGE is high, 0.8 to 1.3 us after PD's fall,
        timed by an RC of res_high_po and MOS capacitance in lna_bias. The match and Rbias are
        unchanged.
      - wake_915 (S1), with nf_915 and the S11 rows. The core_ac gain moves by at most

@@ -1,14 +1,12 @@
 # saulna
 
 saulna is a 915 MHz low-current cascode LNA IP for SKY130 (sky130A, 1.8 V devices), in front of
-the mixer of an industrial wireless sensor receiver. An nfet_01v8 input device in moderate
-inversion, sized for least noise at 1 mA, carries a cascode. A high-Q
-match outside the chip (Q = 30) turns its almost purely capacitive input into passive voltage
-gain, and a small source inductance gives the 50-ohm real part without loss. The amplifier
-works from 1.62 to 1.98 V and from -40 to 125 C, draws about 1.2 mA from 1.8 V and drives the
-mixer's 0.3 pF through a tuned load. You power it down with PD, and it draws a few nA until PD
-falls and wakes within 1 us. Every leaf is drawn in Magic, and every figure is taken on the
-extracted layouts with the package (bond wires on the chip's VDD and VSS).
+the mixer of an industrial wireless sensor receiver. An nfet_01v8 input device near 1 mA carries
+a cascode. A high-Q match outside the chip turns its capacitive input into passive voltage gain,
+and a small source inductance gives the 50-ohm real part. The amplifier works from 1.62 to
+1.98 V and -40 to 125 C, draws about 1.2 mA and drives the mixer's 0.3 pF through a tuned load.
+PD powers it down to a few nA, and it wakes within 1.2 us. Every leaf is drawn in Magic, and
+every figure is taken on the extracted layouts with the package.
 
 ## Block diagram
 
@@ -58,14 +56,12 @@ writes the symbols of lna_core and lna_load. From left to right: lna_core, lna_b
 | `BTRIM2`, `BTRIM1`, `BTRIM0` | static inputs | Bias trim code, 100 for every figure here |
 | `PD` | CMOS input | High powers the amplifier down, low runs it |
 
-The datasheet (`doc/datasheet.md`) gives each pin, the conditions and the methods.
-
 ## Power-down and wake-up
 
 When you drive PD high, lna_bias holds its reference at zero current, switches its start-up off
 and pulls IREF to VSS, so M2 turns off and M1's gate goes to VSS through Rbias. Only leakage
 flows. When PD falls, the start-up fires as on a supply ramp, and a timer holds CHARGE high for
-0.8 to 1.2 us while Mcharge shorts Rbias, so the gate charges in tens of ns. The timer rearms
+0.8 to 1.3 us while Mcharge shorts Rbias, so the gate charges in tens of ns. The timer rearms
 within 50 ns, so a short power-down wakes as fast as a long one.
 
 ## The 433 MHz band
@@ -79,9 +75,9 @@ the bond wire and M1. No pin selects the band.
 ## Results
 
 The table comes from the sign-off run of 2026-12-24 (`make signoff`) at the five locked corners,
-with the package and mid trim, and every leaf extracted (capacitance only, Rg from the drawing).
-The model row comes from the model testbench, which fits the Verilog-A core at each corner, and
-the last two from the drawn bias cell and load, each judged alone in its own run.
+with the package and mid trim, every leaf extracted (capacitance only, Rg from the drawing).
+The model row comes from the model testbench, and the last two from the bias cell's and the
+load's own runs.
 
 | row (limit) | tt | ss_cold | ss_hot | ff_cold | ff_hot | testbench |
 |---|---|---|---|---|---|---|
@@ -105,8 +101,8 @@ the last two from the drawn bias cell and load, each judged alone in its own run
 | load alone behind the core's schematic, gain, dB (at least 12) | 20.20 | 21.23 | 19.47 | 19.54 | 18.00 | load_ac |
 
 The gain spreads by 1.43 dB over the corners at 915 MHz and by 1.19 dB at 433.92 MHz, and over
-30 mismatch seeds at tt it reads 19.43 to 21.07 dB. The datasheet gives every row, with the
-model's IIP3 and the drawn core's own gain.
+30 mismatch seeds at tt it reads 19.43 to 21.07 dB. The datasheet (`doc/datasheet.md`) gives
+every pin, condition, method and row.
 
 ## Sign-off
 
@@ -133,8 +129,7 @@ On a fresh machine with the tools below, you set up and check everything with tw
 | `make datasheet`, `make layout-png` | Fills `doc/datasheet.md`, its curves and the layout pictures | no |
 | `make touchstone` | Writes `build/touchstone/*.s2p` | no |
 
-`python3 sweeps/match.py --band 915` or `--band 433`, with the parts' values as grid axes,
-writes `doc/match.md`, which gives the commands.
+`python3 sweeps/match.py --band 915` or `--band 433` writes `doc/match.md`.
 
 ## Tools
 

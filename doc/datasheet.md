@@ -1,14 +1,10 @@
 # saulna datasheet
 
 saulna is a low-noise amplifier on SKY130 for the mixer of an industrial sensor receiver, for
-902 to 928 MHz or, with a second board set, 433.05 to 434.79 MHz. The input
-device M1 (nfet_01v8, 50 fingers of 2 um, L = 0.15 um) runs near 1 mA under a cascode. A high-Q
-match outside the chip turns the capacitive gate into passive voltage gain, and a tuned load
-drives the mixer's gate. A constant-gm bias holds the gain over process and temperature. It works
-from 1.62 to 1.98 V and -40 to 125 C, three pins trim the bias, and you power it down with PD.
-
-`make datasheet` (`rf/datasheet.py`) writes the parts between the `generated` markers and the
-curves, so you never edit them by hand.
+902 to 928 MHz or, with a second board set, 433.05 to 434.79 MHz. M1 (nfet_01v8, 50 fingers of
+2 um, L = 0.15 um) runs near 1 mA under a cascode, behind a high-Q match outside the chip, and a
+constant-gm bias holds the gain over process and temperature. You trim the bias with three pins
+and power it down with PD. `make datasheet` writes the parts between the `generated` markers.
 
 ## Pins
 
@@ -75,42 +71,46 @@ The table holds every locked row, and "-" marks a corner at which a row does not
 <!-- generated:runs begin -->
 | run | command | finished | verdict | netlists | layout checks |
 |---|---|---|---|---|---|
-| S1 | `signoff run signoff/saulna.toml` | 2026-12-24 18:41 UTC | SIGNOFF PASS | lna_core extracted, lna_bias and lna_load as schematics | - |
-| S2 | `signoff run signoff/lna_core.toml` | 2026-12-24 18:45 UTC | SIGNOFF PASS | lna_core extracted | DRC pass, LVS pass, PEX pass |
+| S1 | `signoff run signoff/saulna.toml` | 2026-12-24 22:44 UTC | SIGNOFF PASS | every leaf extracted | - |
+| S2 | `signoff run signoff/lna_core.toml` | 2026-12-24 22:42 UTC | SIGNOFF PASS | lna_core extracted | DRC pass, LVS pass, PEX pass |
+| S3 | `signoff run signoff/lna_bias.toml` | 2026-12-24 22:42 UTC | SIGNOFF PASS | lna_bias extracted | DRC pass, LVS pass, PEX pass |
+| S4 | `signoff run signoff/lna_load.toml` | 2026-12-24 22:42 UTC | SIGNOFF PASS | lna_load extracted | DRC pass, LVS pass, PEX pass |
 
-The figures are those of the sign-off run of 2026-12-24 (`make signoff`). These inputs changed after it, and `make signoff` followed by `make datasheet` brings the figures up to date: `spice/board.spice` (S1, S2).
+The figures are those of the sign-off run of 2026-12-24 (`make signoff`). No input of any run has changed since.
 <!-- generated:runs end -->
 
 <!-- generated:rows begin -->
-Each row comes from S1 on the extracted core and was met, unless brackets say otherwise.
+Each row comes from S1 on the extracted IP and was met, unless brackets say otherwise.
 
 | row | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
-| `gain_915`: gain at 915 MHz | at least 12 dB | 20.15 | 19.45 | 19.08 | 20.11 | 19.90 |
-| `gain_915_mismatch`: gain at 915 MHz, mismatch at tt | at least 12 dB | 19.19 to 20.87 (30 seeds) | - | - | - | - |
-| `nf_915`: noise figure at 915 MHz | at most 4 dB | 1.98 | 1.83 | 2.85 | 1.49 | 2.33 |
-| `s11_band_tt`: worst S11 in the band, tt | at most -10 dB | -19.01 | - | - | - | - |
-| `s11_band`: worst S11 in the band | at most -6 dB | -19.01 | -10.22 | -10.34 | -11.17 | -11.61 |
-| `k_min`: smallest Rollett K, 10 MHz to 6 GHz | at least 1 | 10.1 | 11 | 14 | 6.95 | 9.62 |
-| `bias_startup`: start-up t90 from the supply ramp's start | at most 12 us | 8.31 | 9.40 | 9.20 | 8.11 | 7.91 |
+| `gain_915`: gain at 915 MHz | at least 12 dB | 20.22 | 19.27 | 18.90 | 20.33 | 20.12 |
+| `gain_915_mismatch`: gain at 915 MHz, mismatch at tt | at least 12 dB | 19.43 to 21.07 (30 seeds) | - | - | - | - |
+| `nf_915`: noise figure at 915 MHz | at most 4 dB | 1.98 | 1.84 | 2.86 | 1.49 | 2.33 |
+| `s11_band_tt`: worst S11 in the band, tt | at most -10 dB | -19.17 | - | - | - | - |
+| `s11_band`: worst S11 in the band | at most -6 dB | -19.17 | -10.13 | -10.28 | -11.09 | -11.53 |
+| `k_min`: smallest Rollett K, 10 MHz to 6 GHz | at least 1 | 10.2 | 11.1 | 14.1 | 7.01 | 9.69 |
+| `bias_startup`: start-up t90 from the supply ramp's start | at most 12 us | 8.44 | 9.56 | 9.23 | 8.19 | 7.92 |
 | `idd_tt`: supply current, tt | at most 3 mA | 1.156 | - | - | - | - |
-| `function_tt`: gain of a -50 dBm tone after the supply ramp, tt | at least 12 dB | 20.14 | - | - | - | - |
-| `function`: gain of a -50 dBm tone after the supply ramp | at least 12 dB | 20.14 | 19.44 | 19.07 | 20.11 | 19.91 |
-| `wake_915`: wake-up t90 after PD falls | at most 2 us | 0.20 | 0.99 | 0.34 | 0.12 | 0.15 |
+| `function_tt`: gain of a -50 dBm tone after the supply ramp, tt | at least 12 dB | 20.22 | - | - | - | - |
+| `function`: gain of a -50 dBm tone after the supply ramp | at least 12 dB | 20.22 | 19.26 | 18.89 | 20.33 | 20.12 |
+| `wake_915`: wake-up t90 after PD falls | at most 2 us | 0.23 | 1.05 | 0.40 | 0.14 | 0.17 |
 | `idd_pd`: supply current in power-down | at most 1 uA | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 |
-| `wake_433`: wake-up t90 after PD falls, 433 MHz set | at most 2 us | 0.21 | 1.08 | 0.36 | 0.13 | 0.15 |
-| `gain_433`: gain at 433.92 MHz | at least 12 dB | 19.58 | 18.83 | 19.54 | 19.38 | 19.87 |
-| `nf_433`: noise figure at 433.92 MHz | at most 4 dB | 2.16 | 1.92 | 2.87 | 1.68 | 2.54 |
-| `s11_433_tt`: worst S11 in the band, tt, 433 MHz set | at most -10 dB | -20.56 | - | - | - | - |
-| `s11_433`: worst S11 in the band, 433 MHz set | at most -6 dB | -20.56 | -14.70 | -14.80 | -15.56 | -16.51 |
-| `k_min_433`: smallest Rollett K, 433 MHz set | at least 1 | 45 | 45.1 | 66 | 28.2 | 47.7 |
-| `function_433`: gain of a -50 dBm tone after PD falls, 433 MHz set | at least 12 dB | 19.57 | 18.80 | 19.51 | 19.37 | 19.87 |
-| `model_gain_error`: model's gain error against the extracted core (model) | at most 1 dB | 0.08 | 0.07 | 0.08 | 0.06 | 0.07 |
+| `wake_433`: wake-up t90 after PD falls, 433 MHz set | at most 2 us | 0.24 | 1.15 | 0.42 | 0.15 | 0.18 |
+| `gain_433`: gain at 433.92 MHz | at least 12 dB | 19.50 | 18.67 | 19.39 | 19.35 | 19.85 |
+| `nf_433`: noise figure at 433.92 MHz | at most 4 dB | 2.16 | 1.93 | 2.87 | 1.68 | 2.54 |
+| `s11_433_tt`: worst S11 in the band, tt, 433 MHz set | at most -10 dB | -20.55 | - | - | - | - |
+| `s11_433`: worst S11 in the band, 433 MHz set | at most -6 dB | -20.55 | -14.71 | -14.82 | -15.49 | -16.45 |
+| `k_min_433`: smallest Rollett K, 433 MHz set | at least 1 | 44.8 | 44.9 | 65.2 | 28.3 | 47.5 |
+| `function_433`: gain of a -50 dBm tone after PD falls, 433 MHz set | at least 12 dB | 19.49 | 18.65 | 19.36 | 19.34 | 19.85 |
+| `model_gain_error`: model's gain error against the extracted core (model) | at most 1 dB | 0.08 | 0.07 | 0.08 | 0.06 | 0.08 |
 | `nf_915_tt`: noise figure at 915 MHz, tt (stretch) | at most 2.5 dB | 1.98 | - | - | - | - |
-| `iip3_model`: IIP3 of the whole model, third order (stretch, model) | at least -16 dBm | -2.47 | -8.37 | -1.52 | -4.69 | -1.45 |
-| goal `gain_spread_db`: gain spread at 915 MHz over the corners | at most 4 dB | 1.06 over all corners |  |  |  |  |
-| goal `gain_433_spread_db`: gain spread at 433.92 MHz over the corners | at most 4 dB | 1.05 over all corners |  |  |  |  |
+| `iip3_model`: IIP3 of the whole model, third order (stretch, model) | at least -16 dBm | -2.47 | -8.46 | -1.44 | -4.69 | -1.49 |
+| goal `gain_spread_db`: gain spread at 915 MHz over the corners | at most 4 dB | 1.43 over all corners |  |  |  |  |
+| goal `gain_433_spread_db`: gain spread at 433.92 MHz over the corners | at most 4 dB | 1.19 over all corners |  |  |  |  |
 | `core_gain_915`: gain of the drawn core alone, fed 60 uA (S2, extracted core alone) | at least 12 dB | 20.10 | 20.81 | 18.91 | 19.93 | 18.39 |
+| `bias_alone_startup`: IREF's start-up t90 from the drawn bias cell alone (S3, extracted bias cell alone) | at most 12 us | 7.62 | 8.38 | 8.76 | 7.48 | 7.54 |
+| `load_gain_915`: gain with the drawn load alone, core as schematic, fed 60 uA (S4, extracted load alone) | at least 12 dB | 20.20 | 21.23 | 19.47 | 19.54 | 18.00 |
 
 `gain_915_peak` and `gain_433_peak` are left out, because they only feed the spread goals.
 <!-- generated:rows end -->
@@ -120,9 +120,9 @@ S1 also gives these figures, which no row judges.
 <!-- generated:record begin -->
 | figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| input resonance (Im Zin = 0), MHz | 912.3 | 883.4 | 883.6 | 943.5 | 941.2 |
+| input resonance (Im Zin = 0), MHz | 912.5 | 883.5 | 883.8 | 943.9 | 941.6 |
 | input resonance, 433 MHz set, MHz | 432.0 | 424.5 | 424.6 | 440.1 | 439.3 |
-| M1's settled current, mA (design 1.0) | 1.053 | 0.754 | 1.056 | 1.126 | 1.534 |
+| M1's settled current, mA (design 1.0) | 1.054 | 0.751 | 1.054 | 1.130 | 1.538 |
 <!-- generated:record end -->
 
 The input resonance follows the MIM corner (Cex is most of the gate's capacitance).
@@ -132,12 +132,12 @@ The input resonance follows the MIM corner (Cex is most of the gate's capacitanc
 <!-- generated:isolation begin -->
 | in 50 ohms, dB | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| S21, 915 MHz | 7.90 | 6.52 | 6.37 | 8.97 | 8.74 |
-| S12, 915 MHz | -42.87 | -42.92 | -43.13 | -43.19 | -43.49 |
-| S21, 433.92 MHz | 8.35 | 7.24 | 7.38 | 9.20 | 9.16 |
-| S12, 433.92 MHz | -51.38 | -50.62 | -53.40 | -50.12 | -52.37 |
+| S21, 915 MHz | 7.90 | 6.49 | 6.34 | 9.00 | 8.76 |
+| S12, 915 MHz | -42.81 | -42.87 | -43.08 | -43.13 | -43.43 |
+| S21, 433.92 MHz | 8.32 | 7.19 | 7.34 | 9.18 | 9.15 |
+| S12, 433.92 MHz | -51.20 | -50.40 | -53.18 | -49.98 | -52.22 |
 
-From the Z-matrix of the ac and ac_433 testbenches in S1, extracted core. S21 in 50 ohms is far under the gain into the mixer's gate.
+From the Z-matrix of the ac and ac_433 testbenches in S1, extracted IP. S21 in 50 ohms is far under the gain into the mixer's gate.
 <!-- generated:isolation end -->
 
 `make touchstone` writes each corner's 915 MHz two-port to `build/touchstone/saulna_CORNER.s2p`.
@@ -145,22 +145,21 @@ From the Z-matrix of the ac and ac_433 testbenches in S1, extracted core. S21 in
 <!-- generated:compression begin -->
 | board set | small-signal gain, dB | input P1dB, dBm |
 |---|---|---|
-| 915 MHz | 20.14 | **-14.5** |
-| 433 MHz | 19.57 | **-15.7** |
+| 915 MHz | 20.21 | **-14.6** |
+| 433 MHz | 19.49 | **-15.7** |
 
-The input P1dB is the available power at which the gain falls 1 dB under the lowest level's, interpolated between the two levels around it. From `make compression` (2026-12-24 17:54 UTC, `build/compression/results.json`), extracted core at tt, outside CI: no locked row reads it.
+The input P1dB is the available power at which the gain falls 1 dB under the lowest level's, interpolated between the two levels around it. From `make compression` (2026-12-24 22:15 UTC, `build/compression/results.json`), every leaf extracted, at tt, outside CI: no locked row reads it.
 <!-- generated:compression end -->
 
 ## Power-down and wake-up
 
-While PD is high the reference is held at zero current, so M1's gate falls through Rbias and the
-IP draws only leakage. When PD falls, the start-up fires and CHARGE closes Mcharge across Rbias,
-so Cdc and the gate charge at once, slowest at ss_cold.
+While PD is high the IP draws only leakage. When PD falls, the start-up fires and CHARGE closes
+Mcharge across Rbias, so Cdc and the gate charge at once.
 
-| figure (wake testbench in S1, extracted core) | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+| figure (wake testbench in S1, extracted IP) | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| CHARGE high after PD's fall, us | 1.03 | 1.22 | 1.08 | 0.92 | 0.83 |
-| t90 after the 0.2 us power-down, us | 0.15 | 0.93 | 0.30 | 0.09 | 0.13 |
+| CHARGE high after PD's fall, us | 1.05 | 1.27 | 1.10 | 0.94 | 0.84 |
+| t90 after the 0.2 us power-down, us | 0.19 | 0.99 | 0.36 | 0.11 | 0.15 |
 
 ## Mismatch
 
@@ -168,13 +167,13 @@ Most of the spread comes from the mirror's ratio (three M3 fingers against M1's 
 Three sigma is inside the 1.5 dB budget, not the 0.3 dB sigma aimed at.
 
 <!-- generated:mismatch begin -->
-Row `gain_915_mismatch` (at least 12 dB at every seed) passed over 30 fixed seeds at tt in S1, extracted core: mean 20.09 dB, sample standard deviation 0.42 dB (3 sigma 1.25 dB), least at seed 11.
+Row `gain_915_mismatch` (at least 12 dB at every seed) passed over 30 fixed seeds at tt in S1, extracted IP: mean 20.18 dB, sample standard deviation 0.40 dB (3 sigma 1.20 dB), least at seed 25.
 <!-- generated:mismatch end -->
 
 ## Crossings of the ranges
 
 <!-- generated:crossings begin -->
-The 4 crossings of `sweeps/crossings.toml` ran the ac, noise, startup, ac_433 and noise_433 testbenches with lna_core extracted (`make crossings`, finished 2026-12-24 18:58 UTC). Every binding row held at every crossing and locked corner. `doc/crossings.md` gives the figures and the reasons.
+The 4 crossings of `sweeps/crossings.toml` ran the ac, noise, startup, ac_433 and noise_433 testbenches with every leaf extracted (`make crossings`, finished 2026-12-24 21:53 UTC). Every binding row held at every crossing and locked corner. `doc/crossings.md` gives the figures and the reasons.
 <!-- generated:crossings end -->
 
 ## Trim
@@ -185,22 +184,22 @@ M1's current rise with the code. Every other figure is at code 100.
 <!-- generated:trim begin -->
 | code | IREF uA | M1 mA | supply mA | gain dB | worst S11 dB | f_in MHz | t90 us |
 |---|---|---|---|---|---|---|---|
-| 000 | 47.6 | 0.823 | 0.903 | 19.09 | -18.02 | 910.5 | 8.24 |
-| 001 | 51.0 | 0.880 | 0.966 | 19.39 | -18.51 | 911.0 | 8.25 |
-| 010 | 54.4 | 0.938 | 1.030 | 19.66 | -18.84 | 911.4 | 8.26 |
-| 011 | 57.9 | 0.998 | 1.095 | 19.92 | -19.00 | 911.9 | 8.28 |
-| 100 (mid) | 61.2 | 1.053 | 1.156 | 20.15 | -19.01 | 912.3 | 8.31 |
-| 101 | 64.8 | 1.115 | 1.224 | 20.37 | -18.88 | 912.7 | 8.36 |
-| 110 | 68.4 | 1.176 | 1.291 | 20.58 | -18.63 | 913.2 | 8.42 |
-| 111 | 72.1 | 1.239 | 1.360 | 20.77 | -18.29 | 913.6 | 8.50 |
+| 000 | 47.5 | 0.822 | 0.902 | 19.15 | -17.99 | 910.7 | 8.39 |
+| 001 | 50.9 | 0.880 | 0.965 | 19.46 | -18.52 | 911.2 | 8.40 |
+| 010 | 54.3 | 0.938 | 1.029 | 19.74 | -18.90 | 911.6 | 8.40 |
+| 011 | 57.8 | 0.997 | 1.094 | 20.00 | -19.12 | 912.1 | 8.41 |
+| 100 (mid) | 61.2 | 1.054 | 1.156 | 20.22 | -19.17 | 912.5 | 8.44 |
+| 101 | 64.8 | 1.115 | 1.224 | 20.45 | -19.08 | 913.0 | 8.46 |
+| 110 | 68.4 | 1.176 | 1.291 | 20.65 | -18.86 | 913.5 | 8.51 |
+| 111 | 72.1 | 1.239 | 1.361 | 20.85 | -18.54 | 914.0 | 8.57 |
 
-From `rf/trim.py` in `make datasheet` at tt, 915 MHz set, lna_core extracted and lna_bias and lna_load as schematics, finished 2026-12-24 19:03 UTC, exit status 0.
+From `rf/trim.py` in `make datasheet` at tt, 915 MHz set, every leaf extracted, finished 2026-12-24 22:46 UTC, exit status 0.
 <!-- generated:trim end -->
 
 ## Curves
 
 <!-- generated:curves begin -->
-From the runs of `make datasheet` with the 915 MHz set, lna_core extracted, lna_bias and lna_load as schematics, finished 2026-12-24 19:02 UTC:
+From the runs of `make datasheet` with the 915 MHz set, every leaf extracted, finished 2026-12-24 22:45 UTC:
 
     signoff sim signoff/saulna.toml ac noise startup --corner C --samples 0 -j 1 --out build/datasheet/C
 
@@ -232,7 +231,7 @@ These runs differ from S1 by at most 0 dB in gain_db, 0 dB in s11_max_db, 0 in k
 <!-- generated:im3 begin -->
 ![IM3 against input level](curve_im3.png)
 
-*Fundamental and IM3 at the output against each tone's available power, from `make two-tone` (2026-12-24 18:18 UTC), extracted core, 915 MHz set, 5 levels a corner. The worse side's IIP3, -2.16 dBm at tt, -8.49 dBm at ss_cold, -1.05 dBm at ss_hot and -0.84 dBm at ff_hot, bounds the model's row `iip3_model`. The two-tone on the transistors stands, and the model is within 1 dB of it at ff_hot, ss_cold, ss_hot, tt (worst -0.61 dB at ff_hot). The record is `doc/two-tone.md`.*
+*Fundamental and IM3 at the output against each tone's available power, from `make two-tone` (2026-12-24 22:39 UTC), extracted, 915 MHz set, 4 or 5 levels a corner. The worse side's IIP3, -2.21 dBm at tt, -8.55 dBm at ss_cold, -1.01 dBm at ss_hot and -0.90 dBm at ff_hot, bounds the model's row `iip3_model`. The two-tone on the transistors stands, and the model is within 1 dB of it at ff_hot, ss_cold, ss_hot, tt (worst -0.59 dB at ff_hot). The run failed at ff_hot (failed, the run at -43.0 dBm failed: ngspice: doAnalyses: TRAN:  Timestep too small; initial timepoint: trouble with node "src", tran simulation(s) aborted and 2 more; see build/two-tone/ff_hot/spec/two_tone/ff_hot_pin_-43.0_tmax_25p/run.log). The record is `doc/two-tone.md`.*
 
 With the 433 MHz set the model reads IIP3 -8.58 dBm at tt (model testbench, S1), for the record. No two-tone transient stands beside it.
 <!-- generated:im3 end -->
@@ -245,9 +244,12 @@ fitted at each corner to the extracted core.
 
 ## Layout
 
-Every leaf is drawn in Magic Tcl, and its checks and extraction come from its own sign-off run.
-
 <!-- generated:layout begin -->
+| leaf | drawn by | area, um2 | wiring, fF | DRC | LVS | run |
+|---|---|---|---|---|---|---|
+| `lna_core` | `layout/lna_core.tcl` | 10288 | 1328 | PASS | PASS | S2 |
+| `lna_bias` | `layout/lna_bias.tcl` | 4635.7 | 409.7 | PASS | PASS | S3 |
+| `lna_load` | `layout/lna_load.tcl` | 1814.7 | 147.6 | PASS | PASS | S4 |
 <!-- generated:layout end -->
 
 ![lna_core as drawn](lna_core.png)
@@ -257,19 +259,15 @@ Cex is under row A, Rbias, Mcharge, Rc and Cv at the left.
 
 ![lna_bias as drawn](lna_bias.png)
 
-The mirror row (top) interleaves MP1, MP2 and MPO's 12 fingers between dummies, and the pair row
-below it holds MN1 and MN2 about one centre. The reference resistor's 13 units, fixed and trim
-between two dummies, stand at the lower left, the timer resistor at the right.
+The mirror row (top) and the common-centroid pair row below it, the reference resistor's units
+between dummies (lower left) and the timer resistor (right).
 
 ![lna_load as drawn](lna_load.png)
 
-Ctank's two 25 um MIM units face each other, joined on OUT in met4 across their gap, with Rdq
-between two dummies under the gap.
+Ctank's two 25 um MIM units, joined on OUT across their gap, over Rdq between dummies.
 
 ## Open items
 
 <!-- generated:open begin -->
-`signoff/pending` lists what is open, each item with its reason.
-
-- cells not drawn: `lna_bias`, `lna_load`
+`signoff/pending` lists nothing open.
 <!-- generated:open end -->

@@ -11,8 +11,8 @@ IREF now runs through Rc to M3's gate, about 1.24 V at tt, and Rc is 22 kOhm, be
 kOhm M3 sat in triode and M1 ran at 1.26 mA.
 
 **A lone mirror finger carried 38% less when drawn.** The kit's stress model moves a lone
-finger's current, and neither the schematic nor a Magic extraction shows it. M3 is three of M1's
-fingers inside M1's row and M4 one of M2's, with the drawn sa, sb and sd in the schematic.
+finger's current. M3 is three of M1's fingers inside M1's row, M4 one of M2's, with the drawn
+sa, sb and sd in the schematic.
 
 **The start-up held the reference low, then never let go.** A device from pbias to nbias made a
 second operating point at 0.7 uA. MSU now sinks from pbias to VSS and carries at most 13 pA once
@@ -24,21 +24,18 @@ of IREF, far over the bias budget, so it is not fixed.
 
 ## Power-down
 
-**Off PMOS devices leaked 0.45 uA in power-down.** At ff and 125 C an off pfet_01v8 leaks 270 nA
-a micron at L 0.15 and 15 pA at L 0.35. Every PMOS of the power-down logic has L 0.35, and the
-IP then draws under 7 nA in power-down at ff_hot.
+**Off PMOS devices leaked 0.45 uA in power-down.** An off pfet_01v8 at ff and 125 C leaks 270 nA
+a micron at L 0.15 and 15 pA at L 0.35, so every PMOS of the power-down logic has L 0.35.
 
-**CHARGE rose on a supply ramp with PD low.** While VDD was under 0.3 V the timer's inverter
-left CHARGE floating up to 0.85 VDD at ff_hot, which would close Mcharge. MBP is made stronger
-than MBN, so CHARGE stays under 62 mV on the ramp.
+**CHARGE rose on a supply ramp with PD low.** Under 0.3 V of VDD the timer's inverter left
+CHARGE floating up to 0.85 VDD at ff_hot. MBP is now stronger than MBN.
 
 **Mcharge barely conducts at ss_cold.** Both its ends sit near 0.83 V, so the wake there takes
 about 1.0 us against 0.35 us at ss_hot. That meets the plan's 1.5 us, so the nfet_01v8 stays (an
 nfet_01v8_lvt gave 0.48 us in a schematic trial).
 
-**The wake was read on the next edge.** The first settled window of `rf.wake` ended exactly
-where PD rose again, so M1's current fell inside it. The window is now 3.4 to 3.9 us after each
-fall.
+**The wake was read on the next edge.** The first settled window ended where PD rose again. It
+is now 3.4 to 3.9 us after each fall.
 
 ## Simulation
 
@@ -48,9 +45,9 @@ noise testbench's source is noiseless and `rf.noise` adds 50 ohms at 290 K.
 **A save before .noise stopped the noise run.** ngspice 45 applies the save list to the noise
 analysis too, so the noise testbench saves nothing before it.
 
-**The load's ports came out in the symbol's order.** Rdq sat from OUT to ground and the idd
-testbench read 12.3 mA, because xschem takes a subcircuit's port order from its symbol. `make
-netlists` refuses a leaf whose ports differ from `spice/saulna.spice`.
+**The load's ports came out in the symbol's order.** Rdq sat from OUT to ground, because xschem
+takes the port order from the symbol. `make netlists` now refuses a leaf whose ports differ from
+`spice/saulna.spice`.
 
 **The tran testbench read a PWL tone 1.6 dB low and took 342 s a corner.** The simulator cuts to
 backward Euler at each PWL corner, which damps the tone. The tone stays a sine, and `option
@@ -60,13 +57,17 @@ trtol=0.005` with a 100 ns largest step reads within 0.021 dB of a 20 ps run in 
 ns one, each a whole number of cycles, hid the tone from the truncation error. A PWL corner on a
 node of its own now marks the tone's start.
 
+**One two-tone level at ff_hot stopped at its initial timepoint.** With every leaf extracted,
+the -43 dBm run gave "timestep too small" at SRC under the tight tolerances, and the record's
+fit at ff_hot uses the other four levels. It is listed as failed, not mended.
+
 **Two-tone products moved by up to 11 dB.** Uneven time steps moved them. `benches/two_tone.sp`
 runs with reltol 1e-6, vntol 1e-9 and trtol 7000, which keep the step even at 25 ps.
 
 ## Package, layout and match
 
 **The VDD bond wire rang with the undamped decoupling.** With 3.3 pF of MIM, K read -0.60 at
-1716 MHz. The decoupling is now damped (Rdd, 2.5 ohms, in series with Mdc and Cdm, 38.6 pF).
+1716 MHz. Rdd, 2.5 ohms, now damps the 38.6 pF decoupling.
 
 **The first drawn M1 had a gate resistance of 7.5 ohms.** Two contacts at each finger end,
 taller straps and ten via stacks give 3.0 ohms.

@@ -2,22 +2,22 @@
 
 This record measures the input third-order intercept (IIP3) of the amplifier on its transistors and sets the model's figure (row iip3_model) beside it. Two equal tones at 914 and 916 MHz come from the 50-ohm source through the 915 MHz board and the package, with the trim at mid code. The input level is the available power of each tone, and the output is the amplitude at the mixer gate against the chip's VSS. No locked row reads this testbench, so you run it outside CI with `make two-tone` (`benches/two_tone.sp` through `sweeps/two_tone.toml`).
 
-Generated file, written by `rf/two_tone.py` from the runs of `make two-tone` on 2026-12-24 18:18 UTC. To change it, run the command again.
+Generated file, written by `rf/two_tone.py` from the runs of `make two-tone` on 2026-12-24 22:39 UTC. To change it, run the command again.
 
-**Source: extracted.** lna_core is its extracted layout, and lna_bias and lna_load are schematics. Only the model column comes from the model.
+**Source: extracted.** Every leaf is its extracted layout. Only the model column comes from the model.
 
 ## IIP3
 
 | corner | IIP3, dBm | 912 / 918 MHz side, dBm | IM3 slopes | model, dBm | model less two-tone, dB | run |
 |---|---|---|---|---|---|---|
-| tt | **-2.16** | -1.97 / -2.16 | 2.92 / 2.92 | -2.47 | -0.31 | ok |
-| ss_cold | **-8.49** | -8.37 / -8.49 | 2.88 / 2.89 | -8.37 | +0.12 | ok |
-| ss_hot | **-1.05** | -0.95 / -1.05 | 2.96 / 2.95 | -1.52 | -0.47 | ok |
-| ff_hot | **-0.84** | -0.76 / -0.84 | 3.00 / 3.00 | -1.45 | -0.61 | ok |
+| tt | **-2.21** | -2.05 / -2.21 | 2.92 / 2.92 | -2.47 | -0.27 | ok |
+| ss_cold | **-8.55** | -8.45 / -8.55 | 2.88 / 2.88 | -8.46 | +0.10 | ok |
+| ss_hot | **-1.01** | -0.94 / -1.01 | 2.96 / 2.96 | -1.44 | -0.42 | ok |
+| ff_hot | **-0.90** | -0.85 / -0.90 | 3.01 / 3.01 | -1.49 | -0.59 | FAILED |
 
 The IIP3 of a corner is its worse side, the mean over the levels of pin + (fund - IM3) / 2. The model column is `iip3_dbm` of `signoff sim signoff/saulna.toml model --corner C`.
 
-The two-tone figure stands, and the model must stay within 1 dB of it. It is within at 4 of 4 corners, at worst -0.61 dB at ff_hot.
+The two-tone figure stands, and the model must stay within 1 dB of it. It is within at 4 of 4 corners, at worst -0.59 dB at ff_hot.
 
 ## Method
 
@@ -36,10 +36,11 @@ Keep the tones at or under -34 dBm, because above it rectification raises M1's c
 
 | corner | gain, dB | IIP3 at each level, dBm | smallest margin, dB |
 |---|---|---|---|
-| tt | 20.14 | -2.36 / -2.32 / -2.23 / -2.05 / -1.86 | 75.4 |
-| ss_cold | 19.43 | -8.75 / -8.70 / -8.60 / -8.39 / -8.00 | 81.2 |
-| ss_hot | 19.04 | -1.15 / -1.13 / -1.09 / -0.99 / -0.88 | 67.0 |
-| ff_hot | 19.92 | -0.86 / -0.85 / -0.82 / -0.75 / -0.89 | 79.1 |
+| tt | 20.21 | -2.40 / -2.35 / -2.27 / -2.09 / -1.93 | 75.7 |
+| ss_cold | 19.24 | -8.82 / -8.77 / -8.66 / -8.46 / -8.06 | 81.5 |
+| ss_hot | 18.84 | -1.11 / -1.10 / -1.05 / -0.95 / -0.86 | 67.0 |
+| ff_hot | 20.13 | -0.91 / -0.88 / -0.81 / -1.00 | 79.5 |
+| ff_hot | FAILED at -43.0 dBm: ngspice: doAnalyses: TRAN:  Timestep too small; initial timepoint: trouble with node "src", tran simulation(s) aborted and 2 more; see build/two-tone/ff_hot/spec/two_tone/ff_hot_pin_-43.0_tmax_25p/run.log | | |
 
 Each level's tones and products are in `build/two-tone/results.json`.
 
@@ -49,12 +50,12 @@ The bias must be the settled one. The supply current of the two lowest levels, t
 
 | corner | taken to no tone, mA | idd testbench, mA | difference |
 |---|---|---|---|
-| tt | 1.1564 | 1.1563 | +0.01% |
-| ss_cold | 0.8283 | 0.8283 | +0.00% |
-| ss_hot | 1.1615 | 1.1615 | -0.00% |
-| ff_hot | 1.6825 | 1.6825 | -0.00% |
+| tt | 1.1565 | 1.1564 | +0.01% |
+| ss_cold | 0.8252 | 0.8251 | +0.00% |
+| ss_hot | 1.1589 | 1.1588 | +0.01% |
+| ff_hot | 1.6868 | 1.6868 | -0.00% |
 
-The lowest level at tt, run again at 12.5 ps, moved the tones by at most 0.140 dB (limit 0.3 dB). The step check was met.
+The lowest level at tt, run again at 12.5 ps, moved the tones by at most 0.130 dB (limit 0.3 dB). The step check was met.
 
 ## Runs
 
@@ -65,9 +66,9 @@ C is the corner, and each run's log is in `build/two-tone/`.
     signoff sim sweeps/two_tone.toml idd --corner C --samples 0 -j 1 --out build/two-tone/idd-C
     signoff sim signoff/saulna.toml model --corner C --samples 0 -j 1 --out build/two-tone/model-C
 
-The runs took 2330 s, 2 at once; the longest, two_tone:tt, took 1081 s. Every run exited with status 0.
+The runs took 2995 s, 2 at once; the longest, two_tone:ss_cold, took 1408 s. Runs that exited with an error: two_tone:ff_hot (exit 1).
 
 ## Failures
 
-None: every level ran, every slope is in range, and every check was met.
+- ff_hot: the run at -43.0 dBm failed: ngspice: doAnalyses: TRAN:  Timestep too small; initial timepoint: trouble with node "src", tran simulation(s) aborted and 2 more; see build/two-tone/ff_hot/spec/two_tone/ff_hot_pin_-43.0_tmax_25p/run.log
 
