@@ -140,5 +140,5 @@ and docutils.
 ## CI
 
 `.ci/run` installs what the project uses, runs `make test` and prints `signoff/pending`. On this
-8-core machine a run on a clean clone of the 433 MHz tree with an empty HOME took 178 s
-(2026-12-24), with 276 tests passed and lna_core and saulna at SIGNOFF PASS.
+8-core machine a run on a clean clone with an empty HOME took 206 s (2026-12-24), with 289 tests
+passed and all four configurations at SIGNOFF PASS.
