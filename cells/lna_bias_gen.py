@@ -143,7 +143,7 @@ for name in ("DR1", "DR2"):
 # order the mirror row
 # Units of two fingers share a drain and all sources sit on VDD, so the row needs no separators.
 # MP1 and MP2 each hold one unit at the second place from an end and one at the third, so both see
-# the same stress; in the mirrored order (MP2, MP1 on both sides) MP1 carried 1.4% under MP2 and
+# the same stress. In the mirrored order (MP2, MP1 on both sides) MP1 carried 1.4% under MP2 and
 # IREF fell by 2.4% (schematic, operating point at tt).
 PROW = [("DP1", 2), ("MPOA", 2), ("MP2A", 2), ("MP1A", 2), ("MPOB", 8),
         ("MP2B", 2), ("MP1B", 2), ("MPOC", 2), ("DP2", 2)]
