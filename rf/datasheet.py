@@ -992,14 +992,16 @@ def check_pins(doc: str) -> str:
 
 
 def layout_text(runs: list[tuple[str, SignoffRun]]) -> str:
-    lines = ["| leaf | drawn by | area, um2 | wiring, fF | DRC | LVS | run |", "|---|---|---|---|---|---|---|"]
+    lines = ["| leaf | drawn by | area, um2 | wiring, fF | DRC | LVS | run |",
+             "|---|---|---|---|---|---|---|"]
     for key, run in runs:
         figures = run.report.get("figures", {})
         area, wiring = figures.get(f"{run.name}.area_um2"), figures.get(f"{run.name}.wiring_fF")
         checks = run.report["checks"]
         found = [checks.get(c, {}).get("status", "not run").upper() for c in ("drc", "lvs")]
-        lines.append(f"| `{run.name}` | `layout/{run.name}.tcl` | {fmt(area, 5) if area else '-'} | "
-                     f"{fmt(wiring, 4) if wiring else '-'} | {found[0]} | {found[1]} | {key} |")
+        lines.append(f"| `{run.name}` | `layout/{run.name}.tcl` | "
+                     f"{fmt(area, 5) if area else '-'} | {fmt(wiring, 4) if wiring else '-'} | "
+                     f"{found[0]} | {found[1]} | {key} |")
     return "\n".join(lines)
 
 
@@ -1218,9 +1220,7 @@ def trim_text(rows: list[dict], rc) -> str:
     log = RUNS / "trim" / "signoff.log"
     if log.is_file():
         when = utc(log.stat().st_mtime)
-    cells = values.config_cells(ROOT / CONFIG, ROOT)
-    drawn = [c["name"] for c in cells if str(c.get("layout", "")).strip()]
-    plain = [c["name"] for c in cells if c["name"] not in drawn]
+    drawn, plain = values.config_leaves(ROOT / CONFIG, ROOT)
     lines += ["", "From `rf/trim.py` in `make datasheet` at tt, 915 MHz set, "
               + leaves_text(drawn, plain) + (f", finished {when}" if when else "")
               + (f", exit status {rc}" if rc is not None else "") + "."]

@@ -352,15 +352,14 @@ def level_runs(job: Job, corner: str) -> list[Printed]:
 
 def source_of(config: Path) -> str:
     try:
-        cells = values.config_cells(config)
+        drawn, plain = values.config_leaves(config)
     except values.ValuesError as e:
         raise FitError(str(e)) from None
-    drawn = [c["name"] for c in cells if str(c.get("layout", "")).strip()]
-    if not any(c.get("name") == "lna_core" for c in cells):
+    if "lna_core" not in drawn + plain:
         raise FitError(f"{config}: no [[cell]] named lna_core")
     if "lna_core" not in drawn:
         return "schematic"
-    return "extracted" if len(drawn) == len(cells) else "extracted core"
+    return "extracted core" if plain else "extracted"
 
 
 def at_pin(p: Printed) -> str:

@@ -235,6 +235,13 @@ def config_cells(config: Path, root: Path | None = None) -> list[dict]:
     return config_tables(config, "cell", root)
 
 
+def config_leaves(config: Path, root: Path | None = None) -> tuple[list[str], list[str]]:
+    """The (drawn, schematic) leaves of a configuration, by their layout keys."""
+    cells = config_cells(config, root)
+    drawn = [c["name"] for c in cells if str(c.get("layout", "")).strip()]
+    return drawn, [c["name"] for c in cells if c["name"] not in drawn]
+
+
 def config_tables(config: Path, key: str, root: Path | None = None) -> list[dict]:
     """One array of tables of a configuration, its included files' first."""
     config = Path(config)
