@@ -194,7 +194,7 @@ DR22 to DR26 come from the review of the plan for the pads, the modes and the dr
      - high
      - No junction clamp on the gate (``lna_pads`` holds only RFG's diodes to VDD and VSS). The
        high-gain mode has a rated input, -10 dBm, at which every device on RFG, GATE, SRC and
-       OUT stays inside its rating. LG, which protects the gate for stronger inputs, is not
+       OUT stays inside its rating while it runs. LG, which protects the gate for stronger inputs, is not
        built yet.
      - Open. max_input_915 and max_input_433 at -10 dBm (S1). The 0 dBm runs in high gain are
        printed as stretch rows. The 0 dBm case in LG waits for LG.
@@ -234,6 +234,11 @@ DR22 to DR26 come from the review of the plan for the pads, the modes and the dr
      - The ac testbench at ff_cold and ff_hot with the extracted pads before the board sets
        were set again: least Re Z11 to 6 GHz 45.6 and 47.2 ohms. k_min at every corner (S1).
        input_loop_915 and input_loop_433 to 30 GHz (S1).
+   * - Unbiased input
+     - A -10 dBm tone during power-up or wake-up takes Mcharge past 1.95 V, in power-down M2.
+     - high
+     - Not fixed. The rating names the running amplifier only.
+     - No testbench. max_input starts its tone after the bias settles.
 
 Planted faults
 --------------

@@ -5,9 +5,9 @@ the mixer of an industrial wireless sensor receiver. An nfet_01v8 input device n
 two stacked cascodes. A high-Q match outside the chip turns its capacitive input into passive
 voltage gain, and a small source inductance gives the 50-ohm real part. The amplifier works from
 1.62 to 1.98 V and -40 to 125 C, draws about 1.2 mA and drives the mixer's 0.3 pF through a tuned
-load. PD powers it down to a few nA, and it wakes within 1 us. Its RF pads carry ESD diodes, and
-every device stays inside its rating up to -10 dBm at the input. Every leaf is drawn in Magic,
-and every figure is taken on the extracted layouts with the package.
+load. PD powers it down to 14 nA or less, and it wakes within 2 us. Its RF pads carry ESD
+diodes, and every device stays inside its rating up to -10 dBm at the input while it runs. Every
+leaf is drawn in Magic, and every figure is taken on the extracted layouts with the package.
 
 ## Block diagram
 
@@ -41,8 +41,7 @@ and every figure is taken on the extracted layouts with the package.
 | model | `model/saulna.va` | | The core as equations (Verilog-A) |
 | `board` | `spice/board.spice` | | The match, Lload and the package |
 
-The areas come from each leaf's own sign-off run (`make signoff`, 2026-12-25). From left to
-right: lna_core, lna_bias, lna_load and lna_pads.
+Areas are from each leaf's sign-off run (`make signoff`, 2026-12-25).
 
 <img src="doc/lna_core.png" width="30%"> <img src="doc/lna_bias.png" width="20%"> <img src="doc/lna_load.png" width="20%"> <img src="doc/lna_pads.png" width="25%">
 
@@ -67,8 +66,10 @@ PD falls, or the supply rises with PD low, the start-up fires and a timer holds 
 ## Pads and input rating
 
 Each RF pad has ESD diodes to VDD and from VSS, 2 kV HBM by a sizing rule (1 kV at SRC), with the
-chip's own supply clamp. The gate has no junction clamp. The rated input is -10 dBm: up to it
-every device on the RF nodes stays within 1.95 V (`doc/datasheet.md`).
+chip's own supply clamp. The gate has no junction clamp. The rated input is -10 dBm: up to it,
+while the amplifier runs, every device on the RF nodes stays within 1.95 V. The same input fails
+the rating during power-up or wake-up, taking Mcharge past 1.95 V, and in power-down, taking M2
+past it (`doc/datasheet.md`).
 
 ## The 433 MHz band
 
@@ -120,15 +121,14 @@ step. The gain spreads by 1.50 dB at 915 MHz and 1.23 dB at 433.92 MHz. The inpu
 
 The project needs `signoff`, the sign-off tool on this machine (`signoff help`). It runs the
 testbenches at every corner of the locked limits (`signoff/*.limits.toml`, never edited),
-checks and extracts each drawn leaf, and plants four circuit slips (each drawn in schematic and
-layout alike) and three layout slips. The last line of a run is its verdict, and only SIGNOFF
-PASS is signed off. SIGNOFF OPEN means that all that failed stands in `signoff/pending`, which
-now lists the macro, not drawn yet, and the review findings that wait for the low-gain mode. `doc/design_review.rst` gives each review finding and planted fault with what
-covers it.
+checks and extracts each drawn leaf, and plants four circuit slips and three layout slips. The
+last line of a run is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that
+all that failed stands in `signoff/pending`. `doc/design_review.rst` gives each review finding
+and planted fault with what covers it.
 
 ## Commands
 
-On a fresh machine with the tools below, you set up and check everything with two commands.
+On a fresh machine with the tools below, two commands set up and check everything.
 
     make typical    # the whole amplifier at tt, every testbench, and its table
     make test       # the tests, then the sign-off run of every configuration in signoff/

@@ -4,7 +4,7 @@ saulna is a low-noise amplifier on SKY130 for the mixer of an industrial sensor 
 902 to 928 MHz or, with a second board set, 433.05 to 434.79 MHz. M1 (nfet_01v8, 50 fingers of
 2 um, L = 0.15 um) runs near 1 mA under two cascodes, behind a high-Q match outside the chip, and a
 constant-gm bias holds the gain over process and temperature. You trim the bias with three pins
-and power it down with PD. `make datasheet` writes the parts between the `generated` markers.
+and power it down with PD.
 
 ## Pins
 
@@ -37,10 +37,12 @@ chip's own VDD to VSS clamp.
 
 Capacitances are from the extracted pads at tt. The gate has no junction clamp, since none
 can stay off at P1dB when hot and hold 1.95 V when cold. The rated input is
--10 dBm in either band: every gate-source, gate-drain and drain-source voltage of M1, M2, M5 and
-Mcharge stays within 1.95 V, every diode's reverse voltage within 5.5 V, and M1's current
-returns within 1% 1 us after a 2 us tone (max_input rows). At 0 dBm M1 and Mcharge see up to
-3.06 V, so you must keep stronger signals off the input until a low-gain mode exists.
+-10 dBm in either band while the amplifier runs with PD low and its bias settled: every
+gate-source, gate-drain and drain-source voltage of M1, M2, M5 and Mcharge stays within 1.95 V,
+every diode's reverse voltage within 5.5 V, and M1's current returns within 1% 1 us after a 2 us
+tone (max_input rows). A -10 dBm input fails the rating during power-up or wake-up, taking
+Mcharge past 1.95 V, and in power-down, taking M2 past it. At 0 dBm M1 and Mcharge see up to
+3.06 V, so keep stronger signals off the input until a low-gain mode exists.
 
 ## Operating conditions
 
@@ -177,9 +179,8 @@ From the Z-matrix of the ac and ac_433 testbenches in S1, extracted IP. S21 in 5
 
 ## Power-down and wake-up
 
-While PD is high the IP draws only leakage. When PD falls, or when the supply rises with PD
-low, the start-up fires and CHARGE closes Mcharge across Rbias, so Cdc and the gate charge at
-once.
+When PD falls, or the supply rises with PD low, CHARGE closes Mcharge across Rbias, so Cdc and
+the gate charge at once.
 
 | figure (wake and powerup testbenches in S1, extracted IP) | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|

@@ -1,7 +1,7 @@
 # saulna design failures
 
-Each note gives a failure met while saulna was designed, with its cause and fix, so you can
-avoid it. Figures come from the schematic unless a note says otherwise.
+Each note gives a failure met in the design, its cause and its fix, so you can avoid it. Figures
+come from the schematic unless a note says otherwise.
 
 ## Bias and mirror
 
