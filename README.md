@@ -150,5 +150,5 @@ make, and Python 3 with numpy, scipy, scikit-rf, pytest, matplotlib and docutils
 ## CI
 
 `.ci/run` installs what the project uses, runs `make test` and prints `signoff/pending`. On this
-8-core machine a run on a clean clone with an empty HOME took 598 s (2026-12-25), with 316 tests
+8-core machine a run on a clean clone with an empty HOME took 856 s (2026-12-25), with 316 tests
 passed and all five configurations at SIGNOFF PASS.
