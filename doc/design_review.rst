@@ -194,8 +194,8 @@ DR22 to DR26 come from the review of the plan for the pads, the modes and the dr
      - high
      - No junction clamp on the gate (``lna_pads`` holds only RFG's diodes to VDD and VSS). The
        high-gain mode has a rated input, -10 dBm, at which every device on RFG, GATE, SRC and
-       OUT stays inside its rating while it runs. LG, which protects the gate for stronger inputs, is not
-       built yet.
+       OUT stays inside its rating while it runs. LG, which protects the gate for stronger
+       inputs, is not built yet.
      - Open. max_input_915 and max_input_433 at -10 dBm (S1). The 0 dBm runs in high gain are
        printed as stretch rows. The 0 dBm case in LG waits for LG.
    * - DR23
